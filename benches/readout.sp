@@ -1,0 +1,25 @@
+hawcol four-pixel readout in direct integration after wake-up calibration
+.include $ROOT/benches/lib/rig_top.spice
+
+* wake at 1 us; pixels at full scale (16 fC, 0.8 V), dark, half and quarter scale
+vwake wake 0 pwl(0 0 1u 0 1.005u {vccd})
+xrig vdda vccd 0 vref_src vpix out vref wake ready clip strobe_reset strobe_sample
++ trim0 trim1 trim2 trim3 trim4 amp_rst cmp_clk cmp bench_column t0=11u tpix=4u
++ iph0=7.92n iph1=0 iph2=3.96n iph3=1.98n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(strobe_reset) v(strobe_sample) i(v.xrig.vmeter0) i(v.xrig.vmeter1) i(v.xrig.vmeter2) i(v.xrig.vmeter3)
+tran 2n 27u
+let iph0 = i(v.xrig.vmeter0)
+let iph1 = i(v.xrig.vmeter1)
+let iph2 = i(v.xrig.vmeter2)
+let iph3 = i(v.xrig.vmeter3)
+let out = v(out)
+let strobe_reset = v(strobe_reset)
+let strobe_sample = v(strobe_sample)
+wrdata readout.txt out strobe_reset strobe_sample iph0 iph1 iph2 iph3
+.endc
+.end

@@ -1,0 +1,141 @@
+hawcol trim dac range, follower offset against code
+.include $ROOT/cells/hawcol_core.spice
+.include $ROOT/benches/lib/photodiode.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supplies and reference
+vvdd vdda 0 {vdd}
+vvccd vccd 0 {vccd}
+vvref vref_src 0 0.5
+rref vref_src vref 1k
+vvpix vpix 0 0.5
+
+* logic levels through kit buffers, reset closed
+vpd pd_drive 0 0
+vrst rst_drive 0 {vccd}
+xbpd pd_drive 0 0 vccd vccd pd sky130_fd_sc_hd__buf_2
+xbrst rst_drive 0 0 vccd vccd amp_rst sky130_fd_sc_hd__buf_2
+vt0 t0_drive 0 0
+vt1 t1_drive 0 0
+vt2 t2_drive 0 0
+vt3 t3_drive 0 0
+vt4 t4_drive 0 0
+xbt0 t0_drive 0 0 vccd vccd trim0 sky130_fd_sc_hd__buf_2
+xbt1 t1_drive 0 0 vccd vccd trim1 sky130_fd_sc_hd__buf_2
+xbt2 t2_drive 0 0 vccd vccd trim2 sky130_fd_sc_hd__buf_2
+xbt3 t3_drive 0 0 vccd vccd trim3 sky130_fd_sc_hd__buf_2
+xbt4 t4_drive 0 0 vccd vccd trim4 sky130_fd_sc_hd__buf_2
+
+* core in follower with its loads
+xcore vdda 0 pd vref col out amp_rst trim0 trim1 trim2 trim3 trim4 hawcol_core
+cwire col 0 0.2p
+xadc out 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xpixel0 col 0 vdda vpix diode0 0 hawcol_pixel
+xphoto0 diode0 0 bench_photodiode
+xpixel1 col 0 vdda vpix diode1 0 hawcol_pixel
+xphoto1 diode1 0 bench_photodiode
+xpixel2 col 0 vdda vpix diode2 0 hawcol_pixel
+xphoto2 diode2 0 bench_photodiode
+xpixel3 col 0 vdda vpix diode3 0 hawcol_pixel
+xphoto3 diode3 0 bench_photodiode
+xpixel4 col 0 vdda vpix diode4 0 hawcol_pixel
+xphoto4 diode4 0 bench_photodiode
+xpixel5 col 0 vdda vpix diode5 0 hawcol_pixel
+xphoto5 diode5 0 bench_photodiode
+xpixel6 col 0 vdda vpix diode6 0 hawcol_pixel
+xphoto6 diode6 0 bench_photodiode
+xpixel7 col 0 vdda vpix diode7 0 hawcol_pixel
+xphoto7 diode7 0 bench_photodiode
+xpixel8 col 0 vdda vpix diode8 0 hawcol_pixel
+xphoto8 diode8 0 bench_photodiode
+xpixel9 col 0 vdda vpix diode9 0 hawcol_pixel
+xphoto9 diode9 0 bench_photodiode
+xpixel10 col 0 vdda vpix diode10 0 hawcol_pixel
+xphoto10 diode10 0 bench_photodiode
+xpixel11 col 0 vdda vpix diode11 0 hawcol_pixel
+xphoto11 diode11 0 bench_photodiode
+xpixel12 col 0 vdda vpix diode12 0 hawcol_pixel
+xphoto12 diode12 0 bench_photodiode
+xpixel13 col 0 vdda vpix diode13 0 hawcol_pixel
+xphoto13 diode13 0 bench_photodiode
+xpixel14 col 0 vdda vpix diode14 0 hawcol_pixel
+xphoto14 diode14 0 bench_photodiode
+xpixel15 col 0 vdda vpix diode15 0 hawcol_pixel
+xphoto15 diode15 0 bench_photodiode
+
+.control
+set num_threads=1
+save v(out) v(vccd)
+op
+let logic_high = v(vccd)
+set logic_high = $&logic_high
+setplot const
+
+* one fresh transient for each code, settled out at its end
+let codes = vector(32)
+let settled = vector(32)
+let n = 0
+while n < 32
+  let code = n
+  let bit = 0
+  let rest = code
+  foreach source vt0 vt1 vt2 vt3 vt4
+    let level = rest - 2*floor(rest/2)
+    let rest = floor(rest/2)
+    if level > 0.5
+      alter $source dc = $logic_high
+    else
+      alter $source dc = 0
+    end
+  end
+  set code_now = $&code
+  tran 10n 3u
+  let last = length(v(out))-1
+  let out_last = v(out)[last]
+  set out_now = $&out_last
+  setplot const
+  let settled[$code_now] = $out_now
+  let n = n+1
+end
+
+* offset shift from code 16, seen on out in the follower
+let shift = (settled-settled[16])*1000
+let shift0 = shift[0]
+let shift31 = shift[31]
+let lsb_mv = (shift0-shift31)/31
+let range_mv = shift0
+if -shift31 < range_mv
+  let range_mv = -shift31
+end
+let worst_step = 1e3
+let worst_dnl = 0
+let n = 1
+while n < 32
+  let step = shift[n-1]-shift[n]
+  if step < worst_step
+    let worst_step = step
+  end
+  if abs(step/lsb_mv-1) > worst_dnl
+    let worst_dnl = abs(step/lsb_mv-1)
+  end
+  let n = n+1
+end
+
+* a higher code must lower out, one step at a time
+if shift0 < 0
+  let range_mv = 0
+end
+if shift31 > 0
+  let range_mv = 0
+end
+if worst_step < 0
+  let range_mv = 0
+end
+let out16 = settled[16]
+echo "out at code 16: $&out16 V, smallest step $&worst_step mV, worst dnl $&worst_dnl lsb"
+echo "shift_code0_mv = $&shift0"
+echo "shift_code31_mv = $&shift31"
+echo "lsb_mv = $&lsb_mv"
+echo "range_mv = $&range_mv"
+.endc
+.end

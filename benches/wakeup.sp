@@ -1,0 +1,19 @@
+hawcol wake-up time from power-down to calibrated and ready
+.include $ROOT/benches/lib/rig_top.spice
+
+* wake at 1 us, held high
+vwake wake 0 pwl(0 0 1u 0 1.005u {vccd})
+xrig vdda vccd 0 vref_src vpix out vref wake ready clip strobe_reset strobe_sample
++ trim0 trim1 trim2 trim3 trim4 amp_rst cmp_clk cmp bench_column t0=100u tpix=4u
+
+.control
+set num_threads=1
+save v(vccd) v(wake) v(ready)
+tran 2n 22u
+let half = 0.5*v(vccd)[0]
+meas tran t_wake when v(wake)=half rise=1
+meas tran t_ready when v(ready)=half rise=1
+let wake_time = (t_ready - t_wake)*1e6
+echo "wake_us = $&wake_time"
+.endc
+.end

@@ -1,0 +1,50 @@
+"""Endpoint integral nonlinearity of the integrating ramp, charge in to voltage out."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hawcol import waveform
+
+LOW = 0.5
+HIGH = 1.3
+
+
+def endpoint_inl(time, charge, out, low=LOW, high=HIGH):
+    """Largest deviation from the line through the low and high crossings, in % of (high - low)."""
+    up_low = waveform.rising_edges(time, out, low)
+    up_high = waveform.rising_edges(time, out, high)
+    if len(up_low) == 0 or len(up_high) == 0:
+        raise waveform.WaveformError(f"the output does not cross {low} V and {high} V upwards")
+    t_low, t_high = up_low[0], up_high[-1]
+    if t_high <= t_low:
+        raise waveform.WaveformError("the high endpoint comes before the low one")
+    q_low, q_high = np.interp([t_low, t_high], time, charge)
+    if q_high <= q_low:
+        raise waveform.WaveformError("no charge flowed between the endpoints")
+    inside = (time > t_low) & (time < t_high)
+    line = low + (charge[inside] - q_low) * (high - low) / (q_high - q_low)
+    deviation = out[inside] - line
+    return float(np.max(np.abs(deviation)) / (high - low) * 100.0) if deviation.size else 0.0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--file", default="inl.txt")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    columns = waveform.read(folder / args.file, ["time", "out", "iph"])
+    time = columns["time"]
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (columns["iph"][1:] + columns["iph"][:-1]))])
+    print(f"inl_pct = {endpoint_inl(time, charge, columns['out']):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except waveform.WaveformError as error:
+        print(f"inl: {error}", file=sys.stderr)
+        sys.exit(1)

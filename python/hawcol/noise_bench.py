@@ -1,0 +1,160 @@
+"""Read noise of the column from two .noise runs (reset closed and reset open) plus reset kT/C."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hawcol import noise, waveform
+
+T_INT = 2e-6
+HOLD_RESISTOR = "100G"
+OP_TOLERANCE = 10e-3
+MEASURE_FREQUENCY = 10e3
+
+CIRCUIT = """\
+.include {root}/benches/lib/photodiode.spice
+.include {root}/cells/hawcol_core.spice
+.include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supplies and reference
+vvdd vdda 0 {{vdd}}
+vvref vref_src 0 dc 0.5 ac {vref_ac}
+rref vref_src vref 1k
+vvpix vpix 0 0.5
+
+* core, trim at zero code
+xcore vdda 0 0 vref col out amp_rst 0 0 0 0 vdda hawcol_core
+vrst amp_rst 0 {amp_rst}
+
+* column: wire, pixel 0 selected out of reset, the other 15 held in reset
+cwire col 0 0.2p
+xpix0 col sel_on 0 vpix diode0 0 hawcol_pixel
+xpd0 diode0 0 bench_photodiode
+vsel_on sel_on 0 {{vdd}}
+{pixels}
+* next stages: adc sampling capacitor and comparator
+xcadc out 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+xcomp vdda 0 0 0 out vref cmp_q hawcol_comp
+{extra}
+
+* ngspice's default gmin of 1 pS across every junction would swamp the 100 GOhm hold resistor
+.option gmin=1e-15
+"""
+
+
+def pixel_lines():
+    lines = []
+    for k in range(1, 16):
+        lines.append(f"xpix{k} col 0 vdda vpix diode{k} 0 hawcol_pixel")
+        lines.append(f"xpd{k} diode{k} 0 bench_photodiode")
+    return "\n".join(lines) + "\n"
+
+
+def deck(title, amp_rst, extra, control, vref_ac=0):
+    circuit = CIRCUIT.format(root=os.getcwd(), pdk=os.environ["PDK_ROOT"], amp_rst=amp_rst,
+                             vref_ac=vref_ac, pixels=pixel_lines(), extra=extra)
+    return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+            f"{circuit}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            f"{control}\n.endc\n.end\n")
+
+
+def run(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with log.open("w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=600)
+    output = log.read_text()
+    if result.returncode != 0 or "error" in output.lower().replace("errors: 0", ""):
+        raise RuntimeError(f"ngspice failed on {name}; see {log}")
+    return output
+
+
+def value(output, name):
+    for line in output.splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 2 and words[0].lower() == name:
+            return float(words[1])
+    raise RuntimeError(f"no value {name} in the ngspice output")
+
+
+def spectrum(path):
+    columns = waveform.read(path, ["frequency", "onoise_spectrum"])
+    return columns["frequency"], columns["onoise_spectrum"]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temp_k = noise.kelvin(float(os.environ["SIGNOFF_TEMP"]))
+    # the column's junctions leak up to a nanoampere at 125 C, which would rail the output across
+    # 100 GOhm; a 10 MOhm hold measures that leakage, and a noiseless DC source returns it to col
+    probe = run(folder, "leakage", deck(
+        "column leakage, reset open", "0", "rprobe col out 10meg noisy=0",
+        "op\nlet leakage = (v(out) - v(col))/10meg\nprint leakage"))
+    leakage = value(probe, "leakage")
+    hold = f"rhold col out {HOLD_RESISTOR} noisy=0\nileak 0 col dc {leakage:.6e}"
+    sweep = "dec 50 1 1g"
+
+    follower = run(folder, "follower", deck(
+        "read noise, reset closed", "{vdd}", "",
+        f"op\nprint v(out)\nlet reset_level = v(out)\nprint reset_level\n"
+        f"noise v(col) vvref {sweep}\nsetplot noise1\nwrdata follower.txt onoise_spectrum"))
+    reset_level = value(follower, "reset_level")
+
+    integrate = run(folder, "integration", deck(
+        "read noise, reset open", "0", hold,
+        f"op\nlet hold_level = v(out)\nprint hold_level\n"
+        f"noise v(out) vvref {sweep}\nsetplot noise1\nwrdata integration.txt onoise_spectrum"))
+    hold_level = value(integrate, "hold_level")
+
+    feedback = run(folder, "feedback_cap", deck(
+        "feedback capacitance, reset open", "0", hold + "\niinj 0 col dc 0 ac 1",
+        f"ac lin 1 {MEASURE_FREQUENCY} {MEASURE_FREQUENCY}\nlet cf = 1/(2*pi*{MEASURE_FREQUENCY}*mag(v(out)))\nprint cf"))
+    cf = value(feedback, "cf")
+
+    gain = run(folder, "noise_gain", deck(
+        "noise gain, reset open", "0", hold,
+        f"ac lin 1 {MEASURE_FREQUENCY} {MEASURE_FREQUENCY}\nlet gain = mag(v(out)/v(vref))\nprint gain",
+        vref_ac=1))
+    c_col = cf * (value(gain, "gain") - 1)
+
+    diode = run(folder, "diode_cap", deck(
+        "photodiode capacitance at 0.5 V", "{vdd}", "xpdm pdm 0 bench_photodiode\nvpdm pdm 0 dc 0.5 ac 1",
+        f"ac lin 1 1meg 1meg\nlet cpd = abs(imag(i(vpdm)))/(2*pi*1meg)\nprint cpd"))
+    c_pd = value(diode, "cpd")
+
+    op_error = abs(hold_level - reset_level)
+    print("hold resistor: rhold, 100 GOhm, noisy=0, across Cf, bench only")
+    print(f"leakage_pa = {leakage * 1e12:.2f}")
+    print(f"reset_level_v = {reset_level:.5f}")
+    print(f"hold_level_v = {hold_level:.5f}")
+    print(f"op_error_mv = {op_error * 1e3:.3f}")
+    print(f"cf_ff = {cf * 1e15:.3f}")
+    print(f"c_col_ff = {c_col * 1e15:.2f}")
+    print(f"c_pd_ff = {c_pd * 1e15:.3f}")
+    if op_error > OP_TOLERANCE:
+        raise RuntimeError(f"out holds {op_error * 1e3:.1f} mV from the reset level: no valid operating point")
+    if not (5e-15 < cf < 80e-15 and 50e-15 < c_col < 2e-12 and 5e-15 < c_pd < 80e-15):
+        raise RuntimeError("a measured capacitance is out of any sensible range")
+
+    q_reset = noise.frozen_charge_electrons(c_col, *spectrum(folder / "follower.txt"))
+    q_int = noise.integration_charge_electrons(cf, *spectrum(folder / "integration.txt"), T_INT)
+    ktcf = noise.ktc_electrons(temp_k, cf)
+    ktcpd = noise.ktc_electrons(temp_k, c_pd)
+    print(f"reset_e = {q_reset:.2f}")
+    print(f"integration_e = {q_int:.2f}")
+    print(f"ktc_cf_e = {ktcf:.2f}")
+    print(f"ktc_pd_e = {ktcpd:.2f}")
+    print(f"read_noise_e = {noise.quadrature(q_reset, q_int, ktcf, ktcpd):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, KeyError, ValueError, waveform.WaveformError, subprocess.TimeoutExpired) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)

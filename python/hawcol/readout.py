@@ -1,0 +1,84 @@
+"""Pixel readout errors: output change from the reset level against the charge delivered."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hawcol import waveform
+
+CF_NOMINAL = 20e-15
+
+
+def cumulative_charge(time, current):
+    return np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (current[1:] + current[:-1]))])
+
+
+def pixel_samples(columns):
+    """Reset level, sampled level and charge of each pixel window, window k reading pixel k.
+
+    The charge of pixel k is all that its metered photodiode delivered between the two strobes,
+    photocurrent and junction current alike.
+    """
+    time = columns["time"]
+    resets = waveform.rising_edges(time, columns["strobe_reset"], 0.5)
+    samples = waveform.rising_edges(time, columns["strobe_sample"], 0.5)
+    if len(resets) == 0 or len(resets) != len(samples):
+        raise waveform.WaveformError(f"{len(resets)} reset strobes against {len(samples)} sample strobes")
+    if np.any(samples <= resets):
+        raise waveform.WaveformError("a sample strobe comes before its reset strobe")
+    meters = [columns.get(f"iph{k}") for k in range(len(resets))]
+    if any(meter is None for meter in meters) or f"iph{len(resets)}" in columns:
+        raise waveform.WaveformError(f"{len(resets)} pixel windows need exactly the meters iph0 to iph{len(resets) - 1}")
+    charge = np.array([
+        np.diff(np.interp([reset, sample], time, cumulative_charge(time, meter)))[0]
+        for reset, sample, meter in zip(resets, samples, meters)])
+    reset_level = waveform.value_at(time, columns["out"], resets)
+    sampled = waveform.value_at(time, columns["out"], samples)
+    return reset_level, sampled, charge
+
+
+def frame_errors(reset_level, sampled, charge, cf=CF_NOMINAL):
+    """Error of each pixel against its charge over the nominal feedback capacitor (V)."""
+    return np.abs((sampled - reset_level) - charge / cf)
+
+
+def gain_scaled_errors(reset_level, sampled, charge):
+    """Error of each pixel against its charge scaled by the gain of the largest-charge pixel (V)."""
+    full = int(np.argmax(charge))
+    if charge[full] <= 0:
+        raise ValueError("no pixel received charge, so no gain can be measured")
+    gain = (sampled[full] - reset_level[full]) / charge[full]
+    return np.abs((sampled - reset_level) - gain * charge), gain
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["frame", "readout"])
+    parser.add_argument("--file", default="readout.txt")
+    parser.add_argument("--pixels", type=int, required=True)
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    columns = waveform.read(folder / args.file, ["time", "out", "strobe_reset", "strobe_sample"])
+    reset_level, sampled, charge = pixel_samples(columns)
+    if len(charge) != args.pixels:
+        raise waveform.WaveformError(f"{len(charge)} pixels read, {args.pixels} expected")
+    if args.mode == "frame":
+        errors = frame_errors(reset_level, sampled, charge)
+    else:
+        errors, gain = gain_scaled_errors(reset_level, sampled, charge)
+        print(f"gain_mv_per_fc = {gain * 1e-15 * 1e3:.4f}")
+    for index, (error, q) in enumerate(zip(errors, charge)):
+        print(f"pixel{index}_charge_fc = {q * 1e15:.3f}")
+        print(f"pixel{index}_error_mv = {error * 1e3:.3f}")
+    print(f"worst_error_mv = {np.max(errors) * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (waveform.WaveformError, ValueError) as error:
+        print(f"readout: {error}", file=sys.stderr)
+        sys.exit(1)

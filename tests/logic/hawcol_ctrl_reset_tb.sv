@@ -1,0 +1,81 @@
+`timescale 1ns / 1ps
+
+module hawcol_ctrl_reset_tb;
+
+  localparam real Period = 100.0;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'bx;
+  logic wake = 1'b0;
+  logic rst_in = 1'bx;
+  logic cmp = 1'bx;
+  logic pd, amp_rst, cmp_clk, swap, ready, clip;
+  logic [4:0] trim;
+
+  hawcol_ctrl dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .wake(wake),
+      .rst_in(rst_in),
+      .cmp(cmp),
+      .pd(pd),
+      .amp_rst(amp_rst),
+      .cmp_clk(cmp_clk),
+      .swap(swap),
+      .trim(trim),
+      .ready(ready),
+      .clip(clip)
+  );
+
+  int unknown_outputs = 0;
+  int cycles = 0;
+
+  function automatic int unknown_bits(input logic [10:0] outputs);
+    int count = 0;
+    foreach (outputs[i]) if ($isunknown(outputs[i])) count++;
+    return count;
+  endfunction
+
+  task automatic count_unknown();
+    unknown_outputs += unknown_bits({pd, amp_rst, cmp_clk, swap, trim, ready, clip});
+    cycles++;
+  endtask
+
+  // the clock starts only after reset is asserted, so no edge runs on unknown state;
+  // cmp and rst_in stay unknown until needed, as an unclocked comparator and an idle imager leave them
+  initial begin
+    #(10) rst_n = 1'b0;
+    #(1) count_unknown();
+    #(200) rst_n = 1'b1;
+    repeat (40) begin
+      #(Period / 2) clk = 1'b1;
+      #(Period / 2) clk = 1'b0;
+      count_unknown();
+    end
+
+    // a wake-up, then reset in the middle of the search
+    cmp = 1'b0;
+    rst_in = 1'b0;
+    wake = 1'b1;
+    repeat (45) begin
+      #(Period / 2) clk = 1'b1;
+      #(Period / 2) clk = 1'b0;
+    end
+    #(13) rst_n = 1'b0;
+    #(1) count_unknown();
+    wake = 1'b0;
+    cmp = 1'bx;
+    rst_in = 1'bx;
+    #(30) rst_n = 1'b1;
+    repeat (40) begin
+      #(Period / 2) clk = 1'b1;
+      #(Period / 2) clk = 1'b0;
+      count_unknown();
+    end
+
+    $display("cycles = %0d", cycles);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule

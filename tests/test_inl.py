@@ -1,0 +1,42 @@
+import numpy as np
+import pytest
+
+from hawcol import inl, waveform
+
+
+def ramp(bow):
+    time = np.linspace(0, 4e-6, 4001)
+    charge = 5e-9 * time
+    x = charge / charge[-1]
+    out = 0.45 + 0.9 * x + bow * 4 * x * (1 - x)
+    return time, charge, out
+
+
+def test_straight_ramp_has_no_inl():
+    assert inl.endpoint_inl(*ramp(0.0)) < 1e-6
+
+
+@pytest.mark.parametrize("bow", [4e-3, -4e-3])
+def test_bow_of_either_sign(bow):
+    # a parabola of peak bow over the full ramp; endpoints at 0.5 and 1.3 V cut it near its top
+    time, charge, out = ramp(bow)
+    found = inl.endpoint_inl(time, charge, out)
+    assert 0.2 < found < abs(bow) / 0.8 * 100
+    assert found == pytest.approx(abs(bow) * 0.79 / 0.8 * 100, rel=0.03)
+
+
+def test_gain_does_not_count():
+    time, charge, out = ramp(0.0)
+    assert inl.endpoint_inl(time, 2 * charge, out) < 1e-6
+
+
+def test_ramp_short_of_the_high_endpoint_fails():
+    time, charge, out = ramp(0.0)
+    with pytest.raises(waveform.WaveformError):
+        inl.endpoint_inl(time, charge, np.minimum(out, 1.2))
+
+
+def test_no_charge_fails():
+    time, charge, out = ramp(0.0)
+    with pytest.raises(waveform.WaveformError):
+        inl.endpoint_inl(time, np.zeros_like(charge), out)
