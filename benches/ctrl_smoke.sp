@@ -2,7 +2,7 @@ hawcol trim logic through d_cosim, one wake-up against a fixed offset
 .include $ROOT/benches/lib/ctrl_cosim.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* offsets of the stand-in amplifier and comparator; expected code 22 (10110), 13 if the bus is reversed
+* stand-in offsets, expected code 22 (10110), or 13 with the bus reversed
 .param vos_amp=12.3m vos_cmp=3m lsb=2m
 .csparam vos_amp={vos_amp}
 .csparam vos_cmp={vos_cmp}

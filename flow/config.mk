@@ -6,7 +6,7 @@ export VERILOG_FILES = $(HAWCOL_ROOT)/rtl/hawcol_ctrl.sv
 export SDC_FILE = $(HAWCOL_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# logic supply 1.62 to 1.98 V over -40 to 125 C
+# slowest and fastest corners of a 1.62 to 1.98 V supply over -40 to 125 C
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib

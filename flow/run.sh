@@ -17,7 +17,7 @@ if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOM
     exit 1
 fi
 
-# figures from the flow's own reports after routing; slacks are the worst over both corners
+# figures from the flow's own reports after routing, slacks the worst of both corners
 python3 - "$work" <<'PY'
 import json, pathlib, re, sys
 

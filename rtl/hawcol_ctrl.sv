@@ -69,7 +69,7 @@ module hawcol_ctrl (
       ready <= 1'b0;
       clip <= 1'b0;
     end else if (!wake_sync[1]) begin
-      // power-down, or a wake-up aborted in any phase; trim keeps its code
+      // power-down or an aborted wake-up, trim held
       state <= Off;
       count <= '0;
       slot <= '0;

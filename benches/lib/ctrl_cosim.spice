@@ -12,7 +12,7 @@ actrl [clk_d rst_n_d wake_d rst_in_d cmp_d]
 + [pd_d amp_rst_d cmp_clk_d swap_d trim4_d trim3_d trim2_d trim1_d trim0_d ready_d clip_d] ctrl_logic
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hawcol_ctrl.vvp"]
 
-* 3 ns edges; kit buffers downstream set the edges that the analog pins see
+* 3 ns edges, sharpened by the kit buffers downstream
 aout [pd_d amp_rst_d cmp_clk_d swap_d trim0_d trim1_d trim2_d trim3_d trim4_d ready_d clip_d]
 + [%vd(pd vss) %vd(amp_rst vss) %vd(cmp_clk vss) %vd(swap vss) %vd(trim0 vss) %vd(trim1 vss)
 + %vd(trim2 vss) %vd(trim3 vss) %vd(trim4 vss) %vd(ready vss) %vd(clip vss)] ctrl_out

@@ -41,8 +41,8 @@ module hawcol_ctrl_reset_tb;
     cycles++;
   endtask
 
-  // the clock starts only after reset is asserted, so no edge runs on unknown state;
-  // cmp and rst_in stay unknown until needed, as an unclocked comparator and an idle imager leave them
+  // the clock starts only after reset is asserted, as at power-on. cmp and rst_in stay unknown
+  // until a wake-up needs them, as an unclocked comparator and an idle imager leave them.
   initial begin
     #(10) rst_n = 1'b0;
     #(1) count_unknown();

@@ -90,7 +90,11 @@ module hawcol_ctrl_tb;
 
   always @(trim) trim_changed = $realtime;
   always @(swap) swap_changed = $realtime;
-  always @(negedge pd) pd_fell = $realtime;
+  int pd_falls = 0;
+  always @(negedge pd) begin
+    pd_fell = $realtime;
+    if (rst_n) pd_falls++;
+  end
   always @(posedge ready) ready_rises++;
 
   always @(posedge cmp_clk) begin
@@ -193,12 +197,15 @@ module hawcol_ctrl_tb;
     if (clip !== clip_held) fail("clip changed in power-down");
   endtask
 
-  // wake falls after a given number of clocks; ready must never rise
-  task automatic aborted_wakeup(input real high_clocks, input string phase);
+  // wake falls after a given number of clocks; ready must never rise,
+  // and the comparisons made before the abort show which phase it hit
+  task automatic aborted_wakeup(input real high_clocks, input int fewest, input int most, input string phase);
     realtime raised;
-    int rises;
+    int rises, strobes_before, falls_before;
     logic [4:0] trim_at_abort;
     rises = ready_rises;
+    falls_before = pd_falls;
+    strobes_before = strobes;
     raise_wake(raised);
     #(high_clocks * Period);
     wake = 1'b0;
@@ -209,6 +216,9 @@ module hawcol_ctrl_tb;
     repeat (20) @(posedge clk);
     if (trim !== trim_at_abort) fail({"trim moved after an abort in ", phase});
     if (ready_rises != rises) fail({"ready rose in an abort in ", phase});
+    if (high_clocks >= 1.0 && pd_falls == falls_before) fail({"pd not released in ", phase});
+    if (strobes - strobes_before < fewest || strobes - strobes_before > most)
+      fail($sformatf("abort in %s after %0d comparisons", phase, strobes - strobes_before));
   endtask
 
   real amplifier_cases[] = '{0.3, 5.1, -5.1, 13.7, -13.7, 25.3, -25.3, 29.1, -31.1, 31.5, -32.9, 45.0, -45.0};
@@ -227,19 +237,19 @@ module hawcol_ctrl_tb;
     end
 
     // wake lowered in every phase, then woken again
-    aborted_wakeup(1.0, "sync");
+    aborted_wakeup(1.0, 0, 0, "sync");
     full_wakeup(9.7, 4.1);
     sleep(5);
-    aborted_wakeup(10.0, "settle");
+    aborted_wakeup(10.0, 0, 0, "settle");
     full_wakeup(-9.7, -4.1);
     sleep(5);
-    aborted_wakeup(40.0, "pass 1");
+    aborted_wakeup(40.0, 1, 4, "pass 1");
     full_wakeup(21.3, -6.2);
     sleep(5);
-    aborted_wakeup(65.0, "pass 2");
+    aborted_wakeup(65.0, 6, 9, "pass 2");
     full_wakeup(-21.3, 6.2);
     sleep(5);
-    aborted_wakeup(82.0, "average");
+    aborted_wakeup(82.0, 10, 10, "average");
     full_wakeup(3.3, 9.9);
     sleep(5);
 
@@ -247,7 +257,7 @@ module hawcol_ctrl_tb;
     full_wakeup(50.0, 0.0);
     if (!clip) fail("clip not set");
     sleep(5);
-    aborted_wakeup(40.0, "pass 1 after clip");
+    aborted_wakeup(40.0, 1, 4, "pass 1 after clip");
     full_wakeup(1.1, 0.0);
     if (clip) fail("clip not cleared");
 
@@ -269,9 +279,9 @@ module hawcol_ctrl_tb;
     sleep(5);
 
     // short wake pulses give short aborted wake-ups
-    aborted_wakeup(0.3, "a 30 ns pulse");
-    aborted_wakeup(1.0, "a 100 ns pulse");
-    aborted_wakeup(2.5, "a 250 ns pulse");
+    aborted_wakeup(0.3, 0, 0, "a 30 ns pulse");
+    aborted_wakeup(1.0, 0, 0, "a 100 ns pulse");
+    aborted_wakeup(2.5, 0, 0, "a 250 ns pulse");
     full_wakeup(-3.3, -9.9);
     sleep(5);
 
