@@ -1,9 +1,6 @@
 """Endpoint integral nonlinearity of the integrating ramp, charge in to voltage out."""
 
 import argparse
-import os
-import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -35,7 +32,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--file", default="inl.txt")
     args = parser.parse_args(argv)
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = waveform.run_folder()
     columns = waveform.read(folder / args.file, ["time", "out", "iph"])
     time = columns["time"]
     charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (columns["iph"][1:] + columns["iph"][:-1]))])
@@ -43,8 +40,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except waveform.WaveformError as error:
-        print(f"inl: {error}", file=sys.stderr)
-        sys.exit(1)
+    waveform.command(main, "inl")

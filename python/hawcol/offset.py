@@ -1,9 +1,6 @@
 """Reset-level offset before and after the wake-up calibration."""
 
 import argparse
-import os
-import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -34,7 +31,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--file", default="calibration.txt")
     args = parser.parse_args(argv)
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = waveform.run_folder()
     columns = waveform.read(folder / args.file, ["time", "out", "vref", "cmp_clk", "ready"])
     before, after = offsets(columns)
     print(f"before_mv = {abs(before) * 1e3:.3f}")
@@ -44,8 +41,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except waveform.WaveformError as error:
-        print(f"offset: {error}", file=sys.stderr)
-        sys.exit(1)
+    waveform.command(main, "offset")

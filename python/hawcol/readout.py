@@ -1,9 +1,6 @@
 """Pixel readout errors: output change from the reset level against the charge delivered."""
 
 import argparse
-import os
-import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -60,7 +57,7 @@ def main(argv=None):
     parser.add_argument("--file", default="readout.txt")
     parser.add_argument("--pixels", type=int, required=True)
     args = parser.parse_args(argv)
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = waveform.run_folder()
     columns = waveform.read(folder / args.file, ["time", "out", "strobe_reset", "strobe_sample"])
     reset_level, sampled, charge = pixel_samples(columns)
     if len(charge) != args.pixels:
@@ -77,8 +74,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (waveform.WaveformError, ValueError) as error:
-        print(f"readout: {error}", file=sys.stderr)
-        sys.exit(1)
+    waveform.command(main, "readout")

@@ -1,9 +1,6 @@
 """Settling time of a pixel readout to within a tolerance of its final value."""
 
 import argparse
-import os
-import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -47,7 +44,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--file", default="settling.txt")
     args = parser.parse_args(argv)
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = waveform.run_folder()
     columns = waveform.read(folder / args.file, ["time", "out", "sel_drv"])
     time = columns["time"]
     edges = waveform.rising_edges(time, columns["sel_drv"], 0.5 * np.max(columns["sel_drv"]))
@@ -61,8 +58,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except waveform.WaveformError as error:
-        print(f"settling: {error}", file=sys.stderr)
-        sys.exit(1)
+    waveform.command(main, "settling")

@@ -1,5 +1,7 @@
 """Waveform files written by ngspice's wrdata with wr_singlescale and wr_vecnames."""
 
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -64,3 +66,17 @@ def mean_over(time, signal, start, stop):
     grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
     values = np.interp(grid, time, signal)
     return np.trapezoid(values, grid) / (stop - start)
+
+
+def run_folder():
+    """The folder of the simulation run: signoff's run folder, or the current one."""
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def command(main, name, errors=(WaveformError, ValueError)):
+    """Run a measurement's main, and exit non-zero with one line on stderr if it can't measure."""
+    try:
+        main()
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
