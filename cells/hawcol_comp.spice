@@ -37,11 +37,11 @@ xreleasep resetgate delayline vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.5
 xreleasen resetgate delayline vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail switch
-* standard vt, l 0.5 um, sets the clk-low leakage
-xtail tail clkb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* w 1 um l 1 um, low pair overdrive for gain before the latch
+xtail tail clkb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
-* 9 um2 each, 10 mV 3-sigma offset
+* 9 um2 each, about 15 mV 3-sigma by the kit mismatch model; the chopped search cancels it
 xinputpositive drainpositive gatepositive tail vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xinputnegative drainnegative gatenegative tail vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 

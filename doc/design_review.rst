@@ -46,6 +46,8 @@ covers it.
      - Serious
      - Comparator offset budgeted at 10 mV (3 sigma), trim range aimed at 30 mV at slow_cold, one
        fixed DAC unit so code 16 is zero trim, and a ``clip`` flag for an end code in either pass.
+       The built comparator pair (9 um² each) reaches about 15 mV at 3 sigma by the kit's mismatch
+       model, over its budget. Each pass still stays inside the 31 mV trim range at slow_cold.
      - ``trim`` and ``calibration`` benches; the logic bench drives both end codes
    * - R5
      - Exchanging the comparator inputs does not cancel kickback when the two inputs see different

@@ -16,4 +16,12 @@ The default reltol of 1e-3 allows 0.5 mV of error on a 0.5 V input. At that tole
 
 ## Leakage at fast_hot
 
-At ff, 1.98 V and 125 C with the gate at the source, a 1 um pfet_01v8 at l 0.15 um and a 1 um pfet_01v8_lvt at l 0.5 um each leak about 206 nA. The same pfet_01v8 at l 0.3 um leaks 0.02 nA, and an nfet_01v8 at l 0.15 um leaks 0.4 nA against 0.04 nA at l 0.3 um. Every device that is off between vdda and vss with clk low has l 0.3 um or more and standard threshold voltage. The lvt input pair sits in series with the standard-vt tail switch (l 0.5 um). The cell leaks 0.66 nA at fast_hot with clk low.
+At ff, 1.98 V and 125 C with the gate at the source, a 1 um pfet_01v8 at l 0.15 um and a 1 um pfet_01v8_lvt at l 0.5 um each leak about 206 nA. The same pfet_01v8 at l 0.3 um leaks 0.02 nA, and an nfet_01v8 at l 0.15 um leaks 0.4 nA against 0.04 nA at l 0.3 um. Every device that is off between vdda and vss with clk low has l 0.3 um or more and standard threshold voltage. The lvt input pair sits in series with the standard-vt tail switch (l 1 um). The cell leaks 0.66 nA at fast_hot with clk low.
+
+## Chopped calibration wrong at slow_cold under mismatch
+
+With mismatch, the wake-up calibration left up to 14.3 mV of residual offset at slow_cold (sample 17; sample 27 at -8.4 mV) and 5 to 7 mV at fast_hot (samples 15, 20, 26 and 29). Sample 17 has 12.8 mV of vt mismatch in the input pair. A slow staircase on the comparator alone, with that sample's mismatch, gives a clean node-tied offset of -13 mV that the swap cancels. Inside the calibration deck, which runs at the default reltol of 1e-3, the gate difference that sets the threshold came out near -1 mV with swap low and near -27 mV with swap high. The same deck at reltol 1e-4 puts both thresholds at -13 mV and calibrates to 0.19 mV. The staircase alone also moves its swap-high threshold by 6 mV when only the time step changes. So the comparator state did not differ between the two swap settings. The decision was so weak that integration error decided it, and that error does not reverse with the swap.
+
+The cause was the tail switch (w 4 um, l 0.5 um). It held the tail at 1.51 V, so the input pair ran at 1.0 V source-gate with a large overdrive. At reset release the drains slewed to within 0.2 V of the tail in about 1 ns. The pair left saturation before the latch pfets conducted, and only 1 mV of drain difference built up for each millivolt of input. A w 1 um, l 1 um tail switch holds the tail at 1.39 V and cuts the current. The drains now integrate the input for about 3 ns while the pair is in saturation. Both swap settings then follow the same trajectory and the same -11 mV threshold, even at the coarser time step.
+
+After the change, the calibration residuals are 0.19 mV (slow_cold 17), 0.20 mV (slow_cold 27), 0.24 mV (fast_hot 15), 0.61 mV (fast_hot 20), 1.39 mV (fast_hot 26) and 1.45 mV (fast_hot 29). The comparator bench still makes no wrong decisions. The latch resolves in 16.3 ns at tt, 30.9 ns at slow_cold and 11.2 ns at fast_hot, where it was 13.5, 27.2 and 9.1 ns. Leakage at fast_hot is 0.64 nA.
