@@ -28,7 +28,7 @@ Every figure below comes from one `signoff run signoff/hawcol.toml` of this revi
 |---|---|---|---|---|---|
 | read noise (e rms) | 180 max | 539 | 452 | 660 | open |
 | read noise, stretch (e rms) | 120 max, tt | 539 | | | stretch, missed |
-| residual offset after calibration, 30 mismatch samples (mV) | 6 max | 4.0 | 14.3 | 7.3 | open |
+| residual offset after calibration, 30 mismatch samples (mV) | 6 max | 2.5 | 1.7 | 4.0 | met |
 | offset before trim, 30 mismatch samples (mV) | reported | 4.4 | 4.4 | 4.7 | |
 | trim range (mV) | 24 min | 37.2 | 31.2 | 48.8 | met |
 | comparator wrong decisions | 0 max | 0 | 0 | 0 | met |
@@ -59,7 +59,7 @@ make frame      # builds the trim logic and runs the 16-pixel frame at tt
 make test       # pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what these use and calls `make test`. A whole `signoff run` takes about 10 minutes on 8 cores. One bench at one corner runs with `make sim BENCH=readout CORNER=fast_hot`.
+`.ci/run` installs what these use and calls `make test`. On this 8-core machine `.ci/run` took 513 s on a clean clone, nearly all of it the `signoff run`. One bench at one corner runs with `make sim BENCH=readout CORNER=fast_hot`.
 
 ## Operation
 
@@ -100,7 +100,7 @@ These come from the `trim` bench of the same run, on the schematic.
 
 ## Read noise
 
-The read noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. The `noise` bench runs the follower (reset closed) and the integrator (reset open, pixel 0 selected, a noiseless 100 GOhm resistor across Cf holding the operating point) and adds four terms in quadrature: the column noise frozen when the reset opens (C_col times the follower's integrated column noise), the output noise that accrues during the 2 us read, and the kT/C charges of Cf and of the photodiode. At tt the terms are 469, 254, 57 and 57 e. The frozen reset noise dominates and by itself exceeds the 180 e limit at every corner, as the second review of the plan predicted (doc/design_review.rst, R8). The row stays open.
+The read noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. The `noise` bench runs the follower (reset closed) and the integrator (reset open, pixel 0 selected, a noiseless 100 GOhm resistor across Cf holding the operating point) and adds four terms in quadrature: the column noise frozen when the reset opens (C_col times the follower's integrated column noise), the output noise that accrues during the 2 us read, and the kT/C charges of Cf and of the photodiode. At tt the terms are 469, 254, 57 and 57 e, with C_col measured at 415 fF. The frozen reset noise dominates and by itself exceeds the 180 e limit at every corner, as the second review of the plan predicted (doc/design_review.rst, R8). The row stays open.
 
 ## Repository
 
