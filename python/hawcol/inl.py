@@ -32,11 +32,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--file", default="inl.txt")
     args = parser.parse_args(argv)
-    folder = waveform.run_folder()
-    columns = waveform.read(folder / args.file, ["time", "out", "iph"])
-    time = columns["time"]
-    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (columns["iph"][1:] + columns["iph"][:-1]))])
-    print(f"inl_pct = {endpoint_inl(time, charge, columns['out']):.4f}")
+    columns = waveform.read_run(args.file, ["time", "out", "iph"])
+    charge = waveform.running_integral(columns["time"], columns["iph"])
+    print(f"inl_pct = {endpoint_inl(columns['time'], charge, columns['out']):.4f}")
 
 
 if __name__ == "__main__":

@@ -9,10 +9,6 @@ from hawcol import waveform
 CF_NOMINAL = 20e-15
 
 
-def cumulative_charge(time, current):
-    return np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (current[1:] + current[:-1]))])
-
-
 def pixel_samples(columns):
     """Reset level, sampled level and charge of each pixel window, window k reading pixel k.
 
@@ -30,7 +26,7 @@ def pixel_samples(columns):
     if any(meter is None for meter in meters) or f"iph{len(resets)}" in columns:
         raise waveform.WaveformError(f"{len(resets)} pixel windows need exactly the meters iph0 to iph{len(resets) - 1}")
     charge = np.array([
-        np.diff(np.interp([reset, sample], time, cumulative_charge(time, meter)))[0]
+        np.diff(np.interp([reset, sample], time, waveform.running_integral(time, meter)))[0]
         for reset, sample, meter in zip(resets, samples, meters)])
     reset_level = waveform.value_at(time, columns["out"], resets)
     sampled = waveform.value_at(time, columns["out"], samples)
@@ -57,8 +53,7 @@ def main(argv=None):
     parser.add_argument("--file", default="readout.txt")
     parser.add_argument("--pixels", type=int, required=True)
     args = parser.parse_args(argv)
-    folder = waveform.run_folder()
-    columns = waveform.read(folder / args.file, ["time", "out", "strobe_reset", "strobe_sample"])
+    columns = waveform.read_run(args.file, ["time", "out", "strobe_reset", "strobe_sample"])
     reset_level, sampled, charge = pixel_samples(columns)
     if len(charge) != args.pixels:
         raise waveform.WaveformError(f"{len(charge)} pixels read, {args.pixels} expected")

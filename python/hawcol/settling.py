@@ -44,8 +44,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--file", default="settling.txt")
     args = parser.parse_args(argv)
-    folder = waveform.run_folder()
-    columns = waveform.read(folder / args.file, ["time", "out", "sel_drv"])
+    columns = waveform.read_run(args.file, ["time", "out", "sel_drv"])
     time = columns["time"]
     edges = waveform.rising_edges(time, columns["sel_drv"], 0.5 * np.max(columns["sel_drv"]))
     if len(edges) != 1:

@@ -38,6 +38,16 @@ def read(path, needed=()):
     return columns
 
 
+def read_run(name, needed=()):
+    """A waveform file in the folder of the simulation run."""
+    return read(run_folder() / name, needed)
+
+
+def running_integral(time, signal):
+    """Integral of signal from the first sample to each sample, by the trapezoid rule."""
+    return np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (signal[1:] + signal[:-1]))])
+
+
 def rising_edges(time, signal, threshold):
     """Times at which signal crosses threshold upwards, interpolated."""
     above = signal > threshold

@@ -12,20 +12,8 @@ module hawcol_ctrl_reset_tb;
   logic pd, amp_rst, cmp_clk, swap, ready, clip;
   logic [4:0] trim;
 
-  hawcol_ctrl dut (
-      .clk(clk),
-      .rst_n(rst_n),
-      .wake(wake),
-      .rst_in(rst_in),
-      .cmp(cmp),
-      .pd(pd),
-      .amp_rst(amp_rst),
-      .cmp_clk(cmp_clk),
-      .swap(swap),
-      .trim(trim),
-      .ready(ready),
-      .clip(clip)
-  );
+  // every port connects to the signal of its own name
+  hawcol_ctrl dut (.*);
 
   int unknown_outputs = 0;
   int cycles = 0;
