@@ -59,7 +59,7 @@ make frame      # builds the trim logic and runs the 16-pixel frame at tt
 make test       # pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what these use and calls `make test`. On this 8-core machine `.ci/run` took 513 s on a clean clone, nearly all of it the `signoff run`. One bench at one corner runs with `make sim BENCH=readout CORNER=fast_hot`.
+`.ci/run` installs what these use and calls `make test`. On this 8-core machine `.ci/run` took 513 s and 531 s in two runs on a clean clone, nearly all of it the `signoff run`. One bench at one corner runs with `make sim BENCH=readout CORNER=fast_hot`.
 
 ## Operation
 
