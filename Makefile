@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN := signoff/hawcol.toml
 
-.PHONY: all rtl rig test signoff frame sim clean
+.PHONY: all rtl rig test signoff frame sim crossings clean
 
 all: rtl
 
@@ -27,6 +27,9 @@ frame: rtl
 
 sim: rtl
 	signoff sim $(MAIN) $(BENCH) --corner $(or $(CORNER),tt)
+
+crossings: rtl
+	$(PYTHON) benches/crossings/run.py
 
 clean:
 	rm -rf build spec
