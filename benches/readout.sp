@@ -1,25 +1,27 @@
 hawcol four-pixel readout in direct integration after wake-up calibration
 .include $ROOT/benches/lib/rig_top.spice
 
-* wake at 1 us; pixels at full scale (16 fC, 0.8 V), dark, half and quarter scale
+* wake at 1 us; pixel windows of 3 us from 11 us
+* pixels at full scale, dark, half and quarter of the full-scale photocurrent
 vwake wake 0 pwl(0 0 1u 0 1.005u {vccd})
 xrig vdda vccd 0 vref_src vpix out vref wake ready clip strobe_reset strobe_sample
-+ trim0 trim1 trim2 trim3 trim4 amp_rst cmp_clk cmp bench_column t0=11u tpix=4u
-+ iph0=7.92n iph1=0 iph2=3.96n iph3=1.98n
++ trim0 trim1 trim2 trim3 trim4 amp_rst cmp_clk cmp bench_column t0=11u
++ light0=1 light1=0 light2=0.5 light3=0.25
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(strobe_reset) v(strobe_sample) i(v.xrig.vmeter0) i(v.xrig.vmeter1) i(v.xrig.vmeter2) i(v.xrig.vmeter3)
-tran 2n 27u
+save v(out) v(vccd) v(xrig.xcol.amp_rst_a) v(strobe_reset) v(strobe_sample) i(v.xrig.vmeter0) i(v.xrig.vmeter1) i(v.xrig.vmeter2) i(v.xrig.vmeter3)
+tran 2n 23u
 let iph0 = i(v.xrig.vmeter0)
 let iph1 = i(v.xrig.vmeter1)
 let iph2 = i(v.xrig.vmeter2)
 let iph3 = i(v.xrig.vmeter3)
 let out = v(out)
+let amp_rst = v(xrig.xcol.amp_rst_a)/v(vccd)
 let strobe_reset = v(strobe_reset)
 let strobe_sample = v(strobe_sample)
-wrdata readout.txt out strobe_reset strobe_sample iph0 iph1 iph2 iph3
+wrdata readout.txt out amp_rst strobe_reset strobe_sample iph0 iph1 iph2 iph3
 .endc
 .end
