@@ -1,7 +1,7 @@
 hawcol four-pixel readout in direct integration after wake-up calibration
 .include $ROOT/benches/lib/rig_top.spice
 
-* wake at 1 us; pixel windows of 3 us from 11 us
+* wake at 1 us; pixel windows of 3.2 us from 11 us
 * pixels at full scale, dark, half and quarter of the full-scale photocurrent
 vwake wake 0 pwl(0 0 1u 0 1.005u {vccd})
 xrig vdda vccd 0 vref_src vpix out vref wake ready clip strobe_reset strobe_sample
@@ -13,7 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vccd) v(xrig.xcol.amp_rst_a) v(strobe_reset) v(strobe_sample) i(v.xrig.vmeter0) i(v.xrig.vmeter1) i(v.xrig.vmeter2) i(v.xrig.vmeter3)
-tran 2n 23u
+tran 2n 23.8u
 let iph0 = i(v.xrig.vmeter0)
 let iph1 = i(v.xrig.vmeter1)
 let iph2 = i(v.xrig.vmeter2)

@@ -11,7 +11,7 @@ SIGNAL_STROBE = RESET_STROBE + timing.T_CDS
 
 
 def column(tmp_path, charges, cf=20e-15, reset=0.5, pedestal=0.0, reset_strobe=RESET_STROBE,
-           signal_strobe=SIGNAL_STROBE, rise=SIGNAL_STROBE + 0.1e-6):
+           signal_strobe=SIGNAL_STROBE, rise=SIGNAL_STROBE + 0.1e-6, bows=None):
     """Steady light from 0.4 us into each window until after its signal strobe, its charge counted between the strobes."""
     time = np.arange(0, PERIOD * len(charges), 1e-9)
     meters = {f"iph{k}": np.zeros_like(time) for k in range(len(charges))}
@@ -28,6 +28,10 @@ def column(tmp_path, charges, cf=20e-15, reset=0.5, pedestal=0.0, reset_strobe=R
         amp_rst[held] = 0.0
         ramp = np.clip(time - start - RELEASE, 0, None) * current / cf
         out[held] = reset + pedestal + ramp[held]
+        if bows is not None:
+            # an error that builds up between the samples
+            late = held & (time >= start + reset_strobe + 0.5e-6)
+            out[late] += bows[k]
     starts = np.arange(len(charges)) * PERIOD
     return waveforms.write(tmp_path / "readout.txt", time=time, out=out, amp_rst=amp_rst, **meters,
                            strobe_reset=waveforms.pulses(time, starts + reset_strobe, 20e-9),
@@ -76,6 +80,17 @@ def test_gain_scaled_error_of_a_bowed_pixel():
         errors, gain = readout.gain_scaled_errors(reset_level, sampled, charge)
         assert gain == pytest.approx(0.64 / 16e-15)
         np.testing.assert_allclose(errors, np.array([0, 5e-3, 0])[order], atol=1e-9)
+
+
+def test_worst_error_in_either_order(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for charges, bows in (([16e-15, 0, 8e-15, 4e-15], [0, 2e-3, 5e-3, 0]),
+                          ([4e-15, 8e-15, 0, 16e-15], [0, 5e-3, 2e-3, 0])):
+        column(tmp_path, charges, bows=bows)
+        readout.main(["readout", "--pixels", "4"])
+        figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(figures["worst_error_mv"]) == pytest.approx(5.0, abs=0.05)
+        assert float(figures["gain_mv_per_fc"]) == pytest.approx(50.0, abs=0.05)
 
 
 def test_early_reset_strobe_fails(tmp_path):
