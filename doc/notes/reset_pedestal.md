@@ -20,7 +20,7 @@ The pedestal is the step of `out` at the release in a dark read, with a line fit
 | `pedestal_settle_mv` (reset sample against the settled ramp) | 0.006 | 0.016 | 0.079 |
 | `settle_tau_ns` (integrator time constant) | 159 | 162 | 158 |
 
-In the readout bench at tt, where `amp_rst` comes from the trim logic through its bridge, the dark pixel's reset sample lies 0.7 mV below the follower level.
+In the frame bench at tt, where `amp_rst` comes from the trim logic through its bridge, the same measure gives -0.94 mV on every dark pixel, against +12.8 mV before the change.
 
 ## Read timing
 
