@@ -51,15 +51,16 @@ def test_early_reset_closing_fails():
         injection.read_samples(time, np.full_like(time, 0.5), amp_rst, t_pre=0.4e-6, t_cds=1e-6)
 
 
-def test_time_constant_from_the_missed_part():
-    # the reset sample misses exp(-0.6 / 0.15) of the shift
-    signal_shift = 0.1
-    reset_shift = signal_shift * (1 - np.exp(-4))
-    assert injection.time_constant(reset_shift, signal_shift, t_pre=0.6e-6) == pytest.approx(150e-9, rel=1e-6)
+def test_time_constant_from_the_injected_step():
+    time = np.arange(0, 6e-6, 1e-9)
+    out = np.full_like(time, 0.5)
+    for release, shift in ((1e-6, 0.0), (3.5e-6, 0.09)):
+        after = time >= release
+        out[after] = 0.5 + settling(time[after] - release, 1e-3 + shift, 2e4, 150e-9)
+    assert injection.time_constant(time, out, 1e-6, 3.5e-6, t_pre=0.6e-6, t_cds=1e-6) == pytest.approx(150e-9, rel=0.01)
+    assert injection.time_constant(time, 1 - out, 1e-6, 3.5e-6, t_pre=0.6e-6, t_cds=1e-6) == pytest.approx(150e-9, rel=0.01)
     with pytest.raises(ValueError):
-        injection.time_constant(0.11, 0.1)
-    with pytest.raises(ValueError):
-        injection.time_constant(-0.01, 0.1)
+        injection.time_constant(time, np.full_like(time, 0.5), 1e-6, 3.5e-6, t_pre=0.6e-6, t_cds=1e-6)
 
 
 def test_pedestal_is_the_step_without_the_ramp_or_its_lag():

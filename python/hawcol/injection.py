@@ -27,12 +27,19 @@ def read_samples(time, out, amp_rst, t_pre=timing.T_PRE, t_cds=timing.T_CDS):
     return reads
 
 
-def time_constant(reset_shift, signal_shift, t_pre=timing.T_PRE):
-    """Settling time constant of the integrator from the part of a frozen charge the reset sample misses."""
-    residue = 1 - reset_shift / signal_shift
-    if not 0 < residue < 1:
-        raise ValueError(f"the reset sample holds {100 * (1 - residue):.1f}% of the injected shift, so no settling can be read")
-    return t_pre / np.log(1 / residue)
+def time_constant(time, out, release, release_injected, t_pre=timing.T_PRE, t_cds=timing.T_CDS):
+    """Settling time constant of the integrator: the time the injected read takes to reach 63% of its
+    shift over the plain read, both counted from their releases."""
+    elapsed = np.linspace(0, t_pre + t_cds, 4001)
+    shift = np.interp(release_injected + elapsed, time, out) - np.interp(release + elapsed, time, out)
+    if abs(shift[-1]) < 1e-6:
+        raise ValueError("the injected read does not shift, so no time constant can be read")
+    fraction = shift / shift[-1]
+    reached = np.nonzero(fraction >= 1 - np.exp(-1))[0]
+    if len(reached) == 0 or reached[0] == 0:
+        raise ValueError("the injected read does not settle towards its shift, so no time constant can be read")
+    edge = slice(reached[0] - 1, reached[0] + 1)
+    return np.interp(1 - np.exp(-1), fraction[edge], elapsed[edge])
 
 
 def pedestal(time, out, release, tau, t_pre=timing.T_PRE, t_cds=timing.T_CDS):
@@ -70,7 +77,7 @@ def main(argv=None):
     reset_shift = reset_injected - reset
     signal_shift = signal_injected - signal
     gain = signal_shift / -charge
-    tau = time_constant(reset_shift, signal_shift)
+    tau = time_constant(time, out, release, release_injected)
     step, settle = pedestal(time, out, release, tau)
     dark = waveform.running_integral(time, columns["dark"])
     dark_charge = np.diff(np.interp([release + timing.T_PRE, release + timing.T_PRE + timing.T_CDS], time, dark))[0]

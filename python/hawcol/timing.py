@@ -1,7 +1,7 @@
 """Pixel read timing of the double-sampled read, shared by the bench generator and the noise bench."""
 
 # reset sample after the amp_rst fall. the charge frozen on the column at the release settles with the
-# integrator's time constant of about 0.16 us, and 0.6 us leaves 2.4% of it in the difference
+# integrator's time constant of about 0.16 us, and 0.6 us leaves 2.3% of it in the difference
 T_PRE = 0.6e-6
 
 # signal sample after the reset sample

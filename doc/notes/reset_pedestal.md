@@ -12,13 +12,13 @@ The core now derives every reset phase from one local chain of four inverters on
 
 ## Figures
 
-The pedestal is the step of `out` at the release in a dark read, with a line fitted from T_pre + 0.2 us to the signal sample carried back to the release. The line is read one integrator time constant after the release, because the output trails the leakage ramp by that time. Without that correction the leakage ramp at fast_hot (about 27 mV/us) would read as a pedestal of -4.5 mV.
+The pedestal is the step of `out` at the release in a dark read, with a line fitted from T_pre + 0.2 us to the signal sample carried back to the release. The line is read one integrator time constant after the release, because the output trails the leakage ramp by that time. The time constant is where the injected read reaches 63% of its shift over the plain read. Without that correction the leakage ramp at fast_hot (about 27 mV/us) would read as a pedestal of -4.5 mV.
 
 | run (injection bench, schematic) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| `pedestal_mv` | 0.38 | 0.89 | 0.20 |
+| `pedestal_mv` | 0.38 | 0.89 | 0.08 |
 | `pedestal_settle_mv` (reset sample against the settled ramp) | 0.006 | 0.016 | 0.079 |
-| `settle_tau_ns` (integrator time constant) | 159 | 162 | 158 |
+| `settle_tau_ns` (63% of the injected shift) | 164 | 165 | 163 |
 
 In the frame bench at tt, where `amp_rst` comes from the trim logic through its bridge, the same measure gives -0.94 mV on every dark pixel, against +12.8 mV before the change.
 
