@@ -29,21 +29,33 @@ def test_white_density_integrates_to_density_squared_times_band():
     assert noise.integrate(frequency, density) == pytest.approx(1e-16 * 1e6, rel=1e-9)
 
 
-def test_window_weight_matches_white_current_on_an_integrator():
-    # a white current into an ideal integrator leaves a charge variance of S_i t / 2 after t
-    s_i, cf, t_int = 1e-27, 20e-15, 2e-6
+def test_cds_weight_on_white_density_doubles_its_power():
+    # the weight averages 2 over each period 1/T, so a white band of whole periods integrates to 2 S B
+    s, t_cds = 1e-16, 1e-6
+    frequency = np.linspace(0, 20 / t_cds, 200001)
+    density = np.full_like(frequency, math.sqrt(s))
+    weighted = noise.integrate(frequency, density, noise.cds_weight(frequency, t_cds))
+    assert weighted == pytest.approx(2 * s * 20 / t_cds, rel=1e-6)
+
+
+def test_cds_charge_of_white_current_on_an_integrator():
+    # a white current into an ideal integrator adds a charge variance of S_i T / 2 between two samples
+    s_i, cf, t_cds = 1e-27, 20e-15, 1e-6
     frequency = np.logspace(0, 10, 400001)
     density = np.sqrt(s_i) / (2 * np.pi * frequency * cf)
-    charge = noise.integration_charge_electrons(cf, frequency, density, t_int)
-    assert charge == pytest.approx(math.sqrt(s_i * t_int / 2) / noise.ELECTRON, rel=0.01)
-    longer = noise.integration_charge_electrons(cf, frequency, density, 2 * t_int)
+    charge = noise.cds_charge_electrons(cf, frequency, density, t_cds)
+    assert charge == pytest.approx(math.sqrt(s_i * t_cds / 2) / noise.ELECTRON, rel=0.01)
+    longer = noise.cds_charge_electrons(cf, frequency, density, 2 * t_cds)
     assert longer == pytest.approx(math.sqrt(2) * charge, rel=0.01)
 
 
-def test_window_weight_rejects_what_the_read_cannot_see():
-    assert noise.window_weight(0.0, 2e-6) == 0.0
-    assert noise.window_weight(0.25e6, 2e-6) == pytest.approx(4.0)
-    assert noise.window_weight(0.5e6, 2e-6) == pytest.approx(0.0, abs=1e-12)
+def test_cds_weight_rejects_what_the_difference_cannot_see():
+    assert noise.cds_weight(0.0, 1e-6) == 0.0
+    assert noise.cds_weight(0.5e6, 1e-6) == pytest.approx(4.0)
+    assert noise.cds_weight(1e6, 1e-6) == pytest.approx(0.0, abs=1e-12)
+    assert noise.cds_weight(0.25e6, 2e-6) == pytest.approx(4.0)
+    with pytest.raises(ValueError):
+        noise.cds_weight(1e6, 0.0)
 
 
 def test_frozen_charge_of_ktc_spectrum_is_ktc():
@@ -56,9 +68,11 @@ def test_frozen_charge_of_ktc_spectrum_is_ktc():
         noise.ktc_electrons(temp_k, c), rel=0.01)
 
 
-def test_read_noise_adds_four_terms_in_quadrature():
-    total = noise.read_noise_electrons(60.0, 25.0, 300.0, 20e-15, 20e-15)
-    assert total == pytest.approx(math.sqrt(60 ** 2 + 25 ** 2 + 2 * 56.9 ** 2), rel=0.005)
+def test_read_noise_adds_three_terms_in_quadrature():
+    total = noise.read_noise_electrons(60.0, 300.0, 20e-15, 20e-15)
+    assert total == pytest.approx(math.sqrt(60 ** 2 + 2 * 56.9 ** 2), rel=0.005)
+    assert noise.read_noise_electrons(60.0, 300.0, 20e-15, 80e-15) == pytest.approx(
+        math.sqrt(60 ** 2 + 56.9 ** 2 + 4 * 56.9 ** 2), rel=0.005)
 
 
 @pytest.mark.parametrize("frequency, density", [
@@ -77,3 +91,55 @@ def test_bad_ktc_inputs_raise():
         noise.ktc_electrons(0.0, 20e-15)
     with pytest.raises(ValueError):
         noise.snr_db(263, 0)
+
+
+SUMMARY = """\
+No. of Data Rows : 1
+inoise_total = 6.7e-05
+onoise_total = 5.000000e-04
+onoise_total.m.xcore.xota.xloado.msky130_fd_pr__nfet_01v8 = 3.000000e-04
+onoise_total.m.xcore.xota.xloado.msky130_fd_pr__nfet_01v8.1overf = 2.400000e-04
+onoise_total.m.xcore.xota.xloado.msky130_fd_pr__nfet_01v8.id = 1.800000e-04
+onoise_total.m.xcore.xota.xinn.msky130_fd_pr__pfet_01v8_lvt = 4.000000e-04
+onoise_total.m.xcore.xota.xinn.msky130_fd_pr__pfet_01v8_lvt.1overf = 0.000000e+00
+onoise_total.m.xcore.xota.xinn.msky130_fd_pr__pfet_01v8_lvt.id = 4.000000e-04
+onoise_total_r.xcore.xbias.xdegen.x0.rbody = 0.000000e+00
+onoise_total_r.xcore.xbias.xdegen.x0.rbody_thermal = 0.000000e+00
+onoise_total_rref = 0.000000e+00
+onoise_total_rref_thermal = 0.000000e+00
+"""
+
+
+def test_summary_shares_of_a_known_split():
+    total, elements = noise.parse_summary(SUMMARY)
+    assert total == 5e-4
+    assert set(elements) == {"xcore.xota.xloado", "xcore.xota.xinn", "xcore.xbias.xdegen.x0.rbody", "rref"}
+    assert elements["xcore.xota.xloado"]["parts"] == {"1overf": 2.4e-4, "id": 1.8e-4}
+    ranked = noise.largest_contributors(total, elements, 2)
+    assert [name for name, _, _ in ranked] == ["xcore.xota.xinn", "xcore.xota.xloado"]
+    assert ranked[0][1] == pytest.approx(0.64)
+    assert ranked[0][2] == pytest.approx(0.0)
+    assert ranked[1][1] == pytest.approx(0.36)
+    assert ranked[1][2] == pytest.approx(0.2304)
+
+
+def test_summary_largest_in_either_order():
+    swapped = SUMMARY.replace("xloado", "xspare").replace("xinn", "xloado").replace("xspare", "xinn")
+    total, elements = noise.parse_summary(swapped)
+    ranked = noise.largest_contributors(total, elements, 1)
+    assert ranked[0][0] == "xcore.xota.xloado"
+    assert ranked[0][1] == pytest.approx(0.64)
+
+
+@pytest.mark.parametrize("text", [
+    SUMMARY.replace("= 3.000000e-04", "= 3.0e-"),
+    SUMMARY.replace("onoise_total.m.xcore.xota.xinn.msky130_fd_pr__pfet_01v8_lvt = 4.000000e-04",
+                    "onoise_total.m.xcore.xota.xinn.msky130_fd_pr__pfet_01v8_lvt 4.000000e-04"),
+    SUMMARY.replace("onoise_total = 5.000000e-04", "onoise_total = 9.000000e-04"),
+    SUMMARY.replace("onoise_total = 5.000000e-04\n", ""),
+    SUMMARY.replace("= 3.000000e-04", "= nan"),
+    "",
+])
+def test_garbled_summary_raises(text):
+    with pytest.raises(ValueError):
+        noise.parse_summary(text)

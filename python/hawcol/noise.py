@@ -1,11 +1,15 @@
-"""Read-noise arithmetic of the column: kT/C charges, spectra integration and the read window."""
+"""Read-noise arithmetic of the column: kT/C charges, the double-sampled read and ngspice's noise summary."""
 
 import math
+import re
 
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
+
+SUMMARY_LINE = re.compile(r"^(onoise_total\S*)\s*=\s*(\S+)$")
+FLICKER_PARTS = ("1overf",)
 
 
 def kelvin(celsius):
@@ -29,9 +33,11 @@ def snr_db(signal, noise):
     return 20.0 * math.log10(signal / noise)
 
 
-def window_weight(frequency, t_int):
-    """|1 - exp(-j 2 pi f t_int)|^2: what accrues on the output between reset and sample."""
-    return 4.0 * np.sin(np.pi * np.asarray(frequency) * t_int) ** 2
+def cds_weight(frequency, t_cds):
+    """|1 - exp(-j 2 pi f t_cds)|^2, the power transfer of the difference of two samples t_cds apart."""
+    if t_cds <= 0:
+        raise ValueError("the sample spacing must be positive")
+    return 4.0 * np.sin(np.pi * np.asarray(frequency, dtype=float) * t_cds) ** 2
 
 
 def integrate(frequency, density, weight=None):
@@ -54,11 +60,81 @@ def frozen_charge_electrons(capacitance, frequency, density):
     return capacitance * math.sqrt(integrate(frequency, density)) / ELECTRON
 
 
-def integration_charge_electrons(cf, frequency, density, t_int):
-    """Output noise that accrues during the read window, referred to charge through Cf."""
-    return cf * math.sqrt(integrate(frequency, density, window_weight(frequency, t_int))) / ELECTRON
+def cds_charge_electrons(cf, frequency, density, t_cds):
+    """Output noise left in the difference of two samples t_cds apart, referred to charge through Cf."""
+    return cf * math.sqrt(integrate(frequency, density, cds_weight(frequency, t_cds))) / ELECTRON
 
 
-def read_noise_electrons(q_reset, q_int, temp_k, cf, c_pd):
-    """sqrt(Q_reset^2 + Q_int^2 + kT Cf + kT C_pd), every term in electrons."""
-    return quadrature(q_reset, q_int, ktc_electrons(temp_k, cf), ktc_electrons(temp_k, c_pd))
+def read_noise_electrons(q_cds, temp_k, cf, c_pd):
+    """sqrt(Q_cds^2 + kT Cf + kT C_pd), every term in electrons."""
+    return quadrature(q_cds, ktc_electrons(temp_k, cf), ktc_electrons(temp_k, c_pd))
+
+
+def parse_summary(text):
+    """Integrated output noise of each element from ngspice's noise2 plot printed with print all.
+
+    Returns the total (V rms) and, for each element, its total and its parts (V rms). Every line that
+    starts with onoise must read as a name and a number, and the elements must add up to the total.
+    """
+    values = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("onoise"):
+            continue
+        match = SUMMARY_LINE.match(line)
+        if not match:
+            raise ValueError(f"unreadable noise summary line: {line}")
+        try:
+            number = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"unreadable noise summary line: {line}") from None
+        if not math.isfinite(number) or number < 0:
+            raise ValueError(f"noise summary value out of range: {line}")
+        values[match.group(1)] = number
+    total = values.pop("onoise_total", None)
+    if total is None or total <= 0:
+        raise ValueError("the noise summary has no positive onoise_total")
+
+    elements = {}
+    for name in values:
+        if parent(name, values) is None:
+            elements[name] = {"total": values[name], "parts": {}}
+    for name, number in values.items():
+        owner = parent(name, values)
+        if owner is not None:
+            if owner not in elements:
+                raise ValueError(f"noise summary part without its element: {name}")
+            elements[owner]["parts"][name[len(owner) + 1:]] = number
+    if not elements:
+        raise ValueError("the noise summary lists no element")
+
+    power = sum(element["total"] ** 2 for element in elements.values())
+    if abs(power / total ** 2 - 1) > 0.02:
+        raise ValueError(f"the elements carry {100 * power / total ** 2:.1f}% of the total noise power")
+    return total, {label(name): element for name, element in elements.items()}
+
+
+def parent(name, values):
+    """The element whose part name is, or None if name is an element's own total."""
+    for separator in ".", "_":
+        head = name.rpartition(separator)[0]
+        if head in values:
+            return head
+    return None
+
+
+def label(name):
+    """onoise_total.m.xcore.xota.xloado.msky130_fd_pr__nfet_01v8 reads xcore.xota.xloado."""
+    path = name[len("onoise_total"):].lstrip("._")
+    path = re.sub(r"^[a-z]\.", "", path)
+    return re.sub(r"\.[a-z]sky130_\w+$", "", path)
+
+
+def largest_contributors(total, elements, count=5):
+    """The count largest elements as (name, share of output power, share in 1/f), largest first."""
+    ranked = sorted(elements.items(), key=lambda item: item[1]["total"], reverse=True)
+    result = []
+    for name, element in ranked[:count]:
+        flicker = sum(value ** 2 for part, value in element["parts"].items() if part in FLICKER_PARTS)
+        result.append((name, element["total"] ** 2 / total ** 2, flicker / total ** 2))
+    return result

@@ -1,4 +1,4 @@
-"""Read noise of the column from two .noise runs (reset closed and reset open) plus reset kT/C."""
+"""Read noise of the double-sampled read from .noise of the integrator, with the reset charge and C_col beside it."""
 
 import os
 import subprocess
@@ -8,11 +8,13 @@ from pathlib import Path
 import numpy as np
 
 from hawcol import noise, waveform
+from hawcol.timing import T_CDS
 
-T_INT = 2e-6
 HOLD_RESISTOR = "100G"
 OP_TOLERANCE = 10e-3
 MEASURE_FREQUENCY = 10e3
+SUMMARY_SWEEP = "dec 20 1e4 1e6 1"
+CONTRIBUTORS = 5
 
 CIRCUIT = """\
 .include {root}/benches/lib/photodiode.spice
@@ -97,7 +99,7 @@ def main():
         "op\nlet leakage = (v(out) - v(col))/10meg\nprint leakage"))
     leakage = value(probe, "leakage")
     hold = f"rhold col out {HOLD_RESISTOR} noisy=0\nileak 0 col dc {leakage:.6e}"
-    sweep = "dec 50 1 1g"
+    sweep = "dec 200 1 1g"
 
     follower = run(folder, "follower", deck(
         "read noise, reset closed", "{vdd}", "",
@@ -110,6 +112,11 @@ def main():
         f"op\nlet hold_level = v(out)\nprint hold_level\n"
         f"noise v(out) vvref {sweep}\nsetplot noise1\nwrdata integration.txt onoise_spectrum"))
     hold_level = value(integrate, "hold_level")
+
+    summary = run(folder, "summary", deck(
+        "noise sources, reset open", "0", hold,
+        f"op\nnoise v(out) vvref {SUMMARY_SWEEP}\nsetplot noise2\nprint all"))
+    total, elements = noise.parse_summary(summary)
 
     feedback = run(folder, "feedback_cap", deck(
         "feedback capacitance, reset open", "0", hold + "\niinj 0 col dc 0 ac 1",
@@ -142,15 +149,20 @@ def main():
         raise RuntimeError("a measured capacitance is out of any sensible range")
 
     q_reset = noise.frozen_charge_electrons(c_col, *spectrum(folder / "follower.txt"))
-    q_int = noise.integration_charge_electrons(cf, *spectrum(folder / "integration.txt"), T_INT)
+    q_cds = noise.cds_charge_electrons(cf, *spectrum(folder / "integration.txt"), T_CDS)
     ktcf = noise.ktc_electrons(temp_k, cf)
     ktcpd = noise.ktc_electrons(temp_k, c_pd)
+    print(f"noise_gain = {1 + c_col / cf:.2f}")
+    print(f"t_cds_us = {T_CDS * 1e6:.3f}")
     print(f"reset_e = {q_reset:.2f}")
-    print(f"integration_e = {q_int:.2f}")
+    print(f"q_cds_e = {q_cds:.2f}")
     print(f"ktc_cf_e = {ktcf:.2f}")
     print(f"ktc_pd_e = {ktcpd:.2f}")
-    print(f"read_noise_e = {noise.quadrature(q_reset, q_int, ktcf, ktcpd):.2f}")
+    print(f"read_noise_e = {noise.read_noise_electrons(q_cds, temp_k, cf, c_pd):.2f}")
 
+    print(f"largest noise sources of the integrator, 10 kHz to 1 MHz, {total * 1e3:.4f} mV rms at out:")
+    for name, share, flicker in noise.largest_contributors(total, elements, CONTRIBUTORS):
+        print(f"  {name}: {100 * share:.1f}% of the output noise power, {100 * flicker:.1f}% in 1/f")
 
 if __name__ == "__main__":
     try:
