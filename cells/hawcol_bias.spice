@@ -1,17 +1,18 @@
 .subckt hawcol_bias vdda vss pd vbp vbn
 * beta multiplier
-* 10 um pfet is the reference unit of every vbp mirror, 14 uA at tt
-xmirrorn vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmirrorp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* three 10 um reference units of every vbp mirror, 42 uA at tt
+* three units of current, which cuts the noise that each mirror copies by three in power
+xmirrorn vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmirrorp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * weak inversion, so the current follows the pair's gm over temperature
-xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * four times the diode
-xwide1 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xwide2 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xwide3 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xwide4 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* about 5 kohm
-xdegen degen vss vss sky130_fd_pr__res_high_po_0p35 l=4
+xwide1 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xwide2 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xwide3 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xwide4 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* about 1.66 kohm, a third of the single-unit value
+xdegen degen vss vss sky130_fd_pr__res_high_po_1p41 l=6
 
 * start-up
 * weak pull-up, 0.5 uA once running, off in power-down
