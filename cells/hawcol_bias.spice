@@ -1,18 +1,18 @@
 .subckt hawcol_bias vdda vss pd vbp vbn
 * beta multiplier
-* three 10 um reference units of every vbp mirror, 42 uA at tt
-* three units of current, which cuts the noise that each mirror copies by three in power
-xmirrorn vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmirrorp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* four 10 um reference units of every vbp mirror, 54 uA at tt
+* four units of current, which cuts the noise that each mirror copies by four in power
+xmirrorn vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmirrorp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * weak inversion, so the current follows the pair's gm over temperature
-xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * four times the diode
-xwide1 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xwide2 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xwide3 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xwide4 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* about 1.66 kohm, a third of the single-unit value
-xdegen degen vss vss sky130_fd_pr__res_high_po_1p41 l=6
+xwide1 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xwide2 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xwide3 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xwide4 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* about 1.27 kohm, a quarter of the single-unit value
+xdegen degen vss vss sky130_fd_pr__res_high_po_1p41 l=4.3
 
 * start-up
 * weak pull-up, 0.5 uA once running, off in power-down

@@ -2,33 +2,33 @@
 * vbn is not used here: every current comes from vbp
 
 * tail
-* six 10 um reference units, 81 uA at tt, 0.28 V drain headroom at slow_cold
-* a lower tail current lowers the bias noise it carries onto the column more than it costs in gm
-xtail tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* five 10 um reference units, 67 uA at tt, 0.30 V drain headroom at slow_cold
+* kept low because the bias noise it carries onto the column grows faster with current than the pair's gm
+xtail tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * input pair
-* lvt for headroom at 0.5 V input, gm 0.45 mS at tt
-* 48 um2 of gate keeps the pair's share of C_col small, so the tail's noise couples weakly into col
+* lvt for headroom at 0.5 V input, gm 0.42 mS at tt
+* 38 um2 of gate keeps the pair's share of C_col small, so the tail's noise couples weakly into col
 * body on vdda raises the threshold, so the pair stays saturated at fast_hot
-xinn trimb inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xinp trima inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xinn trimb inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.8 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xinp trima inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * mirror load
-* lvt for its low 1/f noise and for gate voltage, so the loads run at 0.22 V overdrive at tt
-* and their gm stays under the pair's; 0.14 V left across the pair at fast_hot
+* lvt for its low 1/f noise and for gate voltage, so the loads run at 0.20 V overdrive at tt
+* and their gm stays under the pair's; 0.15 V of margin left across the pair at fast_hot
 xloadd trimb trimb vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xloado trima trimb vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * second stage
-* regular threshold, so its gate sits near the loads' with 0.25 V of overdrive at fast_hot
-* and it stays saturated with out at 0.5 V; l 2 for gain
-xdrive out trima vss vss sky130_fd_pr__nfet_01v8 w=54 l=2 ad=15.66 as=15.66 pd=108.58 ps=108.58
-* eight units' worth, 97 uA at tt; l 1.5 for gain with out at 1.3 V and 1.62 V
-xsource out vbp vdda vdda sky130_fd_pr__pfet_01v8 w=120 l=1.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* regular threshold, so its gate sits near the loads' with 0.24 V of overdrive at fast_hot
+* and it stays saturated with out at 0.5 V; l 3 for gain
+xdrive out trima vss vss sky130_fd_pr__nfet_01v8 w=81 l=3 ad=23.49 as=23.49 pd=162.58 ps=162.58
+* eight units' worth, 89 uA at tt; l 2 for gain with out at 1.3 V and 1.62 V
+xsource out vbp vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * miller compensation
-* about 1.4 kohm, above the 0.9 kohm of 1/gm2 at tt, so the zero sits in the left half plane
-xnull trima zero vss sky130_fd_pr__res_high_po_1p41 l=5
+* about 2.1 kohm, twice 1/gm2 at tt, so the zero sits in the left half plane near the output pole
+xnull trima zero vss sky130_fd_pr__res_high_po_1p41 l=8
 * 3.0 pF at tt, 17 MHz gain-bandwidth at slow_cold
 xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 .ends
