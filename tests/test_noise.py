@@ -143,3 +143,54 @@ def test_summary_largest_in_either_order():
 def test_garbled_summary_raises(text):
     with pytest.raises(ValueError):
         noise.parse_summary(text)
+
+
+def test_density_names_of_the_bias_elements():
+    _, elements = noise.parse_summary(SUMMARY)
+    assert noise.density_names(elements, "xcore.xota.") == [
+        "onoise.m.xcore.xota.xinn.msky130_fd_pr__pfet_01v8_lvt",
+        "onoise.m.xcore.xota.xloado.msky130_fd_pr__nfet_01v8"]
+    assert noise.density_names(elements, "xcore.xbias.") == ["onoise_r.xcore.xbias.xdegen.x0.rbody"]
+    with pytest.raises(ValueError):
+        noise.density_names(elements, "xcore.xdac.")
+
+
+def test_weighted_share_of_a_known_split():
+    frequency = np.linspace(0, 5e6, 50001)
+    weight = noise.cds_weight(frequency, 1e-6)
+    small = np.full_like(frequency, 1e-9)
+    large = np.full_like(frequency, 3e-9)
+    total = np.sqrt(small ** 2 + large ** 2)
+    assert noise.weighted_share(frequency, total, [small], weight) == pytest.approx(0.1)
+    assert noise.weighted_share(frequency, total, [large], weight) == pytest.approx(0.9)
+    assert noise.weighted_share(frequency, total, [small, large], weight) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        noise.weighted_share(frequency, small, [large], weight)
+
+
+def test_density_at_reads_a_power_law_between_points():
+    frequency = np.logspace(4, 7, 61)
+    density = 1e-6 / np.sqrt(frequency)
+    assert noise.density_at(frequency, density, 1e5) == pytest.approx(1e-6 / math.sqrt(1e5))
+    assert noise.density_at(frequency, density, 2.5e5) == pytest.approx(1e-6 / math.sqrt(2.5e5), rel=1e-9)
+    with pytest.raises(ValueError):
+        noise.density_at(frequency, density, 2e7)
+    with pytest.raises(ValueError):
+        noise.density_at(frequency, np.zeros_like(frequency), 1e5)
+
+
+def test_input_flicker_is_referred_through_the_gain():
+    frequency = np.array([1e5, 1e6])
+    columns = {
+        "frequency": frequency,
+        "onoise_spectrum": np.array([20e-9, 10e-9]),
+        "inoise_spectrum": np.array([10e-9, 5e-9]),
+        "onoise.m.xota.xloadd.msky130_fd_pr__nfet_01v8_lvt.1overf": np.array([6e-9, 2e-9]),
+        "onoise.m.xota.xloadd.msky130_fd_pr__nfet_01v8_lvt.id": np.array([9e-9, 9e-9]),
+        "onoise_r.xbias.xdegen.x0.rbody_1overf": np.array([8e-9, 0.0]),
+    }
+    assert noise.input_flicker(columns) == pytest.approx([5e-9, 1e-9])
+    del columns["onoise.m.xota.xloadd.msky130_fd_pr__nfet_01v8_lvt.1overf"]
+    del columns["onoise_r.xbias.xdegen.x0.rbody_1overf"]
+    with pytest.raises(ValueError):
+        noise.input_flicker(columns)

@@ -98,7 +98,7 @@ def parse_summary(text):
     elements = {}
     for name in values:
         if parent(name, values) is None:
-            elements[name] = {"total": values[name], "parts": {}}
+            elements[name] = {"name": name, "total": values[name], "parts": {}}
     for name, number in values.items():
         owner = parent(name, values)
         if owner is not None:
@@ -128,6 +128,45 @@ def label(name):
     path = name[len("onoise_total"):].lstrip("._")
     path = re.sub(r"^[a-z]\.", "", path)
     return re.sub(r"\.[a-z]sky130_\w+$", "", path)
+
+
+def density_names(elements, prefix):
+    """Names of the density vectors in ngspice's noise1 plot of the elements whose label starts with prefix."""
+    names = ["onoise" + element["name"][len("onoise_total"):]
+             for label, element in elements.items() if label.startswith(prefix)]
+    if not names:
+        raise ValueError(f"no element under {prefix} in the noise summary")
+    return sorted(names)
+
+
+def weighted_share(frequency, total, parts, weight):
+    """Share of the weighted output noise power carried by the part densities together."""
+    whole = integrate(frequency, total, weight)
+    if whole <= 0:
+        raise ValueError("the weighted output noise is not positive")
+    carried = sum(integrate(frequency, part, weight) for part in parts)
+    if not 0 <= carried <= whole * 1.001:
+        raise ValueError("the parts carry more noise than the whole")
+    return carried / whole
+
+
+def density_at(frequency, density, at):
+    """A density read at one frequency, interpolated on a log-log grid inside the sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise ValueError(f"{at:g} Hz lies outside the sweep")
+    if np.any(density <= 0):
+        raise ValueError("a density is not positive")
+    return float(np.exp(np.interp(math.log(at), np.log(frequency), np.log(density))))
+
+
+def input_flicker(columns):
+    """Input-referred 1/f density from the .1overf parts of every device, scaled by the input-referred total."""
+    flicker = sum(values ** 2 for name, values in columns.items() if name.endswith("1overf"))
+    if np.isscalar(flicker):
+        raise ValueError("no 1/f part among the noise vectors")
+    return np.sqrt(flicker) * columns["inoise_spectrum"] / columns["onoise_spectrum"]
 
 
 def largest_contributors(total, elements, count=5):

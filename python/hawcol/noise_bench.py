@@ -14,7 +14,9 @@ HOLD_RESISTOR = "100G"
 OP_TOLERANCE = 10e-3
 MEASURE_FREQUENCY = 10e3
 SUMMARY_SWEEP = "dec 20 1e4 1e6 1"
+AMPLIFIER_SWEEP = "dec 20 1e4 1e7 1"
 CONTRIBUTORS = 5
+BIAS = "xcore.xbias."
 
 CIRCUIT = """\
 .include {root}/benches/lib/photodiode.spice
@@ -44,6 +46,17 @@ xcomp vdda 0 0 0 out vref cmp_q hawcol_comp
 
 * ngspice's default gmin of 1 pS across every junction would swamp the 100 GOhm hold resistor
 .option gmin=1e-15
+"""
+
+
+AMPLIFIER = """\
+* amplifier alone as a follower, trim at zero code, adc capacitor on out
+vvdd vdda 0 {vdd}
+vamp inp 0 dc 0.5 ac 1
+xota vdda 0 inp out out vbp vbn trima trimb hawcol_ota
+xbias vdda 0 0 vbp vbn hawcol_bias
+xdac vdda 0 0 vbp 0 0 0 0 vdda trima trimb hawcol_trimdac
+xcadc out 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 """
 
 
@@ -107,16 +120,24 @@ def main():
         f"noise v(col) vvref {sweep}\nsetplot noise1\nwrdata follower.txt onoise_spectrum"))
     reset_level = value(follower, "reset_level")
 
-    integrate = run(folder, "integration", deck(
-        "read noise, reset open", "0", hold,
-        f"op\nlet hold_level = v(out)\nprint hold_level\n"
-        f"noise v(out) vvref {sweep}\nsetplot noise1\nwrdata integration.txt onoise_spectrum"))
-    hold_level = value(integrate, "hold_level")
-
     summary = run(folder, "summary", deck(
         "noise sources, reset open", "0", hold,
         f"op\nnoise v(out) vvref {SUMMARY_SWEEP}\nsetplot noise2\nprint all"))
     total, elements = noise.parse_summary(summary)
+    bias_vectors = noise.density_names(elements, BIAS)
+
+    integrate = run(folder, "integration", deck(
+        "read noise, reset open", "0", hold,
+        f"op\nlet hold_level = v(out)\nprint hold_level\n"
+        f"noise v(out) vvref {sweep} 1\nsetplot noise1\n"
+        f"wrdata integration.txt onoise_spectrum {' '.join(bias_vectors)}"))
+    hold_level = value(integrate, "hold_level")
+
+    amplifier = (f"amplifier noise, follower\n.include {os.environ['SIGNOFF_HEADER']}\n"
+                 f".include {os.environ['SIGNOFF_NETLIST']}\n{AMPLIFIER}\n.control\nset num_threads=1\n"
+                 f"set wr_singlescale\nset wr_vecnames\nop\nnoise v(out) vamp {AMPLIFIER_SWEEP}\n"
+                 f"setplot noise1\nwrdata amplifier.txt all\n.endc\n.end\n")
+    run(folder, "amplifier", amplifier)
 
     feedback = run(folder, "feedback_cap", deck(
         "feedback capacitance, reset open", "0", hold + "\niinj 0 col dc 0 ac 1",
@@ -149,16 +170,32 @@ def main():
         raise RuntimeError("a measured capacitance is out of any sensible range")
 
     q_reset = noise.frozen_charge_electrons(c_col, *spectrum(folder / "follower.txt"))
-    q_cds = noise.cds_charge_electrons(cf, *spectrum(folder / "integration.txt"), T_CDS)
+    columns = waveform.read(folder / "integration.txt", ["frequency", "onoise_spectrum", *bias_vectors])
+    frequency = columns["frequency"]
+    q_cds = noise.cds_charge_electrons(cf, frequency, columns["onoise_spectrum"], T_CDS)
+    bias_share = noise.weighted_share(frequency, columns["onoise_spectrum"],
+                                      [columns[name.lower()] for name in bias_vectors],
+                                      noise.cds_weight(frequency, T_CDS))
     ktcf = noise.ktc_electrons(temp_k, cf)
     ktcpd = noise.ktc_electrons(temp_k, c_pd)
     print(f"noise_gain = {1 + c_col / cf:.2f}")
     print(f"t_cds_us = {T_CDS * 1e6:.3f}")
     print(f"reset_e = {q_reset:.2f}")
     print(f"q_cds_e = {q_cds:.2f}")
+    print(f"bias_share_pct = {100 * bias_share:.1f}")
     print(f"ktc_cf_e = {ktcf:.2f}")
     print(f"ktc_pd_e = {ktcpd:.2f}")
     print(f"read_noise_e = {noise.read_noise_electrons(q_cds, temp_k, cf, c_pd):.2f}")
+
+    alone = waveform.read(folder / "amplifier.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"])
+    flicker = noise.input_flicker(alone)
+    total_1m = noise.density_at(alone["frequency"], alone["inoise_spectrum"], 1e6)
+    flicker_1m = noise.density_at(alone["frequency"], flicker, 1e6)
+    print(f"amp_noise_100k_nv = {noise.density_at(alone['frequency'], alone['inoise_spectrum'], 1e5) * 1e9:.2f}")
+    print(f"amp_flicker_100k_nv = {noise.density_at(alone['frequency'], flicker, 1e5) * 1e9:.2f}")
+    if flicker_1m >= total_1m:
+        raise RuntimeError("the amplifier's 1/f parts exceed its total noise at 1 MHz")
+    print(f"amp_white_nv = {np.sqrt(total_1m ** 2 - flicker_1m ** 2) * 1e9:.2f}")
 
     print(f"largest noise sources of the integrator, 10 kHz to 1 MHz, {total * 1e3:.4f} mV rms at out:")
     for name, share, flicker in noise.largest_contributors(total, elements, CONTRIBUTORS):
