@@ -6,13 +6,13 @@ xmirrorn vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=8
 xmirrorp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * weak inversion, so the current follows the pair's gm over temperature
 xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* four times the diode
-xwide1 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xwide2 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xwide3 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xwide4 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* about 1.27 kohm, a quarter of the single-unit value
-xdegen degen vss vss sky130_fd_pr__res_high_po_1p41 l=4.3
+* eight times the diode, which lowers the multiplier's loop gain and so the gain it gives its own noise
+xwide1 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xwide2 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xwide3 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xwide4 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* about 1.75 kohm, sets 54 uA at tt with the eightfold ratio
+xdegen degen vss vss sky130_fd_pr__res_high_po_1p41 l=6.4
 
 * start-up
 * weak pull-up, 0.5 uA once running, off in power-down
