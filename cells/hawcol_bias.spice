@@ -1,6 +1,6 @@
 .subckt hawcol_bias vdda vss pd vbp vbn
 * beta multiplier
-* four 10 um reference units of every vbp mirror, 54 uA at tt
+* four 10 um reference units of every vbp mirror, 56 uA at tt
 * four units of current, which cuts the noise that each mirror copies by four in power
 xmirrorn vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmirrorp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -11,7 +11,7 @@ xwide1 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160
 xwide2 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xwide3 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xwide4 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* about 1.75 kohm, sets 54 uA at tt with the eightfold ratio
+* about 1.75 kohm, sets 56 uA at tt with the eightfold ratio
 xdegen degen vss vss sky130_fd_pr__res_high_po_1p41 l=6.4
 
 * start-up

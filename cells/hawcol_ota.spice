@@ -2,7 +2,7 @@
 * vbn is not used here: every current comes from vbp
 
 * tail
-* five 10 um reference units, 67 uA at tt, 0.30 V drain headroom at slow_cold
+* five 10 um reference units, 68 uA at tt, 0.30 V drain headroom at slow_cold
 * kept low because the bias noise it carries onto the column grows faster with current than the pair's gm
 xtail tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
@@ -23,7 +23,7 @@ xloado trima trimb vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 
 * regular threshold, so its gate sits near the loads' with 0.24 V of overdrive at fast_hot
 * and it stays saturated with out at 0.5 V; l 3 for gain
 xdrive out trima vss vss sky130_fd_pr__nfet_01v8 w=81 l=3 ad=23.49 as=23.49 pd=162.58 ps=162.58
-* eight units' worth, 89 uA at tt; l 2 for gain with out at 1.3 V and 1.62 V
+* eight units' worth, 90 uA at tt; l 2 for gain with out at 1.3 V and 1.62 V
 xsource out vbp vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * miller compensation
