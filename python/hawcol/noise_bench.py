@@ -198,8 +198,9 @@ def main():
     print(f"amp_white_nv = {np.sqrt(total_1m ** 2 - flicker_1m ** 2) * 1e9:.2f}")
 
     print(f"largest noise sources of the integrator, 10 kHz to 1 MHz, {total * 1e3:.4f} mV rms at out:")
-    for name, share, flicker in noise.largest_contributors(total, elements, CONTRIBUTORS):
-        print(f"  {name}: {100 * share:.1f}% of the output noise power, {100 * flicker:.1f}% in 1/f")
+    for name, share, flicker_share in noise.largest_contributors(total, elements, CONTRIBUTORS):
+        print(f"  {name}: {100 * share:.1f}% of the output noise power, {100 * flicker_share:.1f}% in 1/f")
+
 
 if __name__ == "__main__":
     try:
