@@ -23,11 +23,11 @@ xloado trima trimb vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 
 * regular threshold, so its gate sits near the loads' with 0.24 V of overdrive at fast_hot
 * and it stays saturated with out at 0.5 V; l 3 for gain
 xdrive out trima vss vss sky130_fd_pr__nfet_01v8 w=81 l=3 ad=23.49 as=23.49 pd=162.58 ps=162.58
-* eight units' worth, 90 uA at tt; l 2 for gain with out at 1.3 V and 1.62 V
+* 90 uA at tt; l 2 for gain with out at 1.3 V and 1.62 V
 xsource out vbp vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * miller compensation
-* about 2.1 kohm, twice 1/gm2 at tt, so the zero sits in the left half plane near the output pole
+* about 2.1 kohm, twice 1/gm2 at tt, which puts the zero in the left half plane near 45 MHz
 xnull trima zero vss sky130_fd_pr__res_high_po_1p41 l=8
 * 3.0 pF at tt, 17 MHz gain-bandwidth at slow_cold
 xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
