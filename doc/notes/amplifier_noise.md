@@ -46,3 +46,7 @@ The pair is 48/0.8, 38 um2 of gate a side, which brings C_col to 285 fF at tt an
 ## Unmet: white noise of the amplifier
 
 The amplifier alone has a white noise of 13.7 nV/rtHz at tt against a budget of 8 nV/rtHz (`amp_white_nv`, noise bench, schematic). Its 1/f noise at 100 kHz is 10.7 nV/rtHz, inside the 25 nV/rtHz budget. The pair's channel noise alone is about 8 nV/rtHz at 0.42 mS, since the kit's lvt pfet has a thermal noise factor near 1 at this bias, and the loads add about 10 nV/rtHz. Reaching 8 nV/rtHz would take about 2.5 times the pair's gm with the loads' gm under a third of it, that is two to three times the tail current and a larger pair. That raises C_col, the tail's coupling of bias noise and the supply current, and the loads' overdrive has no room left at fast_hot. Q_cds meets its budget without it, because the noise gain is 15 rather than the 18 the budget assumed and the 1/f noise sits well inside its own budget.
+
+## Offset and trim with the smaller pair
+
+The smaller pair raises the mismatch offset. Over the 30 mismatch samples of the calibration bench at slow_cold (schematic), the offset before calibration spread from -5.5 mV to 6.2 mV (sigma 2.5 mV), the codes from 13 to 19, no pass clipped, and the largest residual was 3.0 mV against 6 mV. The DAC units were resized to keep the trim step at about 2 mV on the new pair, which gives a trim range of 29.5 mV at slow_cold, 33.6 mV at tt and 42.4 mV at fast_hot.
