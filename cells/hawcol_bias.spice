@@ -1,17 +1,18 @@
 .subckt hawcol_bias vdda vss pd vbp vbn
 * beta multiplier
-* 10 um pfet is the reference unit of every vbp mirror, 14 uA at tt
-xmirrorn vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmirrorp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* four 10 um reference units of every vbp mirror, 56 uA at tt
+* four units of current, which cuts the noise that each mirror copies by four in power
+xmirrorn vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmirrorp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * weak inversion, so the current follows the pair's gm over temperature
-xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* four times the diode
-xwide1 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xwide2 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xwide3 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xwide4 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* about 5 kohm
-xdegen degen vss vss sky130_fd_pr__res_high_po_0p35 l=4
+xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* eight times the diode, which lowers the multiplier's loop gain and so the gain it gives its own noise
+xwide1 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xwide2 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xwide3 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xwide4 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* about 1.75 kohm, sets 56 uA at tt with the eightfold ratio
+xdegen degen vss vss sky130_fd_pr__res_high_po_1p41 l=6.4
 
 * start-up
 * weak pull-up, 0.5 uA once running, off in power-down
