@@ -145,14 +145,76 @@ def test_garbled_summary_raises(text):
         noise.parse_summary(text)
 
 
-def test_density_names_of_the_bias_elements():
+def test_density_names_of_the_chosen_elements():
     _, elements = noise.parse_summary(SUMMARY)
-    assert noise.density_names(elements, "xcore.xota.") == [
+    assert noise.density_names(elements, ["xcore.xota.xloado", "xcore.xota.xinn"]) == [
         "onoise.m.xcore.xota.xinn.msky130_fd_pr__pfet_01v8_lvt",
         "onoise.m.xcore.xota.xloado.msky130_fd_pr__nfet_01v8"]
-    assert noise.density_names(elements, "xcore.xbias.") == ["onoise_r.xcore.xbias.xdegen.x0.rbody"]
+    assert noise.density_names(elements, ["xcore.xbias.xdegen.x0.rbody"]) == ["onoise_r.xcore.xbias.xdegen.x0.rbody"]
     with pytest.raises(ValueError):
-        noise.density_names(elements, "xcore.xdac.")
+        noise.density_names(elements, [])
+
+
+HIERARCHICAL = """\
+.subckt hawcol_core vdda vss pd vref col out amp_rst
+xota vdda vss vref col out vbp vbn trima trimb hawcol_ota
+xbias vdda vss pd vbp vbn hawcol_bias
+xfeedback col out sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+.ends
+"""
+
+FLAT = """\
+* extracted
+.subckt hawcol_core vdda vss pd vref col out amp_rst
+X0 trimb col xota_tail vdda sky130_fd_pr__pfet_01v8_lvt ad=1 pd=5
++ as=1 ps=5 w=6 l=0.8
+X1 xota_tail col trimb vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.8
+X2 vbp vbn xbias_degen vss sky130_fd_pr__nfet_01v8 w=10 l=2
+X3 xota_tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=1
+X4 xbias_degen vss vss sky130_fd_pr__res_high_po_1p41 l=6.4
+.ends
+"""
+
+
+def test_flat_devices_reads_instances_and_continuations():
+    devices = noise.flat_devices(FLAT, "hawcol_core")
+    assert devices["x0"] == ("sky130_fd_pr__pfet_01v8_lvt", ["trimb", "col", "xota_tail", "vdda"])
+    assert len(devices) == 5
+    assert noise.flat_devices(HIERARCHICAL, "hawcol_core")["xbias"][0] == "hawcol_bias"
+
+
+@pytest.mark.parametrize("text", [FLAT.replace("hawcol_core", "hawcol_other"), ".subckt hawcol_core a b\n.ends\n",
+                                  FLAT.replace("X3 xota_tail vbp vdda vdda", "X3")])
+def test_flat_devices_of_a_missing_or_garbled_cell_raise(text):
+    with pytest.raises(ValueError):
+        noise.flat_devices(text, "hawcol_core")
+
+
+def elements_of(labels):
+    return {label: {"name": "onoise_total.m." + label, "total": 1e-4, "parts": {"1overf": 6e-5, "id": 8e-5}}
+            for label in labels}
+
+
+def test_bias_labels_by_instance_and_by_net():
+    hierarchical = noise.flat_devices(HIERARCHICAL, "hawcol_core")
+    elements = elements_of(["xcore.xbias.xdiode", "xcore.xota.xtail", "xcore.xfeedback", "rref"])
+    assert noise.bias_labels(elements, hierarchical) == ["xcore.xbias.xdiode"]
+    flat = noise.flat_devices(FLAT, "hawcol_core")
+    elements = elements_of(["xcore.x0", "xcore.x2", "xcore.x3", "xcore.x4.x0.rbody"])
+    # the tail x3 has vbp on its gate only, so its noise is the amplifier's own
+    assert noise.bias_labels(elements, flat) == ["xcore.x2", "xcore.x4.x0.rbody"]
+
+
+def test_group_fingers_merges_fingers_in_either_terminal_order():
+    flat = noise.flat_devices(FLAT, "hawcol_core")
+    grouped = noise.group_fingers(elements_of(["xcore.x0", "xcore.x1", "xcore.x3", "rref"]), flat)
+    pair = grouped["xcore: pfet_01v8_lvt, gate col, trimb to xota_tail"]
+    assert pair["total"] == pytest.approx(math.sqrt(2) * 1e-4)
+    assert pair["parts"]["1overf"] == pytest.approx(math.sqrt(2) * 6e-5)
+    assert grouped["rref"]["total"] == pytest.approx(1e-4)
+    assert len(grouped) == 3
+    ranked = noise.largest_contributors(2e-4, grouped, 1)
+    assert ranked[0][0].startswith("xcore: pfet_01v8_lvt") and ranked[0][1] == pytest.approx(0.5)
 
 
 def test_weighted_share_of_a_known_split():

@@ -130,12 +130,11 @@ def label(name):
     return re.sub(r"\.[a-z]sky130_\w+$", "", path)
 
 
-def density_names(elements, prefix):
-    """Names of the density vectors in ngspice's noise1 plot of the elements whose label starts with prefix."""
-    names = ["onoise" + element["name"][len("onoise_total"):]
-             for label, element in elements.items() if label.startswith(prefix)]
+def density_names(elements, labels):
+    """Names of the density vectors in ngspice's noise1 plot of the chosen elements."""
+    names = ["onoise" + elements[label]["name"][len("onoise_total"):] for label in labels]
     if not names:
-        raise ValueError(f"no element under {prefix} in the noise summary")
+        raise ValueError("no element chosen from the noise summary")
     return sorted(names)
 
 
@@ -177,3 +176,85 @@ def largest_contributors(total, elements, count=5):
         flicker = sum(value ** 2 for part, value in element["parts"].items() if part in FLICKER_PARTS)
         result.append((name, element["total"] ** 2 / total ** 2, flicker / total ** 2))
     return result
+
+
+def flat_devices(netlist, cell):
+    """Instances of one subcircuit of a netlist as {name: (model, nets)}, in lower case."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices, inside, found = {}, False, False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            inside = found = True
+        elif inside and keyword == ".ends":
+            break
+        elif inside and keyword[0] == "x":
+            terminals = [word.lower() for word in words[1:] if "=" not in word]
+            if len(terminals) < 3:
+                raise ValueError(f"unreadable instance in {cell}: {line}")
+            devices[keyword] = (terminals[-1], terminals[:-1])
+    if not found or not devices:
+        raise ValueError(f"no subcircuit {cell} with instances in the netlist")
+    return devices
+
+
+def channel_nets(model, nets):
+    """Nets that carry a device's current: drain and source of a MOS, both ends of anything else."""
+    return [nets[0], nets[2]] if "fet" in model else nets[:2]
+
+
+def owner(label, devices, instance="xcore"):
+    """Block of a noise element under instance: the sub-instance of a hierarchical netlist, or None."""
+    path = label.split(".")
+    if len(path) < 2 or path[0] != instance:
+        return None
+    model, _ = devices.get(path[1], ("", []))
+    return None if model.startswith("sky130_") else path[1]
+
+
+def bias_labels(elements, devices, instance="xcore", block="xbias", nets=("vbp", "vbn")):
+    """Elements of the bias: those under its instance, or flat devices whose current flows from a bias net."""
+    chosen = []
+    for label in elements:
+        path = label.split(".")
+        if len(path) < 2 or path[0] != instance:
+            continue
+        if owner(label, devices, instance) == block:
+            chosen.append(label)
+        elif path[1] in devices and devices[path[1]][0].startswith("sky130_"):
+            model, terminals = devices[path[1]]
+            if any(net in nets or net.startswith(block + "_") for net in channel_nets(model, terminals)):
+                chosen.append(label)
+    return chosen
+
+
+def group_fingers(elements, devices, instance="xcore"):
+    """Noise elements with the fingers of a flat device merged, named by model and nets."""
+    grouped = {}
+    for label, element in elements.items():
+        path = label.split(".")
+        name = label
+        if len(path) >= 2 and path[0] == instance and path[1] in devices:
+            model, terminals = devices[path[1]]
+            if model.startswith("sky130_"):
+                kind = model.replace("sky130_fd_pr__", "")
+                if "fet" in model:
+                    ends = sorted(channel_nets(model, terminals))
+                    name = f"{instance}: {kind}, gate {terminals[1]}, {ends[0]} to {ends[1]}"
+                else:
+                    name = f"{instance}: {kind}, {terminals[0]} to {terminals[1]}"
+        merged = grouped.setdefault(name, {"name": element["name"], "power": 0.0, "parts": {}})
+        merged["power"] += element["total"] ** 2
+        for part, value in element["parts"].items():
+            merged["parts"][part] = merged["parts"].get(part, 0.0) + value ** 2
+    return {name: {"name": merged["name"], "total": math.sqrt(merged["power"]),
+                   "parts": {part: math.sqrt(power) for part, power in merged["parts"].items()}}
+            for name, merged in grouped.items()}

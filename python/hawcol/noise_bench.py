@@ -16,11 +16,9 @@ MEASURE_FREQUENCY = 10e3
 SUMMARY_SWEEP = "dec 20 1e4 1e6 1"
 AMPLIFIER_SWEEP = "dec 20 1e4 1e7 1"
 CONTRIBUTORS = 5
-BIAS = "xcore.xbias."
 
 CIRCUIT = """\
 .include {root}/benches/lib/photodiode.spice
-.include {root}/cells/hawcol_core.spice
 .include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies and reference
@@ -50,12 +48,10 @@ xcomp vdda 0 0 0 out vref cmp_q hawcol_comp
 
 
 AMPLIFIER = """\
-* amplifier alone as a follower, trim at zero code, adc capacitor on out
+* amplifier of the core as a follower, reset closed, trim at zero code, adc capacitor on out
 vvdd vdda 0 {vdd}
 vamp inp 0 dc 0.5 ac 1
-xota vdda 0 inp out out vbp vbn trima trimb hawcol_ota
-xbias vdda 0 0 vbp vbn hawcol_bias
-xdac vdda 0 0 vbp 0 0 0 0 vdda trima trimb hawcol_trimdac
+xcore vdda 0 0 inp col out vdda 0 0 0 0 vdda hawcol_core
 xcadc out 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 """
 
@@ -124,7 +120,8 @@ def main():
         "noise sources, reset open", "0", hold,
         f"op\nnoise v(out) vvref {SUMMARY_SWEEP}\nsetplot noise2\nprint all"))
     total, elements = noise.parse_summary(summary)
-    bias_vectors = noise.density_names(elements, BIAS)
+    devices = noise.flat_devices(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "hawcol_core")
+    bias_vectors = noise.density_names(elements, noise.bias_labels(elements, devices))
 
     integrate = run(folder, "integration", deck(
         "read noise, reset open", "0", hold,
@@ -198,7 +195,8 @@ def main():
     print(f"amp_white_nv = {np.sqrt(total_1m ** 2 - flicker_1m ** 2) * 1e9:.2f}")
 
     print(f"largest noise sources of the integrator, 10 kHz to 1 MHz, {total * 1e3:.4f} mV rms at out:")
-    for name, share, flicker_share in noise.largest_contributors(total, elements, CONTRIBUTORS):
+    grouped = noise.group_fingers(elements, devices)
+    for name, share, flicker_share in noise.largest_contributors(total, grouped, CONTRIBUTORS):
         print(f"  {name}: {100 * share:.1f}% of the output noise power, {100 * flicker_share:.1f}% in 1/f")
 
 
