@@ -1,0 +1,323 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+import draw
+from draw import M1, M2, M3, M4, VIA1, LI, MCON, LICON, TAP, NWELL, NSDM, PSDM
+from netlist import flatten
+
+ROOT = Path(__file__).resolve().parent.parent
+ROW_GAP = 1800
+SEGMENT_GAP = 700
+RING_MARGIN = 600
+RING = 410
+
+
+def spread(counts):
+    """A row of unit names, mirror-symmetric about its centre, each name's units spread evenly over each half."""
+    halves, centre = [], []
+    for name, count in counts:
+        if count % 2:
+            centre.append(name)
+        halves += [((index + 0.5) / (count // 2), name) for index in range(count // 2)]
+    left = [name for _, name in sorted(halves, key=lambda item: item[0])]
+    return left + centre + left[::-1]
+
+
+class Chain:
+    """Devices on shared diffusion, broken where a strip's net, the finger width or the length changes."""
+
+    def __init__(self, kind, devices, fingers, lvt=False):
+        self.kind, self.devices, self.fingers, self.lvt = kind, devices, fingers, lvt
+        self.segments = []
+
+    def width(self, name):
+        return self.devices[name].params["w"] / self.fingers[name]
+
+    def add(self, name, count=None, new=False):
+        device = self.devices[name]
+        drain, gate, source = device.nets[:3]
+        count = count or self.fingers[name]
+        width, length = draw.grid(self.width(name) * 1000), draw.grid(device.params["l"] * 1000)
+        sequence = [source if index % 2 == 0 else drain for index in range(count + 1)]
+        last = self.segments[-1] if self.segments and not new else None
+        if last and (last.width, last.length) == (width, length):
+            if last.strips[-1] != sequence[0] and count % 2 and last.strips[-1] == drain:
+                sequence = sequence[::-1]
+            if last.strips[-1] != sequence[0] and len(last.gates) == 1 and last.strips[0] in (source, drain):
+                last.strips.reverse()
+                if last.strips[-1] != sequence[0]:
+                    sequence = sequence[::-1]
+            if last.strips[-1] == sequence[0]:
+                last.strips += sequence[1:]
+                last.gates += [gate] * count
+                return
+        self.segments.append(draw.Segment(self.kind, width, length, sequence, [gate] * count,
+                                          self.lvt or device.model.endswith("_lvt")))
+
+    def dummies(self, count):
+        """Dummy fingers at both ends, gate and both strips on the end strip's net, so that they are shorted."""
+        for segment in self.segments:
+            first, last = segment.strips[0], segment.strips[-1]
+            segment.strips = [first] * count + segment.strips + [last] * count
+            segment.gates = [first] * count + segment.gates + [last] * count
+
+
+class Row:
+    def __init__(self, name, kind, segments, resistors=()):
+        self.name, self.kind, self.segments, self.resistors = name, kind, segments, resistors
+
+    def draw(self, layout):
+        """Draws the row in its own cell, diffusion tops at y = 0. Sets tracks {net: y} and the ring's outer box."""
+        canvas = draw.Canvas(layout, self.name)
+        body = "vdda" if self.kind == "p" else "vss"
+        pins, x, deepest = [], 0, 0
+        for segment in self.segments:
+            if x and segment.lvt:
+                x += 300
+            pins += draw_segment_pins(canvas, segment, x)
+            deepest = max(deepest, segment.width)
+            x += segment.span + SEGMENT_GAP + (300 if segment.lvt else 0)
+        for width, length, net_a, net_b in self.resistors:
+            y0 = -(width // 2) - 200
+            ends, box = draw.draw_resistor(canvas, width, length, x + 200, y0)
+            for (px, py), net in zip(ends, (net_a, net_b)):
+                pins.append((net, px, py, py, "sd"))
+            deepest = max(deepest, width + 400)
+            x = box[2] + SEGMENT_GAP
+        right = x - SEGMENT_GAP
+
+        # tracks: gate nets above, strip nets below
+        gate_nets = list(dict.fromkeys(net for net, *_, role in pins if role == "gate"))
+        strip_nets = list(dict.fromkeys([net for net, *_, role in pins if role == "sd"] + [body]))
+        self.tracks = {}
+        for index, net in enumerate(gate_nets):
+            self.tracks[("gate", net)] = 1050 + index * draw.TRACK_PITCH
+        for index, net in enumerate(strip_nets):
+            self.tracks[("sd", net)] = -deepest - 600 - index * draw.TRACK_PITCH
+
+        # met1 from each pin to its track
+        for net, px, low, high, role in pins:
+            y = self.tracks[(role, net)]
+            if role == "gate":
+                canvas.rect(M1, px - 130, low, px + 130, y + 160)
+            else:
+                canvas.rect(M1, px - 130, y - 160, px + 130, high + 60 if high > low else high)
+            canvas.via1(px, y)
+
+        # tap ring, tied to the body track on the channel side
+        top = max(max(self.tracks.values()) + draw.TRACK // 2, 0) + RING_MARGIN
+        bottom = min(self.tracks.values()) - draw.TRACK // 2 - RING_MARGIN
+        left, right = -RING_MARGIN, right + RING_MARGIN
+        draw_ring(canvas, self.kind, left, bottom, right, top)
+        canvas.via1(right + RING // 2, self.tracks[("sd", body)])
+        self.box = (left - RING, bottom - RING, right + RING, top + RING)
+        self.canvas = canvas
+        return canvas
+
+
+def draw_segment_pins(canvas, segment, x):
+    return draw.draw_segment(canvas, segment, x, 0)
+
+
+def draw_ring(canvas, kind, x1, y1, x2, y2):
+    implant = NSDM if kind == "p" else PSDM
+    sides = [(x1 - RING, y1 - RING, x2 + RING, y1), (x1 - RING, y2, x2 + RING, y2 + RING),
+             (x1 - RING, y1, x1, y2), (x2, y1, x2 + RING, y2)]
+    for index, (a, b, c, d) in enumerate(sides):
+        canvas.rect(TAP, a, b, c, d)
+        canvas.rect(implant, a - 125, b - 125, c + 125, d + 125)
+        centre_x, centre_y = (a + c) // 2, (b + d) // 2
+        if index < 2:
+            canvas.row_of(LICON, 170, 170, a + 300, c - 300, centre_y)
+            canvas.rect(LI, a, centre_y - 85, c, centre_y + 85)
+            canvas.row_of(MCON, 170, 190, a + 300, c - 300, centre_y)
+            canvas.rect(M1, a, centre_y - 145, c, centre_y + 145)
+        else:
+            canvas.column_of(LICON, 170, 170, centre_x, b + 300, d - 300)
+            canvas.rect(LI, centre_x - 85, b - RING, centre_x + 85, d + RING)
+            canvas.column_of(MCON, 170, 190, centre_x, b + 300, d - 300)
+            canvas.rect(M1, centre_x - 145, b - RING, centre_x + 145, d + RING)
+    if kind == "p":
+        canvas.rect(NWELL, x1 - RING - 180, y1 - RING - 180, x2 + RING + 180, y2 + RING + 180)
+
+
+def build_rows(devices):
+    by_name = lambda prefix: [name for name in devices if name.startswith(prefix)]
+    fingers = {name: 1 for name in devices}
+    rows = []
+
+    # input pair: two rows, ABBA and BAAB in units of two fingers round a drain, two dummies each end
+    pair_a, pair_b = "xota.xinp", "xota.xinn"
+    repeats = max(1, round(devices[pair_a].params["w"] / (8 * 6.0)))
+    fingers[pair_a] = fingers[pair_b] = 8 * repeats
+    for index, pattern in enumerate(("ABBA", "BAAB")):
+        chain = Chain("p", devices, fingers)
+        for letter in pattern * repeats:
+            chain.add(pair_a if letter == "A" else pair_b, 2)
+        chain.dummies(2)
+        rows.append(Row(f"pair{index}", "p", chain.segments))
+
+    # reset t-switch, its dummy and the reset inverter's nfet
+    chain = Chain("n", devices, fingers)
+    for name in ("xresetcol", "xresetout", "xresetmid", "xdummy", "xresetinvn"):
+        chain.add(name)
+    rows.append(Row("reset", "n", chain.segments))
+
+    # mirror loads interdigitated, then the second stage
+    loads = ("xota.xloadd", "xota.xloado")
+    for name in loads + ("xota.xdrive",):
+        fingers[name] = 2 * max(1, round(devices[name].params["w"] / 10.0))
+    chain = Chain("n", devices, fingers)
+    for name in spread([(name, fingers[name] // 2) for name in loads]):
+        chain.add(name, 2)
+    chain.dummies(1)
+    chain.add("xota.xdrive", new=True)
+    rows.append(Row("mirror", "n", chain.segments))
+
+    # vbp mirrors in units of the bias reference, two fingers each, tail and output source around the bias
+    unit = devices["xbias.xmirrorp"].params["w"]
+    mirrors = ("xota.xsource", "xota.xtail", "xbias.xmirrorp", "xbias.xmirrorn")
+    units = {name: max(1, round(devices[name].params["w"] / unit)) for name in mirrors}
+    for name in mirrors:
+        fingers[name] = 2 * units[name]
+    for index in range(2):
+        counts = [(name, units[name] // 2 + (units[name] % 2 if index == (mirrors.index(name) % 2) else 0))
+                  for name in mirrors]
+        order = spread([(name, count) for name, count in counts if count])
+        chain = Chain("p", devices, fingers)
+        for name in order if index == 0 else order[::-1]:
+            chain.add(name, 2)
+        chain.dummies(1)
+        rows.append(Row(f"vbp{index}", "p", chain.segments))
+
+    # dac units: pairs of one bit round a shared drain, the two single units at opposite ends
+    cells = {}
+    for name in by_name("xdac.xunit"):
+        cells.setdefault(devices[name].nets[0], []).append(name)
+    bits = sorted(cells, key=lambda net: len(cells[net]))
+    singles = [cells[net][0] for net in bits if len(cells[net]) == 1]
+    pairs = {net: [cells[net][k:k + 2] for k in range(0, len(cells[net]), 2)] for net in bits if len(cells[net]) > 1}
+    slots = spread([(net, len(pairs[net])) for net in pairs])
+    halves = (slots[:len(slots) // 2], slots[len(slots) // 2:])
+    for index, half in enumerate(halves):
+        chain = Chain("p", devices, fingers)
+        if index == 0:
+            chain.add(singles[0])
+        for net in half:
+            for name in pairs[net].pop():
+                chain.add(name)
+        if index == 1:
+            chain.add(singles[1])
+        chain.dummies(1)
+        rows.append(Row(f"dac{index}", "p", chain.segments))
+
+    # steering switches share their trima and trimb strips
+    chain = Chain("p", devices, fingers)
+    for bit in range(5):
+        for side in ("ab" if bit % 2 == 0 else "ba"):
+            chain.add(f"xdac.xsteer{side}{bit}")
+    chain.add("xdac.xsteerfixed")
+    rows.append(Row("steer", "p", chain.segments))
+
+    # logic pfets
+    chain = Chain("p", devices, fingers)
+    for name in [f"xdac.xinvp{bit}" for bit in range(5)] + ["xdac.xpdinvp", "xdac.xclamp", "xbias.xpdinvp",
+                                                             "xbias.xclampp", "xresetinvp", "xbias.xkickup"]:
+        chain.add(name)
+    rows.append(Row("logicp", "p", chain.segments))
+
+    # beta multiplier nfets, then the start-up
+    for name in ("xbias.xdiode",) + tuple(by_name("xbias.xwide")):
+        fingers[name] = 2 * max(1, round(devices[name].params["w"] / 10.0))
+    chain = Chain("n", devices, fingers)
+    chain.add("xbias.xdiode")
+    chain.add(by_name("xbias.xwide")[0], new=True)
+    for name in by_name("xbias.xwide")[1:]:
+        chain.add(name)
+    chain.add("xbias.xkickdown", new=True)
+    rows.append(Row("bias", "n", chain.segments))
+
+    # logic nfets
+    chain = Chain("n", devices, fingers)
+    for name in [f"xdac.xinvn{bit}" for bit in range(5)] + ["xdac.xpdinvn", "xbias.xpdinvn", "xbias.xclampn",
+                                                             "xbias.xclampk", "xbias.xkick"]:
+        chain.add(name)
+    rows.append(Row("logicn", "n", chain.segments))
+
+    # poly resistors
+    resistors = []
+    for name in ("xota.xnull", "xbias.xdegen"):
+        device = devices[name]
+        width = int(device.model.rsplit("_", 1)[1].replace("p", "")) * 10
+        resistors.append((width, draw.grid(device.params["l"] * 1000), device.nets[0], device.nets[1]))
+    rows.append(Row("resistors", "n", [], resistors))
+    return rows
+
+
+def main(output):
+    ports, devices = flatten(ROOT / "cells")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = draw.Canvas(layout, "hawcol_core")
+
+    # rows, stacked downwards
+    rows = build_rows(devices)
+    y = 0
+    tracks, placed = [], {}
+    for row in rows:
+        row.draw(layout)
+        left, bottom, right, ring_top = row.box
+        top.place(row.canvas, -left, y - ring_top)
+        for (role, net), track_y in row.tracks.items():
+            tracks.append((net, y - ring_top + track_y, 0))
+        placed[row.name] = (y - ring_top + bottom, y)
+        y += -ring_top + bottom - ROW_GAP
+    width = max(row.box[2] - row.box[0] for row in rows)
+
+    # capacitors: the miller over the vbp and dac rows, cf beside the pair; bottom plates on out
+    miller, feedback = devices["xota.xmiller"], devices["xfeedback"]
+    size = lambda device, key: draw.grid(device.params[key] * 1000)
+    plates = [(miller, width - size(miller, "w") - 1500, placed["vbp0"][1] - size(miller, "l") - 1000),
+              (feedback, width - size(feedback, "w") - 1500, placed["pair0"][1] - size(feedback, "l") - 2000)]
+
+    # channel of met3 trunks
+    nets = list(dict.fromkeys(net for net, *_ in tracks))
+    first = ["out", "vss", "col", "vdda"]
+    order = first + [net for net in nets if net not in first]
+    channel = width + 2500
+    trunk_x = {net: channel + index * draw.TRUNK_PITCH + draw.TRUNK // 2 for index, net in enumerate(order)}
+    spans = {}
+    for net, track_y, _ in tracks:
+        x = trunk_x[net]
+        top.rect(M2, 0, track_y - draw.TRACK // 2, x + 200, track_y + draw.TRACK // 2)
+        top.via2(x, track_y)
+        low, high = spans.get(net, (track_y, track_y))
+        spans[net] = (min(low, track_y), max(high, track_y))
+
+    for device, x, y0 in plates:
+        w, l = size(device, "w"), size(device, "l")
+        top_plate = draw.draw_mim(top, w, l, x, y0)
+        plate, bottom_net = device.nets
+        # bottom plate's met3 reaches the out trunk directly
+        top.rect(M3, x + w, y0 - 140, trunk_x[bottom_net] + 200, y0 + 1000)
+        strap_y = y0 + l // 2
+        top.rect(M4, top_plate[2] - 500, strap_y - 200, trunk_x[plate] + 200, strap_y + 200)
+        top.via3(trunk_x[plate], strap_y)
+        for net, at in ((plate, strap_y), (bottom_net, y0 + 500)):
+            low, high = spans.get(net, (at, at))
+            spans[net] = (min(low, at), max(high, at))
+
+    for net, (low, high) in spans.items():
+        top.rect(M3, trunk_x[net] - draw.TRUNK // 2, low - 300, trunk_x[net] + draw.TRUNK // 2, high + 300)
+        if net in ports:
+            top.label(M3, net, trunk_x[net], (low + high) // 2)
+
+    top.cell.flatten(True)
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/gds/hawcol_core.gds")
