@@ -32,14 +32,14 @@ class Canvas:
     def row_of(self, layer, size, space, x1, x2, y):
         """Cuts of one size, centred on the span x1..x2 at height y."""
         count = max(1, (x2 - x1 - size) // (size + space) + 1)
-        start = (x1 + x2) // 2 - (count * (size + space) - space) // 2
+        start = snap((x1 + x2) // 2 - (count * (size + space) - space) // 2)
         for index in range(count):
             left = start + index * (size + space)
             self.rect(layer, left, y - size // 2, left + size, y + size // 2)
 
     def column_of(self, layer, size, space, x, y1, y2):
         count = max(1, (y2 - y1 - size) // (size + space) + 1)
-        start = (y1 + y2) // 2 - (count * (size + space) - space) // 2
+        start = snap((y1 + y2) // 2 - (count * (size + space) - space) // 2)
         for index in range(count):
             low = start + index * (size + space)
             self.rect(layer, x - size // 2, low, x + size // 2, low + size)
@@ -59,6 +59,10 @@ class Canvas:
 
 def grid(value):
     return int(round(value / 5.0)) * 5
+
+
+def snap(value):
+    return value // 5 * 5
 
 
 class Segment:
@@ -95,7 +99,7 @@ def draw_segment(canvas, segment, x0, top):
     for index, net in enumerate(segment.strips):
         x = x0 + segment.strip_x(index)
         count = max(1, (licon_high - licon_low - 170) // 340 + 1)
-        first = (licon_low + licon_high) // 2 - (count * 340 - 170) // 2
+        first = snap((licon_low + licon_high) // 2 - (count * 340 - 170) // 2)
         for k in range(count):
             canvas.rect(LICON, x - 85, first + k * 340, x + 85, first + k * 340 + 170)
         li_low, li_high = first - 80, first + count * 340 - 170 + 80
@@ -129,7 +133,8 @@ def draw_resistor(canvas, width, length, x0, y0):
     half = width // 2
     canvas.rect(POLY, poly_left, y0 - half, poly_right, y0 + half)
     canvas.rect(PSDM, poly_left - 110, y0 - half - 110, poly_right + 110, y0 + half + 110)
-    canvas.rect(RPM, poly_left - 200, y0 - half - 200, poly_right + 200, y0 + half + 200)
+    implant = max(half + 200, 635)
+    canvas.rect(RPM, poly_left - 200, y0 - implant, poly_right + 200, y0 + implant)
     canvas.rect(NPC, poly_left - 95, y0 - half - 95, poly_right + 95, y0 + half + 95)
     body_left = poly_left + 80 + head
     canvas.rect(POLYRES, body_left, y0 - half, body_left + length, y0 + half)
@@ -137,8 +142,8 @@ def draw_resistor(canvas, width, length, x0, y0):
     pins = []
     for start in (poly_left + 80, body_left + length):
         for k in range(slots):
-            y = y0 + (k - (slots - 1) / 2) * 710
-            canvas.rect(LICON, start, int(y) - 95, start + head, int(y) + 95)
+            y = y0 + (2 * k - slots + 1) * 355
+            canvas.rect(LICON, start, y - 95, start + head, y + 95)
         canvas.rect(LI, start - 80, y0 - half, start + head + 80, y0 + half)
         inner = max(170, width - 160)
         for k in range(max(1, (inner - 170) // 360 + 1)):
@@ -147,7 +152,7 @@ def draw_resistor(canvas, width, length, x0, y0):
         canvas.rect(M1, start - 55, y0 - half + 50 if width > 400 else y0 - 125, start + head + 50,
                     y0 + half - 50 if width > 400 else y0 + 125)
         pins.append((start + head // 2, y0))
-    return pins, (poly_left - 200, y0 - half - 200, poly_right + 200, y0 + half + 200)
+    return pins, (poly_left - 200, y0 - implant, poly_right + 200, y0 + implant)
 
 
 def draw_mim(canvas, width, length, x0, y0):

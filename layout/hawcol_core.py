@@ -80,12 +80,12 @@ class Row:
             deepest = max(deepest, segment.width)
             x += segment.span + SEGMENT_GAP + (300 if segment.lvt else 0)
         for width, length, net_a, net_b in self.resistors:
-            y0 = -(width // 2) - 200
+            y0 = -max(width // 2 + 200, 635)
             ends, box = draw.draw_resistor(canvas, width, length, x + 200, y0)
             for (px, py), net in zip(ends, (net_a, net_b)):
                 pins.append((net, px, py, py, "sd"))
-            deepest = max(deepest, width + 400)
-            x = box[2] + SEGMENT_GAP
+            deepest = max(deepest, box[3] - box[1])
+            x = box[2] + 1000
         right = x - SEGMENT_GAP
 
         # tracks: gate nets above, strip nets below
