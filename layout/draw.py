@@ -7,10 +7,10 @@ LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 
 # all lengths in nm
 STRIP = 360
-TRACK = 300
-TRACK_PITCH = 580
-TRUNK = 400
-TRUNK_PITCH = 800
+TRACK = 280
+TRACK_PITCH = 420
+TRUNK = 340
+TRUNK_PITCH = 640
 
 
 class Canvas:

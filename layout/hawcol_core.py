@@ -8,9 +8,10 @@ from draw import M1, M2, M3, M4, VIA1, LI, MCON, LICON, TAP, NWELL, NSDM, PSDM
 from netlist import flatten
 
 ROOT = Path(__file__).resolve().parent.parent
-ROW_GAP = 1800
+WELL_GAP = 1800
+ROW_GAP = 900
 SEGMENT_GAP = 700
-RING_MARGIN = 600
+RING_MARGIN = 450
 RING = 410
 
 
@@ -93,7 +94,7 @@ class Row:
         strip_nets = list(dict.fromkeys([net for net, *_, role in pins if role == "sd"] + [body]))
         self.tracks = {}
         for index, net in enumerate(gate_nets):
-            self.tracks[("gate", net)] = 1050 + index * draw.TRACK_PITCH
+            self.tracks[("gate", net)] = 900 + index * draw.TRACK_PITCH
         for index, net in enumerate(strip_nets):
             self.tracks[("sd", net)] = -deepest - 600 - index * draw.TRACK_PITCH
 
@@ -139,8 +140,6 @@ def draw_ring(canvas, kind, x1, y1, x2, y2):
             canvas.rect(LI, centre_x - 85, b - RING, centre_x + 85, d + RING)
             canvas.column_of(MCON, 170, 190, centre_x, b + 300, d - 300)
             canvas.rect(M1, centre_x - 145, b - RING, centre_x + 145, d + RING)
-    if kind == "p":
-        canvas.rect(NWELL, x1 - RING - 180, y1 - RING - 180, x2 + RING + 180, y2 + RING + 180)
 
 
 def build_rows(devices):
@@ -200,15 +199,16 @@ def build_rows(devices):
     singles = [cells[net][0] for net in bits if len(cells[net]) == 1]
     pairs = {net: [cells[net][k:k + 2] for k in range(0, len(cells[net]), 2)] for net in bits if len(cells[net]) > 1}
     slots = spread([(net, len(pairs[net])) for net in pairs])
-    halves = (slots[:len(slots) // 2], slots[len(slots) // 2:])
-    for index, half in enumerate(halves):
+    count = 4
+    for index in range(count):
+        part = slots[index * len(slots) // count:(index + 1) * len(slots) // count]
         chain = Chain("p", devices, fingers)
         if index == 0:
             chain.add(singles[0])
-        for net in half:
+        for net in part if index % 2 == 0 else part[::-1]:
             for name in pairs[net].pop():
                 chain.add(name)
-        if index == 1:
+        if index == count - 1:
             chain.add(singles[1])
         chain.dummies(1)
         rows.append(Row(f"dac{index}", "p", chain.segments))
@@ -253,7 +253,8 @@ def build_rows(devices):
         width = int(device.model.rsplit("_", 1)[1].replace("p", "")) * 10
         resistors.append((width, draw.grid(device.params["l"] * 1000), device.nets[0], device.nets[1]))
     rows.append(Row("resistors", "n", [], resistors))
-    return rows
+    order = ["resistors", "bias", "logicn", "reset", "mirror", "pair0", "pair1", "vbp0", "vbp1"]
+    return sorted(rows, key=lambda row: order.index(row.name) if row.name in order else len(order))
 
 
 def main(output):
@@ -266,21 +267,27 @@ def main(output):
     rows = build_rows(devices)
     y = 0
     tracks, placed = [], {}
-    for row in rows:
+    for index, row in enumerate(rows):
+        if index:
+            y -= WELL_GAP if row.kind != rows[index - 1].kind else ROW_GAP
         row.draw(layout)
         left, bottom, right, ring_top = row.box
         top.place(row.canvas, -left, y - ring_top)
         for (role, net), track_y in row.tracks.items():
             tracks.append((net, y - ring_top + track_y, 0))
         placed[row.name] = (y - ring_top + bottom, y)
-        y += -ring_top + bottom - ROW_GAP
+        y += -ring_top + bottom
     width = max(row.box[2] - row.box[0] for row in rows)
+
+    # one well under all pfet rows
+    wells = [placed[row.name] for row in rows if row.kind == "p"]
+    top.rect(NWELL, -180, min(low for low, _ in wells) - 180, width + 180, max(high for _, high in wells) + 180)
 
     # capacitors: the miller over the vbp and dac rows, cf beside the pair; bottom plates on out
     miller, feedback = devices["xota.xmiller"], devices["xfeedback"]
     size = lambda device, key: draw.grid(device.params[key] * 1000)
     plates = [(miller, width - size(miller, "w") - 1500, placed["vbp0"][1] - size(miller, "l") - 1000),
-              (feedback, width - size(feedback, "w") - 1500, placed["pair0"][1] - size(feedback, "l") - 2000)]
+              (feedback, width - size(feedback, "w") - 1500, sum(placed["mirror"]) // 2 - size(feedback, "l") // 2)]
 
     # channel of met3 trunks
     nets = list(dict.fromkeys(net for net, *_ in tracks))
@@ -301,7 +308,7 @@ def main(output):
         top_plate = draw.draw_mim(top, w, l, x, y0)
         plate, bottom_net = device.nets
         # bottom plate's met3 reaches the out trunk directly
-        top.rect(M3, x + w, y0 - 140, trunk_x[bottom_net] + 200, y0 + 1000)
+        top.rect(M3, x + w, y0 - 140, trunk_x[bottom_net] + draw.TRUNK // 2, y0 + 1000)
         strap_y = y0 + l // 2
         top.rect(M4, top_plate[2] - 500, strap_y - 200, trunk_x[plate] + 200, strap_y + 200)
         top.via3(trunk_x[plate], strap_y)
@@ -310,7 +317,7 @@ def main(output):
             spans[net] = (min(low, at), max(high, at))
 
     for net, (low, high) in spans.items():
-        top.rect(M3, trunk_x[net] - draw.TRUNK // 2, low - 300, trunk_x[net] + draw.TRUNK // 2, high + 300)
+        top.rect(M3, trunk_x[net] - draw.TRUNK // 2, low - 400, trunk_x[net] + draw.TRUNK // 2, high + 400)
         if net in ports:
             top.label(M3, net, trunk_x[net], (low + high) // 2)
 
