@@ -1,8 +1,11 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN := signoff/hawcol.toml
+CORE_GDS := build/gds/hawcol_core.gds
+CORE_CELLS := cells/hawcol_core.spice cells/hawcol_ota.spice cells/hawcol_bias.spice cells/hawcol_trimdac.spice
 
-.PHONY: all rtl rig test signoff frame sim clean
+.PHONY: all rtl rig gds plot test signoff frame sim clean
 
 all: rtl
 
@@ -15,7 +18,17 @@ build/rtl/hawcol_ctrl.vvp: rtl/hawcol_ctrl.sv rtl/hawcol_ctrl_cosim.sv
 rig:
 	$(PYTHON) benches/lib/make_rig.py
 
-test: rtl
+gds: $(CORE_GDS)
+
+$(CORE_GDS): $(wildcard layout/*.py) $(CORE_CELLS)
+	$(LAYOUT_PYTHON) layout/hawcol_core.py $@
+
+plot: doc/hawcol_core_layout.png
+
+doc/hawcol_core_layout.png: $(CORE_GDS) layout/plot.py
+	$(LAYOUT_PYTHON) layout/plot.py $< $@
+
+test: rtl gds
 	$(PYTHON) -m pytest -q
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 

@@ -11,7 +11,7 @@ LAYERS = [
 ]
 
 
-def main(gds, png, pixels=900):
+def main(gds, png, pixels=400):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.set_config("background-color", "#ffffff")
@@ -26,10 +26,9 @@ def main(gds, png, pixels=900):
         props.dither_pattern = 5
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.cellview(0).cell.dbbox()
     height = int(pixels * box.height() / box.width())
-    view.save_image(png, pixels, height)
+    view.save_image_with_options(png, pixels, height, 0, 2, 0, box, False)
 
 
 if __name__ == "__main__":
