@@ -90,8 +90,12 @@ class Row:
         right = x - SEGMENT_GAP
 
         # tracks: gate nets above, strip nets below
+        # col nearest the devices, with vref and out beyond other tracks: coupling to out adds to cf, to vref to the column
         gate_nets = list(dict.fromkeys(net for net, *_, role in pins if role == "gate"))
-        strip_nets = list(dict.fromkeys([net for net, *_, role in pins if role == "sd"] + [body]))
+        gate_nets.sort(key=lambda net: {"col": 0, "vref": 2}.get(net, 1))
+        strip_nets = list(dict.fromkeys(net for net, *_, role in pins if role == "sd" and net != body))
+        strip_nets.sort(key=lambda net: {"col": 0, "out": 2}.get(net, 1))
+        strip_nets.append(body)
         self.tracks = {}
         for index, net in enumerate(gate_nets):
             self.tracks[("gate", net)] = 900 + index * draw.TRACK_PITCH
@@ -283,10 +287,10 @@ def main(output):
     wells = [placed[row.name] for row in rows if row.kind == "p"]
     top.rect(NWELL, -180, min(low for low, _ in wells) - 180, width + 180, max(high for _, high in wells) + 180)
 
-    # capacitors: the miller over the vbp and dac rows, cf beside the pair; bottom plates on out
+    # capacitors: the miller over the dac rows, away from the pair, and cf beside the pair; bottom plates on out
     miller, feedback = devices["xota.xmiller"], devices["xfeedback"]
     size = lambda device, key: draw.grid(device.params[key] * 1000)
-    plates = [(miller, width - size(miller, "w") - 1500, placed["vbp0"][1] - size(miller, "l") - 1000),
+    plates = [(miller, width - size(miller, "w") - 1500, placed["dac3"][0] + 1000),
               (feedback, width - size(feedback, "w") - 1500, sum(placed["mirror"]) // 2 - size(feedback, "l") // 2)]
 
     # channel of met3 trunks
@@ -305,12 +309,12 @@ def main(output):
 
     for device, x, y0 in plates:
         w, l = size(device, "w"), size(device, "l")
-        top_plate = draw.draw_mim(top, w, l, x, y0)
+        top_plate = draw.draw_mim(top, w, l, x, y0, full=device is miller)
         plate, bottom_net = device.nets
         # bottom plate's met3 reaches the out trunk directly
         top.rect(M3, x + w, y0 - 140, trunk_x[bottom_net] + draw.TRUNK // 2, y0 + 1000)
-        strap_y = y0 + l // 2
-        top.rect(M4, top_plate[2] - 500, strap_y - 200, trunk_x[plate] + 200, strap_y + 200)
+        strap_y = (top_plate[1] + top_plate[3]) // 2
+        top.rect(M4, top_plate[2] - 300, strap_y - 200, trunk_x[plate] + 200, strap_y + 200)
         top.via3(trunk_x[plate], strap_y)
         for net, at in ((plate, strap_y), (bottom_net, y0 + 500)):
             low, high = spans.get(net, (at, at))
