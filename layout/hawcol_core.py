@@ -29,8 +29,8 @@ def spread(counts):
 class Chain:
     """Devices on shared diffusion, broken where a strip's net, the finger width or the length changes."""
 
-    def __init__(self, kind, devices, fingers, lvt=False):
-        self.kind, self.devices, self.fingers, self.lvt = kind, devices, fingers, lvt
+    def __init__(self, kind, devices, fingers, used, lvt=False):
+        self.kind, self.devices, self.fingers, self.used, self.lvt = kind, devices, fingers, used, lvt
         self.segments = []
 
     def width(self, name):
@@ -38,6 +38,7 @@ class Chain:
 
     def add(self, name, count=None, new=False):
         device = self.devices[name]
+        self.used.add(name)
         drain, gate, source = device.nets[:3]
         count = count or self.fingers[name]
         width, length = draw.grid(self.width(name) * 1000), draw.grid(device.params["l"] * 1000)
@@ -149,22 +150,22 @@ def draw_ring(canvas, kind, x1, y1, x2, y2):
 def build_rows(devices):
     by_name = lambda prefix: [name for name in devices if name.startswith(prefix)]
     fingers = {name: 1 for name in devices}
-    rows = []
+    rows, used = [], set()
 
     # input pair: two rows, ABBA and BAAB in units of two fingers round a drain, two dummies each end
     pair_a, pair_b = "xota.xinp", "xota.xinn"
     repeats = max(1, round(devices[pair_a].params["w"] / (8 * 6.0)))
     fingers[pair_a] = fingers[pair_b] = 8 * repeats
     for index, pattern in enumerate(("ABBA", "BAAB")):
-        chain = Chain("p", devices, fingers)
+        chain = Chain("p", devices, fingers, used)
         for letter in pattern * repeats:
             chain.add(pair_a if letter == "A" else pair_b, 2)
         chain.dummies(2)
         rows.append(Row(f"pair{index}", "p", chain.segments))
 
-    # reset t-switch, its dummy and the reset inverter's nfet
-    chain = Chain("n", devices, fingers)
-    for name in ("xresetcol", "xresetout", "xresetmid", "xdummy", "xresetinvn"):
+    # reset t-switch and its dummy
+    chain = Chain("n", devices, fingers, used)
+    for name in ("xresetcol", "xresetout", "xresetmid", "xdummy"):
         chain.add(name)
     rows.append(Row("reset", "n", chain.segments))
 
@@ -172,7 +173,7 @@ def build_rows(devices):
     loads = ("xota.xloadd", "xota.xloado")
     for name in loads + ("xota.xdrive",):
         fingers[name] = 2 * max(1, round(devices[name].params["w"] / 10.0))
-    chain = Chain("n", devices, fingers)
+    chain = Chain("n", devices, fingers, used)
     for name in spread([(name, fingers[name] // 2) for name in loads]):
         chain.add(name, 2)
     chain.dummies(1)
@@ -189,7 +190,7 @@ def build_rows(devices):
         counts = [(name, units[name] // 2 + (units[name] % 2 if index == (mirrors.index(name) % 2) else 0))
                   for name in mirrors]
         order = spread([(name, count) for name, count in counts if count])
-        chain = Chain("p", devices, fingers)
+        chain = Chain("p", devices, fingers, used)
         for name in order if index == 0 else order[::-1]:
             chain.add(name, 2)
         chain.dummies(1)
@@ -206,7 +207,7 @@ def build_rows(devices):
     count = 4
     for index in range(count):
         part = slots[index * len(slots) // count:(index + 1) * len(slots) // count]
-        chain = Chain("p", devices, fingers)
+        chain = Chain("p", devices, fingers, used)
         if index == 0:
             chain.add(singles[0])
         for net in part if index % 2 == 0 else part[::-1]:
@@ -218,24 +219,17 @@ def build_rows(devices):
         rows.append(Row(f"dac{index}", "p", chain.segments))
 
     # steering switches share their trima and trimb strips
-    chain = Chain("p", devices, fingers)
+    chain = Chain("p", devices, fingers, used)
     for bit in range(5):
         for side in ("ab" if bit % 2 == 0 else "ba"):
             chain.add(f"xdac.xsteer{side}{bit}")
     chain.add("xdac.xsteerfixed")
     rows.append(Row("steer", "p", chain.segments))
 
-    # logic pfets
-    chain = Chain("p", devices, fingers)
-    for name in [f"xdac.xinvp{bit}" for bit in range(5)] + ["xdac.xpdinvp", "xdac.xclamp", "xbias.xpdinvp",
-                                                             "xbias.xclampp", "xresetinvp", "xbias.xkickup"]:
-        chain.add(name)
-    rows.append(Row("logicp", "p", chain.segments))
-
     # beta multiplier nfets, then the start-up
     for name in ("xbias.xdiode",) + tuple(by_name("xbias.xwide")):
         fingers[name] = 2 * max(1, round(devices[name].params["w"] / 10.0))
-    chain = Chain("n", devices, fingers)
+    chain = Chain("n", devices, fingers, used)
     chain.add("xbias.xdiode")
     chain.add(by_name("xbias.xwide")[0], new=True)
     for name in by_name("xbias.xwide")[1:]:
@@ -243,16 +237,16 @@ def build_rows(devices):
     chain.add("xbias.xkickdown", new=True)
     rows.append(Row("bias", "n", chain.segments))
 
-    # logic nfets
-    chain = Chain("n", devices, fingers)
-    for name in [f"xdac.xinvn{bit}" for bit in range(5)] + ["xdac.xpdinvn", "xbias.xpdinvn", "xbias.xclampn",
-                                                             "xbias.xclampk", "xbias.xkick"]:
-        chain.add(name)
-    rows.append(Row("logicn", "n", chain.segments))
+    # every other transistor is logic: inverters, clamps and the start-up
+    for kind in "pn":
+        chain = Chain(kind, devices, fingers, used)
+        for name in [name for name in devices if f"{kind}fet" in devices[name].model and name not in used]:
+            chain.add(name)
+        rows.append(Row(f"logic{kind}", kind, chain.segments))
 
     # poly resistors
     resistors = []
-    for name in ("xota.xnull", "xbias.xdegen"):
+    for name in [name for name in devices if "res_high_po" in devices[name].model]:
         device = devices[name]
         width = int(device.model.rsplit("_", 1)[1].replace("p", "")) * 10
         resistors.append((width, draw.grid(device.params["l"] * 1000), device.nets[0], device.nets[1]))
