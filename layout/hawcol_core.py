@@ -272,7 +272,7 @@ def main(output):
         left, bottom, right, ring_top = row.box
         top.place(row.canvas, -left, y - ring_top)
         for (role, net), track_y in row.tracks.items():
-            tracks.append((net, y - ring_top + track_y, 0))
+            tracks.append((net, y - ring_top + track_y))
         placed[row.name] = (y - ring_top + bottom, y)
         y += -ring_top + bottom
     width = max(row.box[2] - row.box[0] for row in rows)
@@ -287,32 +287,46 @@ def main(output):
     plates = [(miller, width - size(miller, "w") - 1500, placed["dac3"][0] + 1000),
               (feedback, width - size(feedback, "w") - 1500, sum(placed["mirror"]) // 2 - size(feedback, "l") // 2)]
 
-    # channel of met3 trunks
-    nets = list(dict.fromkeys(net for net, *_ in tracks))
-    first = ["out", "vss", "col", "vdda"]
-    order = first + [net for net in nets if net not in first]
-    channel = width + 2500
-    trunk_x = {net: channel + index * draw.TRUNK_PITCH + draw.TRUNK // 2 for index, net in enumerate(order)}
-    spans = {}
-    for net, track_y, _ in tracks:
-        x = trunk_x[net]
-        top.rect(M2, 0, track_y - draw.TRACK // 2, x + 200, track_y + draw.TRACK // 2)
-        top.via2(x, track_y)
-        low, high = spans.get(net, (track_y, track_y))
-        spans[net] = (min(low, track_y), max(high, track_y))
-
+    # capacitors first, so their wires join the trunk spans
+    spans, wires = {}, []
     for device, x, y0 in plates:
         w, l = size(device, "w"), size(device, "l")
         top_plate = draw.draw_mim(top, w, l, x, y0, full=device is miller)
         plate, bottom_net = device.nets
-        # bottom plate's met3 reaches the out trunk directly
-        top.rect(M3, x + w, y0 - 140, trunk_x[bottom_net] + draw.TRUNK // 2, y0 + 1000)
         strap_y = (top_plate[1] + top_plate[3]) // 2
+        wires.append((x + w, y0, top_plate, strap_y, plate, bottom_net))
+    attached = [(wire[4], wire[3]) for wire in wires] + [(wire[5], wire[1] + 500) for wire in wires]
+    for net, track_y in tracks + attached:
+        low, high = spans.get(net, (track_y, track_y))
+        spans[net] = (min(low, track_y), max(high, track_y))
+
+    # channel of met3 trunks; out, vss, col and vdda have columns of their own, the rest share by span
+    reserved = ["out", "vss", "col", "vdda"]
+    columns = [[net] for net in reserved]
+    ends = [None] * len(reserved)
+    for net in sorted((net for net in spans if net not in reserved), key=lambda net: spans[net][0]):
+        low, high = spans[net]
+        for index, end in enumerate(ends):
+            if end is not None and end + 1100 <= low:
+                columns[index].append(net)
+                ends[index] = high
+                break
+        else:
+            columns.append([net])
+            ends.append(high)
+    channel = width + 2500
+    trunk_x = {net: channel + index * draw.TRUNK_PITCH + draw.TRUNK // 2
+               for index, column in enumerate(columns) for net in column}
+
+    for net, track_y in tracks:
+        top.rect(M2, 0, track_y - draw.TRACK // 2, trunk_x[net] + 200, track_y + draw.TRACK // 2)
+        top.via2(trunk_x[net], track_y)
+
+    # bottom plates' met3 reaches the out trunk directly, top plates go over on met4
+    for right, y0, top_plate, strap_y, plate, bottom_net in wires:
+        top.rect(M3, right, y0 - 140, trunk_x[bottom_net] + draw.TRUNK // 2, y0 + 1000)
         top.rect(M4, top_plate[2] - 300, strap_y - 200, trunk_x[plate] + 200, strap_y + 200)
         top.via3(trunk_x[plate], strap_y)
-        for net, at in ((plate, strap_y), (bottom_net, y0 + 500)):
-            low, high = spans.get(net, (at, at))
-            spans[net] = (min(low, at), max(high, at))
 
     for net, (low, high) in spans.items():
         top.rect(M3, trunk_x[net] - draw.TRUNK // 2, low - 400, trunk_x[net] + draw.TRUNK // 2, high + 400)
