@@ -67,79 +67,92 @@ class Chain:
 
 
 class Row:
-    def __init__(self, name, kind, segments, resistors=()):
-        self.name, self.kind, self.segments, self.resistors = name, kind, segments, resistors
+    """Lines of devices inside one tap ring. Each line has its gate tracks above and its strip tracks below."""
+
+    def __init__(self, name, kind, lines):
+        self.name, self.kind, self.lines = name, kind, lines
 
     def draw(self, layout):
-        """Draws the row in its own cell, diffusion tops at y = 0. Sets tracks {net: y} and the ring's outer box."""
+        """Draws the row in its own cell, the first line's diffusion top at y = 0. Sets tracks and the ring's outer box."""
         canvas = draw.Canvas(layout, self.name)
         body = "vdda" if self.kind == "p" else "vss"
-        pins, x, deepest = [], 0, 0
-        for segment in self.segments:
-            if x and segment.lvt:
-                x += 300
-            pins += draw_segment_pins(canvas, segment, x)
-            deepest = max(deepest, segment.width)
-            x += segment.span + SEGMENT_GAP + (300 if segment.lvt else 0)
-        for width, length, net_a, net_b in self.resistors:
-            y0 = -max(width // 2 + 200, 635)
-            ends, box = draw.draw_resistor(canvas, width, length, x + 200, y0)
-            for (px, py), net in zip(ends, (net_a, net_b)):
-                pins.append((net, px, py, py, "sd"))
-            deepest = max(deepest, box[3] - box[1])
-            x = box[2] + 1000
-        right = x - SEGMENT_GAP
+        self.tracks, right, cursor, bars = {}, 0, None, []
+        for line, (segments, resistors) in enumerate(self.lines):
+            pins = []
+            gate_nets = list(dict.fromkeys(segment.gates[k] for segment in segments for k in range(len(segment.gates))))
+            # col nearest the devices, with vref and out beyond other tracks: coupling to out adds to cf, to vref to the column
+            gate_nets.sort(key=lambda net: {"col": 0, "vref": 2}.get(net, 1))
+            if cursor is not None:
+                # a tap bar between lines keeps every diffusion within the latch-up distance of a tap
+                bars.append(cursor - 800)
+                cursor -= 1600
+            top = 0 if cursor is None else cursor - 900 - max(0, len(gate_nets) - 1) * draw.TRACK_PITCH
+            x, deepest = 0, 0
+            for segment in segments:
+                if x and segment.lvt:
+                    x += 300
+                pins += draw.draw_segment(canvas, segment, x, top)
+                deepest = max(deepest, segment.width)
+                x += segment.span + SEGMENT_GAP + (300 if segment.lvt else 0)
+            for width, length, net_a, net_b in resistors:
+                y0 = top - max(width // 2 + 200, 635)
+                ends, box = draw.draw_resistor(canvas, width, length, x + 200, y0)
+                for (px, py), net in zip(ends, (net_a, net_b)):
+                    pins.append((net, px, py, py, "sd"))
+                deepest = max(deepest, box[3] - box[1])
+                x = box[2] + 1000
+            right = max(right, x - SEGMENT_GAP)
 
-        # tracks: gate nets above, strip nets below
-        # col nearest the devices, with vref and out beyond other tracks: coupling to out adds to cf, to vref to the column
-        gate_nets = list(dict.fromkeys(net for net, *_, role in pins if role == "gate"))
-        gate_nets.sort(key=lambda net: {"col": 0, "vref": 2}.get(net, 1))
-        strip_nets = list(dict.fromkeys(net for net, *_, role in pins if role == "sd" and net != body))
-        strip_nets.sort(key=lambda net: {"col": 0, "out": 2}.get(net, 1))
-        strip_nets.append(body)
-        self.tracks = {}
-        for index, net in enumerate(gate_nets):
-            self.tracks[("gate", net)] = 900 + index * draw.TRACK_PITCH
-        for index, net in enumerate(strip_nets):
-            self.tracks[("sd", net)] = -deepest - 600 - index * draw.TRACK_PITCH
+            strip_nets = list(dict.fromkeys(net for net, *_, role in pins if role == "sd" and net != body))
+            strip_nets.sort(key=lambda net: {"col": 0, "out": 2}.get(net, 1))
+            strip_nets.append(body)
+            for index, net in enumerate(gate_nets):
+                self.tracks[(line, "gate", net)] = top + 900 + index * draw.TRACK_PITCH
+            for index, net in enumerate(strip_nets):
+                self.tracks[(line, "sd", net)] = top - deepest - 600 - index * draw.TRACK_PITCH
+            cursor = top - deepest - 600 - (len(strip_nets) - 1) * draw.TRACK_PITCH
 
-        # met1 from each pin to its track
-        for net, px, low, high, role in pins:
-            y = self.tracks[(role, net)]
-            if role == "gate":
-                canvas.rect(M1, px - 130, low, px + 130, y + 160)
-            else:
-                canvas.rect(M1, px - 130, y - 160, px + 130, high + 60 if high > low else high)
-            canvas.via1(px, y)
+            # met1 from each pin to its track
+            for net, px, low, high, role in pins:
+                y = self.tracks[(line, role, net)]
+                if role == "gate":
+                    canvas.rect(M1, px - 130, low, px + 130, y + 160)
+                else:
+                    canvas.rect(M1, px - 130, y - 160, px + 130, high + 60 if high > low else high)
+                canvas.via1(px, y)
 
-        # tap ring, tied to the body track on the channel side
+        # tap ring, tied to each body track on the channel side
         top = max(max(self.tracks.values()) + draw.TRACK // 2, 0) + RING_MARGIN
         bottom = min(self.tracks.values()) - draw.TRACK // 2 - RING_MARGIN
         left, right = -RING_MARGIN, right + RING_MARGIN
         draw_ring(canvas, self.kind, left, bottom, right, top)
-        canvas.via1(right + RING // 2, self.tracks[("sd", body)])
+        for y in bars:
+            draw_ring(canvas, self.kind, left, y - RING // 2, right, y + RING // 2, bar=True)
+        for (line, role, net), y in self.tracks.items():
+            if role == "sd" and net == body:
+                canvas.via1(right + RING // 2, y)
         self.box = (left - RING, bottom - RING, right + RING, top + RING)
         self.canvas = canvas
         return canvas
 
 
-def draw_segment_pins(canvas, segment, x):
-    return draw.draw_segment(canvas, segment, x, 0)
-
-
-def draw_ring(canvas, kind, x1, y1, x2, y2):
+def draw_ring(canvas, kind, x1, y1, x2, y2, bar=False):
+    """A tap ring of width RING round the box, or with bar the box itself as a tap bar joining the ring's sides."""
     implant = NSDM if kind == "p" else PSDM
     sides = [(x1 - RING, y1 - RING, x2 + RING, y1), (x1 - RING, y2, x2 + RING, y2 + RING),
              (x1 - RING, y1, x1, y2), (x2, y1, x2 + RING, y2)]
+    reach = RING if bar else 0
+    if bar:
+        sides = [(x1, y1, x2, y2)]
     for index, (a, b, c, d) in enumerate(sides):
         canvas.rect(TAP, a, b, c, d)
         canvas.rect(implant, a - 125, b - 125, c + 125, d + 125)
         centre_x, centre_y = (a + c) // 2, (b + d) // 2
         if index < 2:
             canvas.row_of(LICON, 170, 170, a + 300, c - 300, centre_y)
-            canvas.rect(LI, a, centre_y - 85, c, centre_y + 85)
+            canvas.rect(LI, a - reach, centre_y - 85, c + reach, centre_y + 85)
             canvas.row_of(MCON, 170, 190, a + 300, c - 300, centre_y)
-            canvas.rect(M1, a, centre_y - 145, c, centre_y + 145)
+            canvas.rect(M1, a - reach, centre_y - 145, c + reach, centre_y + 145)
         else:
             canvas.column_of(LICON, 170, 170, centre_x, b + 300, d - 300)
             canvas.rect(LI, centre_x - 85, b - RING, centre_x + 85, d + RING)
@@ -150,9 +163,9 @@ def draw_ring(canvas, kind, x1, y1, x2, y2):
 def build_rows(devices):
     by_name = lambda prefix: [name for name in devices if name.startswith(prefix)]
     fingers = {name: 1 for name in devices}
-    rows, used = [], set()
+    lines, used = {}, set()
 
-    # input pair: two rows, ABBA and BAAB in units of two fingers round a drain, two dummies each end
+    # input pair: ABBA and BAAB in units of two fingers round a drain, two dummies each end
     pair_a, pair_b = "xota.xinp", "xota.xinn"
     repeats = max(1, round(devices[pair_a].params["w"] / (8 * 6.0)))
     fingers[pair_a] = fingers[pair_b] = 8 * repeats
@@ -161,13 +174,13 @@ def build_rows(devices):
         for letter in pattern * repeats:
             chain.add(pair_a if letter == "A" else pair_b, 2)
         chain.dummies(2)
-        rows.append(Row(f"pair{index}", "p", chain.segments))
+        lines[f"pair{index}"] = chain.segments
 
     # reset t-switch and its dummy
     chain = Chain("n", devices, fingers, used)
     for name in ("xresetcol", "xresetout", "xresetmid", "xdummy"):
         chain.add(name)
-    rows.append(Row("reset", "n", chain.segments))
+    lines["reset"] = chain.segments
 
     # mirror loads interdigitated, then the second stage
     loads = ("xota.xloadd", "xota.xloado")
@@ -178,23 +191,28 @@ def build_rows(devices):
         chain.add(name, 2)
     chain.dummies(1)
     chain.add("xota.xdrive", new=True)
-    rows.append(Row("mirror", "n", chain.segments))
+    lines["mirror"] = chain.segments
 
-    # vbp mirrors in units of the bias reference, two fingers each, tail and output source around the bias
+    # vbp mirrors in units of the bias reference, two fingers each
     unit = devices["xbias.xmirrorp"].params["w"]
-    mirrors = ("xota.xsource", "xota.xtail", "xbias.xmirrorp", "xbias.xmirrorn")
+    mirrors = ("xota.xsource", "xbias.xmirrorp", "xbias.xmirrorn", "xota.xtail")
     units = {name: max(1, round(devices[name].params["w"] / unit)) for name in mirrors}
     for name in mirrors:
         fingers[name] = 2 * units[name]
     for index in range(2):
-        counts = [(name, units[name] // 2 + (units[name] % 2 if index == (mirrors.index(name) % 2) else 0))
-                  for name in mirrors]
+        counts = [(name, units[name] // 2 + (units[name] % 2 if index == mirrors.index(name) - 1 else 0))
+                  for name in mirrors[:3]]
         order = spread([(name, count) for name, count in counts if count])
         chain = Chain("p", devices, fingers, used)
         for name in order if index == 0 else order[::-1]:
             chain.add(name, 2)
         chain.dummies(1)
-        rows.append(Row(f"vbp{index}", "p", chain.segments))
+        lines[f"source{index}"] = chain.segments
+    chain = Chain("p", devices, fingers, used)
+    for _ in range(units["xota.xtail"]):
+        chain.add("xota.xtail", 2)
+    chain.dummies(1)
+    lines["tail"] = chain.segments
 
     # dac units: pairs of one bit round a shared drain, the two single units at opposite ends
     cells = {}
@@ -216,7 +234,7 @@ def build_rows(devices):
         if index == count - 1:
             chain.add(singles[1])
         chain.dummies(1)
-        rows.append(Row(f"dac{index}", "p", chain.segments))
+        lines[f"dac{index}"] = chain.segments
 
     # steering switches share their trima and trimb strips
     chain = Chain("p", devices, fingers, used)
@@ -224,7 +242,7 @@ def build_rows(devices):
         for side in ("ab" if bit % 2 == 0 else "ba"):
             chain.add(f"xdac.xsteer{side}{bit}")
     chain.add("xdac.xsteerfixed")
-    rows.append(Row("steer", "p", chain.segments))
+    lines["steer"] = chain.segments
 
     # beta multiplier nfets, then the start-up
     for name in ("xbias.xdiode",) + tuple(by_name("xbias.xwide")):
@@ -235,14 +253,14 @@ def build_rows(devices):
     for name in by_name("xbias.xwide")[1:]:
         chain.add(name)
     chain.add("xbias.xkickdown", new=True)
-    rows.append(Row("bias", "n", chain.segments))
+    lines["bias"] = chain.segments
 
     # every other transistor is logic: inverters, clamps and the start-up
     for kind in "pn":
         chain = Chain(kind, devices, fingers, used)
         for name in [name for name in devices if f"{kind}fet" in devices[name].model and name not in used]:
             chain.add(name)
-        rows.append(Row(f"logic{kind}", kind, chain.segments))
+        lines[f"logic{kind}"] = chain.segments
 
     # poly resistors
     resistors = []
@@ -250,9 +268,14 @@ def build_rows(devices):
         device = devices[name]
         width = int(device.model.rsplit("_", 1)[1].replace("p", "")) * 10
         resistors.append((width, draw.grid(device.params["l"] * 1000), device.nets[0], device.nets[1]))
-    rows.append(Row("resistors", "n", [], resistors))
-    order = ["resistors", "bias", "logicn", "reset", "mirror", "pair0", "pair1", "vbp0", "vbp1"]
-    return sorted(rows, key=lambda row: order.index(row.name) if row.name in order else len(order))
+
+    # rings, top to bottom: the tail sits among the dac units, whose rows mirror about it
+    line = lambda name: (lines[name], [])
+    return [Row("bias", "n", [line("bias"), ([], resistors)]), Row("logicn", "n", [line("logicn")]),
+            Row("reset", "n", [line("reset")]), Row("mirror", "n", [line("mirror")]),
+            Row("pair", "p", [line("pair0"), line("pair1")]), Row("source", "p", [line("source0"), line("source1")]),
+            Row("dac", "p", [line("dac0"), line("dac1"), line("tail"), line("dac2"), line("dac3")]),
+            Row("logicp", "p", [line("steer"), line("logicp")])]
 
 
 def main(output):
@@ -271,7 +294,7 @@ def main(output):
         row.draw(layout)
         left, bottom, right, ring_top = row.box
         top.place(row.canvas, -left, y - ring_top)
-        for (role, net), track_y in row.tracks.items():
+        for (line, role, net), track_y in row.tracks.items():
             tracks.append((net, y - ring_top + track_y))
         placed[row.name] = (y - ring_top + bottom, y)
         y += -ring_top + bottom
@@ -284,7 +307,7 @@ def main(output):
     # capacitors: the miller over the dac rows, away from the pair, and cf beside the pair; bottom plates on out
     miller, feedback = devices["xota.xmiller"], devices["xfeedback"]
     size = lambda device, key: draw.grid(device.params[key] * 1000)
-    plates = [(miller, width - size(miller, "w") - 1500, placed["dac3"][0] + 1000),
+    plates = [(miller, width - size(miller, "w") - 1500, placed["dac"][0] + 1000),
               (feedback, width - size(feedback, "w") - 1500, sum(placed["mirror"]) // 2 - size(feedback, "l") // 2)]
 
     # capacitors first, so their wires join the trunk spans
