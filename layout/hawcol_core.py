@@ -226,13 +226,13 @@ def build_rows(devices):
     for index in range(count):
         part = slots[index * len(slots) // count:(index + 1) * len(slots) // count]
         chain = Chain("p", devices, fingers, used)
-        if index == 0:
-            chain.add(singles[0])
+        for name in singles[:1] if index == 0 else []:
+            chain.add(name)
         for net in part if index % 2 == 0 else part[::-1]:
             for name in pairs[net].pop():
                 chain.add(name)
-        if index == count - 1:
-            chain.add(singles[1])
+        for name in singles[1:] if index == count - 1 else []:
+            chain.add(name)
         chain.dummies(1)
         lines[f"dac{index}"] = chain.segments
 
