@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 import draw
-from draw import M1, M2, M3, M4, VIA1, LI, MCON, LICON, TAP, NWELL, NSDM, PSDM
+from draw import M1, M2, M3, M4, LI, MCON, LICON, TAP, NWELL, NSDM, PSDM
 from netlist import flatten
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,8 +29,8 @@ def spread(counts):
 class Chain:
     """Devices on shared diffusion, broken where a strip's net, the finger width or the length changes."""
 
-    def __init__(self, kind, devices, fingers, used, lvt=False):
-        self.kind, self.devices, self.fingers, self.used, self.lvt = kind, devices, fingers, used, lvt
+    def __init__(self, kind, devices, fingers, used):
+        self.kind, self.devices, self.fingers, self.used = kind, devices, fingers, used
         self.segments = []
 
     def width(self, name):
@@ -56,10 +56,10 @@ class Chain:
                 last.gates += [gate] * count
                 return
         self.segments.append(draw.Segment(self.kind, width, length, sequence, [gate] * count,
-                                          self.lvt or device.model.endswith("_lvt")))
+                                          device.model.endswith("_lvt")))
 
     def dummies(self, count):
-        """Dummy fingers at both ends, gate and both strips on the end strip's net, so that they are shorted."""
+        """Dummy fingers at both ends. Gate and strips share the end strip's net, since LVS drops only such shorted devices."""
         for segment in self.segments:
             first, last = segment.strips[0], segment.strips[-1]
             segment.strips = [first] * count + segment.strips + [last] * count
@@ -79,7 +79,7 @@ class Row:
         self.tracks, right, cursor, bars = {}, 0, None, []
         for line, (segments, resistors) in enumerate(self.lines):
             pins = []
-            gate_nets = list(dict.fromkeys(segment.gates[k] for segment in segments for k in range(len(segment.gates))))
+            gate_nets = list(dict.fromkeys(net for segment in segments for net in segment.gates))
             # col nearest the devices, with vref and out beyond other tracks: coupling to out adds to cf, to vref to the column
             gate_nets.sort(key=lambda net: {"col": 0, "vref": 2}.get(net, 1))
             if cursor is not None:
@@ -304,22 +304,21 @@ def main(output):
     wells = [placed[row.name] for row in rows if row.kind == "p"]
     top.rect(NWELL, -180, min(low for low, _ in wells) - 180, width + 180, max(high for _, high in wells) + 180)
 
-    # capacitors: the miller over the dac rows, away from the pair, and cf beside the pair; bottom plates on out
+    # capacitors: the miller over the dac rows, away from the pair, and cf beside the pair, bottom plates on out
     miller, feedback = devices["xota.xmiller"], devices["xfeedback"]
     size = lambda device, key: draw.grid(device.params[key] * 1000)
     plates = [(miller, width - size(miller, "w") - 1500, placed["dac"][0] + 1000),
               (feedback, width - size(feedback, "w") - 1500, sum(placed["mirror"]) // 2 - size(feedback, "l") // 2)]
-
-    # capacitors first, so their wires join the trunk spans
-    spans, wires = {}, []
+    wires, ends_on_trunks = [], []
     for device, x, y0 in plates:
         w, l = size(device, "w"), size(device, "l")
         top_plate = draw.draw_mim(top, w, l, x, y0, full=device is miller)
-        plate, bottom_net = device.nets
         strap_y = (top_plate[1] + top_plate[3]) // 2
+        plate, bottom_net = device.nets
         wires.append((x + w, y0, top_plate, strap_y, plate, bottom_net))
-    attached = [(wire[4], wire[3]) for wire in wires] + [(wire[5], wire[1] + 500) for wire in wires]
-    for net, track_y in tracks + attached:
+        ends_on_trunks += [(plate, strap_y), (bottom_net, y0 + 500)]
+    spans = {}
+    for net, track_y in tracks + ends_on_trunks:
         low, high = spans.get(net, (track_y, track_y))
         spans[net] = (min(low, track_y), max(high, track_y))
 
