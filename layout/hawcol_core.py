@@ -308,7 +308,7 @@ def main(output):
     miller, feedback = devices["xota.xmiller"], devices["xfeedback"]
     size = lambda device, key: draw.grid(device.params[key] * 1000)
     plates = [(miller, width - size(miller, "w") - 1500, placed["dac"][0] + 1000),
-              (feedback, width - size(feedback, "w") - 1500, sum(placed["mirror"]) // 2 - size(feedback, "l") // 2)]
+              (feedback, width - size(feedback, "w") - 1500, draw.snap(sum(placed["mirror"]) // 2 - size(feedback, "l") // 2))]
     wires, ends_on_trunks = [], []
     for device, x, y0 in plates:
         w, l = size(device, "w"), size(device, "l")
