@@ -58,6 +58,17 @@ class Chain:
         self.segments.append(draw.Segment(self.kind, width, length, sequence, [gate] * count,
                                           device.model.endswith("_lvt")))
 
+    def pad(self, like, count):
+        """Shorted dummy fingers of the size of device like, on the source net of like."""
+        source = like.nets[2]
+        width, length = draw.grid(like.params["w"] * 1000), draw.grid(like.params["l"] * 1000)
+        last = self.segments[-1] if self.segments else None
+        if last and (last.width, last.length) == (width, length) and last.strips[-1] == source:
+            last.strips += [source] * count
+            last.gates += [source] * count
+        else:
+            self.segments.append(draw.Segment(self.kind, width, length, [source] * (count + 1), [source] * count))
+
     def dummies(self, count):
         """Dummy fingers at both ends. Gate and strips share the end strip's net, since LVS drops only such shorted devices."""
         for segment in self.segments:
@@ -214,27 +225,43 @@ def build_rows(devices):
     chain.dummies(1)
     lines["tail"] = chain.segments
 
-    # dac units: pairs of one bit round a shared drain, the two single units at opposite ends
+    # dac units: pairs of one bit round a shared drain, placed symmetrically about the array's centre with the
+    # smallest bits in the middle; a place left over is a dummy pair, and the single units take opposite corners
     cells = {}
     for name in by_name("xdac.xunit"):
         cells.setdefault(devices[name].nets[0], []).append(name)
     bits = sorted(cells, key=lambda net: len(cells[net]))
     singles = [cells[net][0] for net in bits if len(cells[net]) == 1]
     pairs = {net: [cells[net][k:k + 2] for k in range(0, len(cells[net]), 2)] for net in bits if len(cells[net]) > 1}
-    slots = spread([(net, len(pairs[net])) for net in pairs])
     count = 4
-    for index in range(count):
-        part = slots[index * len(slots) // count:(index + 1) * len(slots) // count]
+    odd = sum(len(pairs[net]) % 2 for net in pairs)
+    places = -(-(sum(map(len, pairs.values())) + odd) // count)
+    mirror = lambda place: (count - 1 - place[0], places - 1 - place[1])
+    distance = lambda place: ((2 * place[0] - count + 1) ** 2 + (2 * place[1] - places + 1) ** 2, place)
+    free = sorted(((line, slot) for line in range(count) for slot in range(places)), key=distance)
+    taken = {}
+    for net in sorted(pairs, key=lambda net: len(pairs[net])):
+        for index in range(0, len(pairs[net]), 2):
+            place = free.pop(0)
+            free.remove(mirror(place))
+            taken[place] = net
+            taken[mirror(place)] = net if index + 1 < len(pairs[net]) else None
+    unit = devices[next(iter(by_name("xdac.xunit")))]
+    for line in range(count):
         chain = Chain("p", devices, fingers, used)
-        for name in singles[:1] if index == 0 else []:
+        for name in singles[:1] if line == 0 else []:
             chain.add(name)
-        for net in part if index % 2 == 0 else part[::-1]:
-            for name in pairs[net].pop():
-                chain.add(name)
-        for name in singles[1:] if index == count - 1 else []:
+        for slot in range(places):
+            net = taken.get((line, slot))
+            if net:
+                for name in pairs[net].pop():
+                    chain.add(name)
+            else:
+                chain.pad(unit, 2)
+        for name in singles[1:] if line == count - 1 else []:
             chain.add(name)
         chain.dummies(1)
-        lines[f"dac{index}"] = chain.segments
+        lines[f"dac{line}"] = chain.segments
 
     # steering switches share their trima and trimb strips
     chain = Chain("p", devices, fingers, used)
