@@ -12,7 +12,7 @@
 | mirror | mirror loads, second stage | loads interdigitated in two-finger units round a shared drain, one dummy each end |
 | pair | two lines of the input pair | ABBA and BAAB in two-finger units round a drain, sources on one tail diffusion in each line, two dummies each end |
 | source | output source, bias mirror | units of the bias reference (two fingers), mirror-symmetric, the lines mirrored |
-| dac | four lines of DAC units round one line of the tail | units of one bit paired round a shared drain, bits spread symmetrically, the two single units at opposite ends |
+| dac | four lines of DAC units round one line of the tail | units of one bit paired round a shared drain, the pairs point-symmetric about the array's centre with the smallest bits in the middle, a shorted dummy pair in the spare place, the two single units at opposite corners |
 | logicp | steering switches, inverters, clamps, start-up pull-up | steering pairs share their `trima` and `trimb` strips |
 
 Each ring is a tap ring on the body net, with tap bars between lines so that every diffusion lies within the latch-up distance of a tap. One nwell covers all the pfet rings. Dummy fingers have gate, source and drain on one net, because LVS drops only devices shorted in all three terminals.
