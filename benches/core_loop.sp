@@ -86,7 +86,12 @@ while k < length(tdb)-1
       if tdb[k+1] < 0
         let x = tdb[k]/(tdb[k]-tdb[k+1])
         let ugf = fr[k]*(fr[k+1]/fr[k])^x
-        let pm = 180+tph[k]+x*(tph[k+1]-tph[k])
+        let phase = tph[k]+x*(tph[k+1]-tph[k])
+        let phase = phase-360*floor((phase+180)/360)
+        let pm = phase+180
+        if phase > 0
+          let pm = phase-180
+        end
         let found = 1
       end
     end
@@ -94,20 +99,24 @@ while k < length(tdb)-1
   let k = k+1
 end
 
-* a loop that never had gain, or starts off phase, reads as failed
+* finite common-mode rejection can hold v(col) a little above v(vref) where the loop gain is high, so
+* T may start at -180 deg: the margin comes from the wrapped phase at the crossing, and a loop that
+* starts without gain or off the real axis reads as failed
 if tdb[0] < 20
   let pm = 0
 end
-if abs(tph[0]) > 20
+if abs(sin(tph[0]*pi/180)) > sin(20*pi/180)
   let pm = 0
 end
 if abs($out_dc - 0.5) > 0.05
   let pm = 0
 end
-let gain_db = tdb[0]
+let t_low_db = tdb[0]
 let ugf_mhz = ugf/1e6
 echo "operating point: out $out_dc V, col $col_dc V"
-echo "loop_gain_db = $&gain_db"
+let low_phase = tph[0]
+echo "low-frequency phase of T: $&low_phase deg"
+echo "t_low_db = $&t_low_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_follower_deg = $&pm"
 .endc

@@ -13,6 +13,8 @@ ROW_GAP = 900
 SEGMENT_GAP = 700
 RING_MARGIN = 450
 RING = 410
+FINGER = 5.0
+LINE = 45.0
 
 
 def spread(counts):
@@ -174,6 +176,7 @@ def draw_ring(canvas, kind, x1, y1, x2, y2, bar=False):
 def build_rows(devices):
     by_name = lambda prefix: [name for name in devices if name.startswith(prefix)]
     fingers = {name: 1 for name in devices}
+    even = lambda name: 2 * max(1, round(devices[name].params["w"] / (2 * FINGER)))
     lines, used = {}, set()
 
     # input pair: ABBA and BAAB in units of two fingers round a drain, two dummies each end
@@ -193,35 +196,34 @@ def build_rows(devices):
         chain.add(name)
     lines["reset"] = chain.segments
 
-    # mirror loads interdigitated, then the second stage
+    # mirror loads interdigitated in two-finger units, the second stage below them
     loads = ("xota.xloadd", "xota.xloado")
     for name in loads + ("xota.xdrive",):
-        fingers[name] = 2 * max(1, round(devices[name].params["w"] / 10.0))
+        fingers[name] = even(name)
     chain = Chain("n", devices, fingers, used)
     for name in spread([(name, fingers[name] // 2) for name in loads]):
         chain.add(name, 2)
     chain.dummies(1)
-    chain.add("xota.xdrive", new=True)
-    lines["mirror"] = chain.segments
+    lines["loads"] = chain.segments
+    chain = Chain("n", devices, fingers, used)
+    chain.add("xota.xdrive")
+    lines["drive"] = chain.segments
 
-    # vbp mirrors in units of the bias reference, two fingers each
-    unit = devices["xbias.xmirrorp"].params["w"]
-    mirrors = ("xota.xsource", "xbias.xmirrorp", "xbias.xmirrorn", "xota.xtail")
-    units = {name: max(1, round(devices[name].params["w"] / unit)) for name in mirrors}
-    for name in mirrors:
-        fingers[name] = 2 * units[name]
+    # output source in two mirrored lines of two-finger units
+    fingers["xota.xsource"] = even("xota.xsource")
     for index in range(2):
-        counts = [(name, units[name] // 2 + (units[name] % 2 if index == mirrors.index(name) - 1 else 0))
-                  for name in mirrors[:3]]
-        order = spread([(name, count) for name, count in counts if count])
         chain = Chain("p", devices, fingers, used)
-        for name in order if index == 0 else order[::-1]:
-            chain.add(name, 2)
+        chain.add("xota.xsource", fingers["xota.xsource"] // 2)
         chain.dummies(1)
         lines[f"source{index}"] = chain.segments
+
+    # tail and bias mirror in two-finger units, symmetric about the line's centre
+    mirrors = ("xota.xtail", "xbias.xmirrorp", "xbias.xmirrorn")
+    for name in mirrors:
+        fingers[name] = even(name)
     chain = Chain("p", devices, fingers, used)
-    for _ in range(units["xota.xtail"]):
-        chain.add("xota.xtail", 2)
+    for name in spread([(name, fingers[name] // 2) for name in mirrors]):
+        chain.add(name, 2)
     chain.dummies(1)
     lines["tail"] = chain.segments
 
@@ -233,9 +235,14 @@ def build_rows(devices):
     bits = sorted(cells, key=lambda net: len(cells[net]))
     singles = [cells[net][0] for net in bits if len(cells[net]) == 1]
     pairs = {net: [cells[net][k:k + 2] for k in range(0, len(cells[net]), 2)] for net in bits if len(cells[net]) > 1}
-    count = 4
+    unit = devices[next(iter(by_name("xdac.xunit")))]
     odd = sum(len(pairs[net]) % 2 for net in pairs)
-    places = -(-(sum(map(len, pairs.values())) + odd) // count)
+    count = 4
+    while True:
+        places = -(-(sum(map(len, pairs.values())) + odd) // count)
+        if (2 * places + 3) * (unit.params["l"] + draw.STRIP / 1000) < LINE:
+            break
+        count += 2
     mirror = lambda place: (count - 1 - place[0], places - 1 - place[1])
     distance = lambda place: ((2 * place[0] - count + 1) ** 2 + (2 * place[1] - places + 1) ** 2, place)
     free = sorted(((line, slot) for line in range(count) for slot in range(places)), key=distance)
@@ -246,7 +253,6 @@ def build_rows(devices):
             free.remove(mirror(place))
             taken[place] = net
             taken[mirror(place)] = net if index + 1 < len(pairs[net]) else None
-    unit = devices[next(iter(by_name("xdac.xunit")))]
     for line in range(count):
         chain = Chain("p", devices, fingers, used)
         for name in singles[:1] if line == 0 else []:
@@ -271,16 +277,19 @@ def build_rows(devices):
     chain.add("xdac.xsteerfixed")
     lines["steer"] = chain.segments
 
-    # beta multiplier nfets, then the start-up
-    for name in ("xbias.xdiode",) + tuple(by_name("xbias.xwide")):
-        fingers[name] = 2 * max(1, round(devices[name].params["w"] / 10.0))
+    # beta multiplier: the wide devices in two lines on their shared degeneration strips, then the diode
+    wide = by_name("xbias.xwide")
+    for name in wide + ["xbias.xdiode"]:
+        fingers[name] = even(name)
+    for index, part in enumerate((wide[:len(wide) // 2], wide[len(wide) // 2:])):
+        chain = Chain("n", devices, fingers, used)
+        for name in part:
+            chain.add(name)
+        lines[f"wide{index}"] = chain.segments
     chain = Chain("n", devices, fingers, used)
     chain.add("xbias.xdiode")
-    chain.add(by_name("xbias.xwide")[0], new=True)
-    for name in by_name("xbias.xwide")[1:]:
-        chain.add(name)
     chain.add("xbias.xkickdown", new=True)
-    lines["bias"] = chain.segments
+    lines["diode"] = chain.segments
 
     # every other transistor is logic: inverters, clamps and the start-up
     for kind in "pn":
@@ -296,12 +305,14 @@ def build_rows(devices):
         width = int(device.model.rsplit("_", 1)[1].replace("p", "")) * 10
         resistors.append((width, draw.grid(device.params["l"] * 1000), device.nets[0], device.nets[1]))
 
-    # rings, top to bottom: the tail sits among the dac units, whose rows mirror about it
+    # rings, top to bottom: the tail and bias mirror sit among the dac units, whose lines mirror about them
     line = lambda name: (lines[name], [])
-    return [Row("bias", "n", [line("bias"), ([], resistors)]), Row("logicn", "n", [line("logicn")]),
-            Row("reset", "n", [line("reset")]), Row("mirror", "n", [line("mirror")]),
+    dac = [line(f"dac{index}") for index in range(count)]
+    return [Row("bias", "n", [line("wide0"), line("wide1"), line("diode"), ([], resistors)]),
+            Row("logicn", "n", [line("logicn")]), Row("reset", "n", [line("reset")]),
+            Row("mirror", "n", [line("loads"), line("drive")]),
             Row("pair", "p", [line("pair0"), line("pair1")]), Row("source", "p", [line("source0"), line("source1")]),
-            Row("dac", "p", [line("dac0"), line("dac1"), line("tail"), line("dac2"), line("dac3")]),
+            Row("dac", "p", dac[:count // 2] + [line("tail")] + dac[count // 2:]),
             Row("logicp", "p", [line("steer"), line("logicp")])]
 
 
