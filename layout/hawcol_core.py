@@ -15,6 +15,8 @@ RING_MARGIN = 450
 RING = 410
 FINGER = 5.0
 LINE = 45.0
+LOGIC = 20.0
+ORDER = ["bias", "mirror", "reset", "pair", "source", "dac", "logicp", "logicn"]
 
 
 def spread(counts):
@@ -173,6 +175,21 @@ def draw_ring(canvas, kind, x1, y1, x2, y2, bar=False):
             canvas.rect(M1, centre_x - 145, b - RING, centre_x + 145, d + RING)
 
 
+def folded(kind, devices, fingers, used, units, dummies=1, least=1):
+    """Lines of two-finger units in the given order, as many as keep each line within LINE."""
+    pitch = lambda name: 2 * (devices[name].params["l"] + draw.STRIP / 1000)
+    span = sum(pitch(name) for name in units) + 2 * dummies * pitch(units[0]) / 2
+    count = max(least, -(-int(span) // int(LINE)))
+    lines = []
+    for index in range(count):
+        chain = Chain(kind, devices, fingers, used)
+        for name in units[index * len(units) // count:(index + 1) * len(units) // count]:
+            chain.add(name, 2)
+        chain.dummies(dummies)
+        lines.append(chain.segments)
+    return lines
+
+
 def build_rows(devices):
     by_name = lambda prefix: [name for name in devices if name.startswith(prefix)]
     fingers = {name: 1 for name in devices}
@@ -198,24 +215,13 @@ def build_rows(devices):
 
     # mirror loads interdigitated in two-finger units, the second stage below them
     loads = ("xota.xloadd", "xota.xloado")
-    for name in loads + ("xota.xdrive",):
+    for name in loads + ("xota.xdrive", "xota.xsource"):
         fingers[name] = even(name)
-    chain = Chain("n", devices, fingers, used)
-    for name in spread([(name, fingers[name] // 2) for name in loads]):
-        chain.add(name, 2)
-    chain.dummies(1)
-    lines["loads"] = chain.segments
-    chain = Chain("n", devices, fingers, used)
-    chain.add("xota.xdrive")
-    lines["drive"] = chain.segments
+    lines["loads"] = folded("n", devices, fingers, used, spread([(name, fingers[name] // 2) for name in loads]))
+    lines["drive"] = folded("n", devices, fingers, used, ["xota.xdrive"] * (fingers["xota.xdrive"] // 2), 0)
 
-    # output source in two mirrored lines of two-finger units
-    fingers["xota.xsource"] = even("xota.xsource")
-    for index in range(2):
-        chain = Chain("p", devices, fingers, used)
-        chain.add("xota.xsource", fingers["xota.xsource"] // 2)
-        chain.dummies(1)
-        lines[f"source{index}"] = chain.segments
+    # output source in mirrored lines of two-finger units
+    lines["source"] = folded("p", devices, fingers, used, ["xota.xsource"] * (fingers["xota.xsource"] // 2), least=2)
 
     # tail and bias mirror in two-finger units, symmetric about the line's centre
     mirrors = ("xota.xtail", "xbias.xmirrorp", "xbias.xmirrorn")
@@ -277,26 +283,28 @@ def build_rows(devices):
     chain.add("xdac.xsteerfixed")
     lines["steer"] = chain.segments
 
-    # beta multiplier: the wide devices in two lines on their shared degeneration strips, then the diode
+    # beta multiplier: the wide devices in lines on their shared degeneration strips, then the diode
     wide = by_name("xbias.xwide")
     for name in wide + ["xbias.xdiode"]:
         fingers[name] = even(name)
-    for index, part in enumerate((wide[:len(wide) // 2], wide[len(wide) // 2:])):
-        chain = Chain("n", devices, fingers, used)
-        for name in part:
-            chain.add(name)
-        lines[f"wide{index}"] = chain.segments
+    lines["wide"] = folded("n", devices, fingers, used, [name for name in wide for _ in range(fingers[name] // 2)], 0)
     chain = Chain("n", devices, fingers, used)
     chain.add("xbias.xdiode")
     chain.add("xbias.xkickdown", new=True)
     lines["diode"] = chain.segments
 
-    # every other transistor is logic: inverters, clamps and the start-up
+    # every other transistor is logic: inverters, clamps and the start-up, in short lines
     for kind in "pn":
+        lines[f"logic{kind}"] = [[]]
         chain = Chain(kind, devices, fingers, used)
         for name in [name for name in devices if f"{kind}fet" in devices[name].model and name not in used]:
             chain.add(name)
-        lines[f"logic{kind}"] = chain.segments
+            if sum(segment.span + SEGMENT_GAP for segment in chain.segments) > LOGIC * 1000:
+                lines[f"logic{kind}"].append(chain.segments[-1:])
+                chain.segments = chain.segments[:-1]
+                lines[f"logic{kind}"][-2] = chain.segments
+                chain.segments = lines[f"logic{kind}"][-1]
+        lines[f"logic{kind}"][-1] = chain.segments
 
     # poly resistors
     resistors = []
@@ -307,13 +315,15 @@ def build_rows(devices):
 
     # rings, top to bottom: the tail and bias mirror sit among the dac units, whose lines mirror about them
     line = lambda name: (lines[name], [])
+    each = lambda name: [(segments, []) for segments in lines[name]]
     dac = [line(f"dac{index}") for index in range(count)]
-    return [Row("bias", "n", [line("wide0"), line("wide1"), line("diode"), ([], resistors)]),
-            Row("logicn", "n", [line("logicn")]), Row("reset", "n", [line("reset")]),
-            Row("mirror", "n", [line("loads"), line("drive")]),
-            Row("pair", "p", [line("pair0"), line("pair1")]), Row("source", "p", [line("source0"), line("source1")]),
-            Row("dac", "p", dac[:count // 2] + [line("tail")] + dac[count // 2:]),
-            Row("logicp", "p", [line("steer"), line("logicp")])]
+    rows = {"bias": Row("bias", "n", each("wide") + [line("diode"), ([], resistors)]),
+            "logicn": Row("logicn", "n", each("logicn")), "reset": Row("reset", "n", [line("reset")]),
+            "mirror": Row("mirror", "n", each("loads") + each("drive")),
+            "pair": Row("pair", "p", [line("pair0"), line("pair1")]), "source": Row("source", "p", each("source")),
+            "dac": Row("dac", "p", dac[:count // 2] + [line("tail")] + dac[count // 2:]),
+            "logicp": Row("logicp", "p", [line("steer")] + each("logicp"))}
+    return [rows[name] for name in ORDER]
 
 
 def main(output):
@@ -338,16 +348,23 @@ def main(output):
         y += -ring_top + bottom
     width = max(row.box[2] - row.box[0] for row in rows)
 
-    # one well under all pfet rows
-    wells = [placed[row.name] for row in rows if row.kind == "p"]
-    top.rect(NWELL, -180, min(low for low, _ in wells) - 180, width + 180, max(high for _, high in wells) + 180)
+    # one well under each run of pfet rows
+    for index, row in enumerate(rows):
+        if row.kind == "p" and (index == 0 or rows[index - 1].kind != "p"):
+            run = [other.name for other in rows[index:]]
+            run = run[:next((k for k, other in enumerate(rows[index:]) if other.kind != "p"), len(run))]
+            top.rect(NWELL, -180, placed[run[-1]][0] - 180, width + 180, placed[run[0]][1] + 180)
 
-    # capacitors: the miller over the dac rows, away from the pair, and cf beside the pair, bottom plates on out
+    # capacitors: the miller at the right of the dac ring, away from the pair, and cf beside the pair at the
+    # right edge, so that its col and out wires stay short; bottom plates on out
     miller, feedback = devices["xota.xmiller"], devices["xfeedback"]
     size = lambda device, key: draw.grid(device.params[key] * 1000)
-    plates = [(miller, width - size(miller, "w") - 1500, placed["dac"][0] + 1000),
-              (feedback, width - size(feedback, "w") - 1500, draw.snap(sum(placed["mirror"]) // 2 - size(feedback, "l") // 2))]
+    right = {row.name: row.box[2] - row.box[0] for row in rows}
+    plates = [(miller, right["dac"] - size(miller, "w") - 1500, placed["dac"][0] + 1000),
+              (feedback, width - size(feedback, "w") - 1500,
+               draw.snap(sum(placed["mirror"]) // 2 - size(feedback, "l") // 2))]
     wires, ends_on_trunks = [], []
+    walls = [(right[row.name] + 2500, *placed[row.name]) for row in rows]
     for device, x, y0 in plates:
         w, l = size(device, "w"), size(device, "l")
         top_plate = draw.draw_mim(top, w, l, x, y0, full=device is miller)
@@ -355,28 +372,30 @@ def main(output):
         plate, bottom_net = device.nets
         wires.append((x + w, y0, top_plate, strap_y, plate, bottom_net))
         ends_on_trunks += [(plate, strap_y), (bottom_net, y0 + 500)]
+        walls.append((x + w + 1340 + draw.TRUNK, y0 - 140, y0 + l + 140))
     spans = {}
     for net, track_y in tracks + ends_on_trunks:
         low, high = spans.get(net, (track_y, track_y))
-        spans[net] = (min(low, track_y), max(high, track_y))
+        spans[net] = (min(low, track_y - 400), max(high, track_y + 400))
 
-    # channel of met3 trunks; out, vss, col and vdda have columns of their own, the rest share by span
-    reserved = ["out", "vss", "col", "vdda"]
-    columns = [[net] for net in reserved]
-    ends = [None] * len(reserved)
-    for net in sorted((net for net in spans if net not in reserved), key=lambda net: spans[net][0]):
-        low, high = spans[net]
-        for index, end in enumerate(ends):
-            if end is not None and end + 1100 <= low:
-                columns[index].append(net)
-                ends[index] = high
-                break
-        else:
-            columns.append([net])
-            ends.append(high)
-    channel = width + 2500
-    trunk_x = {net: channel + index * draw.TRUNK_PITCH + draw.TRUNK // 2
-               for index, column in enumerate(columns) for net in column}
+    # met3 trunks, each as far left as the rings and capacitors beside its span allow; out first, since the
+    # bottom plates reach it on met3, then vss between out and col, then the longest spans
+    trunk_x, placed_trunks = {}, []
+    meets = lambda a, b: a[0] < b[1] + 1000 and b[0] < a[1] + 1000
+    others = sorted((net for net in spans if net not in ("out", "vss", "col", "vdda")),
+                    key=lambda net: spans[net][0] - spans[net][1])
+    for net in ["out", "vss", "col", "vdda"] + others:
+        span = spans[net]
+        least = max([wall for wall, *wall_span in walls if meets(span, wall_span)] + [0])
+        column = -(-(least - draw.TRUNK // 2) // draw.TRUNK_PITCH)
+        while any(x == column and meets(span, other) for x, other in placed_trunks):
+            column += 1
+        placed_trunks.append((column, span))
+        trunk_x[net] = column * draw.TRUNK_PITCH + draw.TRUNK // 2
+        if net == "out":
+            walls += [(trunk_x["out"] + draw.TRUNK_PITCH, y0 - 140, y0 + 1000) for _, y0, *_ in wires]
+        if net == "vss":
+            walls.append((trunk_x["vss"] + draw.TRUNK_PITCH, *spans["col"]))
 
     for net, track_y in tracks:
         top.rect(M2, 0, track_y - draw.TRACK // 2, trunk_x[net] + 200, track_y + draw.TRACK // 2)
@@ -389,7 +408,7 @@ def main(output):
         top.via3(trunk_x[plate], strap_y)
 
     for net, (low, high) in spans.items():
-        top.rect(M3, trunk_x[net] - draw.TRUNK // 2, low - 400, trunk_x[net] + draw.TRUNK // 2, high + 400)
+        top.rect(M3, trunk_x[net] - draw.TRUNK // 2, low, trunk_x[net] + draw.TRUNK // 2, high)
         if net in ports:
             top.label(M3, net, trunk_x[net], (low + high) // 2)
 
