@@ -46,9 +46,10 @@ class Chain:
         drain, gate, source = device.nets[:3]
         count = count or self.fingers[name]
         width, length = draw.grid(self.width(name) * 1000), draw.grid(device.params["l"] * 1000)
+        lvt = device.model.endswith("_lvt")
         sequence = [source if index % 2 == 0 else drain for index in range(count + 1)]
         last = self.segments[-1] if self.segments and not new else None
-        if last and (last.width, last.length) == (width, length):
+        if last and (last.width, last.length, last.lvt) == (width, length, lvt):
             if last.strips[-1] != sequence[0] and count % 2 and last.strips[-1] == drain:
                 sequence = sequence[::-1]
             if last.strips[-1] != sequence[0] and len(last.gates) == 1 and last.strips[0] in (source, drain):
@@ -59,8 +60,7 @@ class Chain:
                 last.strips += sequence[1:]
                 last.gates += [gate] * count
                 return
-        self.segments.append(draw.Segment(self.kind, width, length, sequence, [gate] * count,
-                                          device.model.endswith("_lvt")))
+        self.segments.append(draw.Segment(self.kind, width, length, sequence, [gate] * count, lvt))
 
     def pad(self, like, count):
         """Shorted dummy fingers of the size of device like, on the source net of like."""
@@ -295,16 +295,16 @@ def build_rows(devices):
 
     # every other transistor is logic: inverters, clamps and the start-up, in short lines
     for kind in "pn":
-        lines[f"logic{kind}"] = [[]]
+        lines[f"logic{kind}"] = []
         chain = Chain(kind, devices, fingers, used)
         for name in [name for name in devices if f"{kind}fet" in devices[name].model and name not in used]:
             chain.add(name)
-            if sum(segment.span + SEGMENT_GAP for segment in chain.segments) > LOGIC * 1000:
-                lines[f"logic{kind}"].append(chain.segments[-1:])
-                chain.segments = chain.segments[:-1]
-                lines[f"logic{kind}"][-2] = chain.segments
-                chain.segments = lines[f"logic{kind}"][-1]
-        lines[f"logic{kind}"][-1] = chain.segments
+            if len(chain.segments) > 1 and sum(part.span + SEGMENT_GAP for part in chain.segments) > LOGIC * 1000:
+                last = chain.segments.pop()
+                lines[f"logic{kind}"].append(chain.segments)
+                chain = Chain(kind, devices, fingers, used)
+                chain.segments = [last]
+        lines[f"logic{kind}"].append(chain.segments)
 
     # poly resistors
     resistors = []
