@@ -155,20 +155,20 @@ def draw_resistor(canvas, width, length, x0, y0):
     return pins, (poly_left - 200, y0 - implant, poly_right + 200, y0 + implant)
 
 
-def draw_mim(canvas, width, length, x0, y0, full=True):
-    """cap_mim_m3_1 with its lower left corner at x0, y0 on a met3 bottom plate. Returns the top plate's met4 box.
-
-    With full false the top plate is contacted by four vias at its centre only."""
+def draw_mim(canvas, width, length, x0, y0, contact="centre"):
+    """cap_mim_m3_1 with its lower left corner at x0, y0 on a met3 bottom plate. Returns the box of the top
+    plate's met4 contact, a pad at the centre or a bar across the middle that joins vertical stripes."""
     canvas.rect(CAPM, x0, y0, x0 + width, y0 + length)
     canvas.rect(M3, x0 - 140, y0 - 140, x0 + width + 140, y0 + length + 140)
-    if full:
-        for y in range(y0 + 400, y0 + length - 600 + 1, 400):
-            for x in range(x0 + 400, x0 + width - 600 + 1, 400):
-                canvas.rect(VIA3, x, y, x + 200, y + 200)
-        top = (x0 + 195, y0 + 195, x0 + width - 195, y0 + length - 195)
+
+    # extraction counts met4 over the plate again beside the kit's model, so the met4 covers little of it
+    centre_x, centre_y = snap(x0 + width // 2), snap(y0 + length // 2)
+    if contact == "stripes":
+        for x in range(x0 + 400, x0 + width - 1200 + 1, 4000):
+            canvas.column_of(VIA3, 200, 200, x + 400, y0 + 400, y0 + length - 400)
+            canvas.rect(M4, x, y0 + 195, x + 800, y0 + length - 195)
+        top = (x0 + 400, centre_y - 400, x + 800, centre_y + 400)
     else:
-        # extraction counts met4 over the plate again beside the kit's model, so the met4 stays small
-        centre_x, centre_y = snap(x0 + width // 2), snap(y0 + length // 2)
         for x in (centre_x - 300, centre_x + 100):
             for y in (centre_y - 300, centre_y + 100):
                 canvas.rect(VIA3, x, y, x + 200, y + 200)

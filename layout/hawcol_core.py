@@ -367,7 +367,7 @@ def main(output):
     walls = [(right[row.name] + 2500, *placed[row.name]) for row in rows]
     for device, x, y0 in plates:
         w, l = size(device, "w"), size(device, "l")
-        top_plate = draw.draw_mim(top, w, l, x, y0, full=device is miller)
+        top_plate = draw.draw_mim(top, w, l, x, y0, "stripes" if device is miller else "centre")
         strap_y = (top_plate[1] + top_plate[3]) // 2
         plate, bottom_net = device.nets
         wires.append((x + w, y0, top_plate, strap_y, plate, bottom_net))
