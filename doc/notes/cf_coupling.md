@@ -2,7 +2,7 @@
 
 Any capacitance between `col` and `out` in the layout adds to Cf, and the frame row divides the read charge by the nominal 20 fF. The first drawn core, with main's cells, extracted 2.09 fF between the two nets (`signoff extract signoff/hawcol_core.toml hawcol_core`, capacitance only), about 10% of Cf. Three parts of the layout made it.
 
-- Magic counts met4 over the met3 bottom plate inside a MIM again, beside the kit's model of the capacitor. A 3.01 um MIM with the generator's full met4 top plate extracted 0.82 fF of such coupling on its own, a 10 um one 8.6 fF. Cf is now contacted by four vias and a 0.8 um met4 pad at its centre, since the capm plate carries the charge. The Miller capacitor keeps its full top plate, and the same effect adds 0.13 pF between `xota.zero` and `out` to its 3 pF.
+- Magic counts met4 over the met3 bottom plate inside a MIM again, beside the kit's model of the capacitor. A 3.01 um MIM with the generator's full met4 top plate extracted 0.82 fF of such coupling on its own, a 10 um one 8.6 fF. Cf is now contacted by four vias and a 0.8 um met4 pad at its centre, since the capm plate carries the charge. The Miller capacitor is contacted by 0.8 um met4 stripes 4 um apart, which cut the same effect between `xota.zero` and `out` from 0.13 pF with a full met4 plate to 77 fF, beside its 3 pF.
 - The lowest track of the mirror row was `out`, about 4 um from the topmost gate track of the first pair row, which was `col`. Both ran over 40 um. Each row now puts `col` nearest its devices and `out` next to the body track at the edge of its band.
 - The Miller capacitor's bottom plate reached to within 2 um of the second pair row. It now lies over the DAC ring.
 
