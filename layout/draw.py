@@ -145,12 +145,11 @@ def draw_resistor(canvas, width, length, x0, y0):
             y = y0 + (2 * k - slots + 1) * 355
             canvas.rect(LICON, start, y - 95, start + head, y + 95)
         canvas.rect(LI, start - 80, y0 - half, start + head + 80, y0 + half)
-        inner = max(170, width - 160)
-        for k in range(max(1, (inner - 170) // 360 + 1)):
-            y = y0 - ((max(1, (inner - 170) // 360 + 1)) * 360 - 190) // 2 + k * 360 + 85
-            canvas.row_of(MCON, 170, 190, start, start + head, y)
-        canvas.rect(M1, start - 55, y0 - half + 50 if width > 400 else y0 - 125, start + head + 50,
-                    y0 + half - 50 if width > 400 else y0 + 125)
+        rows = max(1, (width - 330) // 360 + 1)
+        for k in range(rows):
+            canvas.row_of(MCON, 170, 190, start, start + head, y0 + (2 * k - rows + 1) * 180)
+        cover = max(125, half - 50)
+        canvas.rect(M1, start - 55, y0 - cover, start + head + 50, y0 + cover)
         pins.append((start + head // 2, y0))
     return pins, (poly_left - 200, y0 - implant, poly_right + 200, y0 + implant)
 
