@@ -95,7 +95,8 @@ class Row:
         for line, (segments, resistors) in enumerate(self.lines):
             pins = []
             gate_nets = list(dict.fromkeys(net for segment in segments for net in segment.gates))
-            # col nearest the devices, with vref and out beyond other tracks: coupling to out adds to cf, to vref to the column
+            # col nearest the devices and vref and out beyond other tracks, since coupling from col to out
+            # adds to cf and coupling to vref adds to the column's capacitance
             gate_nets.sort(key=lambda net: {"col": 0, "vref": 2}.get(net, 1))
             if cursor is not None:
                 # a tap bar between lines keeps every diffusion within the latch-up distance of a tap
@@ -402,8 +403,8 @@ def main(output):
         top.via2(trunk_x[net], track_y)
 
     # bottom plates' met3 reaches the out trunk directly, top plates go over on met4
-    for right, y0, top_plate, strap_y, plate, bottom_net in wires:
-        top.rect(M3, right, y0 - 140, trunk_x[bottom_net] + draw.TRUNK // 2, y0 + 1000)
+    for plate_right, y0, top_plate, strap_y, plate, bottom_net in wires:
+        top.rect(M3, plate_right, y0 - 140, trunk_x[bottom_net] + draw.TRUNK // 2, y0 + 1000)
         top.rect(M4, top_plate[2] - 300, strap_y - 200, trunk_x[plate] + 200, strap_y + 200)
         top.via3(trunk_x[plate], strap_y)
 
