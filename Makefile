@@ -1,11 +1,8 @@
 PYTHON ?= python3
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN := signoff/hawcol.toml
-CORE_GDS := build/gds/hawcol_core.gds
-CORE_CELLS := cells/hawcol_core.spice cells/hawcol_ota.spice cells/hawcol_bias.spice cells/hawcol_trimdac.spice
 
-.PHONY: all rtl rig gds plot test signoff frame sim clean
+.PHONY: all rtl rig test signoff frame sim clean
 
 all: rtl
 
@@ -17,6 +14,12 @@ build/rtl/hawcol_ctrl.vvp: rtl/hawcol_ctrl.sv rtl/hawcol_ctrl_cosim.sv
 
 rig:
 	$(PYTHON) benches/lib/make_rig.py
+
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+CORE_GDS := build/gds/hawcol_core.gds
+CORE_CELLS := cells/hawcol_core.spice cells/hawcol_ota.spice cells/hawcol_bias.spice cells/hawcol_trimdac.spice
+
+.PHONY: gds plot
 
 gds: $(CORE_GDS)
 
