@@ -1,10 +1,13 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN := signoff/hawcol.toml
+CORE_GDS := build/gds/hawcol_core.gds
+CORE_CELLS := cells/hawcol_core.spice cells/hawcol_ota.spice cells/hawcol_bias.spice cells/hawcol_trimdac.spice
 
-.PHONY: all rtl rig test signoff frame sim crossings clean
+.PHONY: all rtl rig gds plot test signoff frame sim crossings clean
 
-all: rtl
+all: rtl gds
 
 rtl: build/rtl/hawcol_ctrl.vvp
 
@@ -14,12 +17,6 @@ build/rtl/hawcol_ctrl.vvp: rtl/hawcol_ctrl.sv rtl/hawcol_ctrl_cosim.sv
 
 rig:
 	$(PYTHON) benches/lib/make_rig.py
-
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
-CORE_GDS := build/gds/hawcol_core.gds
-CORE_CELLS := cells/hawcol_core.spice cells/hawcol_ota.spice cells/hawcol_bias.spice cells/hawcol_trimdac.spice
-
-.PHONY: gds plot
 
 gds: $(CORE_GDS)
 
@@ -35,16 +32,16 @@ test: rtl gds
 	$(PYTHON) -m pytest -q
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
-signoff: rtl
+signoff: rtl gds
 	signoff run $(MAIN)
 
-frame: rtl
+frame: rtl gds
 	signoff sim $(MAIN) frame --corner tt
 
-sim: rtl
+sim: rtl gds
 	signoff sim $(MAIN) $(BENCH) --corner $(or $(CORNER),tt)
 
-crossings: rtl
+crossings: rtl gds
 	$(PYTHON) benches/crossings/run.py
 
 clean:

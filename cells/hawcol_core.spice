@@ -4,8 +4,8 @@ xbias vdda vss pd vbp vbn hawcol_bias
 xdac vdda vss pd vbp trim0 trim1 trim2 trim3 trim4 trima trimb hawcol_trimdac
 
 * feedback capacitor
-* 20.0 fF at tt
-xfeedback col out sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+* 19.3 fF at tt, 20.0 fF with the 0.8 fF that the drawn col and out wiring adds in parallel
+xfeedback col out sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
 
 * reset t-switch
 * about 1.5 kohm each at slow_cold, a pole far above the follower's crossover
