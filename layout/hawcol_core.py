@@ -122,10 +122,16 @@ class Row:
             strip_nets = list(dict.fromkeys(net for net, *_, role in pins if role == "sd" and net != body))
             strip_nets.sort(key=lambda net: {"col": 0, "out": 2}.get(net, 1))
             strip_nets.append(body)
+            roles = ["sd"] * len(strip_nets)
+
+            # a body track between col and the devices, since the line's gates switch by the full supply
+            if "col" in strip_nets:
+                strip_nets.insert(0, body)
+                roles.insert(0, "shield")
             for index, net in enumerate(gate_nets):
                 self.tracks[(line, "gate", net)] = top + 900 + index * draw.TRACK_PITCH
-            for index, net in enumerate(strip_nets):
-                self.tracks[(line, "sd", net)] = top - deepest - 600 - index * draw.TRACK_PITCH
+            for index, (net, role) in enumerate(zip(strip_nets, roles)):
+                self.tracks[(line, role, net)] = top - deepest - 600 - index * draw.TRACK_PITCH
             cursor = top - deepest - 600 - (len(strip_nets) - 1) * draw.TRACK_PITCH
 
             # met1 from each pin to its track
@@ -336,7 +342,7 @@ def main(output):
     # rows, stacked downwards
     rows = build_rows(devices)
     y = 0
-    tracks, placed = [], {}
+    tracks, placed, shields = [], {}, []
     for index, row in enumerate(rows):
         if index:
             y -= WELL_GAP if row.kind != rows[index - 1].kind else ROW_GAP
@@ -345,6 +351,8 @@ def main(output):
         top.place(row.canvas, -left, y - ring_top)
         for (line, role, net), track_y in row.tracks.items():
             tracks.append((net, y - ring_top + track_y))
+            if role == "shield":
+                shields.append((net, y - ring_top + track_y))
         placed[row.name] = (y - ring_top + bottom, y)
         y += -ring_top + bottom
     width = max(row.box[2] - row.box[0] for row in rows)
@@ -357,13 +365,17 @@ def main(output):
             top.rect(NWELL, -180, placed[run[-1]][0] - 180, width + 180, placed[run[0]][1] + 180)
 
     # capacitors: the miller at the right of the dac ring, away from the pair, and cf beside the pair at the
-    # right edge, so that its col and out wires stay short; bottom plates on out
+    # right edge, so that its col and out wires stay short; bottom plates on out. cf level with the pair keeps
+    # the col trunk below the reset ring's gate tracks, which would otherwise cross it, and cf sits in the
+    # widest gap between the pair ring's tracks, since a col track under its bottom plate adds to cf
+    levels = sorted(track_y for _, track_y in tracks if placed["pair"][0] < track_y < placed["pair"][1])
+    gap = max(zip(levels, levels[1:]), key=lambda pair: pair[1] - pair[0])
     miller, feedback = devices["xota.xmiller"], devices["xfeedback"]
     size = lambda device, key: draw.grid(device.params[key] * 1000)
     right = {row.name: row.box[2] - row.box[0] for row in rows}
     plates = [(miller, right["dac"] - size(miller, "w") - 1500, placed["dac"][0] + 1000),
               (feedback, width - size(feedback, "w") - 1500,
-               draw.snap(sum(placed["mirror"]) // 2 - size(feedback, "l") // 2))]
+               draw.snap(sum(gap) // 2 - size(feedback, "l") // 2))]
     wires, ends_on_trunks = [], []
     walls = [(right[row.name] + 2500, *placed[row.name]) for row in rows]
     for device, x, y0 in plates:
@@ -401,6 +413,10 @@ def main(output):
     for net, track_y in tracks:
         top.rect(M2, 0, track_y - draw.TRACK // 2, trunk_x[net] + 200, track_y + draw.TRACK // 2)
         top.via2(trunk_x[net], track_y)
+
+    # shields run on past the col trunk, beside the whole of col's track
+    for net, track_y in shields:
+        top.rect(M2, 0, track_y - draw.TRACK // 2, trunk_x["col"] + 200, track_y + draw.TRACK // 2)
 
     # bottom plates' met3 reaches the out trunk directly, top plates go over on met4
     for plate_right, y0, top_plate, strap_y, plate, bottom_net in wires:
