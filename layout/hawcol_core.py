@@ -98,6 +98,11 @@ class Row:
             # col nearest the devices and vref and out beyond other tracks, since coupling from col to out
             # adds to cf and coupling to vref adds to the column's capacitance
             gate_nets.sort(key=lambda net: {"col": 0, "vref": 2}.get(net, 1))
+            gate_roles = ["gate"] * len(gate_nets)
+            shielded = any("col" in segment.strips for segment in segments)
+            if shielded:
+                gate_nets.insert(0, body)
+                gate_roles.insert(0, "shield2")
             if cursor is not None:
                 # a tap bar between lines keeps every diffusion within the latch-up distance of a tap
                 bars.append(cursor - 800)
@@ -124,12 +129,16 @@ class Row:
             strip_nets.append(body)
             roles = ["sd"] * len(strip_nets)
 
-            # a body track between col and the devices, since the line's gates switch by the full supply
-            if "col" in strip_nets:
+            # body tracks on both sides of col and next to the devices on the gate side, since the line's
+            # gates switch by the full supply and the middle node of the reset switch steps by the amplifier's
+            # offset at the release
+            if shielded:
+                strip_nets[1:1] = [body]
+                roles[1:1] = ["shield1"]
                 strip_nets.insert(0, body)
-                roles.insert(0, "shield")
-            for index, net in enumerate(gate_nets):
-                self.tracks[(line, "gate", net)] = top + 900 + index * draw.TRACK_PITCH
+                roles.insert(0, "shield0")
+            for index, (net, role) in enumerate(zip(gate_nets, gate_roles)):
+                self.tracks[(line, role, net)] = top + 900 + index * draw.TRACK_PITCH
             for index, (net, role) in enumerate(zip(strip_nets, roles)):
                 self.tracks[(line, role, net)] = top - deepest - 600 - index * draw.TRACK_PITCH
             cursor = top - deepest - 600 - (len(strip_nets) - 1) * draw.TRACK_PITCH
@@ -351,7 +360,7 @@ def main(output):
         top.place(row.canvas, -left, y - ring_top)
         for (line, role, net), track_y in row.tracks.items():
             tracks.append((net, y - ring_top + track_y))
-            if role == "shield":
+            if role.startswith("shield"):
                 shields.append((net, y - ring_top + track_y))
         placed[row.name] = (y - ring_top + bottom, y)
         y += -ring_top + bottom
