@@ -16,6 +16,10 @@ RING = 410
 FINGER = 5.0
 LINE = 45.0
 LOGIC = 20.0
+# the reset phases run on trunks left of the rings, where their tracks cross no trunk of the amplifier and stay
+# inside the logic rings. the trunks keep a column apart, and about 3 um from the col tracks that end at the
+# rings' left edge
+PHASES = ["reset_clamp", "reset_out", "reset_n", "reset_col"]
 ORDER = ["bias", "mirror", "reset", "pair", "source", "dac", "logicp", "logicn"]
 
 
@@ -351,7 +355,7 @@ def main(output):
     # rows, stacked downwards
     rows = build_rows(devices)
     y = 0
-    tracks, placed, shields = [], {}, []
+    tracks, reaches, placed, shields = [], [], {}, []
     for index, row in enumerate(rows):
         if index:
             y -= WELL_GAP if row.kind != rows[index - 1].kind else ROW_GAP
@@ -360,6 +364,7 @@ def main(output):
         top.place(row.canvas, -left, y - ring_top)
         for (line, role, net), track_y in row.tracks.items():
             tracks.append((net, y - ring_top + track_y))
+            reaches.append(right - left)
             if role.startswith("shield"):
                 shields.append((net, y - ring_top + track_y))
         placed[row.name] = (y - ring_top + bottom, y)
@@ -406,6 +411,11 @@ def main(output):
     meets = lambda a, b: a[0] < b[1] + 1000 and b[0] < a[1] + 1000
     others = sorted((net for net in spans if net not in ("out", "vss", "col", "vdda")),
                     key=lambda net: spans[net][0] - spans[net][1])
+    for index, net in enumerate(PHASES):
+        column = -5 - 2 * index
+        placed_trunks.append((column, spans[net]))
+        trunk_x[net] = column * draw.TRUNK_PITCH + draw.TRUNK // 2
+    others = [net for net in others if net not in PHASES]
     for net in ["out", "vss", "col", "vdda"] + others:
         span = spans[net]
         least = max([wall for wall, *wall_span in walls if meets(span, wall_span)] + [0])
@@ -419,8 +429,11 @@ def main(output):
         if net == "vss":
             walls.append((trunk_x["vss"] + draw.TRUNK_PITCH, *spans["col"]))
 
-    for net, track_y in tracks:
-        top.rect(M2, 0, track_y - draw.TRACK // 2, trunk_x[net] + 200, track_y + draw.TRACK // 2)
+    for (net, track_y), reach in zip(tracks, reaches):
+        if net in PHASES:
+            top.rect(M2, trunk_x[net] - 200, track_y - draw.TRACK // 2, reach, track_y + draw.TRACK // 2)
+        else:
+            top.rect(M2, 0, track_y - draw.TRACK // 2, trunk_x[net] + 200, track_y + draw.TRACK // 2)
         top.via2(trunk_x[net], track_y)
 
     # shields run on past the col trunk, beside the whole of col's track
