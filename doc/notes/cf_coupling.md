@@ -7,3 +7,29 @@ Any capacitance between `col` and `out` in the layout adds to Cf, and the frame 
 - The Miller capacitor's bottom plate reached to within 2 um of the second pair row. It now lies over the DAC ring.
 
 After these changes the same extraction gives 0.79 fF between `col` and `out`. A later placement put Cf at the right edge of the narrow mirror ring, and its `col` strap on met4 then ran 28 um above its `out` arm on met3: 1.79 fF. Cf now sits at the right edge of the widest ring, next to the trunks, and the coupling is back at 0.78 fF with main's cells and 0.71 fF with those of amp 53f998a. The gate band of the pair rows also put `vref` next to `col`, which extracted 12.6 fF that the column sees as input capacitance. With `vref` as the outermost gate track that is now 2.3 fF.
+
+## Reset phases coupled to the column
+
+The extracted core read a reset pedestal of 101.3 mV in the injection bench at tt, against under 1 mV on the schematic. The reset ring's gate track of `reset_col` ran 2 um from the `col` track over the 50 um out to the trunks, and the `col` trunk crossed the ring's three gate tracks. The extraction gave 1.14 fF between `col` and `reset_col`. When `reset_col` falls by the supply at the release, that puts about 2 fC on the column, which the integrator moves onto Cf.
+
+The generator now puts a `vss` track between the reset ring's devices and its gate tracks and one on each side of the `col` track, and the shields run on past the `col` trunk. Cf lies level with the pair ring in the widest gap between its tracks, so the `col` trunk ends below the reset ring's gate tracks and no `col` track runs under Cf's bottom plate. The four reset phases (`reset_n`, `reset_col`, `reset_clamp`, `reset_out`) run on trunks left of the rings, a column apart and about 3 um from the rings' left edge (5 um in the trial below), so their tracks stay inside the reset and logic rings and cross no trunk of the amplifier. The core grew from 13,768 um2 to 14,989 um2.
+
+| coupling to `col` (fF, `signoff extract`) | before | after |
+|---|---|---|
+| `reset_col` | 1.136 | 0.014 |
+| `reset_clamp` | 0.063 | 0.046 |
+| `reset_out` | 0.037 | 0.002 |
+| `middle` | 6.18 | 0.49 |
+| `out` | 0.78 | 0.83 |
+| `vref` | 1.07 | 1.06 |
+| `vbn` | 1.85 | 0.82 |
+
+No other switching net (`reset_n`, `amp_rst`, `pd`, `trim0` to `trim4`, the DAC's inverse nets) couples to `col` in either extraction.
+
+| `pedestal_mv`, injection bench, extracted core | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| before | 101.3 | | |
+| shields and Cf beside the pair | 3.57 | | |
+| reset phases left of the rings | 0.43 | 2.03 | 2.30 |
+
+The last 2 to 3 mV are not explained by the coupling to `col`. With the phase trunks 5 um from the rings, `reset_clamp` couples only 0.017 fF to `col` and tt read 2.6 mV. At 3 um the rising `reset_clamp` puts back about 0.03 fF more, which cancels most of that at tt but not at slow_cold or fast_hot. Body tracks beside `reset_col` in every band, which cut its coupling to `reset_clamp` from 10 fF to 2.5 fF, gave 0.21 mV at tt but -2.76 mV at fast_hot. The row `reset_pedestal` is still missed at slow_cold and fast_hot on the extracted core.
