@@ -16,6 +16,10 @@ RING = 410
 FINGER = 5.0
 LINE = 45.0
 LOGIC = 20.0
+# the reset phases run on trunks left of the rings, where their tracks cross no trunk of the amplifier and stay
+# inside the logic rings. the trunks keep a column apart, and about 3 um from the col tracks that end at the
+# rings' left edge
+PHASES = ["reset_clamp", "reset_out", "reset_n", "reset_col"]
 ORDER = ["bias", "mirror", "reset", "pair", "source", "dac", "logicp", "logicn"]
 
 
@@ -98,6 +102,11 @@ class Row:
             # col nearest the devices and vref and out beyond other tracks, since coupling from col to out
             # adds to cf and coupling to vref adds to the column's capacitance
             gate_nets.sort(key=lambda net: {"col": 0, "vref": 2}.get(net, 1))
+            gate_roles = ["gate"] * len(gate_nets)
+            shielded = any("col" in segment.strips for segment in segments)
+            if shielded:
+                gate_nets.insert(0, body)
+                gate_roles.insert(0, "shield2")
             if cursor is not None:
                 # a tap bar between lines keeps every diffusion within the latch-up distance of a tap
                 bars.append(cursor - 800)
@@ -122,10 +131,20 @@ class Row:
             strip_nets = list(dict.fromkeys(net for net, *_, role in pins if role == "sd" and net != body))
             strip_nets.sort(key=lambda net: {"col": 0, "out": 2}.get(net, 1))
             strip_nets.append(body)
-            for index, net in enumerate(gate_nets):
-                self.tracks[(line, "gate", net)] = top + 900 + index * draw.TRACK_PITCH
-            for index, net in enumerate(strip_nets):
-                self.tracks[(line, "sd", net)] = top - deepest - 600 - index * draw.TRACK_PITCH
+            roles = ["sd"] * len(strip_nets)
+
+            # body tracks on both sides of col and next to the devices on the gate side, since the line's
+            # gates switch by the full supply and the middle node of the reset switch steps by the amplifier's
+            # offset at the release
+            if shielded:
+                strip_nets[1:1] = [body]
+                roles[1:1] = ["shield1"]
+                strip_nets.insert(0, body)
+                roles.insert(0, "shield0")
+            for index, (net, role) in enumerate(zip(gate_nets, gate_roles)):
+                self.tracks[(line, role, net)] = top + 900 + index * draw.TRACK_PITCH
+            for index, (net, role) in enumerate(zip(strip_nets, roles)):
+                self.tracks[(line, role, net)] = top - deepest - 600 - index * draw.TRACK_PITCH
             cursor = top - deepest - 600 - (len(strip_nets) - 1) * draw.TRACK_PITCH
 
             # met1 from each pin to its track
@@ -336,7 +355,7 @@ def main(output):
     # rows, stacked downwards
     rows = build_rows(devices)
     y = 0
-    tracks, placed = [], {}
+    tracks, reaches, placed, shields = [], [], {}, []
     for index, row in enumerate(rows):
         if index:
             y -= WELL_GAP if row.kind != rows[index - 1].kind else ROW_GAP
@@ -345,6 +364,9 @@ def main(output):
         top.place(row.canvas, -left, y - ring_top)
         for (line, role, net), track_y in row.tracks.items():
             tracks.append((net, y - ring_top + track_y))
+            reaches.append(right - left)
+            if role.startswith("shield"):
+                shields.append((net, y - ring_top + track_y))
         placed[row.name] = (y - ring_top + bottom, y)
         y += -ring_top + bottom
     width = max(row.box[2] - row.box[0] for row in rows)
@@ -357,13 +379,17 @@ def main(output):
             top.rect(NWELL, -180, placed[run[-1]][0] - 180, width + 180, placed[run[0]][1] + 180)
 
     # capacitors: the miller at the right of the dac ring, away from the pair, and cf beside the pair at the
-    # right edge, so that its col and out wires stay short; bottom plates on out
+    # right edge, so that its col and out wires stay short; bottom plates on out. cf level with the pair keeps
+    # the col trunk below the reset ring's gate tracks, which would otherwise cross it, and cf sits in the
+    # widest gap between the pair ring's tracks, since a col track under its bottom plate adds to cf
+    levels = sorted(track_y for _, track_y in tracks if placed["pair"][0] < track_y < placed["pair"][1])
+    gap = max(zip(levels, levels[1:]), key=lambda pair: pair[1] - pair[0])
     miller, feedback = devices["xota.xmiller"], devices["xfeedback"]
     size = lambda device, key: draw.grid(device.params[key] * 1000)
     right = {row.name: row.box[2] - row.box[0] for row in rows}
     plates = [(miller, right["dac"] - size(miller, "w") - 1500, placed["dac"][0] + 1000),
               (feedback, width - size(feedback, "w") - 1500,
-               draw.snap(sum(placed["mirror"]) // 2 - size(feedback, "l") // 2))]
+               draw.snap(sum(gap) // 2 - size(feedback, "l") // 2))]
     wires, ends_on_trunks = [], []
     walls = [(right[row.name] + 2500, *placed[row.name]) for row in rows]
     for device, x, y0 in plates:
@@ -385,6 +411,11 @@ def main(output):
     meets = lambda a, b: a[0] < b[1] + 1000 and b[0] < a[1] + 1000
     others = sorted((net for net in spans if net not in ("out", "vss", "col", "vdda")),
                     key=lambda net: spans[net][0] - spans[net][1])
+    for index, net in enumerate(PHASES):
+        column = -5 - 2 * index
+        placed_trunks.append((column, spans[net]))
+        trunk_x[net] = column * draw.TRUNK_PITCH + draw.TRUNK // 2
+    others = [net for net in others if net not in PHASES]
     for net in ["out", "vss", "col", "vdda"] + others:
         span = spans[net]
         least = max([wall for wall, *wall_span in walls if meets(span, wall_span)] + [0])
@@ -398,9 +429,16 @@ def main(output):
         if net == "vss":
             walls.append((trunk_x["vss"] + draw.TRUNK_PITCH, *spans["col"]))
 
-    for net, track_y in tracks:
-        top.rect(M2, 0, track_y - draw.TRACK // 2, trunk_x[net] + 200, track_y + draw.TRACK // 2)
+    for (net, track_y), reach in zip(tracks, reaches):
+        if net in PHASES:
+            top.rect(M2, trunk_x[net] - 200, track_y - draw.TRACK // 2, reach, track_y + draw.TRACK // 2)
+        else:
+            top.rect(M2, 0, track_y - draw.TRACK // 2, trunk_x[net] + 200, track_y + draw.TRACK // 2)
         top.via2(trunk_x[net], track_y)
+
+    # shields run on past the col trunk, beside the whole of col's track
+    for net, track_y in shields:
+        top.rect(M2, 0, track_y - draw.TRACK // 2, trunk_x["col"] + 200, track_y + draw.TRACK // 2)
 
     # bottom plates' met3 reaches the out trunk directly, top plates go over on met4
     for plate_right, y0, top_plate, strap_y, plate, bottom_net in wires:
