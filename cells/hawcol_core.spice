@@ -13,8 +13,9 @@ xresetcol col reset_col middle vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24
 xresetout middle reset_out out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * holds the middle at vref, so the open switch sees no voltage across it
 xresetmid middle reset_clamp vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* half of xresetcol, takes back its channel charge
-xdummy col reset_clamp col vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a little over half of xresetcol, takes back its channel charge and the charge that the drawn
+* reset drive couples onto col; 0.42 um left a 2.3 mV pedestal at fast_hot on the extracted core
+xdummy col reset_clamp col vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.15 ad=0.1262 as=0.1262 pd=1.45 ps=1.45
 
 * reset phases
 * one local chain orders the edges whatever the edge of amp_rst. at the release the column-side

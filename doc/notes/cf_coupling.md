@@ -31,5 +31,6 @@ No other switching net (`reset_n`, `amp_rst`, `pd`, `trim0` to `trim4`, the DAC'
 | before | 101.3 | | |
 | shields and Cf beside the pair | 3.57 | | |
 | reset phases left of the rings | 0.43 | 2.03 | 2.30 |
+| dummy switch 0.435 um wide | -0.72 | 1.22 | 0.69 |
 
-The last 2 to 3 mV are not explained by the coupling to `col`. With the phase trunks 5 um from the rings, `reset_clamp` couples only 0.017 fF to `col` and tt read 2.6 mV. At 3 um the rising `reset_clamp` puts back about 0.03 fF more, which cancels most of that at tt but not at slow_cold or fast_hot. Body tracks beside `reset_col` in every band, which cut its coupling to `reset_clamp` from 10 fF to 2.5 fF, gave 0.21 mV at tt but -2.76 mV at fast_hot. The row `reset_pedestal` is still missed at slow_cold and fast_hot on the extracted core.
+The last 2 to 3 mV are not explained by the coupling to `col`. With the phase trunks 5 um from the rings, `reset_clamp` couples only 0.017 fF to `col` and tt read 2.6 mV. At 3 um the rising `reset_clamp` puts back about 0.03 fF more, which cancels most of that at tt but not at slow_cold or fast_hot. Body tracks beside `reset_col` in every band, which cut its coupling to `reset_clamp` from 10 fF to 2.5 fF, gave 0.21 mV at tt but -2.76 mV at fast_hot. The rest was taken back in the schematic: the half-size dummy switch on `col` grew from 0.42 um to 0.435 um wide, 3.6% more channel charge, and the pedestal on the extracted core is now -0.72, 1.22 and 0.69 mV at tt, slow_cold and fast_hot (`signoff sim signoff/hawcol.toml injection`, signed figures from `pedestal_signed_mv`), within the 2 mV row at every corner.

@@ -25,3 +25,7 @@ In the frame bench at tt, where `amp_rst` comes from the trim logic through its 
 ## Read timing
 
 With a pedestal under 1 mV, 0.4 us would settle it within 0.1 mV. The reset sample must also wait for the noise charge that the column freezes at the release, which settles with the same time constant of about 0.16 us. At T_pre = 0.4 us the injection bench left 8.2% of an injected charge in the pixel value (7.5 mV of 92 mV at tt). T_pre is now 0.6 us, which leaves 2.3% (2.1 mV of 92 mV at tt), so the 400 to 560 e of frozen reset charge leave under 13 e in the difference. The full-scale pixel value falls from 0.57 V to 0.50 V by `timing.full_scale()`, or 0.55 V with the integrator's lag, as measured in the readout bench.
+
+## Drawn core
+
+On the first extracted core the pedestal was 101 mV at tt, because 1.1 fF of wiring coupled `reset_col` onto `col`. The layout fix and the wider dummy that took back the last 2 mV are in cf_coupling.md.
