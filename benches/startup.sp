@@ -16,26 +16,24 @@ xbpd 0 0 0 vccd vccd pd_low sky130_fd_sc_hd__buf_2
 vrelease release_drive 0 pwl(0 {vccd} 2u {vccd} 2.005u 0)
 xbrelease release_drive 0 0 vccd vccd pd_release sky130_fd_sc_hd__buf_2
 
-* each bias loaded by its amplifier and trim dac, its own supply current metered
+* each core in reset as a follower, with the adc capacitor on out and its own supply current
+* metered, so the bias starts loaded by its amplifier and trim dac as drawn
+vrsthigh rst_high 0 {vccd}
+xbrst rst_high 0 0 vccd vccd amp_rst sky130_fd_sc_hd__buf_2
+
 * slow: vdda ramps over 10 us from 1 us with pd low
 vmeterslow vdda_ramp supplyslow 0
-xbiasslow supplyslow 0 pd_low vbpslow vbnslow hawcol_bias
-xotaslow vdda_ramp 0 vref outslow outslow vbpslow vbnslow trimaslow trimbslow hawcol_ota
-xdacslow vdda_ramp 0 pd_low vbpslow trim_low trim_low trim_low trim_low trim_msb trimaslow trimbslow hawcol_trimdac
+xcoreslow supplyslow 0 pd_low vref colslow outslow amp_rst trim_low trim_low trim_low trim_low trim_msb hawcol_core
 xadcslow outslow 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * fast: vdda up, pd falls at 2 us
 vmeterfast vdda supplyfast 0
-xbiasfast supplyfast 0 pd_release vbpfast vbnfast hawcol_bias
-xotafast vdda 0 vref outfast outfast vbpfast vbnfast trimafast trimbfast hawcol_ota
-xdacfast vdda 0 pd_release vbpfast trim_low trim_low trim_low trim_low trim_msb trimafast trimbfast hawcol_trimdac
+xcorefast supplyfast 0 pd_release vref colfast outfast amp_rst trim_low trim_low trim_low trim_low trim_msb hawcol_core
 xadcfast outfast 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * always on, gives the operating current
 vmeteron vdda supplyon 0
-xbiason supplyon 0 pd_low vbpon vbnon hawcol_bias
-xotaon vdda 0 vref outon outon vbpon vbnon trimaon trimbon hawcol_ota
-xdacon vdda 0 pd_low vbpon trim_low trim_low trim_low trim_low trim_msb trimaon trimbon hawcol_trimdac
+xcoreon supplyon 0 pd_low vref colon outon amp_rst trim_low trim_low trim_low trim_low trim_msb hawcol_core
 xadcon outon 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 .control
