@@ -102,9 +102,10 @@ covers it.
        wait for a 12.8 mV pedestal to settle puts the signal sample at 1.60 V at tt and clips it on
        a 1.62 V supply at slow_cold. No row saw it, because lit pixels were pulses between samples.
      - Serious
-     - Pedestal budget 2 mV, which allows a T_pre of 0.4 us. Full scale is
-       0.8 V × T_cds / (T_pre + T_cds). Lit readout pixels see steady light, and the brightest
-       reaches 1.3 V at the signal sample at every corner.
+     - Pedestal budget 2 mV, which would allow a T_pre of 0.4 us. T_pre is 0.6 us, because the
+       charge frozen on the column at the release settles with the integrator's time constant.
+       Full scale is 0.8 V × T_cds / (T_pre + T_cds), 0.50 V. Lit readout pixels see steady
+       light, and the brightest reaches 1.3 V at the signal sample at every corner.
      - ``readout`` row at every corner; ``pedestal`` row; ``inl`` row
    * - R13
      - The read-noise figure dropped a term that the estimate names: the frozen reset charge is
