@@ -8,89 +8,14 @@ from pathlib import Path
 import numpy as np
 
 from hawcol import noise, waveform
+from hawcol.column_decks import column as deck, amplifier, hold, run, value
 from hawcol.timing import T_CDS
 
-HOLD_RESISTOR = "100G"
 OP_TOLERANCE = 10e-3
 MEASURE_FREQUENCY = 10e3
 SUMMARY_SWEEP = "dec 20 1e4 1e6 1"
 AMPLIFIER_SWEEP = "dec 20 1e4 1e7 1"
 CONTRIBUTORS = 5
-
-CIRCUIT = """\
-.include {root}/benches/lib/photodiode.spice
-.include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
-* supplies and reference
-vvdd vdda 0 {{vdd}}
-vvref vref_src 0 dc 0.5 ac {vref_ac}
-rref vref_src vref 1k
-vvpix vpix 0 0.5
-
-* core, trim at zero code
-xcore vdda 0 0 vref col out amp_rst 0 0 0 0 vdda hawcol_core
-vrst amp_rst 0 {amp_rst}
-
-* column: wire, pixel 0 selected out of reset, the other 15 held in reset
-cwire col 0 0.2p
-xpix0 col sel_on 0 vpix diode0 0 hawcol_pixel
-xpd0 diode0 0 bench_photodiode
-vsel_on sel_on 0 {{vdd}}
-{pixels}
-* next stages: adc sampling capacitor and comparator
-xcadc out 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xcomp vdda 0 0 0 out vref cmp_q hawcol_comp
-{extra}
-
-* ngspice's default gmin of 1 pS across every junction would swamp the 100 GOhm hold resistor
-.option gmin=1e-15
-"""
-
-
-AMPLIFIER = """\
-* amplifier of the core as a follower, reset closed, trim at zero code, adc capacitor on out
-vvdd vdda 0 {vdd}
-vamp inp 0 dc 0.5 ac 1
-xcore vdda 0 0 inp col out vdda 0 0 0 0 vdda hawcol_core
-xcadc out 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-"""
-
-
-def pixel_lines():
-    lines = []
-    for k in range(1, 16):
-        lines.append(f"xpix{k} col 0 vdda vpix diode{k} 0 hawcol_pixel")
-        lines.append(f"xpd{k} diode{k} 0 bench_photodiode")
-    return "\n".join(lines) + "\n"
-
-
-def deck(title, amp_rst, extra, control, vref_ac=0):
-    circuit = CIRCUIT.format(root=os.getcwd(), pdk=os.environ["PDK_ROOT"], amp_rst=amp_rst,
-                             vref_ac=vref_ac, pixels=pixel_lines(), extra=extra)
-    return (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            f"{circuit}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            f"{control}\n.endc\n.end\n")
-
-
-def run(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=600)
-    output = log.read_text()
-    if result.returncode != 0 or "error" in output.lower().replace("errors: 0", ""):
-        raise RuntimeError(f"ngspice failed on {name}; see {log}")
-    return output
-
-
-def value(output, name):
-    for line in output.splitlines():
-        words = line.replace("=", " ").split()
-        if len(words) == 2 and words[0].lower() == name:
-            return float(words[1])
-    raise RuntimeError(f"no value {name} in the ngspice output")
 
 
 def spectrum(path):
@@ -107,7 +32,7 @@ def main():
         "column leakage, reset open", "0", "rprobe col out 10meg noisy=0",
         "op\nlet leakage = (v(out) - v(col))/10meg\nprint leakage"))
     leakage = value(probe, "leakage")
-    hold = f"rhold col out {HOLD_RESISTOR} noisy=0\nileak 0 col dc {leakage:.6e}"
+    hold_lines = hold(leakage)
     sweep = "dec 200 1 1g"
 
     follower = run(folder, "follower", deck(
@@ -117,32 +42,30 @@ def main():
     reset_level = value(follower, "reset_level")
 
     summary = run(folder, "summary", deck(
-        "noise sources, reset open", "0", hold,
+        "noise sources, reset open", "0", hold_lines,
         f"op\nnoise v(out) vvref {SUMMARY_SWEEP}\nsetplot noise2\nprint all"))
     total, elements = noise.parse_summary(summary)
     devices = noise.flat_devices(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "hawcol_core")
     bias_vectors = noise.density_names(elements, noise.bias_labels(elements, devices))
 
     integrate = run(folder, "integration", deck(
-        "read noise, reset open", "0", hold,
+        "read noise, reset open", "0", hold_lines,
         f"op\nlet hold_level = v(out)\nprint hold_level\n"
         f"noise v(out) vvref {sweep} 1\nsetplot noise1\n"
         f"wrdata integration.txt onoise_spectrum {' '.join(bias_vectors)}"))
     hold_level = value(integrate, "hold_level")
 
-    amplifier = (f"amplifier noise, follower\n.include {os.environ['SIGNOFF_HEADER']}\n"
-                 f".include {os.environ['SIGNOFF_NETLIST']}\n{AMPLIFIER}\n.control\nset num_threads=1\n"
-                 f"set wr_singlescale\nset wr_vecnames\nop\nnoise v(out) vamp {AMPLIFIER_SWEEP}\n"
-                 f"setplot noise1\nwrdata amplifier.txt all\n.endc\n.end\n")
-    run(folder, "amplifier", amplifier)
+    run(folder, "amplifier", amplifier(
+        "amplifier noise, follower",
+        f"op\nnoise v(out) vamp {AMPLIFIER_SWEEP}\nsetplot noise1\nwrdata amplifier.txt all"))
 
     feedback = run(folder, "feedback_cap", deck(
-        "feedback capacitance, reset open", "0", hold + "\niinj 0 col dc 0 ac 1",
+        "feedback capacitance, reset open", "0", hold_lines + "\niinj 0 col dc 0 ac 1",
         f"ac lin 1 {MEASURE_FREQUENCY} {MEASURE_FREQUENCY}\nlet cf = 1/(2*pi*{MEASURE_FREQUENCY}*mag(v(out)))\nprint cf"))
     cf = value(feedback, "cf")
 
     gain = run(folder, "noise_gain", deck(
-        "noise gain, reset open", "0", hold,
+        "noise gain, reset open", "0", hold_lines,
         f"ac lin 1 {MEASURE_FREQUENCY} {MEASURE_FREQUENCY}\nlet gain = mag(v(out)/v(vref))\nprint gain",
         vref_ac=1))
     c_col = cf * (value(gain, "gain") - 1)

@@ -1,0 +1,178 @@
+import math
+
+import numpy as np
+import pytest
+
+from hawcol import model, noise
+
+FREQUENCY = np.logspace(0, 10, 20001)
+T_CDS = 1e-6
+KT = noise.BOLTZMANN * 300.0
+
+
+def amplifier(**change):
+    values = dict(white=(15e-9) ** 2, flicker=0.0, alpha=1.0, output_noise=0.0, gain=1e9, gbw=20e6,
+                  output_resistance=0.0)
+    values.update(change)
+    return model.Amplifier(**values)
+
+
+def column(**change):
+    values = dict(cf=20e-15, c_col=300e-15, c_load=0.9e-12, r_switch=0.0, r_ref=0.0, dark_current=0.0,
+                  temp_k=300.0)
+    values.update(change)
+    return model.Column(**values)
+
+
+def test_read_noise_of_the_model_adds_both_ktc_terms():
+    # a double-sampled output noise of 0 V leaves the two kT/C charges of 20 fF, 57 e each
+    assert model.read_noise_electrons(0.0, 20e-15, 20e-15, 300.0) == pytest.approx(56.9 * math.sqrt(2), abs=0.3)
+    cds = 74.9 * noise.ELECTRON / 20e-15
+    assert model.read_noise_electrons(cds, 20e-15, 20e-15, 300.0) == pytest.approx(110.0, abs=0.5)
+
+
+def test_reset_phase_of_a_white_follower_is_its_noise_bandwidth():
+    # one pole at GBW: the column sees S_w over a noise bandwidth of pi/2 GBW
+    amp = amplifier()
+    expected = math.sqrt(amp.white * math.pi / 2 * amp.gbw)
+    assert model.reset_noise(amp, column(), FREQUENCY) == pytest.approx(expected, rel=0.01)
+    faster = amplifier(gbw=40e6)
+    assert model.reset_noise(faster, column(), FREQUENCY) == pytest.approx(math.sqrt(2) * expected, rel=0.01)
+
+
+def test_reset_switch_alone_leaves_ktc_on_the_column():
+    # with no gain behind it the switch charges C_col through its own resistance: kT/C_col
+    amp = amplifier(white=1e-40, gain=1e-9, gbw=1e-3)
+    terms = model.reset_terms(amp, column(r_switch=3e3), FREQUENCY)
+    switch = math.sqrt(noise.integrate(FREQUENCY, np.sqrt(terms["reset switch"])))
+    assert switch == pytest.approx(math.sqrt(KT / 300e-15), rel=0.01)
+
+
+def test_integration_phase_of_white_noise_through_the_noise_gain():
+    # closed-loop pole at GBW / G; the difference of two samples sees S_w G^2 pi f_c (1 - exp(-2 pi f_c T))
+    amp, col = amplifier(), column()
+    gain = col.noise_gain
+    corner = amp.gbw / gain
+    expected = math.sqrt(amp.white * gain ** 2 * math.pi * corner * (1 - math.exp(-2 * math.pi * corner * T_CDS)))
+    assert model.cds_noise(amp, col, FREQUENCY, T_CDS) == pytest.approx(expected, rel=0.01)
+
+
+def test_integration_phase_of_dark_current_is_its_shot_charge():
+    # the charge that a current I carries in T has a variance of I T / q in electrons squared
+    amp = amplifier(white=1e-40, gbw=1e15)
+    col = column(dark_current=0.5e-9)
+    volts = model.cds_noise(amp, col, FREQUENCY, T_CDS)
+    assert col.cf * volts / noise.ELECTRON == pytest.approx(math.sqrt(0.5e-9 * T_CDS / noise.ELECTRON), rel=0.01)
+
+
+def test_terms_add_up_to_the_spectrum():
+    amp = amplifier(flicker=(15e-9) ** 2 * 3e4, output_noise=(17e-9) ** 2, gain=1e3, output_resistance=2e3)
+    col = column(r_switch=3.6e3, r_ref=1e3, dark_current=40e-12)
+    for terms in (model.reset_terms(amp, col, FREQUENCY), model.integration_terms(amp, col, FREQUENCY)):
+        assert all(np.all(values >= 0) for values in terms.values())
+        assert model.spectrum(terms) ** 2 == pytest.approx(sum(terms.values()))
+
+
+def test_row_takes_the_larger_error_in_either_order():
+    assert model.noise_error_pct(180, 200, 630, 600) == pytest.approx(10.0)
+    assert model.noise_error_pct(220, 200, 570, 600) == pytest.approx(10.0)
+    assert model.noise_error_pct(210, 200, 540, 600) == pytest.approx(10.0)
+    with pytest.raises(ValueError):
+        model.noise_error_pct(0.0, 200, 600, 600)
+
+
+def test_a_model_40_percent_low_on_one_term_fails_even_where_totals_agree():
+    # the reset phase 40% low, the integration phase raised so that the quadrature totals agree
+    reset, cds = 200e-6, 600e-6
+    low_reset = 0.6 * reset
+    high_cds = math.sqrt(reset ** 2 + cds ** 2 - low_reset ** 2)
+    assert math.hypot(low_reset, high_cds) == pytest.approx(math.hypot(reset, cds))
+    assert model.noise_error_pct(low_reset, reset, high_cds, cds) == pytest.approx(40.0)
+    assert model.noise_error_pct(low_reset, reset, high_cds, cds) > 15
+    # and the same with the integration phase low
+    reset, cds = 400e-6, 300e-6
+    low_cds = 0.6 * cds
+    high_reset = math.sqrt(reset ** 2 + cds ** 2 - low_cds ** 2)
+    assert model.noise_error_pct(high_reset, reset, low_cds, cds) == pytest.approx(40.0)
+
+
+def test_fits_recover_a_known_amplifier():
+    truth = amplifier(white=(16e-9) ** 2, flicker=(16e-9) ** 2 * 3e4 ** 1.05, alpha=1.05, output_noise=(18e-9) ** 2,
+                      gain=1100.0, gbw=20e6, output_resistance=2e3)
+    c_load = 0.9e-12
+    frequency = np.logspace(0, 9, 1801)
+    jw = 2j * np.pi * frequency
+
+    impedance = truth.output_resistance / (1 + jw * truth.output_resistance * c_load)
+    assert model.fit_output(frequency, impedance) == pytest.approx((2e3, 0.9e-12), rel=1e-6)
+
+    load = 1 + jw * truth.output_resistance * c_load
+    loaded = truth.open_circuit_gain(frequency) / load
+    a0, gbw = model.fit_gain(frequency, loaded, truth.output_resistance, c_load)
+    assert a0 == pytest.approx(1100.0, rel=1e-3)
+    assert gbw == pytest.approx(20e6, rel=0.01)
+
+    gain = truth.open_circuit_gain(frequency)
+    output = np.sqrt((np.abs(gain) ** 2 * truth.input_noise(frequency) + truth.output_noise)) / np.abs(gain + load)
+    input_referred = output * np.abs(gain + load) / np.abs(gain)
+    white, flicker, alpha, output_noise = model.fit_noise(frequency, input_referred, output, a0, gbw,
+                                                          truth.output_resistance, c_load)
+    assert math.sqrt(white) == pytest.approx(16e-9, rel=0.02)
+    assert alpha == pytest.approx(1.05, rel=0.03)
+    assert model.Amplifier(white, flicker, alpha, 0, a0, gbw, 0).flicker_corner() == pytest.approx(3e4, rel=0.1)
+    assert math.sqrt(output_noise) == pytest.approx(18e-9, rel=0.02)
+
+
+@pytest.mark.parametrize("change", [dict(white=float("nan")), dict(gbw=None), dict(gain=-1.0), dict(gbw=0.0),
+                                    dict(alpha="1")])
+def test_missing_or_garbled_amplifier_coefficient_raises(change):
+    with pytest.raises(ValueError):
+        amplifier(**change)
+
+
+@pytest.mark.parametrize("change", [dict(cf=0.0), dict(c_col=float("inf")), dict(temp_k=None),
+                                    dict(dark_current=-1e-12)])
+def test_missing_or_garbled_column_coefficient_raises(change):
+    with pytest.raises(ValueError):
+        column(**change)
+
+
+def test_garbled_responses_raise():
+    frequency = np.logspace(0, 9, 901)
+    with pytest.raises(ValueError):
+        model.fit_output(frequency[:2], np.ones(2))
+    with pytest.raises(ValueError):
+        model.fit_output(frequency, -np.ones(901) * 1e3)
+    with pytest.raises(ValueError):
+        model.fit_gain(frequency[::-1], np.ones(901), 1e3, 1e-12)
+    with pytest.raises(ValueError):
+        model.fit_gain(frequency, np.full(901, np.nan), 1e3, 1e-12)
+    with pytest.raises(ValueError):
+        model.fit_noise(frequency, np.full(901, 1e-8), np.full(901, 1e-8), 1e3, 2e7, 2e3, 1e-12)
+
+
+def test_inl_of_a_quadratic_transfer():
+    # Q = x + a x^2 over a swing S bows out by about a S^2 / 4 at mid-swing
+    swing, gain, bow = 0.8, 16.0, -1e-4
+    output = np.linspace(0.5, 0.5 + swing, 801)
+    column_voltage = 0.5 + bow * (output - 0.5) ** 2
+    inl, curve = model.inl_pct(output, column_voltage, gain, swing)
+    assert inl == pytest.approx(100 * gain * abs(bow) * swing / 4, rel=0.02)
+    assert curve[0] == pytest.approx(0.0, abs=1e-12) and curve[-1] == pytest.approx(0.0, abs=1e-12)
+    straight, _ = model.inl_pct(output, 0.5 - 1e-3 * (output - 0.5), gain, swing)
+    assert straight == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        model.inl_pct(output[::-1], column_voltage, gain, swing)
+
+
+def test_trim_search_cancels_the_comparator_offset_of_either_sign():
+    code, residual = model.trim_search(5.3e-3, 0.0, 2e-3)
+    assert (code, residual) == (18, pytest.approx(1.3e-3))
+    code, residual = model.trim_search(5.3e-3, 2.9e-3, 2e-3)
+    assert (code, residual) == (19, pytest.approx(-0.7e-3))
+    code, residual = model.trim_search(-5.3e-3, 2.9e-3, 2e-3)
+    assert (code, residual) == (13, pytest.approx(0.7e-3))
+    code, residual = model.trim_search(5.3e-3, -2.9e-3, 2e-3)
+    assert (code, residual) == (19, pytest.approx(-0.7e-3))
+    assert model.trim_search(100e-3, 0.0, 2e-3)[0] == 31
+    assert model.trim_search(-100e-3, 0.0, 2e-3)[0] == 0
