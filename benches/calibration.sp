@@ -16,7 +16,12 @@ let out = v(out)
 let vref = v(vref)
 let cmp_clk = v(cmp_clk)
 let ready = v(ready)
-wrdata calibration.txt out vref cmp_clk ready
+let trim0 = v(trim0)
+let trim1 = v(trim1)
+let trim2 = v(trim2)
+let trim3 = v(trim3)
+let trim4 = v(trim4)
+wrdata calibration.txt out vref cmp_clk ready trim0 trim1 trim2 trim3 trim4
 let half = 0.5*v(vccd)[0]
 let code = (v(trim4)[length(time)-1] gt half)*16 + (v(trim3)[length(time)-1] gt half)*8 + (v(trim2)[length(time)-1] gt half)*4 + (v(trim1)[length(time)-1] gt half)*2 + (v(trim0)[length(time)-1] gt half)
 let clipped = v(clip)[length(time)-1] gt half
