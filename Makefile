@@ -5,7 +5,7 @@ MAIN := signoff/hawcol.toml
 CORE_GDS := build/gds/hawcol_core.gds
 CORE_CELLS := cells/hawcol_core.spice cells/hawcol_ota.spice cells/hawcol_bias.spice cells/hawcol_trimdac.spice
 
-.PHONY: all rtl rig gds plot test signoff frame sim crossings clean
+.PHONY: all rtl rig gds plot figures test signoff frame sim crossings clean
 
 all: rtl gds
 
@@ -27,6 +27,13 @@ plot: doc/hawcol_core_layout.png
 
 doc/hawcol_core_layout.png: $(CORE_GDS) layout/plot.py
 	$(LAYOUT_PYTHON) layout/plot.py $< $@
+
+# --samples 0 gives one nominal run of the mismatch bench
+figures: rtl gds
+	signoff sim $(MAIN) inl --corner tt
+	signoff sim $(MAIN) calibration --corner tt --samples 0
+	env PYTHONPATH=python $(PYTHON) plots/inl.py
+	env PYTHONPATH=python $(PYTHON) plots/wakeup.py
 
 test: rtl gds
 	$(PYTHON) -m pytest -q

@@ -40,3 +40,24 @@ def test_no_charge_fails():
     time, charge, out = ramp(0.0)
     with pytest.raises(waveform.WaveformError):
         inl.endpoint_inl(time, np.zeros_like(charge), out)
+
+
+@pytest.mark.parametrize("bow", [4e-3, -4e-3])
+def test_curve_keeps_the_sign_and_shape_of_the_bow(bow):
+    time, charge, out = ramp(bow)
+    level, deviation = inl.endpoint_deviation(time, charge, out)
+    assert level[0] == pytest.approx(0.5, abs=1e-3) and level[-1] == pytest.approx(1.3, abs=1e-3)
+
+    # the parabola less its chord through the endpoints, at mid swing
+    start = 0.05 / 0.9
+    middle = np.argmin(np.abs(level - 0.9))
+    expected = bow * (1 - 4 * start * (1 - start)) / 0.8 * 100
+    assert deviation[middle] == pytest.approx(expected, rel=0.01)
+    assert abs(deviation[0]) < 0.02 and abs(deviation[-1]) < 0.02
+    assert np.max(np.abs(deviation)) == pytest.approx(inl.endpoint_inl(time, charge, out))
+
+
+def test_curve_of_a_falling_output_fails():
+    time, charge, out = ramp(0.0)
+    with pytest.raises(waveform.WaveformError):
+        inl.endpoint_deviation(time, charge, 1.8 - out)

@@ -10,8 +10,8 @@ LOW = 0.5
 HIGH = 1.3
 
 
-def endpoint_inl(time, charge, out, low=LOW, high=HIGH):
-    """Largest deviation from the line through the low and high crossings, in % of (high - low)."""
+def endpoint_deviation(time, charge, out, low=LOW, high=HIGH):
+    """Output between the low and high crossings, and its deviation from the line through them in % of (high - low)."""
     up_low = waveform.rising_edges(time, out, low)
     up_high = waveform.rising_edges(time, out, high)
     if len(up_low) == 0 or len(up_high) == 0:
@@ -24,8 +24,13 @@ def endpoint_inl(time, charge, out, low=LOW, high=HIGH):
         raise waveform.WaveformError("no charge flowed between the endpoints")
     inside = (time > t_low) & (time < t_high)
     line = low + (charge[inside] - q_low) * (high - low) / (q_high - q_low)
-    deviation = out[inside] - line
-    return float(np.max(np.abs(deviation)) / (high - low) * 100.0) if deviation.size else 0.0
+    return out[inside], (out[inside] - line) / (high - low) * 100.0
+
+
+def endpoint_inl(time, charge, out, low=LOW, high=HIGH):
+    """Largest deviation from the line through the low and high crossings, in % of (high - low)."""
+    deviation = endpoint_deviation(time, charge, out, low, high)[1]
+    return float(np.max(np.abs(deviation))) if deviation.size else 0.0
 
 
 def main(argv=None):
