@@ -1,0 +1,263 @@
+# Hawcol datasheet
+
+Hawcol reads one column of 16 passive pixels in SKY130 for automotive and industrial machine-vision imagers. A capacitive transimpedance amplifier (CTIA) integrates the selected pixel's photocurrent on a 20 fF MIM feedback capacitor (Cf), and the column ADC reads each pixel as the difference of two samples of the amplifier output. The difference removes the noise charge frozen on the column when the amplifier reset opens, the reset pedestal and the residual offset. The amplifier is a two-stage Miller op-amp biased by a beta-multiplier reference. Its input offset is trimmed by a 5-bit bipolar current DAC, which the trim logic `hawcol_ctrl` sets at every wake-up by a successive-approximation search on the decisions of a StrongARM comparator. The search runs twice, the second time with the comparator inputs exchanged and its decision inverted, and the two codes are averaged, so the comparator's own offset cancels. The column runs from 1.8 V and powers down between frames. Its core (`hawcol_core`) is drawn by a script and is signed off as extracted from its layout.
+
+## Block diagram
+
+```
+ diode0..15 (bench photodiodes)        vref (1 kOhm) ───────┬──────────────┐
+   │  prst0..15   sel0..15               │                 │              │
+ ┌─┴──────────┐                          │   ┌─────────────┴──────────┐   │
+ │ pixel x16  ├──── col (0.2 pF wire) ───┼──►│ inn  hawcol_ota   out   ├───┼──┬─► out (0.5 pF ADC load,
+ └────────────┘         │                └──►│ inp                    │   │  │   reset and signal samples
+                        │   ┌── Cf 20 fF ───┐└──┬──────────▲──────────┘   │  │   T_cds apart)
+                        ├───┤               ├───┤ trima/b  │ vbp          │  │
+                        │   └─ reset T-switch ┘ │      ┌───┴────────┐      │  │
+                        │        amp_rst     ┌──┴────┐ │ hawcol_bias│◄─pd  │  │
+                        │                    │trimdac│◄┤ beta mult. │      │  │
+                        │                    └──▲────┘ └────────────┘      ▼  ▼
+                        │                 trim[4:0]               ┌──────────────────┐
+                        │   hawcol_ctrl (SV) ───┴── cmp_clk, swap►│ hawcol_comp      │
+                        │   wake, clk, rst_n, rst_in ◄── cmp ─────┤ StrongARM        │
+                        │   pd, amp_rst, ready, clip              └──────────────────┘
+                        └─ hawcol_core (drawn): ota, bias, trimdac, Cf, Miller capacitor, reset switch
+```
+
+`hawcol_core` contains the amplifier, the bias, the trim DAC, Cf, the 3 pF Miller capacitor and the reset switch. The reset switch is a T-switch whose middle node is held at `vref` while it is open. `hawcol_column` adds the 16 pixels, the 0.2 pF column wire, the comparator and the interface buffers. The comparator carries a 0.5 pF MIM capacitor on its reference input, equal to the ADC load on `out`, so that both inputs see the same load and the exchange of inputs also cancels the comparator's kickback. `hawcol_ctrl` is SystemVerilog, routed by the kit's OpenROAD flow, and is placed outside the column.
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| analog supply `vdda` | 1.62 to 1.98 V, 1.8 V nominal |
+| logic supply `vccd` | equal to `vdda` |
+| temperature | -40 to 125 C |
+| `vref` | about 0.5 V, from a 1 kOhm source |
+| `vpix` | the same level as `vref`, on its own pin |
+| `clk` | 10 MHz |
+
+Every result below is given at three corners.
+
+| corner | process | R and C | supply | temperature |
+|---|---|---|---|---|
+| tt | tt | typical | 1.8 V | 27 C |
+| slow_cold | ss | high | 1.62 V | -40 C |
+| fast_hot | ff | low | 1.98 V | 125 C |
+
+## Ports
+
+### hawcol_column
+
+| port | direction | function |
+|---|---|---|
+| vdda, vss | supply | analog supply and ground |
+| vccd | supply | logic supply of the interface buffers |
+| vref | input | reset level of the column |
+| vpix | input | pixel reset level |
+| out | output | CTIA output to the column ADC, sampled twice a pixel |
+| diode0..15 | pixel | photodiode nodes |
+| sel0..15, prst0..15 | input | row select and pixel reset, from the imager's row driver |
+| pd, amp_rst, cmp_clk, swap, trim0..4 | input | from `hawcol_ctrl`, each through a `sky130_fd_sc_hd__buf_2` on `vccd` |
+| cmp | output | comparator decision to `hawcol_ctrl`, through a `sky130_fd_sc_hd__buf_2` on `vccd` |
+
+The interface buffers run from `vccd`, so their leakage stays out of the analog power-down current. The photodiodes are not part of the IP. The benches model each as a 20 fF kit junction diode (`sky130_fd_pr__diode_pw2nd_05v5`) with a photocurrent source across it.
+
+### hawcol_ctrl
+
+| port | direction | function |
+|---|---|---|
+| clk | input | sequencing clock |
+| rst_n | input | asynchronous reset, active low, which sets `pd`, sets the trim code to 16 and clears `ready` and `clip` |
+| wake | input | level held high through the frame, read through a two-stage synchroniser |
+| rst_in | input | the imager's amplifier reset request |
+| cmp | input | comparator decision, high when `out` is above `vref` with `swap` low |
+| pd | output | power-down of the bias and with it of every analog block, active high |
+| amp_rst | output | amplifier reset, high while `ready` is low and equal to `rst_in` while `ready` is high |
+| cmp_clk | output | comparator clock, high for one clock cycle a bit |
+| swap | output | exchanges the comparator inputs during the second search pass |
+| trim[4:0] | output | trim code, offset binary with code 16 for zero trim |
+| ready | output | calibration done, the column can be read |
+| clip | output | a search pass ended on code 0 or 31, held until the next wake-up |
+
+The routed logic is timed with `wake`, `rst_in` and `rst_n` arriving up to 30 ns after a rising edge of `clk`, and with `cmp` settled 85 ns after the edge that raises `cmp_clk`. Its outputs are timed against 10 ns of buffer and wiring delay into the column.
+
+## Wake-up and power-down
+
+While `pd` is high the bias is off, and with it every analog block. The rise of `wake` starts the wake-up. The logic releases `pd`, lets the reference start and the amplifier settle with the amplifier in reset, and runs the two search passes. The imager must hold every pixel in reset throughout, and `amp_rst` stays high until `ready` rises. In reset the amplifier is a follower, so `out` sits at `vref` plus the amplifier offset, and the comparator compares `out` with `vref`. A higher trim code lowers `out`.
+
+Clock cycles are counted from the first rising edge of `clk` at which `wake` is high.
+
+| phase | clock cycles | time at 10 MHz | outputs |
+|---|---|---|---|
+| wake synchroniser | 2 | 0.2 us | `pd` high, `amp_rst` high |
+| reference start and amplifier settling | 30 | 3.0 us | `pd` low, trim code 16, `clip` cleared |
+| search pass 1, 5 bits at 5 cycles a bit | 25 | 2.5 us | `swap` low, first code c1 |
+| search pass 2, inputs exchanged | 25 | 2.5 us | `swap` high, decision inverted, second code c2 |
+| average (c1 + c2 + 1) / 2 rounded down, settling | 5 | 0.5 us | `swap` low, `ready` rises at the end |
+| total | 87 | 8.7 us | |
+
+`wake` can rise up to one clock period before the first edge that samples it, so the wake-up takes 8.7 to 8.8 us at 10 MHz. Each pass starts from code 16 and tries the bits from the most significant down. Each trial code settles for four cycles, `cmp_clk` is then high for one cycle, and the decision is taken at the edge that ends it. The same edge applies the next trial code. A pass that ends on code 0 or 31 sets `clip`.
+
+![Wake-up and calibration](figures/wakeup.png)
+
+The wake-up waveform from the rise of `wake` through both search passes to the rise of `ready`.
+
+The fall of `wake`, in any state, enters power-down. At the third rising edge of `clk` after the fall, 0.2 to 0.3 us later, `pd` rises, `ready`, `cmp_clk` and `swap` are cleared, and `amp_rst` is held high. The clock must run until then. The trim code and `clip` are held through power-down. A fall of `wake` during the wake-up aborts it, and the next rise runs the whole sequence again from code 16.
+
+## Pixel read
+
+Pixels are read by direct integration with two samples. The pixels that are not read stay in reset at `vpix`. While `amp_rst` is still high, the selected pixel's reset opens and its select closes, so the follower absorbs the charge of both switches. Then `amp_rst` falls and the photocurrent integrates on Cf. The column ADC takes the reset sample of `out` T_pre after the fall and the signal sample T_cds after the reset sample, with the select still closed. The pixel value is the signal sample minus the reset sample.
+
+| step, from the start of a 3.2 us pixel window | time |
+|---|---|
+| pixel reset opens | 0.1 us |
+| select closes | 0.2 us |
+| `rst_in`, and with it `amp_rst`, falls | 0.8 us |
+| reset sample, T_pre after the fall | 1.4 us |
+| signal sample, T_cds after the reset sample | 2.4 us |
+| `amp_rst` rises | 2.5 us |
+| select opens | 2.6 us |
+| pixel reset closes | 2.7 us |
+
+T_pre is 0.6 us and T_cds is 1.0 us. The reset pedestal settles within 0.1 mV in 0.4 us, but the noise charge that the column freezes at the release settles with the integrator's time constant of about 0.16 us. T_pre is therefore longer than the pedestal needs, and leaves about 2% of the frozen charge in the pixel value. The short T_cds limits the error and the shot noise that the column's junction leakage adds at 125 C. The window ends 0.5 us after the pixel reset closes, so that the follower recovers from the top of the swing before the next pixel's release.
+
+`out` swings from the reset level at 0.5 V to 1.3 V. Under steady light the photocurrent already integrates during T_pre, so the full-scale pixel value is 0.8 V × T_cds / (T_pre + T_cds), which is 0.50 V. The readout bench measures about 0.55 V, because the integrator lags the photocurrent's ramp by its time constant at the reset sample.
+
+### Column ADC
+
+The two samples and their timing are part of the IP's interface. The column ADC must take both samples on its 0.5 pF sampling capacitor and subtract them. Its own sampling noise, about 16 e rms for the two samples referred to the input, lies outside the IP and is not part of the read-noise figure.
+
+### Charge transfer
+
+A pixel can also be read by charge transfer after a global exposure. All pixels leave reset together, each integrates on its own photodiode, and each is then selected in turn after an amplifier reset and its reset sample. Charge transfer is used only for the settling row, with the other pixels held in reset. With lit neighbours at fast_hot it is not usable (see Open items).
+
+## Offset and trim
+
+The trim DAC steers binary-weighted current units (1, 2, 4, 8 and 16) between the two drains of the amplifier's input pair, and one fixed unit makes code 16 zero trim. The calibration bench runs the whole wake-up with the trim logic over 30 mismatch samples at each corner, and takes the offset before trim at the first comparison, at code 16. It takes the residual offset as the mean of `out` minus `vref` over 0.5 us, starting 1 us after `ready` rises. The trim bench sets every code on nominal devices in the follower and reads the shift of `out` from its level at code 16.
+
+| offset and trim | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| offset before trim, largest of 30 mismatch samples (mV) | 8.9 | 9.5 | 7.9 |
+| trim step (mV per code) | 2.01 | 1.73 | 2.58 |
+| shift of `out` at code 0 (mV) | +32.2 | +27.8 | +41.2 |
+| shift of `out` at code 31 (mV) | -30.0 | -25.9 | -38.8 |
+
+The trim range is the smaller of the two shifts. It and the residual offset after calibration are rows of the results below. The figures come from the `calibration` and `trim` benches of the run named in Results, on the extracted core.
+
+## Read noise
+
+ngspice has no periodic noise analysis, so the read noise is an estimate from `.noise`. The `noise` bench holds the integrator's operating point with a noiseless 100 GOhm resistor across Cf and returns the measured column leakage with a noiseless DC source. It fails unless `out` sits within 10 mV of the reset level. The read noise in electrons is
+
+sqrt(Q_cds² + kT·Cf + kT·C_pd) / q
+
+at the corner's temperature, where Cf and the photodiode capacitance C_pd are measured by the bench.
+
+Q_cds is Cf times the integrated output noise of the integrator, weighted by |1 - exp(-j2πf·T_cds)|², the transfer function of the difference of two samples T_cds apart. The integrator is taken with the reset open, pixel 0 selected and every load present, and the sweep runs from 1 Hz to 1 GHz at 200 points a decade. Q_cds includes the shot noise of the junction currents. The difference of the two samples cancels both kT/C terms in direct integration, but the estimate keeps them, so the figure is an upper estimate. The frozen reset charge Q_reset, C_col times the follower's integrated column noise, is printed beside the total but not added, because both samples carry it. The injection rows of the results show the cancellation on transistors, since a charge injected onto the column at the release moves each sample but hardly moves their difference.
+
+| `noise` bench, extracted core | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| C_col, capacitance on the amplifier input (fF) | 312 | 320 | 305 |
+| noise gain 1 + C_col/Cf | 16.5 | 14.5 | 18.9 |
+| Q_cds (e) | 75.3 | 69.2 | 96.1 |
+| kT/C of Cf (e) | 57.0 | 54.5 | 60.5 |
+| kT/C of the photodiode (e) | 56.9 | 52.8 | 61.1 |
+| Q_reset, printed and not added (e) | 399 | 326 | 477 |
+| column leakage, pixel 0 selected (pA) | 0.1 | 0.0 | 486.4 |
+
+The read noise itself, the quadrature sum of Q_cds and the two kT/C terms, is the `read_noise` row of the results.
+
+The bench also prints the largest contributors in ngspice's per-device noise summary of the integrator over 10 kHz to 1 MHz, with the fingers of each extracted device merged. At tt the input pair and the mirror loads carry about 85% of that band's output noise power, nearly all of it thermal, and the 1 kOhm source of `vref` about 5%. The 1/f noise is under a fifth of the band's power at tt. At fast_hot the shot noise of the selected photodiode's dark current carries about 88%.
+
+![Output noise spectrum](figures/noise_spectrum.png)
+
+The integrator's output noise spectrum with the terms that make it up.
+
+## Results
+
+Every figure in this section comes from one run of `.ci/run` on a clean clone of revision 765f46a, which ran `signoff run` on signoff/hawcol.toml and on signoff/hawcol_core.toml. In signoff/hawcol.toml the core is simulated as extracted from its layout with capacitance only, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. Rows whose bench contains the core are marked "extracted core" and mean the extracted core with every other block schematic. The report of `signoff` labels these rows "on the schematic", because not every block of those benches is drawn. The comparator row has no core in its bench and is marked "schematic". No figure comes from the model, which is not built yet. A blank cell is a corner at which the row is not judged.
+
+| row | figure | limit | tt | slow_cold | fast_hot | bench | basis | status |
+|---|---|---|---|---|---|---|---|---|
+| `read_noise`, `read_noise_typical` | read noise (e rms) | 180 max, stretch 120 max at tt | 110.3 | 102.6 | 128.9 | noise | extracted core | met, stretch met |
+| `offset_residual` | residual offset after calibration, largest of 30 mismatch samples (mV) | 6 max | 3.26 | 4.2 | 2.92 | calibration | extracted core | met |
+| `trim_range` | trim range (mV) | 24 min | 30 | 25.9 | 38.8 | trim | extracted core | met |
+| `comparator_decision` | wrong comparator decisions | 0 max | 0 | 0 | 0 | comparator | schematic | met |
+| `inl` | endpoint INL over the 0.8 V swing (%) | 0.5 max | 0.0049 | 0.0077 | 0.0702 | inl | extracted core | met |
+| `settling` | charge-transfer settling to 1 mV (us) | 2 max | 0.882 | 0.924 | 0.883 | settling | extracted core | met |
+| `wakeup`, `wakeup_fast` | wake-up to `ready` (us) | 20 max, stretch 10 max | 8.75 | 8.75 | 8.65 | wakeup | extracted core | met, stretch met |
+| `powerdown_current` | `vdda` current in power-down (uA) | 1 max at fast_hot | | | 0.00968 | powerdown | extracted core | met |
+| `active_current` | `vdda` current averaged over a pixel read (uA) | 500 max at tt | 283 | | | active | extracted core | met |
+| `phase_margin_follower` | phase margin in reset, as a follower (deg) | 45 min | 70.9 | 72.1 | 66.3 | stability | extracted core | met |
+| `phase_margin_integrate` | phase margin while integrating (deg) | 45 min | 96.9 | 94.7 | 99.7 | stability | extracted core | met |
+| `reference_startup` | reference start-up after a slow supply ramp and a fast power-down release (pass) | 1 min | 1 | 1 | 1 | startup | extracted core | met |
+| `frame` | 16-pixel frame, worst error (mV) | 16 max at tt | 2.57 | | | frame | extracted core | met |
+| `readout` | 4-pixel readout, worst error (mV) | 16 max | 0.539 | 0.466 | 6.34 | readout | extracted core | met |
+| `injection_difference` | shift of the pixel value under injected charge (mV) | 3 max | 1.7 | 2.1 | 1.51 | injection | extracted core | met |
+| `injection_samples` | smaller shift of the two samples under injected charge (mV) | 50 min | 90.3 | 87.9 | 86.7 | injection | extracted core | met |
+| `reset_pedestal` | reset pedestal (mV) | 2 max | 0.72 | 1.22 | 0.687 | injection | extracted core | met |
+| `model_noise` | model against `.noise`, integrated output noise (%) | 15 max | not built | not built | not built | model | model | open |
+
+The rows `injection_difference`, `injection_samples` and `reset_pedestal` are the project's own rows in signoff/hawcol.toml, and the others are limits of signoff/hawcol.limits.toml. The `wakeup` figure at fast_hot is one clock period shorter than the sequence of Wake-up and power-down allows, and its cause is not yet known. The integrating phase margin is read at the core's pins, where the input pair's gate capacitance bridges `vref` to `col`, so it reads a few degrees high.
+
+The trim logic is judged without process corners.
+
+| row | figure | limit | result | bench | basis | status |
+|---|---|---|---|---|---|---|
+| `logic_bench` | failures of the self-checking bench | 0 max | 0 | logic | RTL in Icarus | met |
+| `logic_reset` | outputs unknown after reset | 0 max | 0 | logic | RTL in Icarus | met |
+| `flow_setup` | worst setup slack (ns) | 0 min | 8.37 | flow | routed logic | met |
+| `flow_hold` | worst hold slack (ns) | 0 min | 0.104 | flow | routed logic | met |
+| `flow_violations` | routing and DRC violations | 0 max | 0 | flow | routed logic | met |
+
+The routed logic is timed at the kit's ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5% derate, because the kit ships no Liberty at 1.62 V or 1.98 V.
+
+The drawn core alone is judged by signoff/hawcol_core.toml. It had no DRC error in the KLayout deck or in Magic's full rules, and it matched in LVS.
+
+| row | figure | limit | tt | slow_cold | fast_hot | bench | basis | status |
+|---|---|---|---|---|---|---|---|---|
+| `core_phase_margin` | follower phase margin of the core alone (deg) | 45 min | 71.0 | 71.2 | 67.3 | core_loop | extracted core alone | met |
+
+With these results signoff/hawcol_core.toml ends SIGNOFF PASS and signoff/hawcol.toml ends SIGNOFF OPEN, because the model, its row and its planted fault are listed in signoff/pending.
+
+![INL over the swing](figures/inl.png)
+
+The endpoint INL of the charge-to-voltage transfer over the 0.8 V output swing.
+
+The three corners do not reach every combination that the operating conditions allow. The crossings (ss at 125 C, ff at 1.62 V and 125 C, sf and fs, passives against transistors, and charge transfer with lit neighbours) were run once outside CI on the schematic with `make crossings`, and are recorded in doc/crossings.rst. Only charge transfer with lit neighbours at fast_hot failed there.
+
+## Drawn core
+
+`hawcol_core` is drawn by layout/hawcol_core.py, a klayout.db script, and its area is 14,989 um2 against a budget of 15,000 um2 (signoff/hawcol_core.toml, same run). The input pair is a common-centroid array with two dummy fingers at each end, the mirror loads are interdigitated, and the DAC units, the tail and the bias mirror share one array. The Miller capacitor lies over the DAC array and Cf beside the input pair, both with their bottom plates on `out`. `col` is shielded by `vss` tracks from the reset drive.
+
+![hawcol_core layout](hawcol_core_layout.png)
+
+The drawn `hawcol_core`, plotted by layout/plot.py from its GDS (`make plot`).
+
+## Budgets not met
+
+Every row that is built is met, but three budgets of the amplifier are not.
+
+- The amplifier's input-referred white noise is about 15.5 nV/rtHz (`amp_white_nv` of the noise bench, same run) against a budget of 8 nV/rtHz. Q_cds still meets its budgets of 80 e at tt and 110 e at fast_hot, because the noise gain at tt is lower than the 18 that the budget assumed and the 1/f noise, 10.5 nV/rtHz at 100 kHz, is well inside its budget of 25 nV/rtHz.
+- The open-loop gain at the reset level is 66.5 dB at slow_cold (`gain_db` of the stability bench) against a budget of 72 dB. The INL row is met at every corner.
+- The bias carries 7.6%, 5.3% and 10.3% of the Q_cds power at tt, slow_cold and fast_hot (`bias_share_pct` of the noise bench), against a budget of 10%.
+
+doc/notes/amplifier_noise.md gives the analysis.
+
+## Open items
+
+These items stand in signoff/pending.
+
+| item | state |
+|---|---|
+| `hawcol:spec:model_noise` | The model row is not built. It will compare the integrated output noise of the reset and the integration spectra with their `.noise` counterparts separately, without the kT/C terms, and report the larger error. |
+| `model` | The Python model of errors and noise, with coefficients from corner simulations, is not built. |
+| `fault_circuit_model` | The planted circuit fault that must move a figure of the model is not written. |
+| `crossing_lit_neighbours` | Charge transfer with lit neighbours at fast_hot settles in 1.70 us but then drifts by 48.7 mV/us, about 49 mV over T_cds against the 16 mV of the readout row. Fifteen unselected pixels discharged near 0 V leak through their select switches into the column. The figures come from the crossing run on the schematic, outside CI, and the case is not mended (doc/crossings.rst). |
+
+## Model of errors and noise
+
+This section describes the Python model of errors and noise and its agreement with the transistor `.noise` estimate.
+
+![Model against .noise](figures/model_noise.png)
+
+The integrated output noise of the model against the transistor `.noise` estimate, for the reset and the integration spectra.
