@@ -146,7 +146,7 @@ The trim range is the smaller of the two shifts. It and the residual offset afte
 
 ## Read noise
 
-ngspice has no periodic noise analysis, so the read noise is an estimate from `.noise`. The `noise` bench holds the integrator's operating point with a noiseless 100 GOhm resistor across Cf and returns the measured column leakage with a noiseless DC source. It fails unless `out` sits within 10 mV of the reset level. The read noise in electrons is
+The read noise is an estimate from `.noise`, because ngspice has no periodic noise analysis. The `noise` bench holds the integrator's operating point with a noiseless 100 GOhm resistor across Cf and returns the measured column leakage with a noiseless DC source. It fails unless `out` sits within 10 mV of the reset level. The read noise in electrons is
 
 sqrt(Q_cds² + kT·Cf + kT·C_pd) / q
 
