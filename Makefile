@@ -32,8 +32,11 @@ doc/hawcol_core_layout.png: $(CORE_GDS) layout/plot.py
 figures: rtl gds
 	signoff sim $(MAIN) inl --corner tt
 	signoff sim $(MAIN) calibration --corner tt --samples 0
+	signoff sim $(MAIN) model --corner tt
 	env PYTHONPATH=python $(PYTHON) plots/inl.py
 	env PYTHONPATH=python $(PYTHON) plots/wakeup.py
+	env PYTHONPATH=python $(PYTHON) plots/noise_spectrum.py
+	env PYTHONPATH=python $(PYTHON) plots/model_noise.py
 
 test: rtl gds
 	$(PYTHON) -m pytest -q

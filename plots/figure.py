@@ -32,7 +32,7 @@ class RunError(RuntimeError):
 def run_folder(bench, corner="tt"):
     """Folder of the last `signoff sim` run of one bench at one corner, nominal sample."""
     folder = ROOT / "build" / "signoff" / f"{CONFIG}.sim.{bench}" / "spec" / bench / corner
-    if not (folder / "run.log").is_file():
+    if not any((folder / log).is_file() for log in ("run.log", "command.log")):
         raise RunError(f"{folder}: no run of bench {bench} at {corner}; run signoff sim first")
     return folder
 
