@@ -5,7 +5,7 @@ MAIN := signoff/hawcol.toml
 CORE_GDS := build/gds/hawcol_core.gds
 CORE_CELLS := cells/hawcol_core.spice cells/hawcol_ota.spice cells/hawcol_bias.spice cells/hawcol_trimdac.spice
 
-.PHONY: all rtl rig gds plot figures test signoff frame sim crossings clean
+.PHONY: all rtl rig gds plot figures records test signoff frame sim crossings clean
 
 all: rtl gds
 
@@ -37,6 +37,15 @@ figures: rtl gds
 	env PYTHONPATH=python $(PYTHON) plots/wakeup.py
 	env PYTHONPATH=python $(PYTHON) plots/noise_spectrum.py
 	env PYTHONPATH=python $(PYTHON) plots/model_noise.py
+
+RECORD_CORNERS := tt,slow_cold,fast_hot
+RECORD_TEMPS := -40,0,27,85,125
+RECORD_SWEEP := signoff sim $(MAIN) model --corner $(RECORD_CORNERS) --at temp=$(RECORD_TEMPS)
+
+# a failed run is written into the record too, so the sweep's own status does not stop the target
+records: rtl gds
+	-$(RECORD_SWEEP) -j 3 --out build/records/model
+	env PYTHONPATH=python $(PYTHON) -m hawcol.sweep_records build/records/model/spec/model doc/records --command "$(RECORD_SWEEP)"
 
 test: rtl gds
 	$(PYTHON) -m pytest -q
