@@ -42,6 +42,14 @@ def test_no_charge_fails():
         inl.endpoint_inl(time, np.zeros_like(charge), out)
 
 
+def test_endpoints_with_no_sample_between_fail():
+    time = np.array([0.0, 1e-6, 2e-6])
+    charge = 5e-9 * time
+    out = np.array([0.4, 1.0, 1.4])
+    with pytest.raises(waveform.WaveformError):
+        inl.endpoint_inl(time, charge, out)
+
+
 @pytest.mark.parametrize("bow", [4e-3, -4e-3])
 def test_curve_keeps_the_sign_and_shape_of_the_bow(bow):
     time, charge, out = ramp(bow)

@@ -23,6 +23,8 @@ def endpoint_deviation(time, charge, out, low=LOW, high=HIGH):
     if q_high <= q_low:
         raise waveform.WaveformError("no charge flowed between the endpoints")
     inside = (time > t_low) & (time < t_high)
+    if np.count_nonzero(inside) < 3:
+        raise waveform.WaveformError("fewer than three samples lie between the endpoints")
     line = low + (charge[inside] - q_low) * (high - low) / (q_high - q_low)
     return out[inside], (out[inside] - line) / (high - low) * 100.0
 
@@ -30,7 +32,7 @@ def endpoint_deviation(time, charge, out, low=LOW, high=HIGH):
 def endpoint_inl(time, charge, out, low=LOW, high=HIGH):
     """Largest deviation from the line through the low and high crossings, in % of (high - low)."""
     deviation = endpoint_deviation(time, charge, out, low, high)[1]
-    return float(np.max(np.abs(deviation))) if deviation.size else 0.0
+    return float(np.max(np.abs(deviation)))
 
 
 def main(argv=None):
