@@ -70,7 +70,10 @@ Every figure is in the generated table below, from one run on the schematic. In 
   48.7 mV/us. Fifteen unselected pixels whose diodes sit near 0 V leak through their select
   switches into the column at 125 C, about 0.8 nA in all. Over a 1 us T_cds that is about 49 mV of
   error, against the 16 mV of the readout row. Direct integration, the main mode, reads with the
-  other pixels held in reset, so no row of the specification uses this case. It is not mended,
-  and it stands in signoff/pending as ``crossing_lit_neighbours``.
+  other pixels held in reset, so no row of the specification uses this case. Three attempts in the
+  pixel were recorded afterwards (doc/notes/lit_neighbours.md): the exposed diodes end 20 to 37 mV
+  below ground, so their off select switches conduct, and neither a longer select nor two select
+  switches in series brought the drift under 42 mV/us. It stands in signoff/pending as
+  ``crossing_lit_neighbours``, out of reach inside the IP.
 
 .. include:: crossings_results.rst

@@ -87,7 +87,10 @@ covers it.
      - Serious
      - The model row compares the integrated output noise of the reset and integration spectra
        separately, without the kT/C terms, and reports the larger error.
-     - Not built yet: the model is listed in signoff/pending with this rule
+     - ``model_noise`` row (``model`` bench, every corner); the test
+       ``test_a_model_40_percent_low_on_one_term_fails_even_where_totals_agree``; the planted fault
+       ``ota_null_resistor_long``, where the reset phase agrees within 4% and the integration phase
+       is 40% low at fast_hot
 
    * - R11
      - The column-leakage budget had no means behind it. 0.2 nA of column junction leakage over a

@@ -129,7 +129,7 @@ The two samples and their timing are part of the IP's interface. The column ADC 
 
 ### Charge transfer
 
-A pixel can also be read by charge transfer after a global exposure. All pixels leave reset together, each integrates on its own photodiode, and each is then selected in turn after an amplifier reset and its reset sample. Charge transfer is used only for the settling row, with the other pixels held in reset. With lit neighbours at fast_hot it is not usable (see Open items).
+A pixel can also be read by charge transfer after a global exposure. All pixels leave reset together, each integrates on its own photodiode, and each is then selected in turn after an amplifier reset and its reset sample. Charge transfer is used only for the settling row, with the other pixels held in reset. With lit neighbours at fast_hot it is not usable, because overexposed neighbours pull current from the column through their select switches (see Open items).
 
 ## Offset and trim
 
@@ -245,19 +245,82 @@ doc/notes/amplifier_noise.md gives the analysis.
 
 ## Open items
 
-These items stand in signoff/pending.
+One item stands in signoff/pending, as out of reach inside the IP.
 
 | item | state |
 |---|---|
-| `hawcol:spec:model_noise` | The model row is not built. It will compare the integrated output noise of the reset and the integration spectra with their `.noise` counterparts separately, without the kT/C terms, and report the larger error. |
-| `model` | The Python model of errors and noise, with coefficients from corner simulations, is not built. |
-| `fault_circuit_model` | The planted circuit fault that must move a figure of the model is not written. |
-| `crossing_lit_neighbours` | Charge transfer with lit neighbours at fast_hot settles in 1.70 us but then drifts by 48.7 mV/us, about 49 mV over T_cds against the 16 mV of the readout row. Fifteen unselected pixels discharged near 0 V leak through their select switches into the column. The figures come from the crossing run on the schematic, outside CI, and the case is not mended (doc/crossings.rst). |
+| `crossing_lit_neighbours` | Charge transfer with lit neighbours at fast_hot, a crossing run outside CI on the schematic, drifts by 50.7 mV/us after settling, about 50 mV over T_cds against the 16 mV of the readout row. The overexposed neighbours' diodes sit 20 to 37 mV below ground, so their off select switches conduct. Three recorded attempts in the pixel (select length 1 um and 2 um, two series select switches) reached 46.4, 45.6 and 42.2 mV/us. A clamp of the exposed diodes belongs to the row driver (doc/notes/lit_neighbours.md). |
 
 ## Model of errors and noise
 
-This section describes the Python model of errors and noise and its agreement with the transistor `.noise` estimate.
+python/hawcol/model.py computes the output noise of the readout in its two phases and the errors of a read from a handful of coefficients, and the `model` bench fits those coefficients at each corner and holds the model against the transistors. The two spectra follow the reset phase and the integration phase of "Noise Characterization of CMOS Image Sensors" (Feruglio and others, section 4, equations 4 and 7). That paper was not at hand, so the forms below were derived for this circuit rather than copied from it.
+
+### Equations
+
+The amplifier is a Thevenin source behind an output resistance R_o. Its open-circuit gain A(f) = A0 / (1 + j f A0 / GBW) has one pole, its input noise e_n² = S_w + K / f^α is white with a 1/f part, and its output noise e_o² is the part of the second stage that the loop does not enclose. C_L is the load on `out` (the ADC capacitor, the comparator and the core's own wiring). With D = 1 + jωR_o·C_L, the column noise of the reset phase, where the T-switch (R_sw) joins `out` to the column (C_col), is
+
+v_col = (A (e_n + e_ref) + e_o + D e_sw) / (A + D (1 + jωR_sw·C_col) + jωR_o·C_col)
+
+and the output noise of the integration phase, with the noise gain G = 1 + C_col / Cf and the shot noise i_n of the selected photodiode's dark current, is
+
+v_out = (A (e_n + e_ref) + e_o − (A − jωR_o·Cf) i_n / (jωCf·G)) / (1 + jωR_o (C_L + Cf) + (A − jωR_o·Cf) / G).
+
+e_ref is the thermal noise of the 1 kOhm source of `vref`, and e_sw that of the T-switch. The reset charge is C_col times the integrated column noise, and Q_cds is Cf times the integrated output noise weighted by |1 − exp(−j2πf·T_cds)|². The model's read noise adds kT·Cf and kT·C_pd to Q_cds in quadrature, as the `noise` bench does.
+
+### Coefficients
+
+The `model` bench simulates the core's amplifier alone as a follower (reset closed, the ADC capacitor and the comparator on `out`, trim code 16) and the column around it, through the same netlists as the other benches, so the core is extracted. No result is shared with the `noise` bench.
+
+| coefficient | simulation and fit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| S_w, white noise (nV/rtHz) | `.noise` of the follower, input-referred, median over 0.5 to 3 MHz | 15.82 | 15.85 | 16.90 |
+| 1/f corner (kHz), slope α | the same, fit over 10 Hz to 10 kHz | 33.2, 1.07 | 28.5, 1.04 | 34.5, 1.10 |
+| e_o, output noise (nV/rtHz) | the follower's output noise over 10 to 300 MHz, through the follower's equation | 16.77 | 15.34 | 19.84 |
+| A0 (dB) | the follower's gain `out` / (`inp` − `col`), de-embedded from C_L | 60.61 | 66.77 | 52.66 |
+| GBW (MHz) | the same, median of \|A\|·f over 1 to 5 MHz | 20.36 | 16.26 | 24.67 |
+| R_o (kOhm), C_L (fF) | impedance at `out` over 200 to 600 MHz, where the loop is open | 1.98, 911 | 2.26, 957 | 1.79, 854 |
+| R_sw (kOhm) | a unit current into `col` of the follower | 3.59 | 6.37 | 3.00 |
+| Cf, C_col (fF) | the column integrating, a unit current and the noise gain at 10 kHz | 20.12, 311.5 | 23.65, 320.1 | 17.08, 305.3 |
+| dark current (pA), C_pd (fF) | the bench photodiode at 0.5 V | 0.04, 20.0 | 0.001, 22.2 | 383.7, 17.4 |
+
+### Agreement with the transistors
+
+The `model_noise` row compares each phase with the transistor `.noise` of the same configuration in the same run, without the kT/C terms, and takes the larger error, so that an error in one phase cannot hide in the other. The reset phase is `.noise` of `col` with the reset closed, integrated from 1 Hz to 1 GHz. The integration phase is `.noise` of `out` with the reset open and the operating point held as in the `noise` bench, weighted for the double-sampled read.
+
+| `model` bench, extracted core | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| reset phase, model / `.noise` (uV rms) | 203.6 / 205.2 | 172.2 / 163.2 | 249.7 / 250.4 |
+| reset phase error (%) | −0.81 | +5.53 | −0.27 |
+| integration phase, model / `.noise` (uV rms) | 596.6 / 600.0 | 500.3 / 468.4 | 853.3 / 901.1 |
+| integration phase error (%) | −0.57 | +6.80 | −5.30 |
+| `noise_error_pct`, the row (limit 15%) | 0.81 | 6.80 | 5.30 |
+| Q_cds, model (e) | 74.9 | 73.9 | 91.0 |
+| read noise, model / transistor estimate (e) | 110.0 / 110.3 | 105.9 / 102.6 | 125.2 / 128.9 |
+| reset charge Q_reset, model (e) | 396 | 344 | 476 |
+
+These figures come from `signoff sim signoff/hawcol.toml model` at each corner at revision 2b548fe; the model and its bench have not changed since.
 
 ![Model against .noise](figures/model_noise.png)
 
-The integrated output noise of the model against the transistor `.noise` estimate, for the reset and the integration spectra.
+The reset and integration spectra of the model against `.noise` at tt, with the integrated figures in the legend. Below about 100 Hz the transistors' integration spectrum flattens on the bench's 100 GOhm hold resistor while the model's keeps rising, which the weighting of the double-sampled read removes.
+
+The amplifier of the model has one pole, which holds while the compensation zero lies well above the crossover. The planted fault `ota_null_resistor_long` (the Miller null resistor ten times too long) moves that zero to about 3 MHz. The transistors' integration noise at fast_hot then rises by about 70% while the model moves by about 10%, and the row fails at 39.7%.
+
+### Errors of a read
+
+| `model` bench, extracted core | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| conversion gain q/Cf (uV/e) | 7.96 | 6.77 | 9.38 |
+| gain error against 20 fF (%) | −0.59 | −15.45 | +17.09 |
+| offset at zero trim, nominal devices (mV) | 1.31 | 1.86 | 0.46 |
+| trim step (mV per code) | 2.01 | 1.73 | 2.58 |
+| residual of the two-pass search at nominal (mV) | 1.31 | 0.12 | 0.46 |
+| INL from the static transfer (%) | 0.0037 | 0.0076 | 0.0265 |
+
+The INL comes from the amplifier's static transfer. The hold current of the integrator sets `out` across the swing, and the column voltage that the amplifier needs at each level gives the charge through Q / Cf = (v − v0) − G (v_col(v) − v_col(v0)). The `inl` bench, a transient ramp, reads 0.0049, 0.0077 and 0.0702%. The difference at fast_hot is the integrator's lag and the junction leakage at 125 C, which a static transfer does not see.
+
+### Records
+
+The records that are too long for CI come from the model with `make records`, and are written with the command and revision that made them, failed runs included.
+
+- doc/records/model_temperature.md: the `model` bench at -40, 0, 27, 85 and 125 C at each corner's process, supply and R and C corners. The model's read noise stays between 89 e (fast_hot at -40 C) and 148 e (slow_cold at 125 C), and the model's larger phase error stays at or under 8.9%. doc/records/model_inl.csv holds the nonlinearity curve of every point.
