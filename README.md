@@ -2,24 +2,7 @@
 
 Hawcol is a passive-pixel column readout IP in SKY130 for automotive and industrial machine-vision imagers. A capacitive transimpedance amplifier (CTIA) reads a column of 16 passive pixels onto a 20 fF MIM feedback capacitor, and each pixel is read as the difference of two samples of the output, so the noise frozen on the column when the reset opens, the reset pedestal and the residual offset drop out of every read. The amplifier is a two-stage Miller op-amp, sized for noise, biased by a beta-multiplier reference. A 5-bit bipolar current DAC trims its input offset, and at every wake-up SystemVerilog trim logic sets the DAC by a successive-approximation search on the decisions of a StrongARM comparator. The search runs twice, the second time with the comparator inputs exchanged and its decision inverted, and the two codes are averaged, so the comparator's own offset cancels. The column runs from 1.8 V (1.62 to 1.98 V) over -40 to 125 C and powers down between frames. The core (amplifier, bias, DAC, capacitors and reset switch) is drawn by a script and signed off extracted.
 
-```
- diode0..15 (bench photodiodes)        vref (1 kOhm) ───────┬──────────────┐
-   │  prst0..15   sel0..15               │                 │              │
- ┌─┴──────────┐                          │   ┌─────────────┴──────────┐   │
- │ pixel x16  ├──── col (0.2 pF wire) ───┼──►│ inn  hawcol_ota   out   ├───┼──┬─► out (0.5 pF ADC load,
- └────────────┘         │                └──►│ inp                    │   │  │   reset and signal samples
-                        │   ┌── Cf 20 fF ───┐└──┬──────────▲──────────┘   │  │   T_cds apart)
-                        ├───┤               ├───┤ trima/b  │ vbp          │  │
-                        │   └─ reset T-switch ┘ │      ┌───┴────────┐      │  │
-                        │        amp_rst     ┌──┴────┐ │ hawcol_bias│◄─pd  │  │
-                        │                    │trimdac│◄┤ beta mult. │      │  │
-                        │                    └──▲────┘ └────────────┘      ▼  ▼
-                        │                 trim[4:0]               ┌──────────────────┐
-                        │   hawcol_ctrl (SV) ───┴── cmp_clk, swap►│ hawcol_comp      │
-                        │   wake, clk, rst_n, rst_in ◄── cmp ─────┤ StrongARM        │
-                        │   pd, amp_rst, ready, clip              └──────────────────┘
-                        └─ hawcol_core (drawn): ota, bias, trimdac, Cf, Miller capacitor, reset switch
-```
+doc/datasheet.md is the reference manual of the IP: its ports, the wake-up sequence, the pixel read and its timing, the trim, the read noise, the model of errors and noise, and the results at every corner with the run that made each.
 
 ## Results
 
@@ -64,92 +47,28 @@ The trim figures come from the `trim` bench and the offset figures from the `cal
 
 ## Setting up and running
 
-The project needs the tools of the `chip` machine image: ngspice 45 with its XSPICE code models, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen and KLayout, the sky130A kit in `$PDK_ROOT`, Python 3 with NumPy, pytest and the klayout module, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off. Today signoff/hawcol_core.toml ends SIGNOFF PASS and signoff/hawcol.toml ends SIGNOFF OPEN, because the model, its row and its planted fault are listed in signoff/pending.
+The project needs the tools of the `chip` machine image: ngspice 45 with its XSPICE code models, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen and KLayout, the sky130A kit in `$PDK_ROOT`, Python 3 with NumPy, pytest, matplotlib and the klayout module, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 ```
 make gds        # draws the core into build/gds/hawcol_core.gds
 make frame      # builds the trim logic and the core, and runs the 16-pixel frame at tt
 make test       # pytest, then signoff run on every configuration in signoff/
 make crossings  # every block's shortest bench at each crossing, into doc/crossings_results.rst
+make records    # the model over temperature and over many mismatch draws, into doc/records/
+make figures    # the datasheet's plots in doc/figures/, from runs at tt
 make plot       # the layout plot in doc/
 ```
 
-`.ci/run` installs what these use and calls `make test`. On this 8-core machine `.ci/run` took 2767 s on a clean clone, against an aim of 30 minutes. Most of it is the calibration row, which runs the whole wake-up with the trim logic for 30 mismatch samples at each corner on the extracted core. One bench at one corner runs with `make sim BENCH=readout CORNER=fast_hot`.
+`.ci/run` installs what these use, prints signoff/pending and calls `make test`. One bench at one corner runs with `make sim BENCH=readout CORNER=fast_hot`.
 
-Three faults are planted by signoff in copies of the project, each a patch in tests/faults/: a Cf top plate left without its via in the layout (caught by LVS), a comparator exchange switch wired to the wrong input (caught by the comparator-decision row), and a second search pass that does not invert the comparator decision (caught by the logic bench). The circuit fault that must move a figure of the model waits for the model.
+Four faults are planted by signoff in copies of the project, each a patch in tests/faults/:
 
-## Operation
-
-On `wake` the logic releases `pd`, lets the reference and the amplifier settle with the amplifier in reset, and runs the two search passes. During reset the amplifier is a follower, so `out` sits at `vref` plus the amplifier offset, and the comparator compares it with `vref`. A higher trim code lowers `out`, and code 16 is zero trim. `wake` is a level held through the frame. Its fall, in any state, clears `ready` and asserts `pd`.
-
-| phase | clocks at 10 MHz | time |
+| fault | slip | caught by |
 |---|---|---|
-| wake synchroniser | 2 | 0.2 us |
-| reference start and amplifier settling | 30 | 3.0 us |
-| search pass 1, 5 bits at 5 clocks a bit | 25 | 2.5 us |
-| search pass 2, inputs exchanged | 25 | 2.5 us |
-| average (c1 + c2 + 1) / 2, settle, `ready` | 5 | 0.5 us |
-
-A pass that ends on code 0 or 31 sets `clip` until the next wake-up. While `ready` is high, `amp_rst` follows the imager's `rst_in`.
-
-### Pixel read
-
-Pixels are read by direct integration with two samples. Unselected pixels stay in reset at `vpix`. While `amp_rst` is still high, the selected pixel's reset opens and its select closes, so the follower absorbs both switch charges. Then `amp_rst` falls and the photocurrent integrates on Cf. The column ADC takes the reset sample of `out` T_pre after the fall and the signal sample T_cds later, with the select still closed. The pixel value is the signal sample minus the reset sample. The two samples and their timing are part of the IP's interface.
-
-| step, from the start of a 3.2 us pixel window | time |
-|---|---|
-| pixel reset opens, select closes | 0.1 us, 0.2 us |
-| `amp_rst` falls | 0.8 us |
-| reset sample, T_pre after the fall | 1.4 us |
-| signal sample, T_cds after the reset sample | 2.4 us |
-| `amp_rst` rises, select opens, pixel reset closes | 2.5 us, 2.6 us, 2.7 us |
-
-T_pre is 0.6 us. The reset pedestal itself settles within 0.1 mV in 0.4 us, but the charge that the column freezes at the release settles with the integrator's time constant of about 0.15 us, and 0.6 us leaves about 2% of it in the pixel value. T_cds is 1.0 us, which keeps the column's junction leakage at 125 C to a few mV and its shot noise small. Under steady light the photocurrent already integrates during T_pre, so with the output held to 0.5 V to 1.3 V the full-scale pixel value is 0.8 V × T_cds / (T_pre + T_cds), 0.50 V, or about 0.55 V as measured, since the integrator lags the ramp at the reset sample.
-
-Charge transfer (select after a global exposure) is used only for the settling row, with the other pixels in reset. With lit neighbours at fast_hot it is not usable (doc/crossings.rst).
-
-The column ADC must take both samples on its 0.5 pF and subtract them. Its own sampling noise, about 16 e for the two samples, lies outside the IP and is not in the read-noise figure.
-
-## Ports of hawcol_column
-
-| port | direction | function |
-|---|---|---|
-| vdda, vss | supply | analog supply, 1.62 to 1.98 V, and ground |
-| vccd | supply | logic supply of the interface buffers, equal to `vdda` |
-| vref | input | reset level of the column, about 0.5 V, from a 1 kOhm source |
-| vpix | input | pixel reset level, separate from `vref` |
-| out | output | CTIA output, drives the column ADC's 0.5 pF sampling capacitor, sampled twice a pixel |
-| diode0..15 | pixel | photodiode nodes |
-| sel0..15, prst0..15 | input | row select and pixel reset, from the imager's row driver |
-| pd, amp_rst, cmp_clk, swap, trim0..4 | input | from `hawcol_ctrl`, each through a `sky130_fd_sc_hd__buf_2` on `vccd` |
-| cmp | output | comparator decision to `hawcol_ctrl` |
-
-## Read noise
-
-The read noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. The `noise` bench holds the integrator's operating point with a noiseless 100 GOhm resistor across Cf and returns the measured column leakage with a noiseless DC source, and it fails unless `out` sits within 10 mV of the reset level. It then computes sqrt(Q_cds² + kT Cf + kT C_pd)/q at the corner's temperature. Q_cds is Cf times the integrated output noise of the integrator (reset open, pixel 0 selected, every load present) weighted by |1 - exp(-j2πf T_cds)|², the transfer function of the difference of two samples, on a sweep of 200 points a decade from 1 Hz to 1 GHz. It includes the shot noise of the junction currents. Both kT/C terms are kept although the difference cancels them in direct integration, so the figure is an upper estimate. The frozen reset charge (Q_reset, C_col times the follower's integrated column noise) is printed beside it but not added, because both samples carry it. The `injection` bench shows this: a charge injected onto the column at the release moves each sample by about 90 mV and their difference by about 2 mV.
-
-| `noise` bench, extracted core | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| C_col (fF) | 312 | 320 | 305 |
-| noise gain 1 + C_col/Cf | 16.5 | 14.5 | 18.9 |
-| Q_cds (e) | 75.3 | 69.2 | 96.1 |
-| kT/C of Cf (e) | 57.0 | 54.5 | 60.5 |
-| kT/C of the photodiode (e) | 56.9 | 52.8 | 61.1 |
-| read noise (e rms) | 110.3 | 102.6 | 128.9 |
-| Q_reset, printed and not added (e) | 399 | 326 | 477 |
-| share of Q_cds power from the bias (%) | 7.6 | 5.3 | 10.3 |
-| column leakage, pixel 0 selected (pA) | 0.1 | 0.0 | 486.4 |
-
-
-The noise bench also prints the largest contributors of ngspice's per-device noise summary of the integrator over 10 kHz to 1 MHz, with the fingers of each extracted device merged. At tt the input pair and the mirror loads carry about 85% of that band's output noise power, nearly all of it thermal, and the 1 kOhm reference source about 5%. At fast_hot the shot noise of the selected photodiode's dark current takes about 88%. The 1/f noise that dominated the first amplifier is now under a fifth of the band's power at tt, because the mirror loads are long lvt devices at 0.2 V of overdrive and the smaller input pair (48/0.8 um) brought C_col from 415 fF to about 310 fF (doc/notes/amplifier_noise.md).
-
-## Drawn core
-
-`hawcol_core` is drawn by `layout/hawcol_core.py`, a klayout.db script that reads the device sizes of the four core netlists by instance name and writes build/gds/hawcol_core.gds (`make gds`; the GDS is not committed). Devices are drawn from layers in lines of fingers, about 5 um a finger, inside tap rings. The input pair is a common-centroid array (ABBA and BAAB rows on one tail diffusion each, two dummy fingers at each end), the mirror loads are interdigitated, and the DAC units, the tail and the bias mirror share one array with the unit pairs point-symmetric about its centre. The 3 pF Miller capacitor lies over the DAC array and Cf beside the input pair, both MIM with their bottom plates on `out`. Each line's tracks run on met2 to one met3 trunk a net, where the ports are labelled, and `col` is shielded by `vss` tracks from the reset drive, whose 1.1 fF of coupling first gave a 101 mV pedestal (doc/notes/cf_coupling.md). doc/notes/core_layout.md describes the rings.
-
-![hawcol_core layout](doc/hawcol_core_layout.png)
-
-The plot is drawn by `layout/plot.py` (`make plot`) from the GDS of this revision.
+| `cf_floating` | the Cf top plate left without its via in the layout | LVS of signoff/hawcol_core.toml |
+| `ota_null_resistor_long` | the Miller null resistor drawn ten times too long, which moves the compensation zero below the follower's crossover | the `model_noise` row: the model's one-pole amplifier no longer follows the integration noise |
+| `comp_exchange_miswired` | a comparator exchange switch wired to the wrong input | the comparator-decision row |
+| `logic_second_pass_not_inverted` | the second search pass does not invert the comparator decision | the logic bench |
 
 ## Repository
 
@@ -159,8 +78,9 @@ The plot is drawn by `layout/plot.py` (`make plot`) from the GDS of this revisio
 | layout/ | the core's layout generator and its plot script |
 | rtl/ | `hawcol_ctrl` and its one-vector cosimulation wrapper |
 | benches/ | ngspice decks, the bench photodiode, the generated column rig (`benches/lib/make_rig.py`), and the crossing runner in benches/crossings/ |
-| python/hawcol/ | measurements: read-noise terms, the double-sampled read, injection and pedestal, offset, INL, settling, comparator decisions, and the read timing |
+| python/hawcol/ | the model of errors and noise and its bench, the measurements (read-noise terms, the double-sampled read, injection and pedestal, offset, INL, settling, comparator decisions), the record writers and the read timing |
+| plots/ | the scripts of the datasheet's figures |
 | tests/ | pytest tests of the measurements, the Icarus benches of the logic in tests/logic/, and the planted faults in tests/faults/ |
 | flow/ | the OpenROAD flow script of the trim logic |
-| signoff/ | the two sign-off configurations, the locked limits, the pending list, and the crossing configuration in signoff/crossings/ |
-| doc/ | the design-review table, the crossings, the layout plot and the notes on design failures |
+| signoff/ | the two sign-off configurations, the locked limits, the pending list, the crossing configuration in signoff/crossings/ and the record configuration in signoff/records/ |
+| doc/ | the datasheet and its figures, the design-review table, the crossings, the model's records and the notes on design failures |
