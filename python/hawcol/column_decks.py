@@ -3,7 +3,12 @@
 import os
 import subprocess
 
+from hawcol.waveform import WaveformError
+
 HOLD_RESISTOR = "100G"
+
+# what a bench built on these decks reports as a failed measurement
+FAILURES = (RuntimeError, KeyError, ValueError, WaveformError, subprocess.TimeoutExpired)
 
 CIRCUIT = """\
 .include {root}/benches/lib/photodiode.spice

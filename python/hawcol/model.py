@@ -84,6 +84,17 @@ class Column:
         return 4 * BOLTZMANN * self.temp_k * resistance
 
 
+def amplifier_terms(amp, column, frequency, gain, denominator):
+    """The terms that enter at the amplifier's input or at its output, common to both phases."""
+    input_path = np.abs(gain) ** 2 / denominator
+    return {
+        "amplifier white": input_path * amp.white,
+        "amplifier 1/f": input_path * (amp.input_noise(frequency) - amp.white),
+        "amplifier output": amp.output_noise / denominator,
+        "reference source": input_path * column.thermal(column.r_ref),
+    }
+
+
 def reset_terms(amp, column, frequency):
     """Column noise in the reset phase, term by term (V^2/Hz).
 
@@ -96,14 +107,9 @@ def reset_terms(amp, column, frequency):
     load = 1 + jw * amp.output_resistance * column.c_load
     denominator = np.abs(gain + load * (1 + jw * column.r_switch * column.c_col)
                          + jw * amp.output_resistance * column.c_col) ** 2
-    input_path = np.abs(gain) ** 2 / denominator
-    return {
-        "amplifier white": input_path * amp.white,
-        "amplifier 1/f": input_path * (amp.input_noise(f) - amp.white),
-        "amplifier output": amp.output_noise / denominator,
-        "reference source": input_path * column.thermal(column.r_ref),
-        "reset switch": np.abs(load) ** 2 * column.thermal(column.r_switch) / denominator,
-    }
+    terms = amplifier_terms(amp, column, f, gain, denominator)
+    terms["reset switch"] = np.abs(load) ** 2 * column.thermal(column.r_switch) / denominator
+    return terms
 
 
 def integration_terms(amp, column, frequency):
@@ -118,15 +124,10 @@ def integration_terms(amp, column, frequency):
     bypass = gain - jw * amp.output_resistance * column.cf
     denominator = np.abs(1 + jw * amp.output_resistance * (column.c_load + column.cf)
                          + bypass / column.noise_gain) ** 2
-    input_path = np.abs(gain) ** 2 / denominator
-    return {
-        "amplifier white": input_path * amp.white,
-        "amplifier 1/f": input_path * (amp.input_noise(f) - amp.white),
-        "amplifier output": amp.output_noise / denominator,
-        "reference source": input_path * column.thermal(column.r_ref),
-        "dark current shot": (np.abs(bypass / (jw * column.cf * column.noise_gain)) ** 2
-                              * 2 * ELECTRON * column.dark_current / denominator),
-    }
+    terms = amplifier_terms(amp, column, f, gain, denominator)
+    terms["dark current shot"] = (np.abs(bypass / (jw * column.cf * column.noise_gain)) ** 2
+                                  * 2 * ELECTRON * column.dark_current / denominator)
+    return terms
 
 
 def spectrum(terms):

@@ -2,8 +2,6 @@
 with the transistor .noise of the reset and integration phases of the same run."""
 
 import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -184,8 +182,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, KeyError, ValueError, waveform.WaveformError, subprocess.TimeoutExpired) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    waveform.command(main, "model", decks.FAILURES)

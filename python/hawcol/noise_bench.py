@@ -1,14 +1,12 @@
 """Read noise of the double-sampled read from .noise of the integrator, with the reset charge and C_col beside it."""
 
 import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from hawcol import noise, waveform
-from hawcol.column_decks import column as deck, amplifier, hold, run, value
+from hawcol.column_decks import FAILURES, column as deck, amplifier, hold, run, value
 from hawcol.timing import T_CDS
 
 OP_TOLERANCE = 10e-3
@@ -124,8 +122,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, KeyError, ValueError, waveform.WaveformError, subprocess.TimeoutExpired) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    waveform.command(main, "noise", FAILURES)
