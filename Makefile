@@ -5,7 +5,7 @@ MAIN := signoff/hawcol.toml
 CORE_GDS := build/gds/hawcol_core.gds
 CORE_CELLS := cells/hawcol_core.spice cells/hawcol_ota.spice cells/hawcol_bias.spice cells/hawcol_trimdac.spice
 
-.PHONY: all rtl rig gds plot figures test signoff frame sim crossings clean
+.PHONY: all rtl rig gds plot figures test signoff frame sim crossings records-offset clean
 
 all: rtl gds
 
@@ -53,6 +53,19 @@ sim: rtl gds
 
 crossings: rtl gds
 	$(PYTHON) benches/crossings/run.py
+
+# offset before and after trim over mismatch draws, recorded in doc/records
+OFFSET_DRAWS ?= 200
+OFFSET_RUNS := build/records/offset_draws
+OFFSET_SIM = signoff sim signoff/records/hawcol_records.toml offset_draws --corner tt,slow_cold,fast_hot \
+	--samples $(OFFSET_DRAWS) -j 4 --out $(OFFSET_RUNS)
+
+# the record is written even when signoff sim fails, since it lists failed runs and residuals over the limit
+records-offset: rtl gds
+	mkdir -p build/records
+	$(OFFSET_SIM) > build/records/offset_draws.log 2>&1; status=$$?; tail -n 3 build/records/offset_draws.log; \
+	env PYTHONPATH=python $(PYTHON) -m hawcol.records offset --runs $(OFFSET_RUNS) --samples $(OFFSET_DRAWS) \
+		--command "$(strip $(OFFSET_SIM))" --status $$status && test $$status -eq 0
 
 clean:
 	rm -rf build spec

@@ -9,7 +9,7 @@ from hawcol import column_decks as decks
 from hawcol import model
 
 STEP = 1e-3
-BITS = 6
+BITS = 7
 CODES = {"code_16": "0 0 0 0 {vdd}", "code_0": "0 0 0 0 0", "code_31": "{vdd} {vdd} {vdd} {vdd} {vdd}"}
 DEVICES = ("xinputpositive", "xinputnegative")
 
