@@ -50,7 +50,8 @@ xqload q 0 0 vccd vccd qbuffered sky130_fd_sc_hd__buf_2
 .option reltol=1e-5 vntol=1e-8
 """
 
-# q is read 80 ns after the clock edge, held by the latch through the reset phase
+# Each trial is a fresh transient from the operating point at its input level, one decision from reset,
+# because a staircase over the whole range took five times as long; q is read 80 ns after the clock edge.
 SEARCH = """\
 save q
 setplot new
