@@ -53,6 +53,7 @@ def test_summary_of_known_draws_in_both_orders():
         assert found["before_largest"] == -9.0
         assert found["before_sigma"] == pytest.approx(9.899495, abs=1e-5)
         assert found["comparator_largest"] == -12.0
+        assert found["comparator_sigma"] == pytest.approx(10.606602, abs=1e-5)
         assert (found["step_min"], found["step_max"]) == (2.0, 2.2)
         assert found["residual_largest"] == 6.5
         assert found["over"] == [second]
@@ -83,7 +84,7 @@ def test_record_lists_the_draw_over_the_limit(tmp_path):
     draws = records.read_draws(runs(tmp_path, logs), records.OFFSET_CORNERS, 2)
     text = records.offset_markdown(draws, records.OFFSET_CORNERS, 2, 200, "signoff sim", "abc1234", 1)
     assert text.splitlines()[0].endswith("at revision abc1234.")
-    assert "| fast_hot | 2 | 0 | 8.00 | 7.78 | -20.0 | 2.000 to 2.600 | -6.20 | 1 |" in text
+    assert "| fast_hot | 2 | 0 | 8.00 | 7.78 | -20.0 | 14.85 | 2.000 to 2.600 | -6.20 | 1 |" in text
     assert "| fast_hot | 2 | 8.000 | -20.0 | 2.600 | 19 | -6.200 |" in text
     assert "This run made 2" in text
     records.write_offset_csv(tmp_path / "draws.csv", draws)

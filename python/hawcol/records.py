@@ -101,13 +101,15 @@ def summary(draws, limit=RESIDUAL_LIMIT_MV):
     """Figures of one corner's draws; those of a corner with too few good draws are None."""
     good = [draw for draw in draws if not draw.failure]
     before = [draw.values["before_signed_mv"] for draw in good]
+    comparator = [draw.values["comparator_mv"] for draw in good]
     steps = [draw.values["trim_lsb_mv"] for draw in good]
     return {
         "draws": len(draws),
         "failed": [draw for draw in draws if draw.failure],
         "before_largest": largest(before),
         "before_sigma": statistics.stdev(before) if len(before) > 1 else None,
-        "comparator_largest": largest([draw.values["comparator_mv"] for draw in good]),
+        "comparator_largest": largest(comparator),
+        "comparator_sigma": statistics.stdev(comparator) if len(comparator) > 1 else None,
         "step_min": min(steps) if steps else None,
         "step_max": max(steps) if steps else None,
         "residual_largest": largest([draw.values["residual_signed_mv"] for draw in good]),
@@ -154,16 +156,18 @@ def offset_markdown(draws, corners, samples, planned, command, written_at, statu
     if samples < planned:
         lines += [f"The row `{OFFSET_ROW}` asks for {planned} draws at each corner. This run made {samples}, the "
                   "number that fits in 25 minutes on four cores.", ""]
-    lines += [f"signoff sim exited with status {status}, which is not 0 when a run failed or a residual is over 6 mV.",
-              "", "## Results", "",
+    lines += [f"signoff sim exited with status {status}. It exits with another status when a run fails or a "
+              "residual is over 6 mV.", "", "## Results", "",
               "| Corner | Draws | Failed runs | Largest offset before trim (mV) | Standard deviation before trim (mV) "
-              "| Largest comparator offset (mV) | Trim step (mV) | Largest residual (mV) | Residuals over 6 mV |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "| Largest comparator offset (mV) | Standard deviation of the comparator offset (mV) | Trim step (mV) "
+              "| Largest residual (mV) | Residuals over 6 mV |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     summaries = {corner: summary([draw for draw in draws if draw.corner == corner]) for corner in corners}
     for corner, found in summaries.items():
         step = "none" if found["step_min"] is None else f"{found['step_min']:.3f} to {found['step_max']:.3f}"
         lines.append(f"| {corner} | {found['draws']} | {len(found['failed'])} | {number(found['before_largest'])} "
-                     f"| {number(found['before_sigma'])} | {number(found['comparator_largest'], 1)} | {step} "
+                     f"| {number(found['before_sigma'])} | {number(found['comparator_largest'], 1)} "
+                     f"| {number(found['comparator_sigma'])} | {step} "
                      f"| {number(found['residual_largest'])} | {len(found['over'])} |")
     lines += ["", "Largest means largest in magnitude, with its sign. The row's limit on the residual is 6 mV.", "",
               "## Residuals over 6 mV", ""]
