@@ -235,13 +235,15 @@ The drawn `hawcol_core`, plotted by layout/plot.py from its GDS (`make plot`).
 
 ## Budgets not met
 
-Every row that is built is met, but three budgets of the amplifier are not.
+Every row is met, but three budgets of the amplifier and the comparator's offset budget are not.
 
 - The amplifier's input-referred white noise is about 15.5 nV/rtHz (`amp_white_nv` of the noise bench, same run) against a budget of 8 nV/rtHz. Q_cds still meets its budgets of 80 e at tt and 110 e at fast_hot, because the noise gain at tt is lower than the 18 that the budget assumed and the 1/f noise, 10.5 nV/rtHz at 100 kHz, is well inside its budget of 25 nV/rtHz.
 - The open-loop gain at the reset level is 66.5 dB at slow_cold (`gain_db` of the stability bench) against a budget of 72 dB. The INL row is met at every corner.
 - The bias carries 7.6%, 5.3% and 10.3% of the Q_cds power at tt, slow_cold and fast_hot (`bias_share_pct` of the noise bench), against a budget of 10%.
 
-doc/notes/amplifier_noise.md gives the analysis.
+- The comparator's offset has a standard deviation of 5.71, 4.81 and 8.25 mV at tt, slow_cold and fast_hot over 200 mismatch draws (doc/records/offset_draws.md), against a budget of 10 mV at 3 sigma. The two-pass search cancels it, and the largest sum of amplifier and comparator offset in those draws still lies inside the trim range of each pass, so no residual reached 6 mV.
+
+doc/notes/amplifier_noise.md gives the analysis of the amplifier's budgets.
 
 ## Open items
 
@@ -324,3 +326,4 @@ The INL comes from the amplifier's static transfer. The hold current of the inte
 The records that are too long for CI come from the model with `make records`, and are written with the command and revision that made them, failed runs included.
 
 - doc/records/model_temperature.md: the `model` bench at -40, 0, 27, 85 and 125 C at each corner's process, supply and R and C corners. The model's read noise stays between 89 e (fast_hot at -40 C) and 148 e (slow_cold at 125 C), and the model's larger phase error stays at or under 8.9%. doc/records/model_inl.csv holds the nonlinearity curve of every point.
+- doc/records/offset_draws.md: 200 mismatch draws at each corner of the `offset_draws` bench (signoff/records/hawcol_records.toml), which takes the offset of the extracted core at code 16, its trim step, and the offset of the schematic comparator in the same draw from simulations, and applies the model's two-pass search. The largest offset before trim is 7.43, 8.14 and 6.34 mV at tt, slow_cold and fast_hot (standard deviation 2.39, 2.47 and 2.30 mV), and the largest residual after trim is 1.99, 1.69 and 2.39 mV, about one trim step. No draw left a residual over 6 mV. The residual includes no noise and no settling, which the `calibration` row of CI covers on 30 draws of the whole wake-up.
