@@ -1,11 +1,4 @@
-"""Model of the column readout: the output noise of the reset and integration phases, and the errors of a read.
-
-The amplifier is a Thevenin source behind an output resistance R_o: an open-circuit gain A(f) of one pole,
-an input noise e_n (white and 1/f) and an output noise e_o that the loop does not enclose. C_L is the load
-on out (the ADC capacitor, the comparator and the core's own wiring). In the reset phase the T-switch
-(R_sw) joins out to the column (C_col). In the integration phase Cf closes the loop and the selected
-photodiode's dark current adds its shot noise on the column.
-"""
+"""Model of the column readout: the output noise of the reset and integration phases, and the errors of a read."""
 
 import math
 from dataclasses import dataclass, fields
@@ -40,6 +33,8 @@ ZERO_ALLOWED = {"flicker", "output_noise", "output_resistance", "r_switch", "r_r
 
 @dataclass(frozen=True)
 class Amplifier:
+    """A Thevenin source behind R_o, with an input noise that the loop encloses and an output noise that it does not."""
+
     white: float              # e_n^2 above the 1/f corner (V^2/Hz)
     flicker: float            # K in e_n^2 = white + K / f^alpha (V^2 Hz^(alpha - 1))
     alpha: float
