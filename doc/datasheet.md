@@ -174,7 +174,7 @@ The integrator's output noise spectrum with the terms that make it up.
 
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of revision 765f46a, which ran `signoff run` on signoff/hawcol.toml and on signoff/hawcol_core.toml. In signoff/hawcol.toml the core is simulated as extracted from its layout with capacitance only, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. Rows whose bench contains the core are marked "extracted core" and mean the extracted core with every other block schematic. The report of `signoff` labels these rows "on the schematic", because not every block of those benches is drawn. The comparator row has no core in its bench and is marked "schematic". No figure comes from the model, which is not built yet. A blank cell is a corner at which the row is not judged.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of revision eea2d31 (2193 s, exit 0), which ran `signoff run` on signoff/hawcol.toml and on signoff/hawcol_core.toml. In signoff/hawcol.toml the core is simulated as extracted from its layout with capacitance only, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. Rows whose bench contains the core are marked "extracted core" and mean the extracted core with every other block schematic. The report of `signoff` labels these rows "on the schematic", because not every block of those benches is drawn. The comparator row has no core in its bench and is marked "schematic". The `model_noise` row compares the model, fitted in the same run, with the transistors. A blank cell is a corner at which the row is not judged.
 
 | row | figure | limit | tt | slow_cold | fast_hot | bench | basis | status |
 |---|---|---|---|---|---|---|---|---|
@@ -184,7 +184,7 @@ Every figure in this section comes from one run of `.ci/run` on a clean clone of
 | `comparator_decision` | wrong comparator decisions | 0 max | 0 | 0 | 0 | comparator | schematic | met |
 | `inl` | endpoint INL over the 0.8 V swing (%) | 0.5 max | 0.0049 | 0.0077 | 0.0702 | inl | extracted core | met |
 | `settling` | charge-transfer settling to 1 mV (us) | 2 max | 0.882 | 0.924 | 0.883 | settling | extracted core | met |
-| `wakeup`, `wakeup_fast` | wake-up to `ready` (us) | 20 max, stretch 10 max | 8.75 | 8.75 | 8.65 | wakeup | extracted core | met, stretch met |
+| `wakeup`, `wakeup_fast` | wake-up to `ready` (us) | 20 max, stretch 10 max | 8.75 | 8.75 | 8.75 | wakeup | extracted core | met, stretch met |
 | `powerdown_current` | `vdda` current in power-down (uA) | 1 max at fast_hot | | | 0.00968 | powerdown | extracted core | met |
 | `active_current` | `vdda` current averaged over a pixel read (uA) | 500 max at tt | 283 | | | active | extracted core | met |
 | `phase_margin_follower` | phase margin in reset, as a follower (deg) | 45 min | 70.9 | 72.1 | 66.3 | stability | extracted core | met |
@@ -195,9 +195,9 @@ Every figure in this section comes from one run of `.ci/run` on a clean clone of
 | `injection_difference` | shift of the pixel value under injected charge (mV) | 3 max | 1.7 | 2.1 | 1.51 | injection | extracted core | met |
 | `injection_samples` | smaller shift of the two samples under injected charge (mV) | 50 min | 90.3 | 87.9 | 86.7 | injection | extracted core | met |
 | `reset_pedestal` | reset pedestal (mV) | 2 max | 0.72 | 1.22 | 0.687 | injection | extracted core | met |
-| `model_noise` | model against `.noise`, integrated output noise (%) | 15 max | not built | not built | not built | model | model | open |
+| `model_noise` | model against `.noise`, larger error of the reset and integration phases (%) | 15 max | 0.81 | 6.80 | 5.30 | model | model against extracted core | met |
 
-The rows `injection_difference`, `injection_samples` and `reset_pedestal` are the project's own rows in signoff/hawcol.toml, and the others are limits of signoff/hawcol.limits.toml. The `wakeup` figure at fast_hot is one clock period shorter than the sequence of Wake-up and power-down allows, and its cause is not yet known. The integrating phase margin is read at the core's pins, where the input pair's gate capacitance bridges `vref` to `col`, so it reads a few degrees high.
+The rows `injection_difference`, `injection_samples` and `reset_pedestal` are the project's own rows in signoff/hawcol.toml, and the others are limits of signoff/hawcol.limits.toml. The `wakeup` bench runs at a 1 ns largest time step, because at 2 ns the cosimulated logic once counted one clock edge twice at fast_hot and the wake-up read one clock short (doc/notes/wakeup_cycle.md). The integrating phase margin is read at the core's pins, where the input pair's gate capacitance bridges `vref` to `col`, so it reads a few degrees high.
 
 The trim logic is judged without process corners.
 
@@ -217,7 +217,7 @@ The drawn core alone is judged by signoff/hawcol_core.toml. It had no DRC error 
 |---|---|---|---|---|---|---|---|---|
 | `core_phase_margin` | follower phase margin of the core alone (deg) | 45 min | 71.0 | 71.2 | 67.3 | core_loop | extracted core alone | met |
 
-With these results signoff/hawcol_core.toml ends SIGNOFF PASS and signoff/hawcol.toml ends SIGNOFF OPEN, because the model, its row and its planted fault are listed in signoff/pending.
+With these results both signoff/hawcol.toml and signoff/hawcol_core.toml end SIGNOFF PASS, and the four planted faults were caught (the logic bench, the comparator-decision row, the `model_noise` row at every corner with 39.7 to 46.6%, and LVS of the drawn core).
 
 ![INL over the swing](figures/inl.png)
 
@@ -237,7 +237,7 @@ The drawn `hawcol_core`, plotted by layout/plot.py from its GDS (`make plot`).
 
 Every row is met, but three budgets of the amplifier and the comparator's offset budget are not.
 
-- The amplifier's input-referred white noise is about 15.5 nV/rtHz (`amp_white_nv` of the noise bench, same run) against a budget of 8 nV/rtHz. Q_cds still meets its budgets of 80 e at tt and 110 e at fast_hot, because the noise gain at tt is lower than the 18 that the budget assumed and the 1/f noise, 10.5 nV/rtHz at 100 kHz, is well inside its budget of 25 nV/rtHz.
+- The amplifier's input-referred white noise is 15.45, 15.49 and 16.54 nV/rtHz at tt, slow_cold and fast_hot (`amp_white_nv` of the noise bench, same run) against a budget of 8 nV/rtHz. Q_cds still meets its budgets of 80 e at tt and 110 e at fast_hot, because the noise gain at tt is lower than the 18 that the budget assumed and the 1/f noise, 10.5 nV/rtHz at 100 kHz, is well inside its budget of 25 nV/rtHz.
 - The open-loop gain at the reset level is 66.5 dB at slow_cold (`gain_db` of the stability bench) against a budget of 72 dB. The INL row is met at every corner.
 - The bias carries 7.6%, 5.3% and 10.3% of the Q_cds power at tt, slow_cold and fast_hot (`bias_share_pct` of the noise bench), against a budget of 10%.
 
@@ -300,13 +300,13 @@ The `model_noise` row compares each phase with the transistor `.noise` of the sa
 | read noise, model / transistor estimate (e) | 110.0 / 110.3 | 105.9 / 102.6 | 125.2 / 128.9 |
 | reset charge Q_reset, model (e) | 396 | 344 | 476 |
 
-These figures come from `signoff sim signoff/hawcol.toml model` at each corner at revision 2b548fe; the model and its bench have not changed since.
+These figures come from the `model` bench of the CI run named in Results (revision eea2d31), and equal those of `signoff sim signoff/hawcol.toml model` at revision 2b548fe.
 
 ![Model against .noise](figures/model_noise.png)
 
 The reset and integration spectra of the model against `.noise` at tt, with the integrated figures in the legend. Below about 100 Hz the transistors' integration spectrum flattens on the bench's 100 GOhm hold resistor while the model's keeps rising, which the weighting of the double-sampled read removes.
 
-The amplifier of the model has one pole, which holds while the compensation zero lies well above the crossover. The planted fault `ota_null_resistor_long` (the Miller null resistor ten times too long) moves that zero to about 3 MHz. The transistors' integration noise at fast_hot then rises by about 70% while the model moves by about 10%, and the row fails at 39.7%.
+The amplifier of the model has one pole, which holds while the compensation zero lies well above the crossover. The planted fault `ota_null_resistor_long` (the Miller null resistor ten times too long) moves that zero to about 3 MHz. The transistors' integration noise at fast_hot then rises by about 70% while the model moves by about 10%, and the row fails at every corner, with 39.7 to 46.6%.
 
 ### Errors of a read
 
