@@ -42,6 +42,8 @@ xcomp vdda 0 0 0 out vref cmp_q hawcol_comp
 AMPLIFIER = """\
 * amplifier of the core as a follower, reset closed, with the adc capacitor and the comparator on out
 vvdd vdda 0 {{vdd}}
+* inp is driven without the 1 kohm of vref, so that the fitted input noise and gain are the
+* amplifier's own; the model adds that source as a term of its own
 vamp inp 0 dc 0.5 ac 1
 xcore vdda 0 0 inp col out vdda {trim} hawcol_core
 xcadc out 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7

@@ -8,27 +8,27 @@ doc/datasheet.md is the reference manual of the IP: its ports, the wake-up seque
 
 Every figure below comes from one run of `.ci/run` on a clean clone of revision eea2d31 with an empty HOME, which ran `signoff run` on signoff/hawcol.toml and signoff/hawcol_core.toml and ended SIGNOFF PASS for both, in 2193 s on this 8-core machine. In signoff/hawcol.toml the core (amplifier, bias, trim DAC, Cf, Miller capacitor and reset switch) is simulated as extracted from its drawn layout with capacitance, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. signoff's own table labels these rows "on the schematic", because not every block of those benches is drawn. The model row compares the model, with its coefficients fitted in the same run, against the transistor `.noise` of the extracted core.
 
-| row | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| read noise (e rms) | 180 max | 110 | 103 | 129 | met |
-| read noise, stretch (e rms) | 120 max, tt | 110 |  |  | stretch, met |
-| residual offset after calibration, worst of 30 mismatch samples (mV) | 6 max | 3.26 | 4.2 | 2.92 | met |
-| trim range (mV) | 24 min | 30 | 25.9 | 38.8 | met |
-| comparator wrong decisions | 0 max | 0 | 0 | 0 | met |
-| INL over 0.8 V (%) | 0.5 max | 0.0049 | 0.0077 | 0.0702 | met |
-| settling to 1 mV (us) | 2 max | 0.882 | 0.924 | 0.883 | met |
-| wake-up to ready (us) | 20 max, stretch 10 | 8.75 | 8.75 | 8.75 | met |
-| power-down current (uA) | 1 max, fast_hot |  |  | 0.00968 | met |
-| active current (uA) | 500 max, tt | 283 |  |  | met |
-| phase margin, follower (deg) | 45 min | 70.9 | 72.1 | 66.3 | met |
-| phase margin, integrating (deg) | 45 min | 96.9 | 94.7 | 99.7 | met |
-| reference start-up | 1 min | 1 | 1 | 1 | met |
-| 16-pixel frame, worst error (mV) | 16 max, tt | 2.57 |  |  | met |
-| 4-pixel readout, worst error (mV) | 16 max | 0.539 | 0.466 | 6.34 | met |
-| injected charge, shift of the pixel value (mV) | 3 max | 1.7 | 2.1 | 1.51 | met |
-| injected charge, shift of each sample (mV) | 50 min | 90.3 | 87.9 | 86.7 | met |
-| reset pedestal (mV) | 2 max | 0.72 | 1.22 | 0.687 | met |
-| model against .noise, larger error of the two phases (%) | 15 max | 0.81 | 6.80 | 5.30 | met |
+| row | limit | tt | slow_cold | fast_hot | basis | status |
+|---|---|---|---|---|---|---|
+| read noise (e rms) | 180 max | 110 | 103 | 129 | extracted core, other blocks schematic | met |
+| read noise, stretch (e rms) | 120 max, tt | 110 |  |  | extracted core, other blocks schematic | stretch, met |
+| residual offset after calibration, worst of 30 mismatch samples (mV) | 6 max | 3.26 | 4.2 | 2.92 | extracted core, other blocks schematic | met |
+| trim range (mV) | 24 min | 30 | 25.9 | 38.8 | extracted core, other blocks schematic | met |
+| comparator wrong decisions | 0 max | 0 | 0 | 0 | schematic comparator | met |
+| INL over 0.8 V (%) | 0.5 max | 0.0049 | 0.0077 | 0.0702 | extracted core, other blocks schematic | met |
+| settling to 1 mV (us) | 2 max | 0.882 | 0.924 | 0.883 | extracted core, other blocks schematic | met |
+| wake-up to ready (us) | 20 max, stretch 10 | 8.75 | 8.75 | 8.75 | extracted core, other blocks schematic | met |
+| power-down current (uA) | 1 max, fast_hot |  |  | 0.00968 | extracted core, other blocks schematic | met |
+| active current (uA) | 500 max, tt | 283 |  |  | extracted core, other blocks schematic | met |
+| phase margin, follower (deg) | 45 min | 70.9 | 72.1 | 66.3 | extracted core, other blocks schematic | met |
+| phase margin, integrating (deg) | 45 min | 96.9 | 94.7 | 99.7 | extracted core, other blocks schematic | met |
+| reference start-up | 1 min | 1 | 1 | 1 | extracted core, other blocks schematic | met |
+| 16-pixel frame, worst error (mV) | 16 max, tt | 2.57 |  |  | extracted core, other blocks schematic | met |
+| 4-pixel readout, worst error (mV) | 16 max | 0.539 | 0.466 | 6.34 | extracted core, other blocks schematic | met |
+| injected charge, shift of the pixel value (mV) | 3 max | 1.7 | 2.1 | 1.51 | extracted core, other blocks schematic | met |
+| injected charge, shift of each sample (mV) | 50 min | 90.3 | 87.9 | 86.7 | extracted core, other blocks schematic | met |
+| reset pedestal (mV) | 2 max | 0.72 | 1.22 | 0.687 | extracted core, other blocks schematic | met |
+| model against .noise, larger error of the two phases (%) | 15 max | 0.81 | 6.80 | 5.30 | model against the extracted core | met |
 
 The logic rows were met in the same run: the self-checking bench and the reset test had 0 failures and 0 unknown outputs, and the routed trim logic had a setup slack of 8.37 ns, a hold slack of 0.104 ns and no violations. The routed logic is timed by the flow at the kit's ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5% derate, since the kit ships no Liberty at 1.62 V or 1.98 V. The drawn core alone (signoff/hawcol_core.toml) had no DRC error in the KLayout deck or Magic's full rules, matched in LVS, and gave a follower phase margin (`core_loop`) of 71.0, 71.2, 67.3 deg at tt, slow_cold and fast_hot. Its area is 14,989 um2 against a budget of 15,000 um2.
 
@@ -36,7 +36,7 @@ The corners are tt (1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) an
 
 Three budgets of the amplifier and the comparator's offset budget are not met, although every row is. Its white noise is 15.5 to 16.5 nV/rtHz from tt to fast_hot (noise bench, `amp_white_nv`) against 8 nV/rtHz, its open-loop gain at the reset level is 66.5 dB at slow_cold (stability bench, `gain_db`) against 72 dB, and the bias reaches 10.3% of the Q_cds power at fast_hot against 10%. doc/notes/amplifier_noise.md gives the analysis: the noise gain is 16.5 rather than the 18 the budget assumed and the 1/f noise (10.5 nV/rtHz at 100 kHz) is well inside its budget, so Q_cds meets its own budget. The comparator's offset has a standard deviation of up to 8.25 mV (fast_hot, 200 mismatch draws in doc/records/offset_draws.md) against 10 mV at 3 sigma, which the two-pass search cancels.
 
-| offset over 30 mismatch samples, and trim at nominal | tt | slow_cold | fast_hot |
+| offset over 30 mismatch samples, and trim at nominal (extracted core) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | offset before trim, largest (mV) | 8.9 | 9.5 | 7.9 |
 | residual after calibration, largest (mV) | 3.3 | 4.2 | 2.9 |

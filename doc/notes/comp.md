@@ -25,3 +25,7 @@ With mismatch, the wake-up calibration left up to 14.3 mV of residual offset at 
 The cause was the tail switch (w 4 um, l 0.5 um). It held the tail at 1.51 V, so the input pair ran at 1.0 V source-gate with a large overdrive. At reset release the drains slewed to within 0.2 V of the tail in about 1 ns. The pair left saturation before the latch pfets conducted, and only 1 mV of drain difference built up for each millivolt of input. A w 1 um, l 1 um tail switch holds the tail at 1.39 V and cuts the current. The drains now integrate the input for about 3 ns while the pair is in saturation. Both swap settings then follow the same trajectory and the same -11 mV threshold, even at the coarser time step.
 
 After the change, the calibration residuals are 0.19 mV (slow_cold 17), 0.20 mV (slow_cold 27), 0.24 mV (fast_hot 15), 0.61 mV (fast_hot 20), 1.39 mV (fast_hot 26) and 1.45 mV (fast_hot 29). The comparator bench still makes no wrong decisions. The latch resolves in 16.3 ns at tt, 30.9 ns at slow_cold and 11.2 ns at fast_hot, where it was 13.5, 27.2 and 9.1 ns. Leakage at fast_hot is 0.64 nA.
+
+## Offset spread over its budget
+
+The offset record (doc/records/offset_draws.md, 200 mismatch draws a corner, schematic comparator) gives a standard deviation of 5.71, 4.81 and 8.25 mV at tt, slow_cold and fast_hot, against the 10 mV at 3 sigma that the plan budgeted. The cell's comment had claimed about 15 mV at 3 sigma from the kit's mismatch model. The input pair was left as drawn. The two-pass search cancels the comparator's offset, and in every draw the sum of the amplifier's and the comparator's offsets stayed within 11.9 trim steps of code 16, inside the 15 steps that each pass can reach, so no pass clipped and no residual passed 2.4 mV. A larger pair would only buy margin on the trim range at a cost in kickback and input capacitance on `out`.
