@@ -14,3 +14,13 @@ SWING = 0.8
 def full_scale(t_pre=T_PRE, t_cds=T_CDS, swing=SWING):
     """Largest pixel value under steady light, since the photocurrent already integrates during T_pre."""
     return swing * t_cds / (t_pre + t_cds)
+
+# charge-transfer read, the second mode. prst of a pixel out of reset rests at the row driver's low rail
+# V_AB, so the reset switch drains an overexposed diode before its neighbours' selects conduct
+V_AB = 0.4
+
+# select edge after the reset sample, and the signal sample after the reset sample. the per-read reference
+# cancels the column leakage over T_cds, so T_cds may be longer than in direct integration
+TRANSFER_T_PRE = T_PRE
+TRANSFER_SELECT_DELAY = 0.1e-6
+TRANSFER_T_CDS = 1.5e-6
