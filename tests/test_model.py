@@ -6,6 +6,7 @@ import pytest
 from hawcol import model, noise
 
 FREQUENCY = np.logspace(0, 10, 20001)
+WIDE = np.logspace(0, 12, 24001)
 T_CDS = 1e-6
 KT = noise.BOLTZMANN * 300.0
 
@@ -31,6 +32,17 @@ def test_read_noise_of_the_model_adds_both_ktc_terms():
     assert model.read_noise_electrons(cds, 20e-15, 20e-15, 300.0) == pytest.approx(110.0, abs=0.5)
 
 
+def test_read_noise_takes_the_photodiode_capacitance_apart_from_cf():
+    # kT/C of Cf 20 fF is 56.8 e and of C_pd 10 fF 40.2 e
+    assert model.read_noise_electrons(0.0, 20e-15, 10e-15, 300.0) == pytest.approx(69.6, abs=0.1)
+    cds = 74.9 * noise.ELECTRON / 20e-15
+    assert model.read_noise_electrons(cds, 20e-15, 10e-15, 300.0) == pytest.approx(102.2, abs=0.1)
+
+
+def test_noise_gain_of_20_ff_on_300_ff_is_16():
+    assert column().noise_gain == 16
+
+
 def test_reset_phase_of_a_white_follower_is_its_noise_bandwidth():
     # one pole at GBW: the column sees S_w over a noise bandwidth of pi/2 GBW
     amp = amplifier()
@@ -46,6 +58,33 @@ def test_reset_switch_alone_leaves_ktc_on_the_column():
     terms = model.reset_terms(amp, column(r_switch=3e3), FREQUENCY)
     switch = math.sqrt(noise.integrate(FREQUENCY, np.sqrt(terms["reset switch"])))
     assert switch == pytest.approx(math.sqrt(KT / 300e-15), rel=0.01)
+
+
+def passive():
+    """No gain behind R_o, whose own noise is e_o^2 = 4kT R_o: the resistors charge the capacitors to kT/C."""
+    amp = amplifier(white=1e-40, output_noise=4 * KT * 2e3, gain=1e-9, gbw=1e-3, output_resistance=2e3)
+    return amp, column(c_load=20e-15, r_switch=3.6e3)
+
+
+def test_passive_reset_phase_leaves_ktc_of_the_column():
+    # C_L and C_col are charged through R_o and R_sw, and each keeps a kT/C of its own: 117.5 uV on 300 fF
+    amp, col = passive()
+    assert model.reset_noise(amp, col, WIDE) == pytest.approx(117.5e-6, rel=0.005)
+
+
+def test_passive_integration_phase_leaves_ktc_of_the_load_and_the_series_capacitors():
+    # out carries C_L and Cf in series with C_col, 20 fF + 18.75 fF: 326.9 uV
+    amp, col = passive()
+    density = model.spectrum(model.integration_terms(amp, col, WIDE))
+    assert math.sqrt(noise.integrate(WIDE, density)) == pytest.approx(326.9e-6, rel=0.005)
+
+
+def test_reference_source_of_1_kohm_in_both_phases():
+    # 4kT 1 kOhm over the follower's noise bandwidth pi/2 GBW is 22.8 uV, and through the noise gain
+    # of 16 with the closed-loop pole at 1.25 MHz the double-sampled read sees 129.0 uV
+    amp, col = amplifier(white=1e-40), column(r_ref=1e3)
+    assert model.reset_noise(amp, col, FREQUENCY) == pytest.approx(22.8e-6, rel=0.005)
+    assert model.cds_noise(amp, col, FREQUENCY, T_CDS) == pytest.approx(129.0e-6, rel=0.005)
 
 
 def test_integration_phase_of_white_noise_through_the_noise_gain():
@@ -159,6 +198,10 @@ def test_inl_of_a_quadratic_transfer():
     inl, curve = model.inl_pct(output, column_voltage, gain, swing)
     assert inl == pytest.approx(100 * gain * abs(bow) * swing / 4, rel=0.02)
     assert curve[0] == pytest.approx(0.0, abs=1e-12) and curve[-1] == pytest.approx(0.0, abs=1e-12)
+    # a column that sags at mid-swing means more charge there, so out lies above the line through the ends
+    assert curve[400] == pytest.approx(0.032, rel=0.02)
+    _, rising = model.inl_pct(output, 0.5 - bow * (output - 0.5) ** 2, gain, swing)
+    assert rising[400] == pytest.approx(-0.032, rel=0.02)
     straight, _ = model.inl_pct(output, 0.5 - 1e-3 * (output - 0.5), gain, swing)
     assert straight == pytest.approx(0.0, abs=1e-9)
     with pytest.raises(ValueError):
