@@ -98,44 +98,10 @@ while n < 32
   let n = n+1
 end
 
-* offset shift from code 16, seen on out in the follower
-let shift = (settled-settled[16])*1000
-let shift0 = shift[0]
-let shift31 = shift[31]
-let lsb_mv = (shift0-shift31)/31
-let range_mv = shift0
-if -shift31 < range_mv
-  let range_mv = -shift31
-end
-let worst_step = 1e3
-let worst_dnl = 0
-let n = 1
-while n < 32
-  let step = shift[n-1]-shift[n]
-  if step < worst_step
-    let worst_step = step
-  end
-  if abs(step/lsb_mv-1) > worst_dnl
-    let worst_dnl = abs(step/lsb_mv-1)
-  end
-  let n = n+1
-end
-
-* a higher code must lower out, one step at a time
-if shift0 < 0
-  let range_mv = 0
-end
-if shift31 > 0
-  let range_mv = 0
-end
-if worst_step < 0
-  let range_mv = 0
-end
-let out16 = settled[16]
-echo "out at code 16: $&out16 V, smallest step $&worst_step mV, worst dnl $&worst_dnl lsb"
-echo "shift_code0_mv = $&shift0"
-echo "shift_code31_mv = $&shift31"
-echo "lsb_mv = $&lsb_mv"
-echo "range_mv = $&range_mv"
+* settled out at each code, measured by hawcol.trim
+setscale codes
+set wr_singlescale
+set wr_vecnames
+wrdata trim.txt settled
 .endc
 .end
