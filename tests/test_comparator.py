@@ -137,3 +137,42 @@ def test_truncated_or_ambiguous_input_raises():
     flat = dict(waveform, **{"v(clk)": np.zeros_like(waveform["time"])})
     with pytest.raises(comparator.WaveformError):
         comparator.decisions(flat)
+
+
+def test_undetermined_decision_counts_as_wrong(tmp_path, capsys):
+    # q stops at half the supply after the third edge
+    halfway = list(EXPECTED)
+    halfway[2] = 0.5
+    records = comparator.decisions(make_waveform(OFFSETS, SWAPS, halfway))
+    assert records[2]["q"] is None
+    assert comparator.count_wrong(records) == 1
+    path = write(tmp_path / "comparator.txt", make_waveform(OFFSETS, SWAPS, halfway))
+    assert comparator.main([str(path), "--cycles", "8"]) == 0
+    assert "wrong_decisions = 1" in capsys.readouterr().out
+
+
+def test_decision_needs_80_percent_of_the_supply_either_way():
+    # 65% of the supply where a 1 is expected and 35% where a 0 is expected decide nothing
+    weak = list(EXPECTED)
+    weak[0], weak[1] = 0.65, 0.35
+    records = comparator.decisions(make_waveform(OFFSETS, SWAPS, weak))
+    assert [records[0]["q"], records[1]["q"]] == [None, None]
+    assert comparator.count_wrong(records) == 2
+    firm = list(EXPECTED)
+    firm[0], firm[1] = 0.85, 0.15
+    records = comparator.decisions(make_waveform(OFFSETS, SWAPS, firm))
+    assert [records[0]["q"], records[1]["q"]] == [1, 0]
+    assert comparator.count_wrong(records) == 0
+
+
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf"])
+def test_row_that_is_not_a_number_fails(tmp_path, word):
+    path = write(tmp_path / "comparator.txt", make_waveform(OFFSETS, SWAPS, EXPECTED))
+    lines = path.read_text().splitlines()
+    words = lines[40].split()
+    words[2] = word
+    lines[40] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(comparator.WaveformError):
+        comparator.read_waveform(path)
+    assert comparator.main([str(path), "--cycles", "8"]) != 0

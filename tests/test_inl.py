@@ -69,3 +69,13 @@ def test_curve_of_a_falling_output_fails():
     time, charge, out = ramp(0.0)
     with pytest.raises(waveform.WaveformError):
         inl.endpoint_deviation(time, charge, 1.8 - out)
+
+
+@pytest.mark.parametrize("start, step", [(0.07, -0.02), (0.93, 0.02)])
+def test_a_glitch_across_an_endpoint_stays_inside_the_span(start, step):
+    # out dips back below 0.5 V after it first crosses it, or jumps above 1.3 V before the ramp gets
+    # there: the span runs from the first crossing of 0.5 V to the last of 1.3 V, and holds the 20 mV
+    time, charge, out = ramp(0.0)
+    x = charge / charge[-1]
+    out = out + step * ((x >= start) & (x < start + 0.005))
+    assert inl.endpoint_inl(time, charge, out) == pytest.approx(0.02 / 0.8 * 100, rel=1e-3)

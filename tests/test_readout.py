@@ -162,3 +162,22 @@ def test_missing_meter_fails(tmp_path):
     del columns["iph1"]
     with pytest.raises(waveform.WaveformError):
         readout.pixel_samples(columns)
+
+
+def strobes():
+    """amp_rst low from the release until 0.1 us after the signal strobe, and the two strobes on time."""
+    time = np.arange(0, PERIOD, 1e-9)
+    amp_rst = np.where((time >= RELEASE) & (time < SIGNAL_STROBE + 0.1e-6), 0.0, 1.0)
+    return time, amp_rst, [RESET_STROBE], [SIGNAL_STROBE]
+
+
+@pytest.mark.parametrize("late", [-50e-9, 50e-9])
+def test_strobes_50_ns_from_their_times_fail(late):
+    # 20 ns of buffer delay is allowed between the strobes and amp_rst, not 50 ns
+    time, amp_rst, resets, samples = strobes()
+    readout.check_timing(time, amp_rst, resets, [samples[0] + 15e-9])
+    readout.check_timing(time, amp_rst, [resets[0] + 15e-9], [samples[0] + 15e-9])
+    with pytest.raises(waveform.WaveformError, match="T_cds"):
+        readout.check_timing(time, amp_rst, resets, [samples[0] + late])
+    with pytest.raises(waveform.WaveformError, match="T_pre"):
+        readout.check_timing(time, amp_rst, [resets[0] + late], [samples[0] + late])

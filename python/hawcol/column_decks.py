@@ -80,6 +80,14 @@ def amplifier(title, commands, extra="", trim="0 0 0 0 vdda"):
     return f"{includes(title)}{AMPLIFIER.format(trim=trim, extra=extra)}\n{control(commands)}"
 
 
+def replaced(text, old, new):
+    """A deck with its one copy of old replaced by new, so that an edit of the deck cannot leave the old line."""
+    count = text.count(old)
+    if count != 1:
+        raise ValueError(f"the deck holds {count} copies of {old!r}, not one")
+    return text.replace(old, new)
+
+
 def hold(leakage):
     """Bench-only operating point of the integrator: 100 GOhm across Cf and the leakage returned to col."""
     return f"rhold col out {HOLD_RESISTOR} noisy=0\nileak 0 col dc {leakage:.6e}"

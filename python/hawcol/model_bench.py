@@ -7,11 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from hawcol import column_decks as decks
-from hawcol import model, noise, waveform
+from hawcol import model, noise, trim, waveform
 from hawcol.timing import SWING, T_CDS
 
 SWEEP = "dec 200 1 1g"
-REF_RESISTANCE = 1e3
 LOW_END = 0.5
 TOP_END = LOW_END + SWING
 CODES = {"code_0": "0 0 0 0 0", "code_31": "vdda vdda vdda vdda vdda"}
@@ -39,7 +38,7 @@ def amplifier_runs(folder):
     # a unit current into out, with the input held, reads the output impedance
     quiet = decks.amplifier("output impedance", "ac dec 50 1 1g\n" + write_complex("impedance", "v(out)"),
                             extra="iout 0 out dc 0 ac 1")
-    decks.run(folder, "output", quiet.replace("vamp inp 0 dc 0.5 ac 1", "vamp inp 0 dc 0.5"))
+    decks.run(folder, "output", decks.replaced(quiet, "vamp inp 0 dc 0.5 ac 1", "vamp inp 0 dc 0.5"))
 
     switch = decks.run(folder, "switch", decks.amplifier(
         "reset switch resistance", "ac lin 1 1k 1k\nlet r_switch = mag(v(col) - v(out))\nprint r_switch",
@@ -53,7 +52,8 @@ def amplifier_runs(folder):
 
 
 def column_runs(folder):
-    """The column around the core: the two transistor spectra, Cf, C_col, dark current and static transfer."""
+    """The column around the core: the two transistor spectra, Cf, C_col, vref's source, dark current and static
+    transfer."""
     probe = decks.run(folder, "leakage", decks.column(
         "column leakage, reset open", "0", "rprobe col out 10meg noisy=0",
         "op\nlet leakage = (v(out) - v(col))/10meg\nprint leakage"))
@@ -77,6 +77,12 @@ def column_runs(folder):
     gain = decks.run(folder, "noise_gain", decks.column(
         "noise gain, reset open", "0", hold,
         "ac lin 1 10k 10k\nlet gain = mag(v(out)/v(vref))\nprint gain", vref_ac=1))
+
+    # the thermal noise of vref's source is 4kT times the real part of what drives vref
+    reference = decks.run(folder, "reference", decks.column(
+        "reference source resistance, reset closed", "{vdd}", "iref 0 vref dc 0 ac 1",
+        "ac lin 1 1k 1k\nlet r_ref = real(v(vref))\nprint r_ref"))
+
     diode = decks.run(folder, "photodiode", decks.column(
         "photodiode at 0.5 V", "{vdd}", "xpdm pdm 0 bench_photodiode\nvpdm pdm 0 dc 0.5 ac 1",
         "op\nlet dark = -i(vpdm)\nprint dark\nac lin 1 1meg 1meg\nlet cpd = abs(imag(i(vpdm)))/(2*pi*1meg)\nprint cpd"))
@@ -88,7 +94,10 @@ def column_runs(folder):
 
     cf = decks.value(feedback, "cf")
     c_col = cf * (decks.value(gain, "gain") - 1)
-    return cf, c_col, decks.value(diode, "dark"), decks.value(diode, "cpd")
+    r_ref = decks.value(reference, "r_ref")
+    if not r_ref > 0:
+        raise RuntimeError(f"vref's source reads {r_ref:g} Ohm")
+    return cf, c_col, r_ref, decks.value(diode, "dark"), decks.value(diode, "cpd")
 
 
 def static_transfer(path):
@@ -105,7 +114,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temp_k = noise.kelvin(float(os.environ["SIGNOFF_TEMP"]))
     offset, r_switch, shifts = amplifier_runs(folder)
-    cf, c_col, dark, c_pd = column_runs(folder)
+    cf, c_col, r_ref, dark, c_pd = column_runs(folder)
 
     # amplifier coefficients
     r_out, c_load = model.fit_output(*complex_response(folder / "impedance.txt", "impedance"))
@@ -114,7 +123,7 @@ def main():
     white, flicker, alpha, output_noise = model.fit_noise(alone["frequency"], alone["inoise_spectrum"],
                                                           alone["onoise_spectrum"], a0, gbw, r_out, c_load)
     amp = model.Amplifier(white, flicker, alpha, output_noise, a0, gbw, r_out)
-    column = model.Column(cf, c_col, c_load, r_switch, REF_RESISTANCE, dark, temp_k)
+    column = model.Column(cf, c_col, c_load, r_switch, r_ref, dark, temp_k)
 
     print(f"amp_white_nv = {np.sqrt(white) * 1e9:.2f}")
     print(f"amp_flicker_corner_khz = {amp.flicker_corner() / 1e3:.1f}")
@@ -127,6 +136,7 @@ def main():
     print(f"r_switch_kohm = {r_switch / 1e3:.3f}")
     print(f"cf_ff = {cf * 1e15:.3f}")
     print(f"c_col_ff = {c_col * 1e15:.2f}")
+    print(f"r_ref_kohm = {r_ref / 1e3:.4f}")
     print(f"dark_pa = {dark * 1e12:.3f}")
     print(f"c_pd_ff = {c_pd * 1e15:.3f}")
 
@@ -163,7 +173,7 @@ def main():
     print(f"offset_mv = {abs(offset) * 1e3:.3f}")
     print(f"offset_signed_mv = {offset * 1e3:.3f}")
     print(f"trim_lsb_mv = {step * 1e3:.3f}")
-    print(f"trim_range_mv = {min(shifts['code_0'] - offset, offset - shifts['code_31']) * 1e3:.2f}")
+    print(f"trim_range_mv = {trim.trim_range(shifts['code_0'] - offset, shifts['code_31'] - offset) * 1e3:.2f}")
     print(f"trim_code = {code}")
     print(f"residual_mv = {abs(residual) * 1e3:.3f}")
     print(f"conversion_gain_uv = {model.ELECTRON / cf * 1e6:.3f}")
