@@ -5,7 +5,7 @@ MAIN := signoff/hawcol.toml
 CORE_GDS := build/gds/hawcol_core.gds
 CORE_CELLS := cells/hawcol_core.spice cells/hawcol_ota.spice cells/hawcol_bias.spice cells/hawcol_trimdac.spice
 
-.PHONY: all rtl rig gds plot figures records records-model records-offset test signoff frame sim crossings clean
+.PHONY: all rtl rig gds plot figures records records-model records-offset test mutations signoff frame sim crossings clean
 
 all: rtl gds
 
@@ -52,6 +52,10 @@ records-model: rtl gds
 test: rtl gds
 	$(PYTHON) -m pytest -q
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
+
+# each listed slip in a scratch copy must fail a test
+mutations:
+	$(PYTHON) tests/mutations.py
 
 signoff: rtl gds
 	signoff run $(MAIN)
