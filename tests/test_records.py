@@ -87,8 +87,11 @@ def test_record_lists_the_draw_over_the_limit(tmp_path):
     assert "| fast_hot | 2 | 0 | 8.00 | 7.78 | -20.0 | 14.85 | 2.000 to 2.600 | -6.20 | 1 |" in text
     assert "| fast_hot | 2 | 8.000 | -20.0 | 2.600 | 19 | -6.200 |" in text
     assert "This run made 2" in text
-    records.write_offset_csv(tmp_path / "draws.csv", draws)
-    rows = list(csv.DictReader(open(tmp_path / "draws.csv")))
+    records.write_offset_csv(tmp_path / "draws.csv", draws, "signoff sim", "abc1234")
+    with open(tmp_path / "draws.csv") as handle:
+        assert handle.readline() == ("# Written by python/hawcol/records.py offset in make records-offset, from the "
+                                     "runs of `signoff sim` at revision abc1234.\n")
+        rows = list(csv.DictReader(handle))
     assert len(rows) == 6
     assert rows[-1]["residual_signed_mv"] == "-6.2"
     assert rows[-1]["code"] == "19"

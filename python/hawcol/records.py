@@ -143,9 +143,13 @@ def draw_row(draw):
             f"| {values['trim_lsb_mv']:.3f} | {values['code']:.0f} | {values['residual_signed_mv']:.3f} |")
 
 
+def written_by(command, written_at):
+    return (f"Written by python/hawcol/records.py offset in make records-offset, from the runs of `{command}` "
+            f"at revision {written_at}.")
+
+
 def offset_markdown(draws, corners, samples, planned, command, written_at, status):
-    lines = [f"Written by python/hawcol/records.py offset in make records-offset, from the runs of `{command}` "
-             f"at revision {written_at}.", "",
+    lines = [written_by(command, written_at), "",
              "# Offset before and after trim over mismatch draws", "",
              "Each draw is one mismatch sample of the `offset_draws` bench at one corner. The bench finds the offset "
              "of the extracted core as a follower at trim code 16 and its shifts at codes 0 and 31 from operating "
@@ -188,8 +192,10 @@ def offset_markdown(draws, corners, samples, planned, command, written_at, statu
     return "\n".join(lines)
 
 
-def write_offset_csv(path, draws):
+def write_offset_csv(path, draws, command, written_at):
+    """Every draw, under a first line starting with # that names the generator, the command and the revision."""
     with open(path, "w", newline="") as handle:
+        handle.write(f"# {written_by(command, written_at)}\n")
         table = csv.writer(handle)
         table.writerow(["corner", "sample", "before_signed_mv", "comparator_mv", "trim_lsb_mv", "code",
                         "residual_signed_mv", "failure"])
@@ -208,7 +214,7 @@ def offset(arguments):
     folder = Path(arguments.output)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "offset_draws.md").write_text(text)
-    write_offset_csv(folder / "offset_draws.csv", draws)
+    write_offset_csv(folder / "offset_draws.csv", draws, arguments.command, written_at)
 
 
 def main(argv=None):
