@@ -2,7 +2,7 @@
 
 ## Starting point
 
-The first amplifier missed the read-noise row at every corner once the noise bench read the difference of two samples 1 us apart. The noise bench on the schematic gave these figures.
+The first amplifier, that of revision 6242945, missed the read-noise row at every corner once the noise bench read the difference of two samples 1 us apart. The noise bench on the schematic (`signoff sim signoff/hawcol.toml noise --schematic` at each corner) gave these figures, recorded in this note at revision cd9d28d.
 
 | corner | C_col (fF) | noise gain | Q_cds (e) | read noise (e) |
 |---|---|---|---|---|
@@ -20,7 +20,7 @@ The tail's noise current moves the common source of the pair, and the gate capac
 
 ## Attempts
 
-Figures come from the noise bench on the schematic unless a row says otherwise. The partial sweeps used the bench's integration deck swept from 1 kHz to 30 MHz at 40 points a decade with per-device densities. They read about 10 e low against the full bench.
+Figures come from the noise bench on the schematic unless a row says otherwise, and were recorded in this note at revision cd9d28d. Of these designs two were committed, the first committed design at revision a76510c and the last row at e28e51b, before the bias change of 53f998a. The others were trials that the repository does not hold, so the table is not rerun. The partial sweeps used the bench's integration deck swept from 1 kHz to 30 MHz at 40 points a decade with per-device densities. They read about 10 e low against the full bench.
 
 | design | bench, corner | result | why it was left |
 |---|---|---|---|
@@ -35,18 +35,26 @@ Figures come from the noise bench on the schematic unless a row says otherwise. 
 
 The mirror loads are lvt nfets, 24/4. In this kit the lvt nfet has far less 1/f noise than the regular one, and its lower threshold lets the loads run at 0.20 V of overdrive at tt, so their gm (0.33 mS) stays under the pair's (0.42 mS) within the pair's headroom at fast_hot. The second-stage driver stays a regular nfet so that it keeps its saturation voltage below the 0.5 V bottom of the output swing at fast_hot while its gate sits near the loads'.
 
-The pair is 48/0.8, 38 um2 of gate a side, which brings C_col to 285 fF at tt and the tail's coupling down with it. The tail is five reference units. The bias runs at four units of current with wide devices eight times the diode, which lowers the beta multiplier's loop gain and the gain it gives its own noise. Neither change needs a filter on the tail gate, so the tail still wakes with the bias.
+The pair is 48/0.8, 38 um2 of gate a side, which brings C_col to 285 fF at tt on the schematic (312 fF on the extracted core) and the tail's coupling down with it. The tail is five reference units. The bias runs at four units of current with wide devices eight times the diode, which lowers the beta multiplier's loop gain and the gain it gives its own noise. Neither change needs a filter on the tail gate, so the tail still wakes with the bias.
 
-| corner | C_col (fF) | Q_cds (e) | bias share (%) | read noise (e) |
-|---|---|---|---|---|
-| tt | 285.2 | 75.9 | 6.4 | 110.6 |
-| slow_cold | 293.4 | 70.2 | 4.6 | 103.3 |
-| fast_hot | 278.6 | 96.2 | 8.5 | 128.9 |
+The noise bench was run on this design at revision c4e05e9 with `signoff sim signoff/hawcol.toml noise --corner tt`, then `--corner slow_cold` and `--corner fast_hot`, with the core extracted from its layout and the other blocks schematic.
+
+| `noise` bench, extracted core | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| C_col (fF) | 311.5 | 320.1 | 305.3 |
+| noise gain | 16.48 | 14.53 | 18.87 |
+| Q_cds (e) | 75.4 | 69.2 | 96.1 |
+| bias share of the Q_cds power (%) | 7.6 | 5.3 | 10.3 |
+| read noise (e) | 110.3 | 102.6 | 128.9 |
+| amplifier white noise (`amp_white_nv`, nV/rtHz) | 15.45 | 15.49 | 16.54 |
+| amplifier 1/f noise at 100 kHz (`amp_flicker_100k_nv`, nV/rtHz) | 10.45 | 9.74 | 11.17 |
+
+The bias share is over its 10% budget at fast_hot on the extracted core, where the schematic had given 8.5% at revision cd9d28d.
 
 ## Unmet: white noise of the amplifier
 
-The amplifier alone has a white noise of 13.7 nV/rtHz at tt against a budget of 8 nV/rtHz (`amp_white_nv`, noise bench, schematic). Its 1/f noise at 100 kHz is 10.7 nV/rtHz, inside the 25 nV/rtHz budget. The pair's channel noise alone is about 8 nV/rtHz at 0.42 mS, since the kit's lvt pfet has a thermal noise factor near 1 at this bias, and the loads add about 10 nV/rtHz. Reaching 8 nV/rtHz would take about 2.5 times the pair's gm with the loads' gm under a third of it, that is two to three times the tail current and a larger pair. That raises C_col, the tail's coupling of bias noise and the supply current, and the loads' overdrive has no room left at fast_hot. Q_cds meets its budget without it, because the noise gain is 15 rather than the 18 the budget assumed and the 1/f noise sits well inside its own budget.
+The amplifier alone has a white noise of 15.45 to 16.54 nV/rtHz on the extracted core against a budget of 8 nV/rtHz (`amp_white_nv` in the table above). Its 1/f noise at 100 kHz is 9.7 to 11.2 nV/rtHz, inside the 25 nV/rtHz budget. The pair's channel noise alone is about 8 nV/rtHz at 0.42 mS, since the kit's lvt pfet has a thermal noise factor near 1 at this bias, and the loads add about 10 nV/rtHz. Reaching 8 nV/rtHz would take about 2.5 times the pair's gm with the loads' gm under a third of it, that is two to three times the tail current and a larger pair. That raises C_col, the tail's coupling of bias noise and the supply current, and the loads' overdrive has no room left at fast_hot. Q_cds meets its budgets of 80 e at tt and 110 e at fast_hot without it, because the noise gain at tt is 16.5 rather than the 18 the budget assumed and the 1/f noise sits well inside its own budget.
 
 ## Offset and trim with the smaller pair
 
-The smaller pair raises the mismatch offset. Over the 30 mismatch samples of the calibration bench at slow_cold (schematic), the offset before calibration spread from -5.5 mV to 6.2 mV (sigma 2.5 mV), the codes from 13 to 19, no pass clipped, and the largest residual was 3.0 mV against 6 mV. The DAC units were resized to keep the trim step at about 2 mV on the new pair, which gives a trim range of 29.5 mV at slow_cold, 33.6 mV at tt and 42.4 mV at fast_hot.
+The smaller pair raises the mismatch offset. Over the 30 mismatch samples of the calibration bench at slow_cold on the schematic (`signoff sim signoff/hawcol.toml calibration --corner slow_cold --schematic`, recorded in this note at revision ecb8a8f), the offset before calibration spread from -5.5 mV to 6.2 mV (sigma 2.5 mV), the codes from 13 to 19, no pass clipped, and the largest residual was 3.0 mV against 6 mV. The DAC units were resized to keep the trim step at about 2 mV on the new pair, which gave a trim range of 29.5 mV at slow_cold, 33.6 mV at tt and 42.4 mV at fast_hot on the schematic. On the extracted core the `trim` bench gives 25.9, 30.0 and 38.8 mV (README, CI run at eea2d31).

@@ -12,7 +12,7 @@ The integration loop has no DC path from `out` to `col`. A first bench held it w
 
 ## Comparison with the Middlebrook probe
 
-Both benches were run on the schematic at tt with the same amplifier.
+Both benches were run once on the schematic at tt with the amplifier of revision 6242945, the Middlebrook bench of that revision and the pin bench of revision 0f15e61, each with `signoff sim signoff/hawcol.toml stability --corner tt --schematic`. The Middlebrook bench is no longer in the repository, so this table is not rerun.
 
 | figure | Middlebrook, copy of the core | pins of the core |
 |---|---|---|
@@ -21,16 +21,21 @@ Both benches were run on the schematic at tt with the same amplifier.
 | `gbw_mhz` (follower crossover) | 27.4 | 26.0 |
 | `gain_db` | 74.7 (loop gain at 1 Hz) | 73.4 (amplifier at 0.1 Hz) |
 
-The pin probe reads the follower's margin 7.6 deg high and the integrator's 19.9 deg high. The input pair's gate capacitance carries `vref` to `col` outside the loop, and the present pair (w 90 um, l 1.5 um, about 0.8 pF of gate) carries far more than the 0.1 pF that the plan allows for, which would read about 7 deg high. Removing the comparator from the bench changed the margins by less than 0.2 deg, and the new reset phases of the core changed nothing, so the difference comes from the probe. A margin from the pins therefore overstates the integrator's margin until the input pair is smaller.
+The pin probe reads the follower's margin 7.6 deg high and the integrator's 19.9 deg high. The input pair's gate capacitance carries `vref` to `col` outside the loop, and the pair of that revision (w 90 um, l 1.5 um, about 0.8 pF of gate) carried far more than the 0.1 pF that the plan allows for, which would read about 7 deg high. Removing the comparator from the bench changed the margins by less than 0.2 deg, and the new reset phases of the core changed nothing, so the difference comes from the probe. A margin from the pins therefore overstates the integrator's margin, the more so the larger the pair. The pair is now 48/0.8 (38 um2 of gate a side, doc/notes/amplifier_noise.md).
 
 ## Figures
 
-| run (stability bench, schematic) | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| `pm_follower_deg` | 73.2 | 68.9 | 72.1 |
-| `pm_integrate_deg` | 109.4 | 102.1 | 117.3 |
-| `gbw_mhz` | 26.0 | 20.5 | 31.2 |
-| `gain_db` | 73.4 | 81.6 | 56.5 |
-| `leakage_pa` | 0.06 | 0.01 | 454 |
+The stability bench was run at revision c4e05e9 with `signoff sim signoff/hawcol.toml stability --corner tt`, then `--corner slow_cold` and `--corner fast_hot`, with the core extracted from its layout and the other blocks schematic.
 
-At fast_hot the amplifier's gain at the reset level is 56.5 dB, against 62.7 dB at 1.3 V.
+| stability bench, extracted core | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| `pm_follower_deg` | 70.9 | 72.1 | 66.3 |
+| `pm_integrate_low_deg`, at the reset level | 96.9 | 94.7 | 99.9 |
+| `pm_integrate_high_deg`, at 1.3 V | 96.9 | 94.7 | 99.7 |
+| `gbw_mhz` | 20.4 | 16.4 | 23.7 |
+| `gain_low_db`, open-loop gain at the reset level | 60.6 | 66.8 | 54.0 |
+| `gain_high_db`, open-loop gain at 1.3 V | 61.6 | 66.5 | 62.7 |
+| `gain_db`, the smaller of the two | 60.6 | 66.5 | 54.0 |
+| `leakage_pa` | 0.06 | 0.01 | 486 |
+
+The open-loop gain misses the 72 dB budget at every corner and at both ends of the swing. It is lowest at fast_hot at the reset level, and at slow_cold it is slightly lower at 1.3 V than at the reset level. The INL row is met at every corner.
