@@ -2,11 +2,32 @@
 
 Hawcol is a passive-pixel column readout IP in SKY130 for automotive and industrial machine-vision imagers. A capacitive transimpedance amplifier (CTIA) reads a column of 16 passive pixels onto a 20 fF MIM feedback capacitor, and each pixel is read as the difference of two samples of the output, so the noise frozen on the column when the reset opens, the reset pedestal and the residual offset drop out of every read. The amplifier is a two-stage Miller op-amp, sized for noise, biased by a beta-multiplier reference. A 5-bit bipolar current DAC trims its input offset, and at every wake-up SystemVerilog trim logic sets the DAC by a successive-approximation search on the decisions of a StrongARM comparator. The search runs twice, the second time with the comparator inputs exchanged and its decision inverted, and the two codes are averaged, so the comparator's own offset cancels. The column runs from 1.8 V (1.62 to 1.98 V) over -40 to 125 C and powers down between frames. The core (amplifier, bias, DAC, capacitors and reset switch) is drawn by a script and signed off extracted.
 
-doc/datasheet.md is the reference manual of the IP: its ports, the wake-up sequence, the pixel read and its timing, the trim, the read noise, the model of errors and noise, and the results at every corner with the run that made each.
+## Block diagram
+
+```
+ diode0..15 (bench photodiodes)        vref (1 kOhm) ───────┬──────────────┐
+   │  prst0..15   sel0..15               │                 │              │
+ ┌─┴──────────┐                          │   ┌─────────────┴──────────┐   │
+ │ pixel x16  ├──── col (0.2 pF wire) ───┼──►│ inn  hawcol_ota   out   ├───┼──┬─► out (0.5 pF ADC load,
+ └────────────┘         │                └──►│ inp                    │   │  │   reset and signal samples
+                        │   ┌── Cf 20 fF ───┐└──┬──────────▲──────────┘   │  │   T_cds apart)
+                        ├───┤               ├───┤ trima/b  │ vbp          │  │
+                        │   └─ reset T-switch ┘ │      ┌───┴────────┐      │  │
+                        │        amp_rst     ┌──┴────┐ │ hawcol_bias│◄─pd  │  │
+                        │                    │trimdac│◄┤ beta mult. │      │  │
+                        │                    └──▲────┘ └────────────┘      ▼  ▼
+                        │                 trim[4:0]               ┌──────────────────┐
+                        │   hawcol_ctrl (SV) ───┴── cmp_clk, swap►│ hawcol_comp      │
+                        │   wake, clk, rst_n, rst_in ◄── cmp ─────┤ StrongARM        │
+                        │   pd, amp_rst, ready, clip              └──────────────────┘
+                        └─ hawcol_core (drawn): ota, bias, trimdac, Cf, Miller capacitor, reset switch
+```
+
+`hawcol_core` holds the amplifier, the bias, the trim DAC, Cf, the 3 pF Miller capacitor and the reset switch. `hawcol_column` adds the 16 pixels, the 0.2 pF column wire, the comparator and the interface buffers, and `hawcol_ctrl` is routed logic placed outside the column.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of revision eea2d31 with an empty HOME, which ran `signoff run` on signoff/hawcol.toml and signoff/hawcol_core.toml and ended SIGNOFF PASS for both, in 2193 s on this 8-core machine. In signoff/hawcol.toml the core (amplifier, bias, trim DAC, Cf, Miller capacitor and reset switch) is simulated as extracted from its drawn layout with capacitance, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. signoff's own table labels these rows "on the schematic", because not every block of those benches is drawn. The model row compares the model, with its coefficients fitted in the same run, against the transistor `.noise` of the extracted core.
+Every figure in this table comes from one run of `.ci/run` at revision eea2d31, described below it.
 
 | row | limit | tt | slow_cold | fast_hot | basis | status |
 |---|---|---|---|---|---|---|
@@ -30,11 +51,34 @@ Every figure below comes from one run of `.ci/run` on a clean clone of revision 
 | reset pedestal (mV) | 2 max | 0.72 | 1.22 | 0.687 | extracted core, other blocks schematic | met |
 | model against .noise, larger error of the two phases (%) | 15 max | 0.81 | 6.80 | 5.30 | model against the extracted core | met |
 
+That run of `.ci/run`, on a clean clone of revision eea2d31 with an empty HOME, ran `signoff run` on signoff/hawcol.toml and signoff/hawcol_core.toml and ended SIGNOFF PASS for both, in 2193 s on this 8-core machine. In signoff/hawcol.toml the core (amplifier, bias, trim DAC, Cf, Miller capacitor and reset switch) is simulated as extracted from its drawn layout with capacitance, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. signoff's own table labels these rows "on the schematic", because not every block of those benches is drawn. The model row compares the model, with its coefficients fitted in the same run, against the transistor `.noise` of the extracted core.
+
 The logic rows were met in the same run: the self-checking bench and the reset test had 0 failures and 0 unknown outputs, and the routed trim logic had a setup slack of 8.37 ns, a hold slack of 0.104 ns and no violations. The routed logic is timed by the flow at the kit's ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5% derate, since the kit ships no Liberty at 1.62 V or 1.98 V. The drawn core alone (signoff/hawcol_core.toml) had no DRC error in the KLayout deck or Magic's full rules, matched in LVS, and gave a follower phase margin (`core_loop`) of 71.0, 71.2, 67.3 deg at tt, slow_cold and fast_hot. Its area is 14,989 um2 against a budget of 15,000 um2.
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The crossings of these ranges (ss at 125 C, ff at 1.62 V and 125 C, sf, fs, passives against transistors, and charge transfer with lit neighbours) were run once outside CI on the schematic, and are recorded in doc/crossings.rst. Charge transfer with lit neighbours at fast_hot fails there, and stays listed in signoff/pending as out of reach inside the IP after three recorded attempts (doc/notes/lit_neighbours.md).
 
-Three budgets of the amplifier and the comparator's offset budget are not met, although every row is. Its white noise is 15.5 to 16.5 nV/rtHz from tt to fast_hot (noise bench, `amp_white_nv`) against 8 nV/rtHz, its open-loop gain at the reset level is 66.5 dB at slow_cold (stability bench, `gain_db`) against 72 dB, and the bias reaches 10.3% of the Q_cds power at fast_hot against 10%. doc/notes/amplifier_noise.md gives the analysis: the noise gain is 16.5 rather than the 18 the budget assumed and the 1/f noise (10.5 nV/rtHz at 100 kHz) is well inside its budget, so Q_cds meets its own budget. The comparator's offset has a standard deviation of up to 8.25 mV (fast_hot, 200 mismatch draws in doc/records/offset_draws.md) against 10 mV at 3 sigma, which the two-pass search cancels.
+doc/datasheet.md is the reference manual of the IP: its ports, the wake-up sequence, the pixel read and its timing, the trim, the read noise, the model of errors and noise, and the results at every corner with the run that made each.
+
+## Budgets not met
+
+Every row is met, but five budgets of the plan are not.
+
+- The amplifier's input-referred white noise is 15.45, 15.49 and 16.54 nV/rtHz at tt, slow_cold and fast_hot against 8 nV/rtHz (`amp_white_nv`).
+- The bias carries 7.6%, 5.3% and 10.3% of the Q_cds power against 10% (`bias_share_pct`).
+- The open-loop gain misses 72 dB at every corner, at the reset level and at the top of the swing (table below).
+- The comparator's offset has a standard deviation of 5.71, 4.81 and 8.25 mV over 200 mismatch draws (doc/records/offset_draws.md) against 10 mV at 3 sigma. The two-pass search cancels it.
+- The residual offset after calibration is budgeted at 1 LSB + 1 mV, which is 3.01, 2.73 and 3.58 mV with the trim steps in the table below. The largest residual of the 30 mismatch samples, 3.26, 4.2 and 2.92 mV in the CI run at eea2d31, misses it at tt and slow_cold and meets it at fast_hot, while the row's limit of 6 mV is met. The calibration bench prints each sample's pass codes beside the code of an ideal search, and doc/notes/calibration_excess.md traces the excess.
+
+The white noise and the bias share come from the noise bench at revision c4e05e9 (`signoff sim signoff/hawcol.toml noise --corner tt`, then slow_cold and fast_hot), with the core extracted from its layout and the other blocks schematic. doc/notes/amplifier_noise.md gives the analysis. Q_cds still meets its budgets of 80 e at tt and 110 e at fast_hot, because the noise gain at tt is 16.5 rather than the 18 that the budget assumed and the 1/f noise, 9.7 to 11.2 nV/rtHz at 100 kHz, lies well inside its budget of 25 nV/rtHz.
+
+The open-loop gain comes from the stability bench at revision c4e05e9, run the same way (`signoff sim signoff/hawcol.toml stability --corner CORNER`), which prints the gain at both ends of the swing and the smaller of the two as `gain_db`.
+
+| open-loop gain (dB), stability bench, extracted core | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| at the reset level, 0.5 V (`gain_low_db`) | 60.6 | 66.8 | 54.0 |
+| at the top of the swing, 1.3 V (`gain_high_db`) | 61.6 | 66.5 | 62.7 |
+
+The INL row is met at every corner with these gains (doc/notes/stability_bench.md).
 
 | offset over 30 mismatch samples, and trim at nominal (extracted core) | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -53,6 +97,7 @@ The project needs the tools of the `chip` machine image: ngspice 45 with its XSP
 make gds        # draws the core into build/gds/hawcol_core.gds
 make frame      # builds the trim logic and the core, and runs the 16-pixel frame at tt
 make test       # pytest, then signoff run on every configuration in signoff/
+make mutations  # each slip listed in tests/mutations.py, in a scratch copy, must fail a test
 make crossings  # every block's shortest bench at each crossing, into doc/crossings_results.rst
 make records    # the model over temperature and over many mismatch draws, into doc/records/
 make figures    # the datasheet's plots in doc/figures/, from runs at tt
@@ -78,9 +123,9 @@ Four faults are planted by signoff in copies of the project, each a patch in tes
 | layout/ | the core's layout generator and its plot script |
 | rtl/ | `hawcol_ctrl` and its one-vector cosimulation wrapper |
 | benches/ | ngspice decks, the bench photodiode, the generated column rig (`benches/lib/make_rig.py`), and the crossing runner in benches/crossings/ |
-| python/hawcol/ | the model of errors and noise and its bench, the measurements (read-noise terms, the double-sampled read, injection and pedestal, offset, INL, settling, comparator decisions), the record writers and the read timing |
+| python/hawcol/ | the model of errors and noise and its bench, the measurements (read-noise terms, the double-sampled read, injection and pedestal, offset, trim step and range, INL, settling, comparator decisions), the record writers and the read timing |
 | plots/ | the scripts of the datasheet's figures |
-| tests/ | pytest tests of the measurements, the Icarus benches of the logic in tests/logic/, and the planted faults in tests/faults/ |
+| tests/ | pytest tests of the measurements, the list of slips that they must catch (tests/mutations.py), the Icarus benches of the logic in tests/logic/, and the planted faults in tests/faults/ |
 | flow/ | the OpenROAD flow script of the trim logic |
 | signoff/ | the two sign-off configurations, the locked limits, the pending list, the crossing configuration in signoff/crossings/ and the record configuration in signoff/records/ |
 | doc/ | the datasheet and its figures, the design-review table, the crossings, the model's records and the notes on design failures |
