@@ -166,7 +166,18 @@ Q_cds is Cf times the integrated output noise of the integrator, weighted by |1 
 
 The read noise itself, the quadrature sum of Q_cds and the two kT/C terms, is the `read_noise` row of the results.
 
-The bench also prints the largest contributors in ngspice's per-device noise summary of the integrator over 10 kHz to 1 MHz, with the fingers of each extracted device merged. At tt the input pair and the mirror loads carry about 85% of that band's output noise power, nearly all of it thermal, and the 1 kOhm source of `vref` about 5%. The 1/f noise is under a fifth of the band's power at tt. At fast_hot the shot noise of the selected photodiode's dark current carries about 88%.
+The bench also prints the five largest contributors in ngspice's per-device noise summary of the integrator over 10 kHz to 1 MHz, with the fingers of each extracted device merged. The table gives them at tt and fast_hot from the noise bench at revision c4e05e9 (`signoff sim signoff/hawcol.toml noise --corner tt`, and `--corner fast_hot`), with the core extracted and the other blocks schematic.
+
+| contributor, share of the band's output noise power (of it in 1/f) | tt | fast_hot |
+|---|---|---|
+| input pair, `col` side (pfet_01v8_lvt, gate `col`) | 24.1% (10.2%) | 2.8% (1.0%) |
+| mirror load on the output side (nfet_01v8_lvt, `trima` to `vss`) | 22.9% (2.1%) | 2.6% (0.3%) |
+| mirror load, diode side (nfet_01v8_lvt, `trimb` to `vss`) | 20.7% (1.9%) | 2.1% (0.3%) |
+| input pair, `vref` side (pfet_01v8_lvt, gate `vref`) | 15.6% (6.5%) | 1.6% (0.6%) |
+| the 1 kOhm source of `vref` | 4.6% (0%) | under 1.6% |
+| shot noise of the selected photodiode's dark current | under 4.6% | 87.9% (0%) |
+
+At tt the four devices of the input pair and the mirror loads carry 83.3% of the band's power, and about a quarter of theirs (20.7 of the 83.3 points) is 1/f noise, most of it in the input pair. At fast_hot the shot noise of the selected photodiode's dark current carries 87.9%. The band's total is 0.280 mV rms at `out` at tt and 1.093 mV rms at fast_hot.
 
 ![Output noise spectrum](figures/noise_spectrum.png)
 
@@ -235,13 +246,21 @@ The drawn `hawcol_core`, plotted by layout/plot.py from its GDS (`make plot`).
 
 ## Budgets not met
 
-Every row is met, but three budgets of the amplifier and the comparator's offset budget are not.
+Every row is met, but three budgets of the amplifier, the comparator's offset budget and the residual-offset budget are not.
 
-- The amplifier's input-referred white noise is 15.45, 15.49 and 16.54 nV/rtHz at tt, slow_cold and fast_hot (`amp_white_nv` of the noise bench, same run) against a budget of 8 nV/rtHz. Q_cds still meets its budgets of 80 e at tt and 110 e at fast_hot, because the noise gain at tt is lower than the 18 that the budget assumed and the 1/f noise, 10.5 nV/rtHz at 100 kHz, is well inside its budget of 25 nV/rtHz.
-- The open-loop gain at the reset level is 66.5 dB at slow_cold (`gain_db` of the stability bench) against a budget of 72 dB. The INL row is met at every corner.
-- The bias carries 7.6%, 5.3% and 10.3% of the Q_cds power at tt, slow_cold and fast_hot (`bias_share_pct` of the noise bench), against a budget of 10%.
+- The amplifier's input-referred white noise is 15.45, 15.49 and 16.54 nV/rtHz at tt, slow_cold and fast_hot (`amp_white_nv` of the noise bench at revision c4e05e9, `signoff sim signoff/hawcol.toml noise --corner CORNER`, core extracted) against a budget of 8 nV/rtHz. Q_cds still meets its budgets of 80 e at tt and 110 e at fast_hot, because the noise gain at tt is 16.5 rather than the 18 that the budget assumed and the 1/f noise, 9.7 to 11.2 nV/rtHz at 100 kHz, is well inside its budget of 25 nV/rtHz.
+- The open-loop gain misses its budget of 72 dB at every corner, at the reset level and at the top of the swing. The stability bench at revision c4e05e9 (`signoff sim signoff/hawcol.toml stability --corner tt`, then `--corner slow_cold` and `--corner fast_hot`, core extracted) prints it at both ends, with the smaller as `gain_db`. The INL row is met at every corner.
+
+  | open-loop gain (dB) | tt | slow_cold | fast_hot |
+  |---|---|---|---|
+  | at the reset level, 0.5 V (`gain_low_db`) | 60.6 | 66.8 | 54.0 |
+  | at the top of the swing, 1.3 V (`gain_high_db`) | 61.6 | 66.5 | 62.7 |
+
+- The bias carries 7.6%, 5.3% and 10.3% of the Q_cds power at tt, slow_cold and fast_hot (`bias_share_pct` of the same noise runs), against a budget of 10%.
 
 - The comparator's offset has a standard deviation of 5.71, 4.81 and 8.25 mV at tt, slow_cold and fast_hot over 200 mismatch draws (doc/records/offset_draws.md), against a budget of 10 mV at 3 sigma. The two-pass search cancels it, and the largest sum of amplifier and comparator offset in those draws still lies inside the trim range of each pass, so no residual reached 6 mV.
+
+- The residual offset after calibration is budgeted at 1 LSB + 1 mV, which is 3.01, 2.73 and 3.58 mV with the trim steps of the `trim` bench at tt, slow_cold and fast_hot. The largest residual of the 30 mismatch samples of the `calibration` bench in the CI run named in Results is 3.26, 4.2 and 2.92 mV, so the budget is missed at tt and slow_cold and met at fast_hot. The row's limit of 6 mV is met at every corner. The ideal two-pass search leaves at most about one trim step (doc/records/offset_draws.md), and doc/notes/calibration_excess.md traces the excess of the transistor runs.
 
 doc/notes/amplifier_noise.md gives the analysis of the amplifier's budgets.
 
@@ -267,7 +286,7 @@ and the output noise of the integration phase, with the noise gain G = 1 + C_col
 
 v_out = (A (e_n + e_ref) + e_o − (A − jωR_o·Cf) i_n / (jωCf·G)) / (1 + jωR_o (C_L + Cf) + (A − jωR_o·Cf) / G).
 
-e_ref is the thermal noise of the 1 kOhm source of `vref`, and e_sw that of the T-switch. The reset charge is C_col times the integrated column noise, and Q_cds is Cf times the integrated output noise weighted by |1 − exp(−j2πf·T_cds)|². The model's read noise adds kT·Cf and kT·C_pd to Q_cds in quadrature, as the `noise` bench does.
+e_ref is the thermal noise of the source of `vref`, 4kT times the real part of the impedance that drives `vref`, and e_sw that of the T-switch. The `model` bench measures that impedance with a unit current into `vref` at 1 kHz and prints it as `r_ref_kohm`, which reads 1.000 kOhm at tt (`signoff sim signoff/hawcol.toml model --corner tt` at revision d2e415b), the bench's 1 kOhm source. The reset charge is C_col times the integrated column noise, and Q_cds is Cf times the integrated output noise weighted by |1 − exp(−j2πf·T_cds)|². The model's read noise adds kT·Cf and kT·C_pd to Q_cds in quadrature, as the `noise` bench does.
 
 ### Coefficients
 
