@@ -1,12 +1,18 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan. They
-worked concrete cases by hand and simulated nothing. A second reading of the plan added three more
-cases (R8 to R10). When the first circuit showed that the frozen reset noise alone exceeds the
-read-noise limit, the double-sampled read was reviewed in the same way, and that round added nine
-(R11 to R19). Each finding is listed below with the change it caused and the bench that now
-covers it.
+The plan was reviewed before design from the requirements and the plan alone. Its cases were
+worked by calculation with the kit's model parameters, and nothing was simulated. A second reading
+of the plan added three more cases (R8 to R10). When the first circuit showed that the frozen reset
+noise alone exceeds the read-noise limit, the double-sampled read was reviewed in the same way,
+from the requirements, the revised plan and the first circuit's figures, and that round added nine
+(R11 to R19). With every row met on the extracted core, the landed design (netlists, layout, model,
+tests and notes) was reviewed a third time, by calculation and with trial runs on the schematic,
+and that round added five (R20 to R24). The cases that the same round found in the landed design
+itself are R25 to R30. Their figures come from the runs that each row names, the mutations of R29
+were applied and tested by ``tests/mutations.py`` (``make mutations``), and the documents of R30
+were compared with the runs that they quote. Each finding is listed below with the change it caused
+and the bench, test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -159,6 +165,170 @@ covers it.
      - Minor
      - The core's area is reported from its drawn layout.
      - Figure ``hawcol_core.area_um2`` of ``signoff/hawcol_core.toml``
+
+   * - R20
+     - Charge transfer carries the switch charges again. A dark pixel read by charge transfer gets
+       the select's channel and overlap charge (0.9 fC, 53 mV at tt and 80 mV at fast_hot), 10 to
+       20 mV from the pixel reset's release and up to 8 mV from ``vpix`` against ``vref`` plus the
+       residual offset. Scaling by the brightest pixel cannot remove an error on a dark one.
+     - Serious
+     - Each charge-transfer value is the first difference minus a reference read of the same pixel,
+       reset, released and read again with the same sequence. The reference also cancels the column
+       leakage over T_cds, and its noise cost is budgeted (about 145 e at tt, 170 e at fast_hot).
+     - ``transfer_error`` row (bench ``transfer``), judged against the metered charge over the
+       nominal 20 fF; ``transfer_read_noise`` row of the ``noise`` bench
+   * - R21
+     - At 125 C the anti-blooming clamp eats the range. With about 97 mV a decade of subthreshold
+       slope, a clamp that carries 10 nA at +0.05 V passes about 27 pA at 0.25 to 0.3 V, so the
+       linear range is 4 to 5 fC. The diode's 0.4 nA of dark current fills a dark pixel in about
+       10 us, a hundredfold overflow lets twelve neighbours' selects leak 0.5 to 0.8 nA, and a gain
+       taken from the brightest pixel hides the charge that the clamp steals.
+     - Serious
+     - The datasheet states for each corner the mode's linear range, its largest overflow and its
+       longest time from release to last read, and the row runs at those limits with its gain fixed
+       at the nominal 20 fF. A reset switch of lower threshold than the select is named beside V_ab.
+     - ``transfer_error`` row at every corner
+   * - R22
+     - The transfer's settling did not fit in T_cds. The extracted core settles from the select
+       edge in 0.88 to 0.92 us, so with the select 0.1 to 0.2 us after the reset sample slow_cold
+       misses 1 mV at the signal sample by 1 to 2 mV.
+     - Serious
+     - The select edge is a fixed delay after the reset sample, given in the datasheet's timing
+       table (0.1 us, with T_cds 1.5 us in this mode, ``python/hawcol/timing.py``). Settling within
+       1 mV at the signal sample is budgeted.
+     - ``transfer_error`` row, whose error includes the unsettled part
+   * - R23
+     - The pixel pair's configuration could not judge its row. Its settling deck builds the whole
+       column, so with only the pair listed the run misses the core's and the comparator's
+       subcircuits, or simulates them without their wire loads.
+     - Serious
+     - The pair's configuration lists all three drawn leaves with their layouts, and its one row
+       names the pair.
+     - ``signoff run`` on the pixel pair's configuration
+   * - R24
+     - The CI budget had nothing behind it. The landed run took 37 to 46 minutes, the calibration
+       about 36 of them, before two more configurations and a full-column row at three corners.
+     - Serious
+     - Each calibration run ends at ``ready`` plus its residual window, saves only what it
+       measures and steps no finer than the cosimulation needs. The budget names the minutes that
+       the new parts add.
+     - The CI time of a clean clone, recorded in the README against 30 minutes
+   * - R25
+     - Charge transfer fails with lit neighbours at tt as well as at fast_hot once the light stays
+       on through the read. A diode driven below ground turns on its neighbours' off selects, and
+       10 nA on the neighbours drives ``out`` to the supply in about 1.5 us at tt.
+     - Serious
+     - The pixel's reset switch is the anti-blooming drain: ``prst`` of a pixel out of reset rests
+       at the row driver's low rail V_ab (0.4 V), driven through kit buffers. Charge transfer is a
+       verified read mode with a per-read reference (R20).
+     - ``transfer_error`` row (bench ``transfer``) at every corner, with the light on through the
+       read
+   * - R26
+     - Overexposure had no row. Nothing showed that the column reads correctly after a pixel has
+       been driven far past full charge.
+     - Serious
+     - The overexposure bench overexposes pixels and reads the column after them.
+     - ``overexposure_recovery`` row (bench ``overexposure``)
+   * - R27
+     - ngspice's BSIM4 gives the transistors' junction leakage no shot noise, while the kit diode's
+       leakage has it, so ``.noise`` leaves out the shot noise of the leakage of the selects and the
+       T-switch on the column. The part of Q_reset still unsettled at the reset sample (about 2% of
+       it at T_pre 0.6 us) was not counted either.
+     - Serious
+     - The noise bench adds the shot noise of the measured transistor-junction leakage on the
+       column as a noise current, and the unsettled part of Q_reset, so the estimate stays an upper
+       one.
+     - ``noise`` bench, its junction-shot and unsettled-reset terms, in the ``read_noise`` and
+       ``transfer_read_noise`` rows
+   * - R28
+     - The calibration leaves more than the ideal search. The model's two-pass search over 200
+       mismatch draws a corner leaves at most about one trim step, while the transistor runs left
+       1.6 to 2.4 steps, and the residual misses its budget of 1 LSB + 1 mV at tt and slow_cold
+       (3.26 and 4.2 mV in the CI run at eea2d31).
+     - Serious
+     - The calibration bench prints, beside each sample's residual, its two pass codes and the code
+       that an ideal search would choose from that sample's offset and trim step. The budget stands
+       in the README's and the datasheet's lists of unmet budgets while it is unmet.
+     - ``calibration`` bench, its per-sample trace; ``doc/notes/calibration_excess.md``
+   * - R29
+     - Slips survived the tests. A set of mutations of the model, the measurements and the decks
+       passed all 151 tests of the landed design.
+     - Serious
+     - Each listed mutation now fails a test, with literal answers where a formula is tested:
+       Cf 20 fF on C_col 300 fF is a noise gain of 16, and a passive column with
+       e_o² = 4kT·R_o integrates to kT/C_col in the reset phase and to
+       kT/(C_L + Cf·C_col/(Cf + C_col)) in the integration phase. The range of the trim DAC moved
+       from the deck to ``python/hawcol/trim.py``, so that it can be tested.
+     - The mutation table below; ``make mutations``
+   * - R30
+     - The documents did not match their runs. The open-loop gain was quoted at slow_cold only, as
+       if at the reset level; the noise contributors were called nearly all thermal; notes held
+       tables without the run that made them, and one described loads no longer in the netlist; the
+       unmet residual-offset budget was not listed; the records did not name their generator; and
+       the model copied the 1 kOhm of ``vref``'s source instead of measuring it.
+     - Minor
+     - The README opens with the block diagram and the results. The open-loop gain at both ends of
+       the swing at every corner and the measured contributor shares are quoted with their runs.
+       Every table in the notes names its revision and command or is rerun. The records' first
+       line names the generator, command and revision. The model bench measures the source of
+       ``vref``, and each text replacement in a deck must happen exactly once.
+     - Stability and noise benches at revision c4e05e9; ``tests/test_sweep_records.py`` and
+       ``tests/test_records.py``; ``tests/test_column_decks.py::test_replacement_in_a_deck_must_happen_once``
+
+Mutations
+---------
+
+``tests/mutations.py`` applies each mutation below to a scratch copy of the project and runs pytest
+on it. At revision 8dfca9e every one of them failed at least the tests named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Mutation
+     - Failing tests
+   * - ``noise_gain`` without the 1 +
+     - ``test_model.py::test_noise_gain_of_20_ff_on_300_ff_is_16``, ``test_reference_source_of_1_kohm_in_both_phases``
+   * - the reset switch term without \|D\|²
+     - ``test_model.py::test_passive_reset_phase_leaves_ktc_of_the_column``
+   * - the sign of jωR_o·C_col in the reset phase
+     - ``test_model.py::test_passive_reset_phase_leaves_ktc_of_the_column``
+   * - e_o doubled
+     - ``test_model.py::test_passive_reset_phase_leaves_ktc_of_the_column``, ``test_passive_integration_phase_leaves_ktc_of_the_load_and_the_series_capacitors``
+   * - the reference term doubled
+     - ``test_model.py::test_reference_source_of_1_kohm_in_both_phases``
+   * - the sign of ``bypass``
+     - ``test_model.py::test_passive_integration_phase_leaves_ktc_of_the_load_and_the_series_capacitors``
+   * - Cf dropped from D'
+     - ``test_model.py::test_passive_integration_phase_leaves_ktc_of_the_load_and_the_series_capacitors``
+   * - C_pd replaced by Cf in ``read_noise_electrons``
+     - ``test_model.py::test_read_noise_takes_the_photodiode_capacitance_apart_from_cf``
+   * - the sign of the G term in ``inl_pct``
+     - ``test_model.py::test_inl_of_a_quadratic_transfer``
+   * - the span check of the model bench disabled
+     - ``test_model_bench.py::test_static_transfer_short_of_the_swing_fails``, both ends
+   * - the ngspice error scan dropped
+     - ``test_column_decks.py::test_an_error_in_the_log_fails_the_run_even_with_exit_0``
+   * - ``value()`` accepting extra words
+     - ``test_column_decks.py::test_value_of_a_line_with_more_words_or_none_fails``
+   * - a text replacement in a deck left unchecked
+     - ``test_column_decks.py::test_replacement_in_a_deck_must_happen_once``
+   * - max for min in the trim range
+     - ``test_trim.py::test_range_is_the_smaller_shift_in_either_order``, ``test_range_takes_the_code_0_side_when_it_is_shorter`` and two more
+   * - an undetermined comparator decision ignored
+     - ``test_comparator.py::test_undetermined_decision_counts_as_wrong``, ``test_decision_needs_80_percent_of_the_supply_either_way``
+   * - the comparator's decision threshold at half supply, high or low
+     - ``test_comparator.py::test_decision_needs_80_percent_of_the_supply_either_way``
+   * - a NaN row accepted by the waveform reader
+     - ``test_waveform.py::test_a_row_that_is_not_a_number_fails``, ``test_trim.py::test_command_fails_on_a_missing_or_garbled_file``
+   * - a NaN row accepted by the comparator's reader
+     - ``test_comparator.py::test_row_that_is_not_a_number_fails``
+   * - the T_cds tolerance widened tenfold
+     - ``test_readout.py::test_strobes_50_ns_from_their_times_fail``, ``test_early_reset_strobe_fails``
+   * - first and last crossing swapped in the INL
+     - ``test_inl.py::test_a_glitch_across_an_endpoint_stays_inside_the_span``, at each end
+   * - log-log interpolation made linear
+     - ``test_density.py::test_density_between_points_a_decade_apart_follows_the_power_law``
 
 The reviewers recomputed and held the wake-up table (87 clocks, 8.7 us), the feedback factor of
 1/18, the input-pair and tail headroom at slow_cold, the kT/C terms of 57 e and 66 e, the reset
