@@ -7,7 +7,7 @@ of the plan added three more cases (R8 to R10). When the first circuit showed th
 noise alone exceeds the read-noise limit, the double-sampled read was reviewed in the same way,
 from the requirements, the revised plan and the first circuit's figures, and that round added nine
 (R11 to R19). With every row met on the extracted core, the landed design (netlists, layout, model,
-tests and notes) was reviewed a third time, by calculation and with trial runs on the schematic,
+tests and notes) was reviewed a third time, by calculation and with trial runs,
 and that round added five (R20 to R24). The cases that the same round found in the landed design
 itself are R25 to R30. Their figures come from the runs that each row names, the mutations of R29
 were applied and tested by ``tests/mutations.py`` (``make mutations``), and the documents of R30
