@@ -198,7 +198,7 @@ def test_inl_of_a_quadratic_transfer():
     inl, curve = model.inl_pct(output, column_voltage, gain, swing)
     assert inl == pytest.approx(100 * gain * abs(bow) * swing / 4, rel=0.02)
     assert curve[0] == pytest.approx(0.0, abs=1e-12) and curve[-1] == pytest.approx(0.0, abs=1e-12)
-    # a column that sags at mid-swing means more charge there, so out lies above the line through the ends
+    # col falling with the square of the swing adds charge, so out bows above the line through the ends
     assert curve[400] == pytest.approx(0.032, rel=0.02)
     _, rising = model.inl_pct(output, 0.5 - bow * (output - 0.5) ** 2, gain, swing)
     assert rising[400] == pytest.approx(-0.032, rel=0.02)
