@@ -14,6 +14,8 @@ The extracted core read a reset pedestal of 101.3 mV in the injection bench at t
 
 The generator now puts a `vss` track between the reset ring's devices and its gate tracks and one on each side of the `col` track, and the shields run on past the `col` trunk. Cf lies level with the pair ring in the widest gap between its tracks, so the `col` trunk ends below the reset ring's gate tracks and no `col` track runs under Cf's bottom plate. The four reset phases (`reset_n`, `reset_col`, `reset_clamp`, `reset_out`) run on trunks left of the rings, a column apart and about 3 um from the rings' left edge (5 um in the trial below), so their tracks stay inside the reset and logic rings and cross no trunk of the amplifier. The core grew from 13,768 um2 to 14,989 um2.
 
+The coupling table was recorded in this note at revision a29e771, from `signoff extract signoff/hawcol_core.toml hawcol_core` (capacitance only) on the layout before the change and on that of a29e771.
+
 | coupling to `col` (fF, `signoff extract`) | before | after |
 |---|---|---|
 | `reset_col` | 1.136 | 0.014 |
@@ -25,6 +27,8 @@ The generator now puts a `vss` track between the reset ring's devices and its ga
 | `vbn` | 1.85 | 0.82 |
 
 No other switching net (`reset_n`, `amp_rst`, `pd`, `trim0` to `trim4`, the DAC's inverse nets) couples to `col` in either extraction.
+
+The pedestal table comes from `signoff sim signoff/hawcol.toml injection --corner CORNER` with the core extracted. Its first three rows were recorded in this note at revision a29e771 and the last at 1f089dd, which the CI run at eea2d31 repeats (0.72, 1.22 and 0.687 mV in magnitude, README).
 
 | `pedestal_mv`, injection bench, extracted core | tt | slow_cold | fast_hot |
 |---|---|---|---|
