@@ -215,20 +215,23 @@ and the bench, test or run that now covers it.
      - The CI time of a clean clone, recorded in the README against 30 minutes
    * - R25
      - Charge transfer fails with lit neighbours at tt as well as at fast_hot once the light stays
-       on through the read. A diode driven below ground turns on its neighbours' off selects, and
-       10 nA on the neighbours drives ``out`` to the supply in about 1.5 us at tt.
+       on through the read. In a trial on the schematic, 10 nA on the neighbours took their diodes
+       to -0.34 V, turned on their off selects and drove ``out`` to the supply within about 1.5 us
+       at tt. The crossing bench, whose light went off before the read, never reached that point.
      - Serious
-     - The pixel's reset switch is the anti-blooming drain: ``prst`` of a pixel out of reset rests
-       at the row driver's low rail V_ab (0.4 V), driven through kit buffers. Charge transfer is a
-       verified read mode with a per-read reference (R20).
+     - The pixel's own reset switch is the anti-blooming drain: ``prst`` of a pixel out of reset
+       rests at the row driver's low rail V_ab (0.4 V), driven through kit buffers. Charge transfer
+       is a verified read mode with a per-read reference (R20).
      - ``transfer_error`` row (bench ``transfer``) at every corner, with the light on through the
        read
    * - R26
-     - Overexposure had no row. Nothing showed that the column reads correctly after a pixel has
-       been driven far past full charge.
+     - Nothing read a pixel after an overexposed one in direct integration. A pixel a hundred times
+       over full scale clips ``out`` and takes the column off its virtual ground, and the next
+       pixel's read was never checked.
      - Serious
-     - The overexposure bench overexposes pixels and reads the column after them.
-     - ``overexposure_recovery`` row (bench ``overexposure``)
+     - A bench reads an overexposed pixel and then a normal one, whose error must stay within the
+       readout limit.
+     - ``overexposure_recovery`` row (bench ``overexposure``) at every corner
    * - R27
      - ngspice's BSIM4 gives the transistors' junction leakage no shot noise, while the kit diode's
        leakage has it, so ``.noise`` leaves out the shot noise of the leakage of the selects and the
