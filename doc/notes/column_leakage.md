@@ -14,10 +14,11 @@ The pixels are drawn in mirrored pairs, so two neighbouring select switches shar
 
 The injection bench measures the error directly. It is the change of a dark pixel's value over T_cds (1.0 us) minus the metered dark charge of its photodiode, scaled by the gain measured on the injected charge.
 
-| run (injection bench, schematic, fast_hot) | `leakage_error_mv` |
+| injection bench, schematic, fast_hot | `leakage_error_mv` |
 |---|---|
 | separate select drains, T_pre 0.4 us | 9.25 |
 | shared select drains, T_pre 0.4 us | 4.52 |
 | shared select drains, T_pre 0.6 us | 4.69 |
+| shared select drains, T_pre 0.6 us, revision c4e05e9 | 4.94 |
 
-The error is therefore within the 8 mV budget at T_cds = 1.0 us, which stays unchanged. At tt and slow_cold the same figure reads 0.53 and 0.46 mV. That part falls through the read, so it is the settling tail of the integrator after the release rather than leakage. The stability bench measures 454 pA leaving the column with pixel 0 selected at fast_hot, the photodiode's own dark current included.
+The first three rows were recorded in this note at revision 0f15e61 with `signoff sim signoff/hawcol.toml injection --corner fast_hot --schematic`. The last row is the same bench rerun at revision c4e05e9 (`signoff sim signoff/hawcol.toml injection --corner tt,slow_cold,fast_hot --schematic -j 2`). The error is within the 8 mV budget at T_cds = 1.0 us, which stays unchanged. At tt and slow_cold the same run reads 0.54 and 0.46 mV. That part falls through the read, so it is the settling tail of the integrator after the release rather than leakage. The stability bench at revision c4e05e9 measures 486 pA leaving the column with pixel 0 selected at fast_hot on the extracted core (doc/notes/stability_bench.md), the photodiode's own dark current included.

@@ -14,13 +14,17 @@ The core now derives every reset phase from one local chain of four inverters on
 
 The pedestal is the step of `out` at the release in a dark read, with a line fitted from T_pre + 0.2 us to the signal sample carried back to the release. The line is read one integrator time constant after the release, because the output trails the leakage ramp by that time. The time constant is where the injected read reaches 63% of its shift over the plain read. Without that correction the leakage ramp at fast_hot (about 27 mV/us) would read as a pedestal of -4.5 mV.
 
-| run (injection bench, schematic) | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| `pedestal_mv` | 0.38 | 0.89 | 0.08 |
-| `pedestal_settle_mv` (reset sample against the settled ramp) | 0.006 | 0.016 | 0.079 |
-| `settle_tau_ns` (63% of the injected shift) | 164 | 165 | 163 |
+The injection bench was run on the schematic at revision c4e05e9 with `signoff sim signoff/hawcol.toml injection --corner tt,slow_cold,fast_hot --schematic -j 2`.
 
-In the frame bench at tt, where `amp_rst` comes from the trim logic through its bridge, the same measure gives -0.94 mV on every dark pixel, against +12.8 mV before the change.
+| injection bench, schematic | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| `pedestal_signed_mv` | -0.80 | 0.09 | -1.81 |
+| `pedestal_settle_mv` (reset sample against the settled ramp) | 0.008 | 0.001 | 0.054 |
+| `settle_tau_ns` (63% of the injected shift) | 140 | 148 | 137 |
+
+When this fix was made, at revision c0a45bd, the schematic gave 0.38, 0.89 and 0.08 mV. The dummy switch has since been widened to take back the pedestal of the drawn core (cf_coupling.md), which moves the schematic's figure, and the row judges the extracted core.
+
+In the frame bench at tt, where `amp_rst` comes from the trim logic through its bridge, the same measure gave -0.94 mV on every dark pixel at revision 8371e8b, against +12.8 mV before the change.
 
 ## Read timing
 
