@@ -286,7 +286,7 @@ and the output noise of the integration phase, with the noise gain G = 1 + C_col
 
 v_out = (A (e_n + e_ref) + e_o − (A − jωR_o·Cf) i_n / (jωCf·G)) / (1 + jωR_o (C_L + Cf) + (A − jωR_o·Cf) / G).
 
-e_ref is the thermal noise of the source of `vref`, 4kT times the real part of the impedance that drives `vref`, and e_sw that of the T-switch. The `model` bench measures that impedance with a unit current into `vref` at 1 kHz and prints it as `r_ref_kohm`, which reads 1.000 kOhm at tt (`signoff sim signoff/hawcol.toml model --corner tt` at revision d2e415b), the bench's 1 kOhm source. The reset charge is C_col times the integrated column noise, and Q_cds is Cf times the integrated output noise weighted by |1 − exp(−j2πf·T_cds)|². The model's read noise adds kT·Cf and kT·C_pd to Q_cds in quadrature, as the `noise` bench does.
+e_ref is the thermal noise of the source of `vref`, 4kT times the real part of the impedance that drives `vref`, and e_sw that of the T-switch. The `model` bench measures that impedance with a unit current into `vref` at 1 kHz and prints it as `r_ref_kohm`, which reads 1.000 kOhm, the bench's 1 kOhm source, at every corner (`signoff sim signoff/hawcol.toml model --corner tt`, then slow_cold and fast_hot, with the model bench of revision d2e415b). The other figures of those runs equal the tables below. The reset charge is C_col times the integrated column noise, and Q_cds is Cf times the integrated output noise weighted by |1 − exp(−j2πf·T_cds)|². The model's read noise adds kT·Cf and kT·C_pd to Q_cds in quadrature, as the `noise` bench does.
 
 ### Coefficients
 
