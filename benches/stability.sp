@@ -12,7 +12,10 @@ vprst prst_drv 0 {vccd}
 xbpd pd_drv 0 0 vccd vccd pd sky130_fd_sc_hd__buf_2
 xbrst rst_drv 0 0 vccd vccd amp_rst sky130_fd_sc_hd__buf_2
 xbsel sel_drv 0 0 vccd vccd sel0 sky130_fd_sc_hd__buf_2
-xbprst prst_drv 0 0 vccd vccd prst0 sky130_fd_sc_hd__buf_2
+* prst through the row driver's buffer, whose low rail is v_ab behind its source impedance
+vvab vab_src 0 {v_ab}
+rvab vab_src vab 100
+xbprst prst_drv vab 0 vccd vccd prst0 sky130_fd_sc_hd__buf_2
 xcore vdda vccd 0 vref vpix col out pd amp_rst sel0 prst0 bench_core_column
 
 * integrator hold, bench only: a noiseless resistor across cf, 10 MOhm to measure the column

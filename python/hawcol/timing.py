@@ -19,8 +19,10 @@ def full_scale(t_pre=T_PRE, t_cds=T_CDS, swing=SWING):
 # V_AB, so the reset switch drains an overexposed diode before its neighbours' selects conduct
 V_AB = 0.4
 
-# select edge after the reset sample, and the signal sample after the reset sample. the per-read reference
-# cancels the column leakage over T_cds, so T_cds may be longer than in direct integration
+# reset sample after the amp_rst fall, select edge at the row driver's input after the reset sample, and the
+# signal sample after the reset sample. the transfer settles within 1 mV in 0.92 us from the select edge at
+# slow_cold, so T_cds leaves it 1.0 us. a longer T_cds would cost range at 125 C, where the dark current
+# fills the diode at about 22 mV/us until the last pixel is read
 TRANSFER_T_PRE = T_PRE
 TRANSFER_SELECT_DELAY = 0.1e-6
-TRANSFER_T_CDS = 1.5e-6
+TRANSFER_T_CDS = 1.1e-6
