@@ -1,0 +1,139 @@
+import numpy as np
+import pytest
+
+import waveforms
+from hawcol import timing, transfer, waveform
+
+WINDOW = 2.3e-6
+FIRST_FALL = 2.0e-6
+LEAD = 0.2e-6
+SWITCH = 60e-3
+DARK = 0.4e-9
+
+
+def fall(window):
+    return FIRST_FALL + window * WINDOW
+
+
+def read(tmp_path, lights, cf=20e-15, errors=(0, 0, 0, 0), delay=timing.TRANSFER_SELECT_DELAY, dark=DARK,
+         order=(0, 1, 2, 3, 0, 1, 2, 3)):
+    """Four pixels under steady light (A) and dark current, read in the windows given by order, the first
+    read of each after the global release and the second after its own release. Each read steps out by the
+    select's charge and the diode's collected charge over cf, with errors (V) added to the first reads."""
+    time = np.arange(0, fall(len(order)) + 0.1e-6, 2e-9)
+    columns = {"time": time, "out": np.full_like(time, 0.5), "amp_rst": np.ones_like(time),
+               "overflow": np.full_like(time, 100e-9), "neighbour": np.full_like(time, 0.05)}
+    for pixel in range(4):
+        columns[f"light{pixel}"] = np.full_like(time, lights[pixel])
+        columns[f"junction{pixel}"] = np.full_like(time, dark)
+        columns[f"sel{pixel}"] = np.zeros_like(time)
+        columns[f"prst{pixel}"] = np.ones_like(time)
+    releases = {}
+    resets, samples = [], []
+    for window, pixel in enumerate(order):
+        start = fall(window)
+        release = FIRST_FALL - LEAD if pixel not in releases else start - LEAD
+        if pixel in releases:
+            columns[f"prst{pixel}"][(time >= release - 0.15e-6) & (time < release)] = 1
+        else:
+            columns[f"prst{pixel}"][time >= release] = 0
+        reset = start + timing.TRANSFER_T_PRE
+        select = reset + delay
+        sample = reset + timing.TRANSFER_T_CDS
+        columns["amp_rst"][(time >= start) & (time < sample + 0.1e-6)] = 0
+        columns[f"sel{pixel}"][(time >= select) & (time < sample + 0.2e-6)] = 1
+        current = lights[pixel] + dark
+        held = (time >= select) & (time < sample + 0.1e-6)
+        step = SWITCH + current * (time[held] - release) / cf
+        if pixel not in releases:
+            step = step + errors[pixel]
+        columns["out"][held] = 0.5 + step
+        releases[pixel] = release
+        resets.append(reset)
+        samples.append(sample)
+    columns["strobe_reset"] = waveforms.pulses(time, resets, 20e-9)
+    columns["strobe_sample"] = waveforms.pulses(time, samples, 20e-9)
+    return waveforms.write(tmp_path / "transfer.txt", **columns)
+
+
+def figures(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_values_follow_the_collected_charge(tmp_path):
+    lights = [0, 0.5e-9, 0, 1e-9]
+    reads = transfer.pixel_reads(waveform.read(read(tmp_path, lights)))
+    # pixel 3 is read 0.2 + 3 * 2.3 + 0.7 us after the release, and its reference 0.9 us after its own
+    assert reads[3]["exposure"] == pytest.approx(7.8e-6, abs=5e-9)
+    assert reads[3]["reference_exposure"] == pytest.approx(0.9e-6, abs=5e-9)
+    assert reads[3]["charge"] == pytest.approx(1.4e-9 * 7.8e-6, rel=1e-3)
+    assert reads[3]["reference_charge"] == pytest.approx(1.4e-9 * 0.9e-6, rel=1e-3)
+    # the select's charge drops out, and what is left is the exposure between the two select edges
+    assert reads[3]["value"] == pytest.approx(1.4e-9 * 6.9e-6 / 20e-15, abs=0.2e-3)
+    assert np.max(transfer.errors(reads)) < 0.2e-3
+
+
+def test_junction_current_is_collected_charge(tmp_path):
+    # a dark pixel at 125 C: 0.4 nA over the 7.8 us of pixel 3 is 3.1 fC, 156 mV on 20 fF
+    reads = transfer.pixel_reads(waveform.read(read(tmp_path, [0, 0, 0, 0])))
+    assert reads[3]["value"] == pytest.approx(DARK * 6.9e-6 / 20e-15, abs=0.2e-3)
+    assert np.max(transfer.errors(reads)) < 0.2e-3
+
+
+def test_the_gain_is_the_nominal_cf(tmp_path):
+    # cf 10% large: pixel 3 reads 10% of its 1.4 nA over 6.9 us low against 20 fF
+    reads = transfer.pixel_reads(waveform.read(read(tmp_path, [0, 0.5e-9, 0, 1e-9], cf=22e-15)))
+    expected = 1.4e-9 * 6.9e-6 * (1 / 20e-15 - 1 / 22e-15)
+    assert transfer.errors(reads)[3] == pytest.approx(expected, rel=0.01)
+
+
+def test_worst_error_in_either_order(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for errors in ((0, 3e-3, 0, -7e-3), (-7e-3, 0, 3e-3, 0)):
+        read(tmp_path, [0, 0.5e-9, 0, 1e-9], errors=errors)
+        transfer.main([])
+        found = figures(capsys)
+        assert found["worst_error_mv"] == pytest.approx(7.0, abs=0.05)
+        assert found["last_read_us"] == pytest.approx(7.8, abs=0.01)
+        assert found["brightest_charge_fc"] == pytest.approx(1.4e-9 * 7.8e-6 * 1e15, rel=1e-3)
+
+
+def test_reads_in_another_order(tmp_path):
+    # pixel 1 read last and referenced at once: the 7.8 us of its first read against the 0.9 us of its reference
+    order = (0, 2, 3, 1, 1, 0, 2, 3)
+    reads = transfer.pixel_reads(waveform.read(read(tmp_path, [0, 0.5e-9, 0, 1e-9], order=order)))
+    assert reads[1]["exposure"] == pytest.approx(7.8e-6, abs=5e-9)
+    assert reads[1]["value"] == pytest.approx(0.9e-9 * 6.9e-6 / 20e-15, abs=0.2e-3)
+    assert np.max(transfer.errors(reads)) < 0.2e-3
+
+
+def test_select_edge_off_the_timing_table_fails(tmp_path):
+    path = read(tmp_path, [0, 0.5e-9, 0, 1e-9], delay=timing.TRANSFER_SELECT_DELAY + 0.1e-6)
+    with pytest.raises(waveform.WaveformError, match="select edge"):
+        transfer.pixel_reads(waveform.read(path))
+
+
+def test_a_pixel_without_its_reference_fails(tmp_path):
+    path = read(tmp_path, [0, 0.5e-9, 0, 1e-9], order=(0, 1, 2, 3, 0, 1, 2))
+    with pytest.raises(waveform.WaveformError, match="pixel 3"):
+        transfer.pixel_reads(waveform.read(path))
+
+
+def test_missing_junction_meter_fails(tmp_path, monkeypatch):
+    path = read(tmp_path, [0, 0.5e-9, 0, 1e-9])
+    lines = path.read_text().splitlines()
+    drop = lines[0].split().index("junction2")
+    path.write_text("\n".join(" ".join(w for i, w in enumerate(line.split()) if i != drop) for line in lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(waveform.WaveformError, match="junction2"):
+        transfer.main([])
+
+
+def test_garbled_file_fails(tmp_path, monkeypatch):
+    path = read(tmp_path, [0, 0.5e-9, 0, 1e-9])
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(waveform.WaveformError):
+        transfer.main([])
