@@ -129,7 +129,47 @@ The two samples and their timing are part of the IP's interface. The column ADC 
 
 ### Charge transfer
 
-A pixel can also be read by charge transfer after a global exposure. All pixels leave reset together, each integrates on its own photodiode, and each is then selected in turn after an amplifier reset and its reset sample. Charge transfer is used only for the settling row, with the other pixels held in reset. With lit neighbours at fast_hot it is not usable, because overexposed neighbours pull current from the column through their select switches (see Open items).
+A pixel can also be read by charge transfer after a global exposure. Every pixel leaves reset together, each integrates on its own photodiode, and each is then read in turn. The read is a double sample like the direct read, but the select closes only after the reset sample, so the whole charge of the diode moves onto Cf between the two samples. Each pixel is then reset, released and read again with the same sequence, and its value is the first difference minus this reference difference. The reference removes what the two reads share: the select's channel charge (50 to 80 mV alone), the charge of the reset switch's release, the offset of `vpix` against `vref` and the leakage of the column. The column ADC or the imager must store both differences. The reference read is itself exposed from its release to its select edge, 0.9 us, so the value is the charge collected over the exposure less the charge collected over those 0.9 us.
+
+The pixel's reset switch is also its anti-blooming drain. The row driver holds `prst` of every pixel out of reset at V_ab = 0.4 V, in both read modes, so that the reset switch drains an overexposed diode into `vpix` before its select switch begins to conduct from the column. The reset switch is a low-threshold sky130_fd_pr__nfet_01v8_lvt beside the sky130_fd_pr__nfet_01v8 select, which holds a clamped diode about 0.1 V higher than a standard device would. V_ab must come from a source that holds its level while the row driver's buffers switch (the benches use 100 Ohm).
+
+The read of each pixel follows the table below, with the times taken from the fall of `amp_rst` in that pixel's window. The select edge is a fixed delay after the reset sample, so that the transfer settles within 1 mV (0.92 us at slow_cold, `settling` row) by the signal sample. Four pixels are read in windows of 2.3 us, first each pixel once and then each again as its reference.
+
+| step of a charge-transfer read | time from the `amp_rst` fall |
+|---|---|
+| pixel reset, before a reference read only | -0.35 to -0.2 us |
+| pixel release, `prst` to V_ab (the global release before the first window) | -0.2 us |
+| `amp_rst` falls | 0 |
+| reset sample, T_pre after the fall | 0.6 us |
+| select closes, at the row driver's input, 0.1 us after the reset sample | 0.7 us |
+| signal sample, T_cds after the reset sample | 1.7 us |
+| `amp_rst` rises | 1.8 us |
+| select opens | 1.9 us |
+| next window's `amp_rst` fall | 2.3 us |
+
+T_pre is 0.6 us and T_cds is 1.1 us in this mode. With four pixels read, the last first read takes its select edge 7.8 us after the global release.
+
+The limits of the mode at each corner are below, with the errors of the `transfer` bench at those limits. The bench reads four pixels, dark, lit at half the current of the brightest, dark, and the brightest, while the other 12 pixels carry the overflow current through the whole run. Each error is the value minus the charge that the photodiode collected from its release to the select edge, less the charge collected over the same stretch of the reference read, over the nominal 20 fF. The collected charge is the metered photocurrent and the diode's own junction current. The gain is not taken from the brightest pixel.
+
+| charge transfer, `transfer` bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| V_ab (V) | 0.4 | 0.4 | 0.4 |
+| linear range, charge the brightest pixel collects from its release to its select edge (fC) | 6.24 | 1.95 | 3.77 |
+| part of that charge from the diode's own dark current (fC) | 0.00 | 0.00 | 3.00 |
+| largest overflow current of a neighbour (nA) | 100 | 20 | 100 |
+| voltage of an overexposed neighbour's diode at that current (V) | -0.049 | -0.072 | +0.042 |
+| longest time from the release to the last read (us) | 7.8 | 7.8 | 7.8 |
+| worst error, limit 16 mV (mV) | 2.60 | 12.86 | 14.18 |
+
+These figures come from `signoff sim signoff/hawcol.toml transfer --corner tt,slow_cold,fast_hot -j 3` at revision 51e2f81, with the core extracted and the pixels, the column wire, the comparator and the kit buffers schematic. The bench runs with a charge tolerance of 1e-16 C and Gear integration, because the default tolerance moved the charge of a release by up to 21 mV between runs (doc/notes/transfer_time_step.md).
+
+Each corner is limited by a different term.
+
+- At tt the clamp limits the range. The brightest pixel falls to about 0.16 V by its read, where the reset switch begins to return charge from `vpix`, and reads 2.6 mV low.
+- At slow_cold Cf is 18% above its nominal 20 fF, so every value reads 15% low against the nominal gain, and the brightest pixel's 1.73 fC between its two reads gives 12.9 mV. The overflow limit at slow_cold comes from the diode itself, since 20 nA already takes a clamped neighbour to -0.072 V, and the kit diode's model stops a transient near 0.1 V of forward bias (doc/notes/photodiode_forward_bias.md).
+- At fast_hot Cf is 15% below nominal, so every value reads 17% high, and the photodiode's dark current of 384 pA fills a dark pixel by 22 mV/us. The worst pixel is the dark one read 5.5 us after the release, whose 1.76 fC of dark charge between its two reads gives 14.2 mV. The brightest pixel reads only 4.1 mV high, because the clamp takes about 0.4 fC from it as it falls to 0.24 V, which offsets the gain error. A run with the last pixel dark and the brightest second (same revision, a copy of the deck) gave the dark pixel read at 7.8 us an error of 12.6 mV, and the worst of that run stayed 14.2 mV.
+
+With a gain calibrated for each part, the range at slow_cold and fast_hot would be set by the clamp and the dark current instead of by Cf. The direct read remains the main mode, and the `settling` row uses charge transfer of a 0.5 V step with the other pixels in reset and the read pixel's `prst` at 0 V, so that the clamp does not shrink the step.
 
 ## Offset and trim
 

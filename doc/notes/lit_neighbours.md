@@ -1,16 +1,20 @@
-# Charge transfer with lit neighbours at fast_hot
+# Charge transfer with lit neighbours
 
 ## Failure
 
-In the `settling_lit` crossing (charge transfer at fast_hot, every pixel exposed alike and pixel 0 selected afterwards) the output settles and then drifts by about 50 mV/us, which is about 50 mV of error over T_cds against the 16 mV of the readout row. With the neighbours dark and in reset the `settling` bench drifts by 29 mV/us at fast_hot (extracted core, this revision), most of it the selected photodiode's own dark current (384 pA, 22 mV/us on the 17 fF of Cf at the low capacitance corner).
+In the `settling_lit` crossing (charge transfer at fast_hot, every pixel exposed alike and pixel 0 selected afterwards) the output settles and then drifts by about 50 mV/us, which is about 50 mV of error over T_cds against the 16 mV of the readout row. With the neighbours dark and in reset the `settling` bench drifts by 29 mV/us at fast_hot (extracted core, revision 2b548fe), most of it the selected photodiode's own dark current (384 pA, 22 mV/us on the 17 fF of Cf at the low capacitance corner).
 
 ## Cause
 
-The bench's 10 fC exposure is sized to take a 20 fF diode near 0 V. At the low capacitance corner the diode holds less (17.4 fF), so the exposed diodes end 20 to 37 mV below ground (v(diode1) at 2 us and 3 us). The source of each off select switch is then below its grounded gate, with 0.5 V across it to the column. A single select switch at fast_hot (operating point, sky130_fd_pr__nfet_01v8, 0.42/0.5 um, drain at 0.5 V, gate at 0 V) conducts 21.6 pA with its source at 0 V, 43.8 pA at -30 mV and 235 pA at -100 mV. Fifteen such switches carry about 0.4 nA out of the column, which is the extra drift of about 21 mV/us. The current follows the diode's forward bias exponentially and depends little on the switch's geometry.
+An exposed diode whose reset switch has its gate at 0 V has no path that stops its fall. The exposed diodes go below ground, and the source of each off select switch is then below its grounded gate, with 0.5 V across it to the column. A single select switch at fast_hot (operating point, sky130_fd_pr__nfet_01v8, 0.42/0.5 um, drain at 0.5 V, gate at 0 V) conducts 21.6 pA with its source at 0 V, 43.8 pA at -30 mV and 235 pA at -100 mV. The current follows the diode's forward bias exponentially and depends little on the switch's geometry.
 
-## Attempts
+The crossing bench understated the case, because its light went off 1.58 us into the run, before the read. Its 10 fC exposure left the diodes only 20 to 37 mV below ground. With the light kept on through the read, 10 nA on the neighbours took them to -0.34 V and drove `out` to the supply within about 1.5 us at tt as well as at fast_hot (a trial on the schematic with a copy of the bench diode whose sidewall potential was raised from 0.2 V to 0.73 V, because the kit diode stops a transient at about 0.1 V of forward bias, doc/notes/photodiode_forward_bias.md).
 
-Each attempt changed only the pixel, in a copy of revision 2b548fe, and ran `signoff sim signoff/crossings/hawcol_crossings.toml settling_lit --corner fast_hot --schematic`.
+The clamp that the case needs is the pixel's own reset switch, so it lies inside the IP. The row driver supplies only the level of `prst` out of reset, V_ab. An earlier reading of this case placed the whole clamp in the row driver, outside the IP.
+
+## Attempts in the select switch
+
+Each attempt changed only the select switch, in a copy of revision 2b548fe, and ran `signoff sim signoff/crossings/hawcol_crossings.toml settling_lit --corner fast_hot --schematic`.
 
 | attempt | drift (mV/us) | settling (us) |
 |---|---|---|
@@ -19,8 +23,10 @@ Each attempt changed only the pixel, in a copy of revision 2b548fe, and ran `sig
 | 2. select length 2 um | 45.6 | 1.70 |
 | 3. two series select switches, 0.42/0.5 um each | 42.2 | 0.71 |
 
-The operating-point check gives the reason for the small gain of the first two. At -30 mV a 2 um select still conducts 30.6 pA, 70% of the 0.5 um switch. Stacking halves the forward bias that the lower switch sees, but its source still sits below its gate.
+At -30 mV a 2 um select still conducts 30.6 pA, 70% of the 0.5 um switch. Stacking halves the forward bias that the lower switch sees, but its source still sits below its gate.
 
-## Outcome
+## Fix
 
-The case stays unmet and listed, with 42.2 mV/us as its best figure (attempt 3, not adopted because it doubles the select resistance and the pixel area for a small gain). No change inside the pixel or the column reaches 16 mV, since the current is set by how far an overexposed diode falls below ground. That needs a clamp of the exposed diodes (an anti-blooming level on the pixel reset gates) or a select-off level below ground, both in the row driver, which is outside this IP. Direct integration, the main mode, holds every unselected pixel in reset, so its diodes never fall below `vpix` and no row of the specification sees this case.
+`prst` of a pixel out of reset rests at V_ab = 0.4 V, the low rail of the row driver's buffer, so that the reset switch drains an overexposed diode into `vpix` before the diode falls far enough for the selects to conduct. The reset switch is a low-threshold sky130_fd_pr__nfet_01v8_lvt of the same size beside the nfet_01v8 select, which lifts the clamp about 0.1 V above the level where a standard reset switch would hold it. With 100 nA on each of the 12 neighbours the clamped diodes sit at -0.049 V at tt and +0.042 V at fast_hot, and with 20 nA at slow_cold at -0.072 V. Each charge-transfer value is the first difference minus a reference read of the same pixel, which removes the select's charge and the steady leakage of the column and of the clamped neighbours.
+
+The `transfer` bench reads four pixels at these limits and is the `transfer_error` row of signoff/hawcol.toml at every corner. Its figures are in doc/datasheet.md, section Charge transfer.
