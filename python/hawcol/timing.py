@@ -15,9 +15,12 @@ def full_scale(t_pre=T_PRE, t_cds=T_CDS, swing=SWING):
     """Largest pixel value under steady light, since the photocurrent already integrates during T_pre."""
     return swing * t_cds / (t_pre + t_cds)
 
-# charge-transfer read, the second mode. prst of a pixel out of reset rests at the row driver's low rail
-# V_AB, so the reset switch drains an overexposed diode before its neighbours' selects conduct
+# prst of a pixel out of reset rests at the row driver's low rail V_AB in both modes, so the reset switch drains
+# an overexposed diode before its select conducts. lower levels clamp the diode too far into forward bias at
+# slow_cold, higher ones take charge from a lit diode at 125 C
 V_AB = 0.4
+
+# charge-transfer read, the second mode
 
 # reset sample after the amp_rst fall, select edge at the row driver's input after the reset sample, and the
 # signal sample after the reset sample. the transfer settles within 1 mV in 0.92 us from the select edge at
