@@ -49,7 +49,6 @@ TRANSFER_RESET_LENGTH = 0.15e-6
 # signal sample to the next amp_rst fall, which leaves the follower 0.5 us to bring out back to the reset level
 TRANSFER_RECOVERY = 0.6e-6
 TRANSFER_WINDOW = TRANSFER_T_PRE + TRANSFER_T_CDS + TRANSFER_RECOVERY
-TRANSFER_END = TRANSFER_FIRST_FALL + 2 * TRANSFER_PIXELS * TRANSFER_WINDOW
 
 
 def us(seconds):
