@@ -30,3 +30,5 @@ At -30 mV a 2 um select still conducts 30.6 pA, 70% of the 0.5 um switch. Stacki
 `prst` of a pixel out of reset rests at V_ab = 0.4 V, the low rail of the row driver's buffer, so that the reset switch drains an overexposed diode into `vpix` before the diode falls far enough for the selects to conduct. The reset switch is a low-threshold sky130_fd_pr__nfet_01v8_lvt of the same size beside the nfet_01v8 select, which lifts the clamp about 0.1 V above the level where a standard reset switch would hold it. With 100 nA on each of the 12 neighbours the clamped diodes sit at -0.049 V at tt and +0.042 V at fast_hot, and with 20 nA at slow_cold at -0.072 V. Each charge-transfer value is the first difference minus a reference read of the same pixel, which removes the select's charge and the steady leakage of the column and of the clamped neighbours.
 
 The `transfer` bench reads four pixels at these limits and is the `transfer_error` row of signoff/hawcol.toml at every corner. Its figures are in doc/datasheet.md, section Charge transfer.
+
+Direct integration keeps its figures with the new pixel and `prst` at V_ab, because the read pixel's reset switch then sits at -0.1 V of gate-source voltage with only the offset of `vpix` against the column across it. Runs at revision 51e2f81 (`signoff sim signoff/hawcol.toml BENCH --corner CORNER`, extracted core) gave the same figures as the landed design within the last printed digit or two: `readout` 0.539, 0.466 and 6.349 mV at tt, slow_cold and fast_hot, `frame` 2.566 mV at tt, `injection` 2.10 and 1.52 mV of difference shift and 1.22 and 0.69 mV of pedestal at slow_cold and fast_hot, `settling` 0.924 and 0.882 us at slow_cold and fast_hot, and `stability` 70.9 and 66.3 deg in the follower at tt and fast_hot. The `overexposure` row, a pixel read after one at a hundred times full scale, gave 0.329, 0.350 and 3.217 mV at tt, slow_cold and fast_hot, equal to the readout bench's pixel of the same charge.
