@@ -161,7 +161,7 @@ The limits of the mode at each corner are below, with the errors of the `transfe
 | longest time from the release to the last read (us) | 7.8 | 7.8 | 7.8 |
 | worst error, limit 16 mV (mV) | 2.60 | 12.86 | 14.18 |
 
-These figures come from `signoff sim signoff/hawcol.toml transfer --corner tt,slow_cold,fast_hot -j 3` at revision 51e2f81, with the core extracted and the pixels, the column wire, the comparator and the kit buffers schematic. The bench runs with a charge tolerance of 1e-16 C and Gear integration, because the default tolerance moved the charge of a release by up to 21 mV between runs (doc/notes/transfer_time_step.md).
+These figures come from `signoff sim signoff/hawcol.toml transfer --corner tt,slow_cold,fast_hot -j 3` at revision 5d8cf8b, with the core extracted and the pixels, the column wire, the comparator and the kit buffers schematic. The bench runs with a charge tolerance of 1e-16 C and Gear integration, because the default tolerance moved the charge of a release by up to 21 mV between runs (doc/notes/transfer_time_step.md).
 
 Each corner is limited by a different term.
 
