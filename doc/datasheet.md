@@ -165,9 +165,9 @@ These figures come from `signoff sim signoff/hawcol.toml transfer --corner tt,sl
 
 Each corner is limited by a different term.
 
-- At tt the clamp limits the range. The brightest pixel falls to about 0.16 V by its read, where the reset switch begins to return charge from `vpix`, and reads 2.6 mV low.
-- At slow_cold Cf is 18% above its nominal 20 fF, so every value reads 15% low against the nominal gain, and the brightest pixel's 1.73 fC between its two reads gives 12.9 mV. The overflow limit at slow_cold comes from the diode itself, since 20 nA already takes a clamped neighbour to -0.072 V, and the kit diode's model stops a transient near 0.1 V of forward bias (doc/notes/photodiode_forward_bias.md).
-- At fast_hot Cf is 15% below nominal, so every value reads 17% high, and the photodiode's dark current of 384 pA fills a dark pixel by 22 mV/us. The worst pixel is the dark one read 5.5 us after the release, whose 1.76 fC of dark charge between its two reads gives 14.2 mV. The brightest pixel reads only 4.1 mV high, because the clamp takes about 0.4 fC from it as it falls to 0.24 V, which offsets the gain error. A run with the last pixel dark and the brightest second (same revision, a copy of the deck) gave the dark pixel read at 7.8 us an error of 12.6 mV, and the worst of that run stayed 14.2 mV.
+- At tt the clamp sets the range. The brightest pixel falls to about 0.16 V by its read, where the reset switch begins to return charge from `vpix`, and reads 2.6 mV low.
+- At slow_cold Cf is 18% above its nominal 20 fF, so every value reads 15% low against the nominal gain, and the brightest pixel's 1.73 fC between its two reads gives 12.9 mV. The overflow limit at slow_cold comes from the diode itself, since 20 nA already takes a clamped neighbour to -0.072 V, and ngspice's model of the kit diode stops a transient near 0.1 V of forward bias (doc/notes/photodiode_forward_bias.md).
+- At fast_hot Cf is 15% below nominal, so every value reads 17% high, and the photodiode's dark current of 384 pA fills a dark pixel by 22 mV/us. The worst pixel is the dark one read 5.5 us after the release, whose 1.76 fC of dark charge between its two reads gives 14.2 mV. The brightest pixel reads only 4.1 mV high, because the clamp takes about 0.4 fC from it as it falls to 0.24 V, which offsets the gain error. A copy of the deck with pixel 1 at the brightest current and pixel 3 dark, run on the same netlists at fast_hot, gave the dark pixel read at 7.8 us an error of 12.6 mV, and the worst of that run stayed 14.2 mV.
 
 With a gain calibrated for each part, the range at slow_cold and fast_hot would be set by the clamp and the dark current instead of by Cf. The direct read remains the main mode, and the `settling` row uses charge transfer of a 0.5 V step with the other pixels in reset and the read pixel's `prst` at 0 V, so that the clamp does not shrink the step.
 
