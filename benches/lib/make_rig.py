@@ -38,8 +38,8 @@ EDGE = "5n"
 # row driver's low rail, the level of prst out of reset, and its source impedance
 V_AB_IMPEDANCE = "100"
 
-# charge-transfer sequence: a global release, the first reads of pixels 0 to 3, then the reference read of
-# each, whose pixel is reset and released again as in the first read. times from t0 (s)
+# charge-transfer sequence, times from t0 (s). a global release is followed by the first reads of pixels 0 to 3
+# and then by the reference read of each, whose pixel is reset and released again as before its first read
 TRANSFER_PIXELS = 4
 TRANSFER_FIRST_FALL = 2.0e-6
 # the release leads the amp_rst fall by as much in the reference read as before the first pixel's read,
@@ -236,9 +236,9 @@ def transfer_lines():
     drives = " ".join(f"sel_drv{k}" for k in range(TRANSFER_PIXELS))
     resets = " ".join(f"prst_drv{k}" for k in range(TRANSFER_PIXELS))
     lights = " ".join(f"light{k}=0" for k in range(TRANSFER_PIXELS))
-    yield "* charge transfer after a global exposure: the column with its logic pins driven by the bench, trim at"
-    yield "* code 16, pixels 0 to 3 read first and then each again as its reference, the other 12 overexposed."
-    yield "* bright and overflow carry the photocurrent in nA of a pixel at light 1 and of each neighbour"
+    yield "* charge transfer after a global exposure, with the column's logic pins driven by the bench and trim at"
+    yield "* code 16. pixels 0 to 3 are read first and then each again as its reference, and the other 12 are"
+    yield "* overexposed. bright and overflow carry the photocurrent in nA of a pixel at light 1 and of a neighbour"
     yield ".subckt bench_column_transfer vdda vccd vss vref_src vpix out vref amp_rst strobe_reset strobe_sample"
     yield f"+ {drives} {resets} bright overflow"
     yield f"+ t0=0 {lights}"
@@ -261,7 +261,7 @@ def transfer_lines():
     yield (f"vstrs strobe_sample vss pulse(0 1 {{t0+{us(TRANSFER_FIRST_FALL + TRANSFER_T_PRE + TRANSFER_T_CDS)}}} "
            f"1n 1n 20n {us(TRANSFER_WINDOW)})")
     yield ""
-    yield "* neighbours: released with the others and never selected"
+    yield "* neighbours, released with the others and never selected"
     yield f"vprst_rest prst_rest_drv vss {pwl([release], 1)}"
     yield "xbprst_rest prst_rest_drv vab vss vccd vccd prst_rest sky130_fd_sc_hd__buf_2"
     yield "xbsel_off vss vss vss vccd vccd sel_off sky130_fd_sc_hd__buf_2"
