@@ -169,7 +169,7 @@ Each corner is limited by a different term.
 - At slow_cold Cf is 18% above its nominal 20 fF, so every value reads 15% low against the nominal gain, and the brightest pixel's 1.73 fC between its two reads gives 12.9 mV. The overflow limit at slow_cold comes from the diode itself, since 20 nA already takes a clamped neighbour to -0.072 V, and ngspice's model of the kit diode stops a transient near 0.1 V of forward bias (doc/notes/photodiode_forward_bias.md).
 - At fast_hot Cf is 15% below nominal, so every value reads 17% high, and the photodiode's dark current of 384 pA fills a dark pixel by 22 mV/us. The worst pixel is the dark one read 5.5 us after the release, whose 1.76 fC of dark charge between its two reads gives 14.2 mV. The brightest pixel reads only 4.1 mV high, because the clamp takes about 0.4 fC from it as it falls to 0.24 V, which offsets the gain error. A copy of the deck with pixel 1 at the brightest current and pixel 3 dark, run on the same netlists at fast_hot, gave the dark pixel read at 7.8 us an error of 12.6 mV, and the worst of that run stayed 14.2 mV.
 
-The cancellation at fast_hot depends on Cf being low there. At 125 C with the high capacitance corner both terms read low and add, and with fast_hot's limits the worst errors were 25.0 mV at ss_hot and 44.0 mV at ff_high_rc (`signoff sim signoff/crossings/hawcol_crossings.toml transfer --corner ss_hot,ff_high_rc -j 2`, revision 4bc99e8, outside CI). The limits of fast_hot therefore hold over the whole capacitor spread up to 105 C, where a copy of the deck with those limits gave 9.0 mV at both crossings (`--at temp=105`), and at 125 C only at the low capacitance corner. doc/notes/transfer_range.md gives the analysis, and the case stands in signoff/pending.
+The cancellation at fast_hot depends on Cf being low there. At 125 C with the high capacitance corner both terms read low and add, and with fast_hot's limits the worst errors were 25.0 mV at ss_hot and 44.0 mV at ff_high_rc (`signoff sim signoff/crossings/hawcol_crossings.toml transfer --corner ss_hot,ff_low_hot,ff_high_rc -j 3`, revision 4bc99e8, outside CI, which gave 14.0 mV at ff_low_hot). The limits of fast_hot therefore hold over the whole capacitor spread up to 105 C, where a copy of the deck with those limits gave 9.0 mV at both crossings (`--at temp=105`), and at 125 C only at the low capacitance corner. doc/notes/transfer_range.md gives the analysis, and the case stands in signoff/pending.
 
 With a gain calibrated for each part, the range at slow_cold and fast_hot would be set by the clamp and the dark current instead of by Cf. The direct read remains the main mode, and the `settling` row uses charge transfer of a 0.5 V step with the other pixels in reset and the read pixel's `prst` at 0 V, so that the clamp does not shrink the step.
 
