@@ -14,7 +14,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vccd) v(vdda) v(xrig.xcol.col) v(xrig.xcol.amp_rst_a) v(strobe_reset) v(strobe_sample) i(v.xrig.vmeter0) i(v.xrig.vmeter1) i(v.xrig.vmeter2)
-tran 2n 20.6u
+* a largest step of 10 ns lets the overexposed diode cross the step of charge that ngspice's model of the kit
+* diode has at 0.1 V of forward bias within one step (doc/notes/photodiode_forward_bias.md). at 2 ns the run
+* stopped there at the ss_hot crossing
+tran 2n 20.6u 0 10n
 let iph0 = i(v.xrig.vmeter0)
 let iph1 = i(v.xrig.vmeter1)
 let iph2 = i(v.xrig.vmeter2)

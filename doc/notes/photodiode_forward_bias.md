@@ -13,5 +13,5 @@ The kit gives the sidewall a built-in potential (php) of 0.2 V, and ngspice swit
 The photodiode stays the kit's diode with its geometry. The cause lies in the deck's forward path, and the benches keep every photodiode either above the step or fed hard enough to cross it.
 
 - The forward path is the pixel's reset switch with `prst` at V_ab (doc/notes/lit_neighbours.md). It takes an overexposed diode's current above the step in the charge-transfer bench, where each neighbour carries the datasheet's largest overflow current. The clamped neighbours sit at -0.072 V at slow_cold with 20 nA and above -0.05 V at tt and fast_hot with 100 nA, and the datasheet's overflow limit at slow_cold is set by this margin.
-- The overexposure bench drives a diode at a hundred times the full-scale current, 1.1 to 1.3 uA. There the clamp cannot hold the diode, which falls to -0.23 V at slow_cold, but the photocurrent delivers the 0.13 fC in about 0.1 ns, well inside one step, and the transient runs through.
+- The overexposure bench drives a diode at a hundred times the full-scale current, 1.1 to 1.3 uA. There the clamp cannot hold the diode, which falls with the column to -0.23 V at slow_cold. The diode node falls with the column, so only its share of the discharge, about 80 nA, feeds the step, which then needs about 2 ns. With the default largest step of 2 ns the run crossed the step at the three corners but stopped there at the ss_hot crossing. The deck lets the step grow to 10 ns, which crossed it at ss_hot and left the figures at the three corners within 0.002 mV of the 2 ns runs (0.329, 0.351 and 3.219 mV).
 - A bench whose photocurrent rises slowly into forward bias (about 10 nA, which needs 13 ns at the step) stops. The earlier lit-neighbour trial met this, and worked around it with a copy of the diode whose sidewall potential was raised to 0.73 V. No bench uses such a copy.
