@@ -15,12 +15,17 @@ def full_scale(t_pre=T_PRE, t_cds=T_CDS, swing=SWING):
     """Largest pixel value under steady light, since the photocurrent already integrates during T_pre."""
     return swing * t_cds / (t_pre + t_cds)
 
-# charge-transfer read, the second mode. prst of a pixel out of reset rests at the row driver's low rail
-# V_AB, so the reset switch drains an overexposed diode before its neighbours' selects conduct
+# prst of a pixel out of reset rests at the row driver's low rail V_AB in both modes, so the reset switch drains
+# an overexposed diode before its select conducts. lower levels clamp the diode too far into forward bias at
+# slow_cold, higher ones take charge from a lit diode at 125 C
 V_AB = 0.4
 
-# select edge after the reset sample, and the signal sample after the reset sample. the per-read reference
-# cancels the column leakage over T_cds, so T_cds may be longer than in direct integration
+# charge-transfer read, the second mode
+
+# reset sample after the amp_rst fall, select edge at the row driver's input after the reset sample, and the
+# signal sample after the reset sample. the transfer settles within 1 mV in 0.92 us from the select edge at
+# slow_cold, so T_cds leaves it 1.0 us. a longer T_cds would cost range at 125 C, where the dark current
+# fills the diode at about 22 mV/us until the last pixel is read
 TRANSFER_T_PRE = T_PRE
 TRANSFER_SELECT_DELAY = 0.1e-6
-TRANSFER_T_CDS = 1.5e-6
+TRANSFER_T_CDS = 1.1e-6
