@@ -8,13 +8,22 @@ module hawcol_ctrl_cosim (
 
   logic pd, amp_rst, cmp_clk, swap, ready, clip;
   logic [4:0] trim;
+  logic [4:0] held;
+
+  // the adc bridge gives x while an input lies between its thresholds, and 0 to x and x to 1 are both
+  // rising edges in Verilog, so one clock edge sampled inside that band would clock the logic twice.
+  // each input keeps its last known level instead, as a Schmitt trigger would
+  always @(din) begin
+    for (int i = 0; i < 5; i++)
+      if (!$isunknown(din[i])) held[i] = din[i];
+  end
 
   hawcol_ctrl ctrl (
-      .clk(din[4]),
-      .rst_n(din[3]),
-      .wake(din[2]),
-      .rst_in(din[1]),
-      .cmp(din[0]),
+      .clk(held[4]),
+      .rst_n(held[3]),
+      .wake(held[2]),
+      .rst_in(held[1]),
+      .cmp(held[0]),
       .pd(pd),
       .amp_rst(amp_rst),
       .cmp_clk(cmp_clk),

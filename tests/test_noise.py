@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from hawcol import noise
+from hawcol import noise, noise_bench
 
 
 def test_ktc_of_20ff_at_300k_is_57_electrons():
@@ -256,3 +256,106 @@ def test_input_flicker_is_referred_through_the_gain():
     del columns["onoise_r.xbias.xdegen.x0.rbody_1overf"]
     with pytest.raises(ValueError):
         noise.input_flicker(columns)
+
+
+# noise bench measurements on short ngspice logs
+FOLLOWER_LOG = "v(out) = 5.013100e-01\nreset_level = 5.013100e-01\n"
+FEEDBACK_LOG = "cf = 2.000000e-14\n"
+GAIN_LOG = "gain = 1.650000e+01\n"
+DIODE_LOG = "dark = 3.800000e-10\ncpd = 2.050000e-14\n"
+
+
+@pytest.mark.parametrize("hold_level", ["5.113100e-01", "4.913100e-01"])
+def test_operating_point_away_from_the_reset_level_fails(hold_level):
+    with pytest.raises(RuntimeError):
+        noise_bench.operating_point(FOLLOWER_LOG, f"hold_level = {hold_level}\n")
+
+
+@pytest.mark.parametrize("hold_level, error", [("5.043100e-01", 3e-3), ("4.983100e-01", 3e-3)])
+def test_operating_point_near_the_reset_level_passes(hold_level, error):
+    reset_level, _, found = noise_bench.operating_point(FOLLOWER_LOG, f"hold_level = {hold_level}\n")
+    assert reset_level == pytest.approx(0.50131)
+    assert found == pytest.approx(error, abs=1e-9)
+
+
+def test_operating_point_without_its_value_fails():
+    with pytest.raises(RuntimeError):
+        noise_bench.operating_point(FOLLOWER_LOG, "hold_level = \n")
+
+
+def test_column_capacitance_from_the_noise_gain():
+    cf, c_col, c_pd = noise_bench.capacitances(FEEDBACK_LOG, GAIN_LOG, DIODE_LOG)
+    assert cf == pytest.approx(20e-15)
+    assert c_col == pytest.approx(310e-15, rel=1e-9)
+    assert c_pd == pytest.approx(20.5e-15)
+    with pytest.raises(RuntimeError):
+        noise_bench.capacitances(FEEDBACK_LOG, "gain = 1.650000e+03\n", DIODE_LOG)
+    with pytest.raises(ValueError):
+        noise_bench.capacitances(FEEDBACK_LOG, "gain = 9.000000e-01\n", DIODE_LOG)
+
+
+def amplifier_columns(white=15e-9, flicker_1m=10e-9, gain=2.0):
+    """Input-referred white plus 1/f density, seen at out through a flat gain, with the 1/f part of one device."""
+    frequency = np.logspace(4, 7, 61)
+    flicker = flicker_1m * np.sqrt(1e6 / frequency)
+    total = np.sqrt(white ** 2 + flicker ** 2)
+    return {"frequency": frequency, "inoise_spectrum": total, "onoise_spectrum": gain * total,
+            "onoise.m.xcore.xota.xloadd.msky130_fd_pr__nfet_01v8_lvt.1overf": gain * flicker,
+            "onoise.m.xcore.xota.xloadd.msky130_fd_pr__nfet_01v8_lvt.id": gain * np.full_like(frequency, white)}
+
+
+def test_amplifier_white_noise_leaves_out_the_flicker():
+    total, flicker, white = noise_bench.amplifier_figures(amplifier_columns())
+    assert white == pytest.approx(15e-9, rel=1e-6)
+    assert flicker == pytest.approx(10e-9 * math.sqrt(10), rel=1e-6)
+    assert total == pytest.approx(math.sqrt(15e-9 ** 2 + 1e-15), rel=1e-6)
+    _, _, other = noise_bench.amplifier_figures(amplifier_columns(white=12e-9, flicker_1m=16e-9))
+    assert other == pytest.approx(12e-9, rel=1e-6)
+
+
+def test_amplifier_flicker_above_its_total_fails():
+    columns = amplifier_columns()
+    columns["onoise.m.xcore.xota.xloadd.msky130_fd_pr__nfet_01v8_lvt.1overf"] = 3 * columns["onoise_spectrum"]
+    with pytest.raises(ValueError):
+        noise_bench.amplifier_figures(columns)
+
+
+def test_junction_leakage_leaves_out_the_photodiode():
+    assert noise_bench.junction_leakage(486e-12, 384e-12) == pytest.approx(102e-12)
+    assert noise_bench.junction_leakage(1.0e-14, 1.2e-14) == pytest.approx(1e-15)
+    with pytest.raises(ValueError):
+        noise_bench.junction_leakage(384e-12, 486e-12)
+
+
+def test_shot_resistor_makes_2qi():
+    lines = noise_bench.shot_lines(100e-12, 398.15)
+    resistance = float(lines.split()[3])
+    assert 4 * noise.BOLTZMANN * 398.15 / resistance == pytest.approx(2 * noise.ELECTRON * 100e-12, rel=1e-6)
+    assert "fshot 0 col vshot 1" in lines
+    with pytest.raises(ValueError):
+        noise_bench.shot_lines(0.0, 398.15)
+
+
+def one_pole(tau):
+    frequency = np.logspace(4, 10, 1201)
+    return frequency, 1 / (1 + 2j * np.pi * frequency * tau)
+
+
+@pytest.mark.parametrize("tau", [100e-9, 160e-9])
+def test_unsettled_part_of_a_one_pole_step(tau):
+    frequency, response = one_pole(tau)
+    assert noise_bench.unsettled_fraction(frequency, response, 0.6e-6) == pytest.approx(
+        math.exp(-0.6e-6 / tau), abs=2e-3)
+    assert noise_bench.unsettled_fraction(frequency, response, 0.2e-6) == pytest.approx(
+        math.exp(-0.2e-6 / tau), abs=2e-3)
+
+
+def test_unsettled_part_of_a_response_that_never_falls_fails():
+    frequency = np.logspace(4, 9, 501)
+    with pytest.raises(ValueError):
+        noise_bench.unsettled_fraction(frequency, np.ones_like(frequency, dtype=complex), 0.6e-6)
+
+
+def test_transfer_read_noise_doubles_the_read_and_the_pixel_reset():
+    total = noise_bench.transfer_read_noise(100.0, 6.0, 300.0, 20e-15, 20e-15)
+    assert total == pytest.approx(math.sqrt(2 * 100 ** 2 + 2 * 6 ** 2 + 3 * 56.9 ** 2), rel=0.005)

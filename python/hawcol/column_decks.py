@@ -26,9 +26,10 @@ vrst amp_rst 0 {amp_rst}
 
 * column: wire, pixel 0 selected out of reset, the other 15 held in reset
 cwire col 0 0.2p
-xpix0 col sel_on 0 vpix diode0 0 hawcol_pixel
+xpix0 col sel_on prst_on vpix diode0 0 hawcol_pixel
 xpd0 diode0 0 bench_photodiode
 vsel_on sel_on 0 {{vdd}}
+vprst_on prst_on 0 0
 {pixels}
 * next stages: adc sampling capacitor and comparator
 xcadc out 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7

@@ -65,9 +65,9 @@ def cds_charge_electrons(cf, frequency, density, t_cds):
     return cf * math.sqrt(integrate(frequency, density, cds_weight(frequency, t_cds))) / ELECTRON
 
 
-def read_noise_electrons(q_cds, temp_k, cf, c_pd):
-    """sqrt(Q_cds^2 + kT Cf + kT C_pd), every term in electrons."""
-    return quadrature(q_cds, ktc_electrons(temp_k, cf), ktc_electrons(temp_k, c_pd))
+def read_noise_electrons(q_cds, temp_k, cf, c_pd, *others):
+    """sqrt(Q_cds^2 + kT Cf + kT C_pd) with any further terms in quadrature, every term in electrons."""
+    return quadrature(q_cds, ktc_electrons(temp_k, cf), ktc_electrons(temp_k, c_pd), *others)
 
 
 def parse_summary(text):
