@@ -6,6 +6,10 @@ vwake wake 0 pwl(0 0 1u 0 1.005u {vccd})
 xrig vdda vccd 0 vref_src vpix out vref wake ready clip strobe_reset strobe_sample
 + trim0 trim1 trim2 trim3 trim4 amp_rst cmp_clk cmp bench_column t0=100u tpix=4u
 
+* at the default reltol of 1e-3 the comparator's decision at a small overdrive followed the
+* integration error, which the exchange of its inputs does not cancel (doc/notes/calibration_residual.md)
+.option reltol=1e-4 klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -15,7 +19,7 @@ set wr_vecnames
 * breakpoint 1, ahead of the saves, so that it alone is deleted before the run resumes
 stop when v(ready) > 1
 save v(vccd) v(out) v(vref) v(cmp_clk) v(cmp) v(ready) v(clip) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-tran 2n 14u 0 2n
+tran 10n 14u 0 20n
 let ready_time = time[length(time)-1]
 let end_time = ready_time + 1.55u
 delete 1

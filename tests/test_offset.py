@@ -100,6 +100,7 @@ def test_pass_codes_and_the_ideal_code(tmp_path, monkeypatch, capsys, before, co
     assert figures["ideal_code"] == round(16 + before / STEP)
     assert figures["ideal_code_continuous"] == pytest.approx(16 + before / STEP, abs=1e-3)
     assert figures["trace_mismatches"] == 0
+    assert figures["code16_repeat_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_thresholds_of_a_comparator_offset_cancel(tmp_path, monkeypatch, capsys):

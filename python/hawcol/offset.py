@@ -145,6 +145,10 @@ def main(argv=None):
     print(f"ideal_code_continuous = {MID_CODE + before / step:.3f}")
     print(f"trace_mismatches = {mismatches}")
 
+    # both passes start at code 16, the second 0.4 us after a jump from the first pass's last trial,
+    # so the change between the two shows what the DAC and the kickback leave unsettled in four clocks
+    print(f"code16_repeat_mv = {(trace[BITS][1] - trace[0][1]) * 1e3:.3f}")
+
     # an offset of the comparator changes sign with the exchange, one tied to out or vref does not
     first_threshold, second_threshold = threshold(trace[:BITS]), threshold(trace[BITS:])
     if first_threshold is not None and second_threshold is not None:

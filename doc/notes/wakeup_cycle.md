@@ -6,8 +6,8 @@ The `wakeup` bench gave 8.75 us at tt and slow_cold but 8.65 us at fast_hot, one
 
 ## Cause
 
-Not proven. ngspice's `d_cosim` passes each input event to Icarus as the analog step that carries it is accepted, and its source says that it cannot take back a step that ngspice later rejects. A rejected step around a clock edge can then deliver that edge twice. The bench's clock and the logic are the same at every corner, and only the analog time steps differ.
+The analog inputs of the logic reach Icarus through an `adc_bridge` with thresholds at 40 and 60% of `vccd`, and the bridge gives an unknown level while its input lies between them. Verilog takes both 0 to x and x to 1 as rising edges, so a clock edge on which ngspice happens to place a time point inside that band clocks the logic twice. Whether a point lands there depends only on the analog time steps, which is why one corner lost a clock and the others did not. A deck of a 4-bit counter behind the same bridge, clocked by ten 20 ns edges at a 1 ns largest step, counted 20 edges, and 10 once its input held its last known level.
 
 ## Fix
 
-The same deck at fast_hot with the largest time step cut from 2 ns to 1 ns (`tran 2n 22u 0 1n`) gave 8.7525 us, the 87 clocks of the design. The `wakeup` bench now uses that step. The other benches with the logic (calibration, frame, readout) keep 2 ns and were not checked for a doubled edge. A doubled edge in the settling phase only shortens the wait, and one in the search would take a bit's decision early, which their offset and error rows would judge as analog figures.
+`rtl/hawcol_ctrl_cosim.sv`, the bench wrapper around `hawcol_ctrl` for `d_cosim`, now holds each input at its last known level while the bridge reads it as unknown, as a Schmitt trigger would. `hawcol_ctrl` itself is unchanged. A doubled edge can no longer occur at any time step, so the benches with the logic no longer need a fine step for it. The wake-up bench first moved to a 1 ns largest step (`tran 2n 22u 0 1n`), which gave 8.7525 us at fast_hot, the 87 clocks of the design, only because that step happened to place no point inside the band. It now runs at a 20 ns largest step and stops once `ready` has risen.
