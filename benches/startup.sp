@@ -36,10 +36,13 @@ vmeteron vdda supplyon 0
 xcoreon supplyon 0 pd_low vref colon outon amp_rst trim_low trim_low trim_low trim_low trim_msb hawcol_core
 xadcon outon 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
+* the start-up is judged on a 5 us limit, so a 50 ns largest step is ample
+.option klu
+
 .control
 set num_threads=1
 save i(vmeterslow) i(vmeterfast) i(vmeteron)
-tran 5n 30u
+tran 5n 30u 0 50n
 let operating = i(vmeteron)[length(time)-1]
 let started = 1
 if operating < 5e-6

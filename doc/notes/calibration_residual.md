@@ -1,0 +1,26 @@
+# Calibration residual above one trim step
+
+## Failure
+
+The mismatch run of the calibration bench at 047c760 left worst residuals of 3.26 mV at tt, 4.2 mV at slow_cold and 2.92 mV at fast_hot, 1.6 to 2.4 trim steps, while the model's two-pass search over 200 draws a corner leaves at most about one step (doc/records/offset_draws.md). The residual budget of 1 LSB + 1 mV was missed at slow_cold. Each residual agreed within 0.2 mV with what its final code gives from its offset before trim and the trim step, so the DAC's steps were right and the excess lay in the codes that the search chose.
+
+## Trace
+
+The calibration bench now prints, for each sample, both pass codes, the final code, the offset before trim, the trim step fitted through every settled level of the search, the code that leaves the smallest residual (`ideal_code`, and `ideal_code_continuous` before rounding), and each comparison with its code, the level of `out` minus `vref` just before the strobe and the decision kept. From the decisions it gives the level at which each pass starts to keep bits (`pass1_threshold_mv`, `pass2_threshold_mv`). An offset of the comparator changes sign with the exchange of its inputs, so half the sum of the two thresholds (`uncancelled_mv`) is the error that the exchange does not cancel, within about one step because the search resolves each threshold to its last two trials. `code16_repeat_mv` is the change of the level at code 16 between the first trials of the two passes. The second follows a jump from the first pass's last code by 0.4 us, so it shows what the DAC and the comparator's kickback leave unsettled in four clocks. `trace_mismatches` counts trials whose code does not follow from the decision before it.
+
+## Causes
+
+Each candidate was checked on slow_cold sample 2 (offset before trim 1.48 mV, comparator offset about 11 mV) and then over the whole run.
+
+- The DAC's settling and the kickback. `code16_repeat_mv` read under 1 uV in every sample, so both settle well within four clocks.
+- The cosimulation's edges. The `adc_bridge` before the logic gives an unknown level between its thresholds, and Verilog counts 0 to x and x to 1 as two rising edges, so a time point inside a clock edge clocked the logic twice (wakeup_cycle.md). In the search a doubled edge ends `cmp_clk` at once and takes the decision from the comparator's previous state. Slow_cold sample 7, which both passes had judged above `vref` at code 16 with an offset before trim of -0.82 mV, searched to 12 and 17 and calibrated to +0.48 mV once the wrapper held each input at its last known level.
+- The comparator's decisions at the bench's tolerance. At the default reltol of 1e-3, sample 2 gave pass thresholds of -9.54 mV and +11.07 mV at a 2 ns largest step, and -9.54 mV and +16.19 mV at 10 ns, where its residual grew from 1.48 mV to 3.44 mV. The threshold with the inputs exchanged moved with the time step, so integration error, not the circuit, decided the weak decisions, and that error does not reverse with the exchange. At reltol 1e-4 the thresholds were -11.21 mV and +11.07 mV at largest steps of 2, 20, 50 and 200 ns alike, the uncancelled part -0.07 mV, and the sample calibrated to code 17 with -0.26 mV. The comparator bench has run at reltol 1e-5 for the same reason (comp.md).
+- The search's bias. Each pass keeps a bit while `out` reads above `vref`, so with a small comparator offset both passes end on the largest code still above, and the code written is that one. The residual then lies between 0 and one step above zero. A larger comparator offset spreads the two pass codes, and their rounded mean lands within half a step when their sum is odd and within one step when it is even. The pass codes bound the continuous code to an interval one step wide in every case, so no rounding of them does better than one step at worst. This bias is the one step that the budget allows, and it is left as designed.
+
+## Fix
+
+`rtl/hawcol_ctrl_cosim.sv` holds each input of the logic at its last known level, and the calibration bench runs at reltol 1e-4. With the doubled edges gone the bench needs no fine step, so it runs at a 20 ns largest step with the KLU solver, and it stops 1.55 us after `ready` rises, once the residual window has passed. `hawcol_ctrl` is unchanged.
+
+## Results
+
+RESULTS
