@@ -21,6 +21,8 @@ rinj inj_src inj_meter 1k
 vinjmeter inj_meter inj 0
 xinj inj col sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -15,6 +15,8 @@ vprst prst_drv 0 pwl(0 {vccd} 0.9u {vccd} 0.905u 0)
 xcol vdda vccd 0 vref_low vpix out vref pd amp_rst cmp_clk swap 0 0 0 0 trim_hi
 + sel_drv prst_drv cmp bench_column_static iph=1.5n ton=2.5u tlen=20u
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

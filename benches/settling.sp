@@ -13,6 +13,8 @@ vsel sel_drv 0 pwl(0 0 2u 0 2.005u {vccd})
 xcol vdda vccd 0 vref_src vpix out vref pd amp_rst cmp_clk swap 0 0 0 0 trim_hi
 + sel_drv prst_drv cmp bench_column_static iph=10n ton=0.6u tlen=0.98u
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

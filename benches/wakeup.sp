@@ -6,6 +6,8 @@ vwake wake 0 pwl(0 0 1u 0 1.005u {vccd})
 xrig vdda vccd 0 vref_src vpix out vref wake ready clip strobe_reset strobe_sample
 + trim0 trim1 trim2 trim3 trim4 amp_rst cmp_clk cmp bench_column t0=100u tpix=4u
 
+.option klu
+
 .control
 set num_threads=1
 
