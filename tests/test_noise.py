@@ -285,9 +285,9 @@ def test_operating_point_without_its_value_fails():
 
 def test_column_capacitance_from_the_noise_gain():
     cf, c_col, c_pd = noise_bench.capacitances(FEEDBACK_LOG, GAIN_LOG, DIODE_LOG)
-    assert cf == pytest.approx(20e-15)
-    assert c_col == pytest.approx(310e-15, rel=1e-9)
-    assert c_pd == pytest.approx(20.5e-15)
+    assert cf * 1e15 == pytest.approx(20.0)
+    assert c_col * 1e15 == pytest.approx(310.0)
+    assert c_pd * 1e15 == pytest.approx(20.5)
     with pytest.raises(RuntimeError):
         noise_bench.capacitances(FEEDBACK_LOG, "gain = 1.650000e+03\n", DIODE_LOG)
     with pytest.raises(ValueError):
@@ -306,11 +306,11 @@ def amplifier_columns(white=15e-9, flicker_1m=10e-9, gain=2.0):
 
 def test_amplifier_white_noise_leaves_out_the_flicker():
     total, flicker, white = noise_bench.amplifier_figures(amplifier_columns())
-    assert white == pytest.approx(15e-9, rel=1e-6)
-    assert flicker == pytest.approx(10e-9 * math.sqrt(10), rel=1e-6)
-    assert total == pytest.approx(math.sqrt(15e-9 ** 2 + 1e-15), rel=1e-6)
+    assert white * 1e9 == pytest.approx(15.0, rel=1e-6)
+    assert flicker * 1e9 == pytest.approx(10.0 * math.sqrt(10), rel=1e-6)
+    assert total * 1e9 == pytest.approx(math.sqrt(15.0 ** 2 + 1000.0), rel=1e-6)
     _, _, other = noise_bench.amplifier_figures(amplifier_columns(white=12e-9, flicker_1m=16e-9))
-    assert other == pytest.approx(12e-9, rel=1e-6)
+    assert other * 1e9 == pytest.approx(12.0, rel=1e-6)
 
 
 def test_amplifier_flicker_above_its_total_fails():
@@ -321,8 +321,8 @@ def test_amplifier_flicker_above_its_total_fails():
 
 
 def test_junction_leakage_leaves_out_the_photodiode():
-    assert noise_bench.junction_leakage(486e-12, 384e-12) == pytest.approx(102e-12)
-    assert noise_bench.junction_leakage(1.0e-14, 1.2e-14) == pytest.approx(1e-15)
+    assert noise_bench.junction_leakage(486e-12, 384e-12) * 1e12 == pytest.approx(102.0)
+    assert noise_bench.junction_leakage(1.0e-14, 1.2e-14) * 1e15 == pytest.approx(1.0)
     with pytest.raises(ValueError):
         noise_bench.junction_leakage(384e-12, 486e-12)
 
@@ -330,7 +330,7 @@ def test_junction_leakage_leaves_out_the_photodiode():
 def test_shot_resistor_makes_2qi():
     lines = noise_bench.shot_lines(100e-12, 398.15)
     resistance = float(lines.split()[3])
-    assert 4 * noise.BOLTZMANN * 398.15 / resistance == pytest.approx(2 * noise.ELECTRON * 100e-12, rel=1e-6)
+    assert 4 * noise.BOLTZMANN * 398.15 / resistance / (2 * noise.ELECTRON * 100e-12) == pytest.approx(1.0, rel=1e-6)
     assert "fshot 0 col vshot 1" in lines
     with pytest.raises(ValueError):
         noise_bench.shot_lines(0.0, 398.15)
