@@ -30,7 +30,7 @@ xdut vdda 0 clk swap inp inn q hawcol_comp
 xqload q 0 0 vccd vccd qbuffered sky130_fd_sc_hd__buf_2
 
 * default reltol of 1e-3 is 0.5 mV on the inputs, above the overdrive
-.option reltol=1e-5 vntol=1e-8
+.option reltol=1e-5 vntol=1e-8 klu
 
 .control
 set num_threads=1

@@ -71,7 +71,7 @@ let logic_high = v(vccd)
 set logic_high = $&logic_high
 setplot const
 
-* one fresh transient for each code, settled out at its end
+* one operating point for each code, which gave the same steps as a 3 us transient to each
 let codes = vector(32)
 let settled = vector(32)
 let n = 0
@@ -89,9 +89,8 @@ while n < 32
     end
   end
   set code_now = $&code
-  tran 10n 3u
-  let last = length(v(out))-1
-  let out_last = v(out)[last]
+  op
+  let out_last = v(out)
   set out_now = $&out_last
   setplot const
   let settled[$code_now] = $out_now

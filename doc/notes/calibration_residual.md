@@ -13,8 +13,8 @@ The calibration bench now prints, for each sample, both pass codes, the final co
 Each candidate was checked on slow_cold sample 2 (offset before trim 1.48 mV, comparator offset about 11 mV) and then over the whole run.
 
 - The DAC's settling and the kickback. `code16_repeat_mv` read under 1 uV in every sample, so both settle well within four clocks.
-- The cosimulation's edges. The `adc_bridge` before the logic gives an unknown level between its thresholds, and Verilog counts 0 to x and x to 1 as two rising edges, so a time point inside a clock edge clocked the logic twice (wakeup_cycle.md). In the search a doubled edge ends `cmp_clk` at once and takes the decision from the comparator's previous state. Slow_cold sample 7, which both passes had judged above `vref` at code 16 with an offset before trim of -0.82 mV, searched to 12 and 17 and calibrated to +0.48 mV once the wrapper held each input at its last known level.
-- The comparator's decisions at the bench's tolerance. At the default reltol of 1e-3, sample 2 gave pass thresholds of -9.54 mV and +11.07 mV at a 2 ns largest step, and -9.54 mV and +16.19 mV at 10 ns, where its residual grew from 1.48 mV to 3.44 mV. The threshold with the inputs exchanged moved with the time step, so integration error, not the circuit, decided the weak decisions, and that error does not reverse with the exchange. At reltol 1e-4 the thresholds were -11.21 mV and +11.07 mV at largest steps of 2, 20, 50 and 200 ns alike, the uncancelled part -0.07 mV, and the sample calibrated to code 17 with -0.26 mV. The comparator bench has run at reltol 1e-5 for the same reason (comp.md).
+- The cosimulation's edges. The `adc_bridge` before the logic gives an unknown level between its thresholds, and Verilog counts 0 to x and x to 1 as two rising edges, so a time point inside a clock edge clocked the logic twice (wakeup_cycle.md). In the search a doubled edge would end `cmp_clk` at once and take the decision from the comparator's previous state. It was not the cause here. Slow_cold sample 7, whose two passes had both judged `out` above `vref` at code 16 with an offset before trim of -0.82 mV, gave the same -4.20 mV with the old wrapper and with one that holds each input at its last known level, both at reltol 1e-3 and a 2 ns step, and `trace_mismatches` was 0 in both. The wrapper is kept, because it removes the doubled edge at any time step.
+- The comparator's decisions at the bench's tolerance. In sample 7 at reltol 1e-3 the two pass thresholds were -1.69 mV and -6.89 mV, so 4.29 mV of the comparator's decision did not reverse with the exchange, and the sample calibrated to code 18 with -4.20 mV. At the default reltol of 1e-3, sample 2 gave pass thresholds of -9.54 mV and +11.07 mV at a 2 ns largest step, and -9.54 mV and +16.19 mV at 10 ns, where its residual grew from 1.48 mV to 3.44 mV. The threshold with the inputs exchanged moved with the time step, so integration error, not the circuit, decided the weak decisions, and that error does not reverse with the exchange. At reltol 1e-4 the thresholds were -11.21 mV and +11.07 mV at largest steps of 2, 20, 50 and 200 ns alike, the uncancelled part -0.07 mV, and the sample calibrated to code 17 with -0.26 mV. The comparator bench has run at reltol 1e-5 for the same reason (comp.md).
 - The search's bias. Each pass keeps a bit while `out` reads above `vref`, so with a small comparator offset both passes end on the largest code still above, and the code written is that one. The residual then lies between 0 and one step above zero. A larger comparator offset spreads the two pass codes, and their rounded mean lands within half a step when their sum is odd and within one step when it is even. The pass codes bound the continuous code to an interval one step wide in every case, so no rounding of them does better than one step at worst. This bias is the one step that the budget allows, and it is left as designed.
 
 ## Fix
