@@ -15,6 +15,7 @@ Each candidate was checked on slow_cold sample 2 (offset before trim 1.48 mV, co
 - The DAC's settling and the kickback. `code16_repeat_mv` read under 1 uV in every sample, so both settle well within four clocks.
 - The cosimulation's edges. The `adc_bridge` before the logic gives an unknown level between its thresholds, and Verilog counts 0 to x and x to 1 as two rising edges, so a time point inside a clock edge clocked the logic twice (wakeup_cycle.md). In the search a doubled edge would end `cmp_clk` at once and take the decision from the comparator's previous state. It was not the cause here. Slow_cold sample 7, whose two passes had both judged `out` above `vref` at code 16 with an offset before trim of -0.82 mV, gave the same -4.20 mV with the old wrapper and with one that holds each input at its last known level, both at reltol 1e-3 and a 2 ns step, and `trace_mismatches` was 0 in both. The wrapper is kept, because it removes the doubled edge at any time step.
 - The comparator's decisions at the bench's tolerance. In sample 7 at reltol 1e-3 the two pass thresholds were -1.69 mV and -6.89 mV, so 4.29 mV of the comparator's decision did not reverse with the exchange, and the sample calibrated to code 18 with -4.20 mV. At the default reltol of 1e-3, sample 2 gave pass thresholds of -9.54 mV and +11.07 mV at a 2 ns largest step, and -9.54 mV and +16.19 mV at 10 ns, where its residual grew from 1.48 mV to 3.44 mV. The threshold with the inputs exchanged moved with the time step, so integration error, not the circuit, decided the weak decisions, and that error does not reverse with the exchange. At reltol 1e-4 the thresholds were -11.21 mV and +11.07 mV at largest steps of 2, 20, 50 and 200 ns alike, the uncancelled part -0.07 mV, and the sample calibrated to code 17 with -0.26 mV. The comparator bench has run at reltol 1e-5 for the same reason (comp.md).
+- Kickback at fast_hot. With the tolerance fixed, the uncancelled part still averaged about +0.7 mV at fast_hot, against about 0 at slow_cold. Fast_hot sample 5 gave the same pass thresholds (+3.69 mV and -1.45 mV) at reltol 1e-5, and at reltol 1e-4 with a 2 ns step, as in the bench, so this part is the circuit's. The same sample with the comparator's gate nodes saved showed why. When the tail switch turns on, `out` and `vref` move apart by +1.2 mV 4 ns after the strobe and by -0.7 mV at 8 ns, and the gate on the `out` side moves against the gate on the `vref` side in the same way, by +1.6 mV and then -0.6 to -0.8 mV, with the inputs direct and with them exchanged. The latch is released about 8 ns after the strobe at fast_hot, inside that ringing, so the decision sees `out` about 0.7 mV low in both passes. The two pins answer the tail's common kick differently because `out` is held by the follower and `vref` by 1 kOhm, and the comparator bench, which stands in 300 Ohm for the follower, does not show it. The residual budget still holds at fast_hot, so the comparator is left as drawn, and a longer release delay at fast_hot or matched source impedances at its inputs are the means should the budget tighten.
 - The search's bias. Each pass keeps a bit while `out` reads above `vref`, so with a small comparator offset both passes end on the largest code still above, and the code written is that one. The residual then lies between 0 and one step above zero. A larger comparator offset spreads the two pass codes, and their rounded mean lands within half a step when their sum is odd and within one step when it is even. The pass codes bound the continuous code to an interval one step wide in every case, so no rounding of them does better than one step at worst. This bias is the one step that the budget allows, and it is left as designed.
 
 ## Fix

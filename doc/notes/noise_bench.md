@@ -3,3 +3,29 @@
 The integration configuration of the read-noise bench holds `out` with a noiseless 100 GOhm resistor across Cf. At fast_hot the column leaks 0.54 nA to ground, which across 100 GOhm put `out` at the 1.98 V rail, and the bench stopped on its 10 mV operating-point check. At tt the same deck also sat 1.1 V off until ngspice's default gmin of 1 pS across every junction was lowered to 1 fS.
 
 The bench now runs a first operating point with a 10 MOhm hold, reads the leakage from the voltage across it, and returns that current to `col` with a noiseless DC source before the 100 GOhm run. `out` then sits within 0.01 mV of the reset level at every corner. The leakage is printed as `leakage_pa`.
+
+# Terms that .noise leaves out
+
+## Shot noise of the column's transistor junctions
+
+ngspice's BSIM4 gives the junction leakage of a MOS no shot noise, while the kit diode's leakage has it. The bench therefore measures the photodiode's own dark current at 0.5 V, takes the rest of the column leakage as the transistors' junctions, and puts the shot noise 2qI of that rest on `col` in the integration decks. The noise comes from a bench resistor of 2kT/(qI) held at 0 V by a source, whose noise current a current-controlled current source copies onto `col`, so no DC current is added. Its part of Q_cds is printed as `junction_shot_e` and is included in `q_cds_e`.
+
+## Unsettled frozen charge
+
+The reset sample comes T_pre after the release, while the charge frozen on the column is still settling into `out`. The bench takes the integrator's transimpedance from a current into `col` over 10 kHz to 1 GHz, and the step response that follows from it gives the part still unsettled at T_pre (`reset_unsettled_pct`). That part of Q_reset is added to the read noise in quadrature (`reset_unsettled_e`). This small-signal step gives 1.4% at tt, below the 2.3% that the injection bench measured for a 2 fC charge (reset_pedestal.md), because the injected charge is large enough to slew the output.
+
+| run (noise bench, extracted core) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| `junction_leakage_pa` | 0.02 | 0.01 | 102.75 |
+| `junction_shot_e` | 0.33 | 0.24 | 23.47 |
+| `reset_unsettled_pct` | 1.39 | 1.83 | 1.32 |
+| `reset_unsettled_e` | 5.54 | 5.96 | 6.29 |
+| `q_cds_e` | 75.35 | 69.16 | 98.88 |
+| `read_noise_e` | 110.41 | 102.81 | 131.19 |
+| `transfer_read_noise_e` | 146.67 | 136.06 | 185.08 |
+
+The figures come from `signoff sim signoff/hawcol.toml noise --corner CORNER` at 784aa77, one corner at a time. Without the two terms the read noise was 110.27, 102.8 and 128.92 e at the three corners.
+
+## Charge-transfer read noise
+
+With a per-read reference, each charge-transfer value is the difference of two double-sampled reads, so Q_cds at the mode's T_cds and the unsettled charge count twice in power, the pixel's own reset charge kT C_pd twice, and kT Cf once. The bench runs the integration deck again with the selected pixel's reset at V_ab and weights its spectrum at the mode's T_cds (`TRANSFER_T_CDS`). At the mode's 1.5 us the shot noise of the 0.49 nA that leaves the column at fast_hot (photodiode and junctions) is about 68 e of the 107 e of Q_cds, and the figure misses its 180 e limit there. The same spectrum gives 179.4 e at a T_cds of 1.2 us and 175.4 e at 1.0 us.
