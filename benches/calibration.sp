@@ -1,10 +1,11 @@
 hawcol wake-up calibration, offset before trim and residual
 .include $ROOT/benches/lib/rig_top.spice
+.include $ROOT/benches/wakeup_column.spice
 
 * wake at 1 us, held high
 vwake wake 0 pwl(0 0 1u 0 1.005u {vccd})
-xrig vdda vccd 0 vref_src vpix out vref wake ready clip strobe_reset strobe_sample
-+ trim0 trim1 trim2 trim3 trim4 amp_rst cmp_clk cmp bench_column t0=100u tpix=4u
+xwake vdda vccd 0 vref_src vpix out vref wake ready clip trim0 trim1 trim2 trim3 trim4 cmp_clk cmp
++ bench_wakeup_column
 
 * at the default reltol of 1e-3 the comparator's decision at a small overdrive followed the
 * integration error, which the exchange of its inputs does not cancel (doc/notes/calibration_residual.md)

@@ -20,7 +20,7 @@ Each candidate was checked on slow_cold sample 2 (offset before trim 1.48 mV, co
 
 ## Fix
 
-`rtl/hawcol_ctrl_cosim.sv` holds each input of the logic at its last known level, and the calibration bench runs at reltol 1e-4. With the doubled edges gone the bench needs no fine step, so it runs at a 20 ns largest step with the KLU solver, and it stops 1.55 us after `ready` rises, once the residual window has passed. `hawcol_ctrl` is unchanged.
+`rtl/hawcol_ctrl_cosim.sv` holds each input of the logic at its last known level, and the calibration bench runs at reltol 1e-4. With the doubled edges gone the bench needs no fine step, so it runs at a 20 ns largest step with the KLU solver, and it stops 1.55 us after `ready` rises, once the residual window has passed. It no longer uses the column rig, whose 32 row-line buffers, lit photodiodes and measurement strobes serve the pixel reads: `benches/wakeup_column.spice` holds every pixel in reset through one kit buffer for the select lines and one for the reset lines, and places the column first, so that each sample takes the same mismatch draws as in the rig. Slow_cold samples 1 and 2 gave the same pass codes, final codes and residuals to 1 uV in both. `hawcol_ctrl` is unchanged.
 
 ## Results
 
