@@ -1,16 +1,21 @@
 hawcol wake-up time from power-down to calibrated and ready
 .include $ROOT/benches/lib/rig_top.spice
+.include $ROOT/benches/wakeup_column.spice
 
 * wake at 1 us, held high
 vwake wake 0 pwl(0 0 1u 0 1.005u {vccd})
-xrig vdda vccd 0 vref_src vpix out vref wake ready clip strobe_reset strobe_sample
-+ trim0 trim1 trim2 trim3 trim4 amp_rst cmp_clk cmp bench_column t0=100u tpix=4u
+xwake vdda vccd 0 vref_src vpix out vref wake ready clip trim0 trim1 trim2 trim3 trim4 cmp_clk cmp
++ bench_wakeup_column
+
+.option klu
 
 .control
 set num_threads=1
+
+* the run stops once ready has risen, and runs past the 20 us limit when it never does
+stop when v(ready) > 1
 save v(vccd) v(wake) v(ready)
-* a 1 ns largest step: at 2 ns the logic once counted one clock edge twice at fast_hot
-tran 2n 22u 0 1n
+tran 2n 21.1u 0 20n
 let half = 0.5*v(vccd)[0]
 meas tran t_wake when v(wake)=half rise=1
 meas tran t_ready when v(ready)=half rise=1

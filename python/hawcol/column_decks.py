@@ -3,6 +3,7 @@
 import os
 import subprocess
 
+from hawcol.timing import V_AB
 from hawcol.waveform import WaveformError
 
 HOLD_RESISTOR = "100G"
@@ -24,11 +25,13 @@ vvpix vpix 0 0.5
 xcore vdda 0 0 vref col out amp_rst 0 0 0 0 vdda hawcol_core
 vrst amp_rst 0 {amp_rst}
 
-* column: wire, pixel 0 selected out of reset, the other 15 held in reset
+* column: wire, pixel 0 selected with its reset at the row driver's low rail v_ab, as in both read
+* modes, the other 15 held in reset
 cwire col 0 0.2p
-xpix0 col sel_on 0 vpix diode0 0 hawcol_pixel
+xpix0 col sel_on prst_on vpix diode0 0 hawcol_pixel
 xpd0 diode0 0 bench_photodiode
 vsel_on sel_on 0 {{vdd}}
+vprst_on prst_on 0 {v_ab}
 {pixels}
 * next stages: adc sampling capacitor and comparator
 xcadc out 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
@@ -71,7 +74,7 @@ def includes(title):
 def column(title, amp_rst, extra, commands, vref_ac=0):
     """The column around the core: reset closed with amp_rst at {vdd}, integrating with amp_rst at 0."""
     circuit = CIRCUIT.format(root=os.getcwd(), pdk=os.environ["PDK_ROOT"], amp_rst=amp_rst,
-                             vref_ac=vref_ac, pixels=pixel_lines(), extra=extra)
+                             vref_ac=vref_ac, pixels=pixel_lines(), extra=extra, v_ab=V_AB)
     return f"{includes(title)}{circuit}\n{control(commands)}"
 
 
