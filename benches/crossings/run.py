@@ -19,8 +19,8 @@ BENCHES = [
     ("hawcol_comp", "comparator"),
     ("hawcol_pixel and hawcol_column", "settling"),
     ("hawcol_core, read noise", "noise"),
+    ("hawcol_pixel and hawcol_column, charge transfer with lit neighbours", "transfer"),
 ]
-EXTRA = [("hawcol_column, lit neighbours", "settling_lit", ["fast_hot"])]
 
 # a bench's runs share one run folder, so only different benches run side by side
 WORKERS = 3
@@ -60,7 +60,7 @@ def table(results):
 
 
 def main():
-    jobs = [(block, bench, CROSSINGS) for block, bench in BENCHES] + EXTRA
+    jobs = [(block, bench, CROSSINGS) for block, bench in BENCHES]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = [row for rows in pool.map(lambda job: run_bench(*job), jobs) for row in rows]
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
