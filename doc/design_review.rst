@@ -194,9 +194,11 @@ and the bench, test or run that now covers it.
        misses 1 mV at the signal sample by 1 to 2 mV.
      - Serious
      - The select edge is a fixed delay after the reset sample, given in the datasheet's timing
-       table (0.1 us, with T_cds 1.5 us in this mode, ``python/hawcol/timing.py``). Settling within
-       1 mV at the signal sample is budgeted.
-     - ``transfer_error`` row, whose error includes the unsettled part
+       table (0.1 us, with T_cds 1.1 us in this mode, ``python/hawcol/timing.py``), which leaves the
+       transfer 1.0 us to settle within 1 mV. A T_cds of 1.5 us missed the mode's read-noise limit at
+       fast_hot (185.1 e), because the shot noise of the column's leakage grows with it.
+     - ``transfer_error`` row, whose error includes the unsettled part; ``transfer_read_noise``
+       row (178.0 e at fast_hot)
    * - R23
      - The pixel pair's configuration could not judge its row. Its settling deck builds the whole
        column, so with only the pair listed the run misses the core's and the comparator's
@@ -249,10 +251,15 @@ and the bench, test or run that now covers it.
        1.6 to 2.4 steps, and the residual misses its budget of 1 LSB + 1 mV at tt and slow_cold
        (3.26 and 4.2 mV in the CI run at eea2d31).
      - Serious
-     - The calibration bench prints, beside each sample's residual, its two pass codes and the code
-       that an ideal search would choose from that sample's offset and trim step. The budget stands
-       in the README's and the datasheet's lists of unmet budgets while it is unmet.
-     - ``calibration`` bench, its per-sample trace; ``doc/notes/calibration_excess.md``
+     - The calibration bench prints each sample's two pass codes, the code that an ideal search
+       would choose and each comparison's level and decision. The excess came from the
+       comparator's weak decisions at the bench's default reltol of 1e-3, where integration error
+       that does not reverse with the exchange of the inputs decided them. The bench runs at
+       reltol 1e-4, and the cosimulation wrapper holds each input of the logic at its last known
+       level. The 30 samples now leave at most 1.73, 1.63 and 2.71 mV, inside the budget, with the
+       search's own bias of up to one step left as designed and +0.7 mV of kickback at fast_hot.
+     - ``calibration`` bench and its per-sample trace at every corner (``offset_residual`` row);
+       ``doc/notes/calibration_residual.md``
    * - R29
      - Slips survived the tests. A set of mutations of the model, the measurements and the decks
        passed all 151 tests of the landed design.
@@ -275,14 +282,15 @@ and the bench, test or run that now covers it.
        Every table in the notes names its revision and command or is rerun. The records' first
        line names the generator, command and revision. The model bench measures the source of
        ``vref``, and each text replacement in a deck must happen exactly once.
-     - Stability and noise benches at revision c4e05e9; ``tests/test_sweep_records.py`` and
+     - Stability bench at revision c4e05e9 and noise bench at 26d3105; ``tests/test_sweep_records.py`` and
        ``tests/test_records.py``; ``tests/test_column_decks.py::test_replacement_in_a_deck_must_happen_once``
 
 Mutations
 ---------
 
 ``tests/mutations.py`` applies each mutation below to a scratch copy of the project and runs pytest
-on it. At revision 8dfca9e every one of them failed at least the tests named.
+on it. ``python3 tests/mutations.py`` at revision 26d3105, with the last six rows of this table
+added to it, reported every one of them failed by at least the tests named.
 
 .. list-table::
    :header-rows: 1
@@ -332,8 +340,20 @@ on it. At revision 8dfca9e every one of them failed at least the tests named.
      - ``test_inl.py::test_a_glitch_across_an_endpoint_stays_inside_the_span``, at each end
    * - log-log interpolation made linear
      - ``test_density.py::test_density_between_points_a_decade_apart_follows_the_power_law``
+   * - the operating-point check of the noise bench disabled
+     - ``test_noise.py::test_operating_point_away_from_the_reset_level_fails``, both sides
+   * - C_col without the -1
+     - ``test_noise.py::test_column_capacitance_from_the_noise_gain``
+   * - ``amp_white_nv`` without removing the 1/f part
+     - ``test_noise.py::test_amplifier_white_noise_leaves_out_the_flicker``, ``test_amplifier_flicker_above_its_total_fails``
+   * - the settle wait after ``ready`` dropped
+     - ``test_offset.py::test_residual_waits_for_the_settle_and_averages_its_window``
+   * - a point value for the 0.5 us mean after ``ready``
+     - ``test_offset.py::test_residual_waits_for_the_settle_and_averages_its_window``
+   * - max for min in the trim range, with its arguments exchanged
+     - ``test_trim.py::test_range_is_the_smaller_shift_in_either_order`` and three more
 
-The reviewers recomputed and held the wake-up table (87 clocks, 8.7 us), the feedback factor of
+The review's calculations recomputed and held the wake-up table (87 clocks, 8.7 us), the feedback factor of
 1/18, the input-pair and tail headroom at slow_cold, the kT/C terms of 57 e and 66 e, the reset
 leakage of 5 pA, the phase cost of the reset-switch pole, the SAR rounding and the CI time.
 

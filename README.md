@@ -61,15 +61,13 @@ doc/datasheet.md is the reference manual of the IP: its ports, the wake-up seque
 
 ## Budgets not met
 
-Every row is met, but five budgets of the plan are not.
+Every row is met, but three budgets of the plan are not.
 
 - The amplifier's input-referred white noise is 15.45, 15.49 and 16.54 nV/rtHz at tt, slow_cold and fast_hot against 8 nV/rtHz (`amp_white_nv`).
-- The bias carries 7.6%, 5.3% and 10.3% of the Q_cds power against 10% (`bias_share_pct`).
 - The open-loop gain misses 72 dB at every corner, at the reset level and at the top of the swing (table below).
 - The comparator's offset has a standard deviation of 5.71, 4.81 and 8.25 mV over 200 mismatch draws (doc/records/offset_draws.md) against 10 mV at 3 sigma. The two-pass search cancels it.
-- The residual offset after calibration is budgeted at 1 LSB + 1 mV, which is 3.01, 2.73 and 3.58 mV with the trim steps in the table below. The largest residual of the 30 mismatch samples, 3.26, 4.2 and 2.92 mV in the CI run at eea2d31, misses it at tt and slow_cold and meets it at fast_hot, while the row's limit of 6 mV is met. The calibration bench prints each sample's pass codes beside the code of an ideal search, and doc/notes/calibration_excess.md traces the excess.
 
-The white noise and the bias share come from the noise bench at revision c4e05e9 (`signoff sim signoff/hawcol.toml noise --corner tt`, then slow_cold and fast_hot), with the core extracted from its layout and the other blocks schematic. doc/notes/amplifier_noise.md gives the analysis. Q_cds still meets its budgets of 80 e at tt and 110 e at fast_hot, because the noise gain at tt is 16.5 rather than the 18 that the budget assumed and the 1/f noise, 9.7 to 11.2 nV/rtHz at 100 kHz, lies well inside its budget of 25 nV/rtHz.
+The white noise comes from the noise bench at revision 26d3105 (`signoff sim signoff/hawcol.toml noise --corner tt`, then slow_cold and fast_hot), with the core extracted from its layout and the other blocks schematic. The same runs give the bias 7.6%, 5.3% and 9.7% of the Q_cds power (`bias_share_pct`), inside its budget of 10%; at fast_hot it was 10.3% before Q_cds counted the shot noise of the transistors' junction leakage. doc/notes/amplifier_noise.md gives the analysis. Q_cds still meets its budgets of 80 e at tt and 110 e at fast_hot, because the noise gain at tt is 16.5 rather than the 18 that the budget assumed and the 1/f noise, 9.7 to 11.2 nV/rtHz at 100 kHz, lies well inside its budget of 25 nV/rtHz.
 
 The open-loop gain comes from the stability bench at revision c4e05e9, run the same way (`signoff sim signoff/hawcol.toml stability --corner CORNER`), which prints the gain at both ends of the swing and the smaller of the two as `gain_db`.
 
@@ -82,12 +80,13 @@ The INL row is met at every corner with these gains (doc/notes/stability_bench.m
 
 | offset over 30 mismatch samples, and trim at nominal (extracted core) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| offset before trim, largest (mV) | 8.9 | 9.5 | 7.9 |
-| residual after calibration, largest (mV) | 3.3 | 4.2 | 2.9 |
+| offset before trim, largest (mV) | 5.9 | 6.6 | 4.8 |
+| residual after calibration, largest / mean / standard deviation (mV) | 1.73 / 0.84 / 0.50 | 1.63 / 0.69 / 0.48 | 2.71 / 1.52 / 0.79 |
+| budget of the residual, 1 LSB + 1 mV (mV) | 3.01 | 2.73 | 3.58 |
 | trim step (mV per code) | 2.01 | 1.73 | 2.58 |
 | shift at code 0 / code 31 (mV) | +32.2 / -30.0 | +27.8 / -25.9 | +41.2 / -38.8 |
 
-The trim figures come from the `trim` bench and the offset figures from the `calibration` bench of the same run.
+The trim figures come from the `trim` bench and the offset figures from the `calibration` bench of the same run; the mean and standard deviation from the 30 samples of `signoff sim signoff/hawcol.toml calibration --corner CORNER --samples 30` at revision 26d3105. The residual meets its budget of 1 LSB + 1 mV at every corner since the calibration bench runs at reltol 1e-4 (doc/notes/calibration_residual.md: at the default tolerance, integration error decided the comparator's weak decisions, and the residual reached 3.26, 4.2 and 2.92 mV).
 
 ## Setting up and running
 

@@ -179,47 +179,59 @@ The trim DAC steers binary-weighted current units (1, 2, 4, 8 and 16) between th
 
 | offset and trim | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| offset before trim, largest of 30 mismatch samples (mV) | 8.9 | 9.5 | 7.9 |
+| offset before trim, largest of 30 mismatch samples (mV) | 5.9 | 6.6 | 4.8 |
+| residual after calibration, largest / mean / standard deviation of the 30 (mV) | 1.73 / 0.84 / 0.50 | 1.63 / 0.69 / 0.48 | 2.71 / 1.52 / 0.79 |
+| budget of the residual, 1 LSB + 1 mV (mV) | 3.01 | 2.73 | 3.58 |
 | trim step (mV per code) | 2.01 | 1.73 | 2.58 |
 | shift of `out` at code 0 (mV) | +32.2 | +27.8 | +41.2 |
 | shift of `out` at code 31 (mV) | -30.0 | -25.9 | -38.8 |
 
-The trim range is the smaller of the two shifts. It and the residual offset after calibration are rows of the results below. The figures come from the `calibration` and `trim` benches of the run named in Results, on the extracted core.
+The trim range is the smaller of the two shifts. It and the residual offset after calibration are rows of the results below. The figures come from the `calibration` and `trim` benches of the run named in Results, on the extracted core; the mean and standard deviation were computed from the 30 samples' figures of `signoff sim signoff/hawcol.toml calibration --corner CORNER --samples 30` at revision 26d3105, whose worst residuals are those of that run. The calibration bench prints each sample's two pass codes, final code, trim step and the code an ideal search would choose, and doc/notes/calibration_residual.md traces what set the residual: the comparator's weak decisions at a loose simulator tolerance, now mended, and the search's own bias of up to one step.
 
 ## Read noise
 
-The read noise is an estimate from `.noise`, because ngspice has no periodic noise analysis. The `noise` bench holds the integrator's operating point with a noiseless 100 GOhm resistor across Cf and returns the measured column leakage with a noiseless DC source. It fails unless `out` sits within 10 mV of the reset level. The read noise in electrons is
+The read noise is an estimate from `.noise`, because ngspice has no periodic noise analysis. The `noise` bench holds the integrator's operating point with a noiseless 100 GOhm resistor across Cf and returns the measured column leakage with a noiseless DC source. It fails unless `out` sits within 10 mV of the reset level. The read noise of a direct read in electrons is
 
-sqrt(Q_cds² + kT·Cf + kT·C_pd) / q
+sqrt(Q_cds² + Q_unsettled² + kT·Cf + kT·C_pd) / q
 
 at the corner's temperature, where Cf and the photodiode capacitance C_pd are measured by the bench.
 
-Q_cds is Cf times the integrated output noise of the integrator, weighted by |1 - exp(-j2πf·T_cds)|², the transfer function of the difference of two samples T_cds apart. The integrator is taken with the reset open, pixel 0 selected and every load present, and the sweep runs from 1 Hz to 1 GHz at 200 points a decade. Q_cds includes the shot noise of the junction currents. The difference of the two samples cancels both kT/C terms in direct integration, but the estimate keeps them, so the figure is an upper estimate. The frozen reset charge Q_reset, C_col times the follower's integrated column noise, is printed beside the total but not added, because both samples carry it. The injection rows of the results show the cancellation on transistors, since a charge injected onto the column at the release moves each sample but hardly moves their difference.
+Q_cds is Cf times the integrated output noise of the integrator, weighted by |1 - exp(-j2πf·T_cds)|², the transfer function of the difference of two samples T_cds apart. The integrator is taken with the reset open, pixel 0 selected with its `prst` at V_ab and every load present, and the sweep runs from 1 Hz to 1 GHz at 200 points a decade. ngspice's BSIM4 gives the junction leakage of a transistor no shot noise, while the kit diode's leakage has it, so the bench adds a noise current of 2qI on `col` for the part of the measured column leakage that is not the photodiode's, and Q_cds includes it (`junction_shot_e`). The frozen reset charge Q_reset, C_col times the follower's integrated column noise, drops out of the difference of the two samples only as far as it has settled into `out` by the reset sample. The bench takes the integrator's step response from its transimpedance and adds the part still unsettled after T_pre as Q_unsettled. The difference of the two samples cancels both kT/C terms in direct integration, but the estimate keeps them, so the figure is an upper estimate. The injection rows of the results show the cancellation on transistors, since a charge injected onto the column at the release moves each sample but hardly moves their difference.
+
+A charge-transfer value is the difference of two such reads of the same pixel, so its read noise counts Q_cds at the mode's T_cds of 1.1 us and Q_unsettled twice in power, kT·C_pd twice (one reset for each read) and kT·Cf once.
 
 | `noise` bench, extracted core | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | C_col, capacitance on the amplifier input (fF) | 312 | 320 | 305 |
 | noise gain 1 + C_col/Cf | 16.5 | 14.5 | 18.9 |
-| Q_cds (e) | 75.3 | 69.2 | 96.1 |
+| column leakage, pixel 0 selected (pA) | 0.06 | 0.01 | 486.7 |
+| of it the transistors' junctions (pA) | 0.02 | 0.01 | 103.0 |
+| Q_cds at T_cds 1.0 us (e) | 75.3 | 69.2 | 98.9 |
+| of it the shot noise of the transistors' junctions (e) | 0.3 | 0.2 | 23.5 |
+| Q_reset (e) | 399 | 326 | 477 |
+| part of Q_reset unsettled after T_pre (%) | 1.39 | 1.83 | 1.32 |
+| Q_unsettled (e) | 5.5 | 6.0 | 6.3 |
 | kT/C of Cf (e) | 57.0 | 54.5 | 60.5 |
 | kT/C of the photodiode (e) | 56.9 | 52.8 | 61.1 |
-| Q_reset, printed and not added (e) | 399 | 326 | 477 |
-| column leakage, pixel 0 selected (pA) | 0.1 | 0.0 | 486.4 |
+| read noise, direct read (e), `read_noise` row | 110.4 | 102.8 | 131.2 |
+| Q_cds at the charge-transfer T_cds of 1.1 us (e) | 76.3 | 70.1 | 101.2 |
+| read noise, charge transfer (e), `transfer_read_noise` row | 146.3 | 135.8 | 178.0 |
 
-The read noise itself, the quadrature sum of Q_cds and the two kT/C terms, is the `read_noise` row of the results.
+These figures come from `signoff sim signoff/hawcol.toml noise --corner CORNER` at revision 26d3105, one corner at a time, with the core extracted and the other blocks schematic, and the CI run named in Results gave the same rows. doc/notes/noise_bench.md describes the two added terms.
 
-The bench also prints the five largest contributors in ngspice's per-device noise summary of the integrator over 10 kHz to 1 MHz, with the fingers of each extracted device merged. The table gives them at tt and fast_hot from the noise bench at revision c4e05e9 (`signoff sim signoff/hawcol.toml noise --corner tt`, and `--corner fast_hot`), with the core extracted and the other blocks schematic.
+The bench also prints the five largest contributors in ngspice's per-device noise summary of the integrator over 10 kHz to 1 MHz, with the fingers of each extracted device merged. The table gives them at tt and fast_hot from the same runs at revision 26d3105, with the core extracted and the other blocks schematic.
 
 | contributor, share of the band's output noise power (of it in 1/f) | tt | fast_hot |
 |---|---|---|
-| input pair, `col` side (pfet_01v8_lvt, gate `col`) | 24.1% (10.2%) | 2.8% (1.0%) |
-| mirror load on the output side (nfet_01v8_lvt, `trima` to `vss`) | 22.9% (2.1%) | 2.6% (0.3%) |
-| mirror load, diode side (nfet_01v8_lvt, `trimb` to `vss`) | 20.7% (1.9%) | 2.1% (0.3%) |
-| input pair, `vref` side (pfet_01v8_lvt, gate `vref`) | 15.6% (6.5%) | 1.6% (0.6%) |
-| the 1 kOhm source of `vref` | 4.6% (0%) | under 1.6% |
-| shot noise of the selected photodiode's dark current | under 4.6% | 87.9% (0%) |
+| input pair, `col` side (pfet_01v8_lvt, gate `col`) | 24.1% (10.2%) | 2.3% (0.8%) |
+| mirror load on the output side (nfet_01v8_lvt, `trima` to `vss`) | 22.9% (2.1%) | 2.1% (0.3%) |
+| mirror load, diode side (nfet_01v8_lvt, `trimb` to `vss`) | 20.7% (1.9%) | 1.7% (0.2%) |
+| input pair, `vref` side (pfet_01v8_lvt, gate `vref`) | 15.6% (6.5%) | under 1.7% |
+| the 1 kOhm source of `vref` | 4.6% (0%) | under 1.7% |
+| shot noise of the selected photodiode's dark current | under 4.6% | 71.1% (0%) |
+| shot noise of the transistors' junction leakage on `col` (the bench's `rshot`) | under 4.6% | 19.1% (0%) |
 
-At tt the four devices of the input pair and the mirror loads carry 83.3% of the band's power, and about a quarter of theirs (20.7 of the 83.3 points) is 1/f noise, most of it in the input pair. At fast_hot the shot noise of the selected photodiode's dark current carries 87.9%. The band's total is 0.280 mV rms at `out` at tt and 1.093 mV rms at fast_hot.
+At tt the four devices of the input pair and the mirror loads carry 83.3% of the band's power, and about a quarter of theirs (20.7 of the 83.3 points) is 1/f noise, most of it in the input pair. At fast_hot the shot noise of the column's leakage carries 90.2%, the photodiode's dark current 71.1 points of it. The band's total is 0.280 mV rms at `out` at tt and 1.215 mV rms at fast_hot.
 
 ![Output noise spectrum](figures/noise_spectrum.png)
 
@@ -276,7 +288,7 @@ With these results both signoff/hawcol.toml and signoff/hawcol_core.toml end SIG
 
 The endpoint INL of the charge-to-voltage transfer over the 0.8 V output swing.
 
-The three corners do not reach every combination that the operating conditions allow. The crossings (ss at 125 C, ff at 1.62 V and 125 C, sf and fs, passives against transistors, and charge transfer with lit neighbours) were run once outside CI on the schematic with `make crossings`, and are recorded in doc/crossings.rst. Only charge transfer with lit neighbours at fast_hot failed there.
+The three corners do not reach every combination that the operating conditions allow. The crossings (ss at 125 C, ff at 1.62 V and 125 C, sf and fs, passives against transistors) were run once outside CI with `make crossings`, each block's shortest bench and the `transfer` bench at each, and are recorded in doc/crossings.rst. CROSSINGSUMMARY
 
 ## Drawn core
 
@@ -288,7 +300,7 @@ The drawn `hawcol_core`, plotted by layout/plot.py from its GDS (`make plot`).
 
 ## Budgets not met
 
-Every row is met, but three budgets of the amplifier, the comparator's offset budget and the residual-offset budget are not.
+Every row is met, but two budgets of the amplifier and the comparator's offset budget are not.
 
 - The amplifier's input-referred white noise is 15.45, 15.49 and 16.54 nV/rtHz at tt, slow_cold and fast_hot (`amp_white_nv` of the noise bench at revision c4e05e9, `signoff sim signoff/hawcol.toml noise --corner CORNER`, core extracted) against a budget of 8 nV/rtHz. Q_cds still meets its budgets of 80 e at tt and 110 e at fast_hot, because the noise gain at tt is 16.5 rather than the 18 that the budget assumed and the 1/f noise, 9.7 to 11.2 nV/rtHz at 100 kHz, is well inside its budget of 25 nV/rtHz.
 - The open-loop gain misses its budget of 72 dB at every corner, at the reset level and at the top of the swing. The stability bench at revision c4e05e9 (`signoff sim signoff/hawcol.toml stability --corner tt`, then `--corner slow_cold` and `--corner fast_hot`, core extracted) prints it at both ends, with the smaller as `gain_db`. The INL row is met at every corner.
@@ -298,21 +310,22 @@ Every row is met, but three budgets of the amplifier, the comparator's offset bu
   | at the reset level, 0.5 V (`gain_low_db`) | 60.6 | 66.8 | 54.0 |
   | at the top of the swing, 1.3 V (`gain_high_db`) | 61.6 | 66.5 | 62.7 |
 
-- The bias carries 7.6%, 5.3% and 10.3% of the Q_cds power at tt, slow_cold and fast_hot (`bias_share_pct` of the same noise runs), against a budget of 10%.
-
 - The comparator's offset has a standard deviation of 5.71, 4.81 and 8.25 mV at tt, slow_cold and fast_hot over 200 mismatch draws (doc/records/offset_draws.md), against a budget of 10 mV at 3 sigma. The two-pass search cancels it, and the largest sum of amplifier and comparator offset in those draws still lies inside the trim range of each pass, so no residual reached 6 mV.
 
-- The residual offset after calibration is budgeted at 1 LSB + 1 mV, which is 3.01, 2.73 and 3.58 mV with the trim steps of the `trim` bench at tt, slow_cold and fast_hot. The largest residual of the 30 mismatch samples of the `calibration` bench in the CI run named in Results is 3.26, 4.2 and 2.92 mV, so the budget is missed at tt and slow_cold and met at fast_hot. The row's limit of 6 mV is met at every corner. The ideal two-pass search leaves at most about one trim step (doc/records/offset_draws.md), and doc/notes/calibration_excess.md traces the excess of the transistor runs.
 
 doc/notes/amplifier_noise.md gives the analysis of the amplifier's budgets.
 
 ## Open items
 
-One item stands in signoff/pending, as out of reach inside the IP.
+signoff/pending, printed by every CI run, lists what is open. One item is a case of this design that misses, and the others are parts not yet built.
 
 | item | state |
 |---|---|
-| `crossing_lit_neighbours` | Charge transfer with lit neighbours at fast_hot, a crossing run outside CI on the schematic, drifts by 50.7 mV/us after settling, about 50 mV over T_cds against the 16 mV of the readout row. The overexposed neighbours' diodes sit 20 to 37 mV below ground, so their off select switches conduct. Three recorded attempts in the pixel (select length 1 um and 2 um, two series select switches) reached 46.4, 45.6 and 42.2 mV/us. A clamp of the exposed diodes belongs to the row driver (doc/notes/lit_neighbours.md). |
+| `crossing_transfer_hot_high_cap` | Charge transfer at 125 C with the high capacitance corner, at fast_hot's limits (3.77 fC, 100 nA of overflow, last read 7.8 us after the release), a crossing run outside CI, misses the 16 mV of `transfer_error` with 25.0 mV at ss_hot and 44.0 mV at ff_high_rc, because Cf 18% high reads every value 15% low and the clamp's loss on the brightest pixel adds to it. The same limits hold at 105 C at both crossings (9.0 mV), so the mode is stated to 105 C over the capacitor spread (Charge transfer, doc/notes/transfer_range.md). |
+| `hawcol_comp_layout`, `hawcol_comp:spec:comp_decision` | The comparator is not drawn yet, and is simulated as a schematic in every bench. |
+| `hawcol_pixel_pair_cell`, `hawcol_pixel_pair:spec:pixel_settling` | The pixel pair (two pixels mirrored about one shared column drain) is neither written nor drawn yet; the column instantiates 16 single pixels. |
+| `hawcol_core_redraw` | The core's layout script orders devices and assigns tracks from the netlist; the plan redraws it by placement with the repairs that architecture's Layout section lists. |
+| `layout_fault_comp_or_pair` | The planted layout slip in the comparator or the pixel pair comes with their layouts. |
 
 ## Model of errors and noise
 

@@ -49,7 +49,7 @@ The noise bench was run on this design at revision c4e05e9 with `signoff sim sig
 | amplifier white noise (`amp_white_nv`, nV/rtHz) | 15.45 | 15.49 | 16.54 |
 | amplifier 1/f noise at 100 kHz (`amp_flicker_100k_nv`, nV/rtHz) | 10.45 | 9.74 | 11.17 |
 
-The bias share is over its 10% budget at fast_hot on the extracted core, where the schematic had given 8.5% at revision cd9d28d.
+The bias share is over its 10% budget at fast_hot on the extracted core, where the schematic had given 8.5% at revision cd9d28d. At revision 26d3105 the noise bench adds the shot noise of the transistors' junction leakage to Q_cds and the unsettled part of Q_reset to the read noise (noise_bench.md), and the same runs gave Q_cds 75.4, 69.2 and 98.9 e, a bias share of 7.6%, 5.3% and 9.7% and a read noise of 110.4, 102.8 and 131.2 e. The bias's own noise did not change; at fast_hot its share fell inside the budget because Q_cds grew.
 
 ## Unmet: white noise of the amplifier
 

@@ -24,4 +24,18 @@ Each candidate was checked on slow_cold sample 2 (offset before trim 1.48 mV, co
 
 ## Results
 
-RESULTS
+The 30 mismatch samples at each corner, from `signoff sim signoff/hawcol.toml calibration --corner CORNER --samples 30` at revision 26d3105, one corner at a time, core extracted and the other blocks schematic. The mean and standard deviation were computed from the `residual_mv` of each sample's post.log.
+
+| calibration bench, 30 samples | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| residual, worst (mV) | 1.726 | 1.631 | 2.707 |
+| residual, mean (mV) | 0.840 | 0.690 | 1.523 |
+| residual, standard deviation (mV) | 0.503 | 0.482 | 0.785 |
+| worst residual in trim steps | 0.88 | 0.95 | 1.05 |
+| budget 1 LSB + 1 mV, with the `trim` bench's step (mV) | 3.01 | 2.73 | 3.58 |
+| samples on the ideal code / one code below / above | 18 / 12 / 0 | 19 / 11 / 0 | 10 / 20 / 0 |
+| final code minus the continuous ideal code, mean | -0.43 | -0.36 | -0.60 |
+| uncancelled part of the comparator's decision, mean (mV) | +0.28 | +0.08 | +0.70 |
+| `trace_mismatches`, every sample | 0 | 0 | 0 |
+
+The residual budget is met at every corner, where 047c760 left 3.26, 4.2 and 2.92 mV. No sample ends more than one code from the ideal, and every miss is the code below, the search's bias described above. The larger share of misses and the larger mean at fast_hot follow from the kickback's +0.7 mV, which moves each pass's threshold the same way.

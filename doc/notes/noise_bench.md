@@ -16,16 +16,19 @@ The reset sample comes T_pre after the release, while the charge frozen on the c
 
 | run (noise bench, extracted core) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| `junction_leakage_pa` | 0.02 | 0.01 | 102.75 |
-| `junction_shot_e` | 0.33 | 0.24 | 23.47 |
+| `junction_leakage_pa` | 0.02 | 0.01 | 102.99 |
+| `junction_shot_e` | 0.33 | 0.24 | 23.5 |
 | `reset_unsettled_pct` | 1.39 | 1.83 | 1.32 |
-| `reset_unsettled_e` | 5.54 | 5.96 | 6.29 |
-| `q_cds_e` | 75.35 | 69.16 | 98.88 |
-| `read_noise_e` | 110.41 | 102.81 | 131.19 |
-| `transfer_read_noise_e` | 146.67 | 136.06 | 185.08 |
+| `reset_unsettled_e` | 5.54 | 5.95 | 6.3 |
+| `q_cds_e` | 75.35 | 69.15 | 98.9 |
+| `read_noise_e` | 110.41 | 102.81 | 131.2 |
+| `transfer_q_cds_e`, at T_cds 1.1 us | 76.28 | 70.08 | 101.2 |
+| `transfer_read_noise_e` | 146.33 | 135.75 | 178.01 |
 
-The figures come from `signoff sim signoff/hawcol.toml noise --corner CORNER` at 784aa77, one corner at a time. Without the two terms the read noise was 110.27, 102.8 and 128.92 e at the three corners.
+The figures come from `signoff sim signoff/hawcol.toml noise --corner CORNER` at 26d3105, one corner at a time, with the selected pixel's reset at V_ab in every integration deck. Without the two terms the read noise was 110.27, 102.8 and 128.92 e at the three corners (784aa77, reset at 0 V).
 
 ## Charge-transfer read noise
 
-With a per-read reference, each charge-transfer value is the difference of two double-sampled reads, so Q_cds at the mode's T_cds and the unsettled charge count twice in power, the pixel's own reset charge kT C_pd twice, and kT Cf once. The bench runs the integration deck again with the selected pixel's reset at V_ab and weights its spectrum at the mode's T_cds (`TRANSFER_T_CDS`). At the mode's 1.5 us the shot noise of the 0.49 nA that leaves the column at fast_hot (photodiode and junctions) is about 68 e of the 107 e of Q_cds, and the figure misses its 180 e limit there. The same spectrum gives 179.4 e at a T_cds of 1.2 us and 175.4 e at 1.0 us.
+With a per-read reference, each charge-transfer value is the difference of two double-sampled reads, so Q_cds at the mode's T_cds and the unsettled charge count twice in power, the pixel's own reset charge kT C_pd twice, and kT Cf once. The selected pixel's reset rests at V_ab in both modes, so the bench weights the integration spectrum at the mode's T_cds (`TRANSFER_T_CDS`) as well.
+
+At 784aa77 the mode's T_cds was 1.5 us, and the figure missed its 180 e limit at fast_hot with 185.1 e, because the shot noise of the 0.49 nA that leaves the column there (photodiode and junctions) is about 68 e of the 107 e of Q_cds. The same spectrum gave 179.4 e at a T_cds of 1.2 us and 175.4 e at 1.0 us. The transfer settles within 1 mV in 0.92 us from the select edge at slow_cold, so T_cds is now 1.1 us with the select 0.1 us after the reset sample, and the mode's read noise is 178.01 e at fast_hot, inside the limit with 2 e to spare.
