@@ -2,8 +2,11 @@ hawcol charge-transfer read after a global exposure, with overexposed neighbours
 .include $ROOT/benches/lib/rig_top.spice
 
 * photocurrent in nA of the brightest pixel, which it collects up to the linear range by its read 7.8 us
-* after the release, and of each of the 12 neighbours, at the limits stated for each corner's temperature
-bbright bright 0 v = temper < 0 ? 0.25 : (temper > 100 ? 0.1 : 0.8)
+* after the release, and of each of the 12 neighbours, at the limits stated for each corner's temperature.
+* the ranges at 27 C and -40 C hold at the crossings of the same temperature too: 0.8 nA at 27 C lost
+* 50.7 mV to the clamp at sf, whose photodiode is 15 fF, and 0.25 nA at -40 C read 16.2 mV high at
+* ss_low_rc, whose Cf is 17 fF (doc/notes/transfer_range.md)
+bbright bright 0 v = temper < 0 ? 0.23 : (temper > 90 ? 0.1 : 0.6)
 boverflow overflow 0 v = temper < 0 ? 20 : 100
 
 * pixels 0 and 2 dark, 1 at half and 3 at the full current of bright

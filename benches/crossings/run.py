@@ -35,7 +35,9 @@ def run(bench, corner):
             figures = line.split(": ", 1)[1]
         elif line.startswith("row "):
             rows.append(line[4:])
-    if result.returncode != 0 or figures is None:
+    # signoff sim exits 1 when a row misses: the run stands if it printed its figures and a missed row
+    missed = any(", missed " in row for row in rows)
+    if figures is None or (result.returncode != 0 and not (result.returncode == 1 and missed)):
         tail = (result.stderr.strip().splitlines() or result.stdout.strip().splitlines() or ["no output"])[-1]
         return f"failed to run (exit {result.returncode}): {tail}", rows
     return figures, rows
