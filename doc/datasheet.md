@@ -154,24 +154,24 @@ The limits of the mode at each corner are below, with the errors of the `transfe
 | charge transfer, `transfer` bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | V_ab (V) | 0.4 | 0.4 | 0.4 |
-| linear range, charge the brightest pixel collects from its release to its select edge (fC) | 6.24 | 1.95 | 3.77 |
+| linear range, charge the brightest pixel collects from its release to its select edge (fC) | 4.68 | 1.80 | 3.77 |
 | part of that charge from the diode's own dark current (fC) | 0.00 | 0.00 | 3.00 |
 | largest overflow current of a neighbour (nA) | 100 | 20 | 100 |
 | voltage of an overexposed neighbour's diode at that current (V) | -0.049 | -0.072 | +0.042 |
 | longest time from the release to the last read (us) | 7.8 | 7.8 | 7.8 |
-| worst error, limit 16 mV (mV) | 2.60 | 12.86 | 14.18 |
+| worst error, limit 16 mV (mV) | 0.87 | 11.80 | 14.18 |
 
-These figures come from `signoff sim signoff/hawcol.toml transfer --corner tt,slow_cold,fast_hot -j 3` at revision 5d8cf8b, with the core extracted and the pixels, the column wire, the comparator and the kit buffers schematic. The bench runs with a charge tolerance of 1e-16 C and Gear integration, because the default tolerance moved the charge of a release by up to 21 mV between runs (doc/notes/transfer_time_step.md).
+These figures come from `signoff sim signoff/hawcol.toml transfer --corner CORNER` at revision fec380f, one corner at a time, with the core extracted and the pixels, the column wire, the comparator and the kit buffers schematic. The bench runs with a charge tolerance of 1e-16 C and Gear integration, because the default tolerance moved the charge of a release by up to 21 mV between runs (doc/notes/transfer_time_step.md).
 
-Each corner is limited by a different term.
+Each range is set by a different term, and the ranges at 27 C and -40 C are chosen so that they also hold at the crossings of the same temperature.
 
-- At tt the clamp sets the range. The brightest pixel falls to about 0.16 V by its read, where the reset switch begins to return charge from `vpix`, and reads 2.6 mV low.
-- At slow_cold Cf is 18% above its nominal 20 fF, so every value reads 15% low against the nominal gain, and the brightest pixel's 1.73 fC between its two reads gives 12.9 mV. The overflow limit at slow_cold comes from the diode itself, since 20 nA already takes a clamped neighbour to -0.072 V, and ngspice's model of the kit diode stops a transient near 0.1 V of forward bias (doc/notes/photodiode_forward_bias.md).
+- At 27 C the clamp sets the range at sf, whose photodiode is 15.4 fF against 20.0 fF at tt, so the same charge takes it further down towards the reach of the reset switch. 6.24 fC lost 50.7 mV there, and 4.68 fC gives 8.2 mV at sf and 0.87 mV at tt, where the worst pixel is a dark one.
+- At -40 C Cf sets the range. At slow_cold Cf is 18% above its nominal 20 fF, so every value reads 15% low against the nominal gain, and the brightest pixel gives 11.8 mV; at ss_low_rc Cf is 17.0 fF, every value reads 18% high and the brightest gives 15.0 mV. The overflow limit at -40 C comes from the diode itself, since 20 nA already takes a clamped neighbour to -0.072 V, and ngspice's model of the kit diode stops a transient near 0.1 V of forward bias (doc/notes/photodiode_forward_bias.md).
 - At fast_hot Cf is 15% below nominal, so every value reads 17% high, and the photodiode's dark current of 384 pA fills a dark pixel by 22 mV/us. The worst pixel is the dark one read 5.5 us after the release, whose 1.76 fC of dark charge between its two reads gives 14.2 mV. The brightest pixel reads only 4.1 mV high, because the clamp takes about 0.4 fC from it as it falls to 0.24 V, which offsets the gain error. A copy of the deck with pixel 1 at the brightest current and pixel 3 dark, run on the same netlists at fast_hot, gave the dark pixel read at 7.8 us an error of 12.6 mV, and the worst of that run stayed 14.2 mV.
 
-The cancellation at fast_hot depends on Cf being low there. At 125 C with the high capacitance corner both terms read low and add, and with fast_hot's limits the worst errors were 25.0 mV at ss_hot and 44.0 mV at ff_high_rc (`signoff sim signoff/crossings/hawcol_crossings.toml transfer --corner ss_hot,ff_low_hot,ff_high_rc -j 3`, revision 4bc99e8, outside CI, which gave 14.0 mV at ff_low_hot). The limits of fast_hot therefore hold over the whole capacitor spread up to 105 C, where a copy of the deck with those limits gave 9.0 mV at both crossings (`--at temp=105`), and at 125 C only at the low capacitance corner. doc/notes/transfer_range.md gives the analysis, and the case stands in signoff/pending.
+The cancellation at fast_hot depends on Cf being low there. At 125 C with the high capacitance corner both terms read low and add, and with fast_hot's limits the worst errors were 25.0 mV at ss_hot and 44.0 mV at ff_high_rc, and the mode's read noise 197.6 e and 190.0 e against its 180 e (crossing runs outside CI, doc/crossings.rst). The mode is therefore stated up to 100 C over the whole capacitor spread: at 100 C the bench, which applies fast_hot's limits above 90 C, gave 7.6 mV at ss_hot and 7.3 mV at ff_high_rc, and the read noise at ss_hot was 178.4 e (180.8 e at 105 C). At 125 C fast_hot's limits hold at the low capacitance corner only (ff_low_hot). doc/notes/transfer_range.md gives the analysis, and the case stands in signoff/pending.
 
-With a gain calibrated for each part, the range at slow_cold and fast_hot would be set by the clamp and the dark current instead of by Cf. The direct read remains the main mode, and the `settling` row uses charge transfer of a 0.5 V step with the other pixels in reset and the read pixel's `prst` at 0 V, so that the clamp does not shrink the step.
+The ranges are stated at each corner's own capacitors. The crossings of 27 C keep nominal capacitors; at 27 C with Cf at either end of its spread, an uncalibrated value would carry Cf's gain error of 15 to 18% as at the other temperatures. With a gain calibrated for each part, the ranges would be set by the clamp and the dark current instead of by Cf. The direct read remains the main mode, and the `settling` row uses charge transfer of a 0.5 V step with the other pixels in reset and the read pixel's `prst` at 0 V, so that the clamp does not shrink the step.
 
 ## Offset and trim
 
@@ -321,7 +321,7 @@ signoff/pending, printed by every CI run, lists what is open. One item is a case
 
 | item | state |
 |---|---|
-| `crossing_transfer_hot_high_cap` | Charge transfer at 125 C with the high capacitance corner, at fast_hot's limits (3.77 fC, 100 nA of overflow, last read 7.8 us after the release), a crossing run outside CI, misses the 16 mV of `transfer_error` with 25.0 mV at ss_hot and 44.0 mV at ff_high_rc, because Cf 18% high reads every value 15% low and the clamp's loss on the brightest pixel adds to it. The same limits hold at 105 C at both crossings (9.0 mV), so the mode is stated to 105 C over the capacitor spread (Charge transfer, doc/notes/transfer_range.md). |
+| `crossing_transfer_hot_high_cap` | Charge transfer at 125 C with the high capacitance corner, at fast_hot's limits (3.77 fC, 100 nA of overflow, last read 7.8 us after the release), crossing runs outside CI: the `transfer_error` row misses with 25.0 mV at ss_hot and 44.0 mV at ff_high_rc, because Cf 18% high reads every value 15% low and the clamp's loss on the brightest pixel adds to it, and the `transfer_read_noise` row with 197.6 e and 190.0 e. Both crossings hold at 100 C (7.6 and 7.3 mV, 178.4 e at ss_hot), so the mode is stated to 100 C over the capacitor spread (Charge transfer, doc/notes/transfer_range.md). |
 | `hawcol_comp_layout`, `hawcol_comp:spec:comp_decision` | The comparator is not drawn yet, and is simulated as a schematic in every bench. |
 | `hawcol_pixel_pair_cell`, `hawcol_pixel_pair:spec:pixel_settling` | The pixel pair (two pixels mirrored about one shared column drain) is neither written nor drawn yet; the column instantiates 16 single pixels. |
 | `hawcol_core_redraw` | The core's layout script orders devices and assigns tracks from the netlist; the plan redraws it by placement with the repairs that architecture's Layout section lists. |

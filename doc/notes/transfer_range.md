@@ -11,3 +11,19 @@ The row judges each value against the nominal 20 fF, and no gain is taken from t
 ## Outcome
 
 No V_ab or reset switch removes a gain error of Cf, and a shorter read sequence does not remove enough dark charge: windows of 1.8 us would still leave 2.07 fC, 15.6 mV at 15%, before any signal. The mode is therefore stated with a temperature ceiling over the whole capacitor spread. A copy of the deck that applies fast_hot's limits from 60 C up, run at 105 C at ss_hot and ff_high_rc (`--at temp=105`), gave 9.0 mV at both, with 0.44 fC of dark charge on the dark pixel read 5.5 us after the release. Above 105 C the limits of fast_hot hold at the low capacitance corner only. The case is listed in signoff/pending. A gain calibrated for each part would leave the clamp and the dark current as the limits.
+
+# Charge-transfer range at the crossings of 27 C and -40 C, and the mode's read noise when hot
+
+## Failure
+
+`make crossings` at revision ef96ba4 ran the `transfer` bench at every crossing. At 27 C and -40 C the bench applies the limits of tt and slow_cold, and two crossings missed the 16 mV: sf with 50.7 mV on the brightest pixel (6.24 fC at 0.8 nA), and ss_low_rc with 16.2 mV on the brightest pixel (1.95 fC at 0.25 nA). The noise bench at the same crossings gave the mode's read noise as 197.6 e at ss_hot and 190.0 e at ff_high_rc against 180 e.
+
+## Cause
+
+At sf the photodiode is 15.4 fF, against 20.0 fF at tt (`c_pd_ff` of the noise bench at sf), so 6.24 fC takes it about 0.4 V down from `vpix`, well into the reach of the reset switch at V_ab, which returns about 1 fC before the read. At ss_low_rc Cf is 17.0 fF, so every value reads 18% high against the nominal 20 fF, as at fast_hot; slow_cold has the high capacitance corner and reads 15% low. At the hot crossings with high capacitors, kT/C of Cf and of the photodiode (71 e each at ss_hot) and Q_cds with the dark current's shot noise (108 e at the mode's T_cds) add to more than 180 e.
+
+## Fix
+
+The stated range is lowered to what holds at the crossings of the same temperature. In a copy of the deck at sf, 0.7 nA (5.46 fC) gave 24.0 mV and 0.6 nA (4.68 fC) gave 8.2 mV; at ss_low_rc 0.23 nA (1.80 fC) gave 15.0 mV. The bench now uses 0.6 nA at 27 C and 0.23 nA at -40 C, and gives 0.87 mV at tt and 11.80 mV at slow_cold (`signoff sim signoff/hawcol.toml transfer --corner CORNER` at fec380f, one corner at a time; fast_hot unchanged at 14.18 mV).
+
+The temperature ceiling over the capacitor spread is lowered from 105 C to 100 C, because the read noise sets it: `signoff sim signoff/crossings/hawcol_crossings.toml noise --corner ss_hot --at temp=105` gave 180.8 e, `--at temp=100` 178.4 e, and ff_high_rc at 105 C 172.8 e. The bench applies fast_hot's limits above 90 C, and with the same deck at 100 C (`transfer --corner ss_hot --at temp=100`, then ff_high_rc) the worst transfer errors were 7.6 mV at ss_hot and 7.3 mV at ff_high_rc. A range at 27 C over the capacitor spread would be limited by Cf's gain error as at 125 C; the crossings of 27 C keep nominal capacitors, and the datasheet states the ranges at each corner's capacitors.
