@@ -1,6 +1,6 @@
 # Hawcol
 
-Hawcol is a passive-pixel column readout IP in SKY130 for automotive and industrial machine-vision imagers. A capacitive transimpedance amplifier (CTIA) reads a column of 16 passive pixels onto a 20 fF MIM feedback capacitor, and each pixel is read as the difference of two samples of the output, so the noise frozen on the column when the reset opens, the reset pedestal and the residual offset drop out of every read. The amplifier is a two-stage Miller op-amp, sized for noise, biased by a beta-multiplier reference. A 5-bit bipolar current DAC trims its input offset, and at every wake-up SystemVerilog trim logic sets the DAC by a successive-approximation search on the decisions of a StrongARM comparator. The search runs twice, the second time with the comparator inputs exchanged and its decision inverted, and the two codes are averaged, so the comparator's own offset cancels. The column runs from 1.8 V (1.62 to 1.98 V) over -40 to 125 C and powers down between frames. The core (amplifier, bias, DAC, capacitors and reset switch) is drawn by a script and signed off extracted.
+Hawcol is a passive-pixel column readout IP in SKY130 for automotive and industrial machine-vision imagers. A capacitive transimpedance amplifier (CTIA) reads a column of 16 passive pixels onto a 20 fF MIM feedback capacitor, and each pixel is read as the difference of two samples of the output, so the noise frozen on the column when the reset opens, the reset pedestal and the residual offset drop out of every read. The amplifier is a two-stage Miller op-amp, sized for noise, biased by a beta-multiplier reference. A 5-bit bipolar current DAC trims its input offset, and at every wake-up SystemVerilog trim logic sets the DAC by a successive-approximation search on the decisions of a StrongARM comparator. The search runs twice, the second time with the comparator inputs exchanged and its decision inverted, and the two codes are averaged, so the comparator's own offset cancels. A second read mode, charge transfer after a global exposure, moves each pixel's whole charge onto the feedback capacitor after the reset sample and subtracts a reference read of the same pixel. In both modes each pixel's reset switch, a low-threshold device whose gate rests at V_ab = 0.4 V out of reset, is also its anti-blooming drain, so an overexposed pixel drains into the pixel supply rather than into the column. The column runs from 1.8 V (1.62 to 1.98 V) over -40 to 125 C and powers down between frames. The core (amplifier, bias, DAC, capacitors and reset switch) is drawn by a script and signed off extracted.
 
 ## Block diagram
 
@@ -55,7 +55,7 @@ That run of `.ci/run`, on a clean clone of revision eea2d31 with an empty HOME, 
 
 The logic rows were met in the same run: the self-checking bench and the reset test had 0 failures and 0 unknown outputs, and the routed trim logic had a setup slack of 8.37 ns, a hold slack of 0.104 ns and no violations. The routed logic is timed by the flow at the kit's ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5% derate, since the kit ships no Liberty at 1.62 V or 1.98 V. The drawn core alone (signoff/hawcol_core.toml) had no DRC error in the KLayout deck or Magic's full rules, matched in LVS, and gave a follower phase margin (`core_loop`) of 71.0, 71.2, 67.3 deg at tt, slow_cold and fast_hot. Its area is 14,989 um2 against a budget of 15,000 um2.
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The crossings of these ranges (ss at 125 C, ff at 1.62 V and 125 C, sf, fs, passives against transistors, and charge transfer with lit neighbours) were run once outside CI on the schematic, and are recorded in doc/crossings.rst. Charge transfer with lit neighbours at fast_hot fails there, and stays listed in signoff/pending as out of reach inside the IP after three recorded attempts (doc/notes/lit_neighbours.md).
+The corners are tt (1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The crossings of these ranges (ss at 125 C, ff at 1.62 V and 125 C, sf, fs, and passives against transistors) were run once outside CI on the schematic with each block's shortest bench and the `transfer` bench, and are recorded in doc/crossings.rst. Every row held there except charge transfer at 125 C with the high capacitance corner (ss_hot and ff_high_rc), which missed both its error and its read noise; it holds at 100 C, so the datasheet states the mode to 100 C over the capacitor spread, and the case stays listed in signoff/pending (doc/notes/transfer_range.md). Charge transfer with lit neighbours, which failed while the pixels' `prst` rested at 0 V, holds at every corner since the reset switch became the anti-blooming drain, and the two misses at the crossings come from Cf and the read noise rather than from the neighbours (doc/notes/lit_neighbours.md).
 
 doc/datasheet.md is the reference manual of the IP: its ports, the wake-up sequence, the pixel read and its timing, the trim, the read noise, the model of errors and noise, and the results at every corner with the run that made each.
 

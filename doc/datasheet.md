@@ -288,7 +288,7 @@ With these results both signoff/hawcol.toml and signoff/hawcol_core.toml end SIG
 
 The endpoint INL of the charge-to-voltage transfer over the 0.8 V output swing.
 
-The three corners do not reach every combination that the operating conditions allow. The crossings (ss at 125 C, ff at 1.62 V and 125 C, sf and fs, passives against transistors) were run once outside CI with `make crossings`, each block's shortest bench and the `transfer` bench at each, and are recorded in doc/crossings.rst. CROSSINGSUMMARY
+The three corners do not reach every combination that the operating conditions allow. The crossings (ss at 125 C, ff at 1.62 V and 125 C, sf and fs, passives against transistors) were run once outside CI with `make crossings`, each block's shortest bench and the `transfer` bench at each, and are recorded in doc/crossings.rst. In the run at revision 30818a1 every row of the check held at every crossing on the schematic, except two. Charge transfer at 125 C with the high capacitance corner missed `transfer_error` (25.0 mV at ss_hot, 44.0 mV at ff_high_rc) and `transfer_read_noise` (197.6 e and 190.0 e), which sets the mode's 100 C ceiling over the capacitor spread (Charge transfer). The tt-only stretch bound of the read noise, which a single-bench run judges at every corner, is printed as missed at the three hot crossings, where direct integration gave at most 146.7 e against its 180 e. The open-loop gain at the reset level fell to 51.6 dB at ff_low_hot and 48.2 dB at fs, and the `inl` bench at ff_low_hot gave 0.131% in an earlier crossing run, inside its 0.5%.
 
 ## Drawn core
 

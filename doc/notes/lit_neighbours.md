@@ -32,3 +32,5 @@ At -30 mV a 2 um select still conducts 30.6 pA, 70% of the 0.5 um switch. Stacki
 The `transfer` bench reads four pixels at these limits and is the `transfer_error` row of signoff/hawcol.toml at every corner. Its figures are in doc/datasheet.md, section Charge transfer.
 
 Direct integration keeps its figures with the new pixel and `prst` at V_ab, because the read pixel's reset switch then sits at -0.1 V of gate-source voltage with only the offset of `vpix` against the column across it. Runs at revision 51e2f81 (`signoff sim signoff/hawcol.toml BENCH --corner CORNER`, extracted core) gave the same figures as the landed design within the last printed digit or two: `readout` 0.539, 0.466 and 6.349 mV at tt, slow_cold and fast_hot, `frame` 2.566 mV at tt, `injection` 2.10 and 1.52 mV of difference shift and 1.22 and 0.69 mV of pedestal at slow_cold and fast_hot, `settling` 0.924 and 0.882 us at slow_cold and fast_hot, and `stability` 70.9 and 66.3 deg in the follower at tt and fast_hot. The `overexposure` row, a pixel read after one at a hundred times full scale, gave 0.329, 0.351 and 3.219 mV at tt, slow_cold and fast_hot at revision bcde41c, within 0.002 mV of the readout bench's pixel of the same charge.
+
+The `settling_lit` deck, whose pixels rested with `prst` at 0 V out of reset, left signoff/crossings/hawcol_crossings.toml at revision 0618a9f, and `make crossings` runs the `transfer` bench at every crossing in its place. At revision 30818a1 it held 16 mV at sf, fs, ss_low_rc and ff_low_hot, where the clamped neighbours sat between -0.092 and +0.042 V; its misses at ss_hot and ff_high_rc come from Cf's gain error and the mode's read noise (doc/notes/transfer_range.md, doc/crossings.rst).
