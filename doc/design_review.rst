@@ -211,10 +211,12 @@ and the bench, test or run that now covers it.
      - The CI budget had nothing behind it. The landed run took 37 to 46 minutes, the calibration
        about 36 of them, before two more configurations and a full-column row at three corners.
      - Serious
-     - Each calibration run ends at ``ready`` plus its residual window, saves only what it
-       measures and steps no finer than the cosimulation needs. The budget names the minutes that
-       the new parts add.
-     - The CI time of a clean clone, recorded in the README against 30 minutes
+     - Each calibration run ends at ``ready`` plus its residual window, saves only the nodes
+       that it measures, steps at most 20 ns with the KLU solver and runs on a column top whose
+       pixels all rest in reset. Its 90 runs now take about 20 s each.
+     - The CI time of a clean clone, recorded in the README against 30 minutes: 556 s for
+       ``make test`` at revision 208583e, of which the ``spec`` check of signoff/hawcol.toml took
+       474 s
    * - R25
      - Charge transfer fails with lit neighbours at tt as well as at fast_hot once the light stays
        on through the read. In a trial on the schematic, 10 nA on the neighbours took their diodes
@@ -256,7 +258,7 @@ and the bench, test or run that now covers it.
        comparator's weak decisions at the bench's default reltol of 1e-3, where integration error
        that does not reverse with the exchange of the inputs decided them. The bench runs at
        reltol 1e-4, and the cosimulation wrapper holds each input of the logic at its last known
-       level. The 30 samples now leave at most 1.73, 1.63 and 2.71 mV, inside the budget, with the
+       level. The 30 samples now leave at most 1.73, 1.63 and 2.71 mV (CI run at 208583e), inside the budget, with the
        search's own bias of up to one step left as designed and +0.7 mV of kickback at fast_hot.
      - ``calibration`` bench and its per-sample trace at every corner (``offset_residual`` row);
        ``doc/notes/calibration_residual.md``
@@ -282,7 +284,8 @@ and the bench, test or run that now covers it.
        Every table in the notes names its revision and command or is rerun. The records' first
        line names the generator, command and revision. The model bench measures the source of
        ``vref``, and each text replacement in a deck must happen exactly once.
-     - Stability bench at revision c4e05e9 and noise bench at 26d3105; ``tests/test_sweep_records.py`` and
+     - Stability and noise benches of the CI run at 208583e, which the README and datasheet
+       quote; ``tests/test_sweep_records.py`` and
        ``tests/test_records.py``; ``tests/test_column_decks.py::test_replacement_in_a_deck_must_happen_once``
 
 Mutations

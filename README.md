@@ -27,31 +27,49 @@ Hawcol is a passive-pixel column readout IP in SKY130 for automotive and industr
 
 ## Results
 
-Every figure in this table comes from one run of `.ci/run` at revision eea2d31, described below it.
+Every figure in this table comes from one run of `.ci/run` at revision 208583e, described below it.
 
 | row | limit | tt | slow_cold | fast_hot | basis | status |
 |---|---|---|---|---|---|---|
-| read noise (e rms) | 180 max | 110 | 103 | 129 | extracted core, other blocks schematic | met |
-| read noise, stretch (e rms) | 120 max, tt | 110 |  |  | extracted core, other blocks schematic | stretch, met |
-| residual offset after calibration, worst of 30 mismatch samples (mV) | 6 max | 3.26 | 4.2 | 2.92 | extracted core, other blocks schematic | met |
-| trim range (mV) | 24 min | 30 | 25.9 | 38.8 | extracted core, other blocks schematic | met |
+| read noise (e rms) | 180 max | 110.4 | 102.8 | 131.2 | extracted core, other blocks schematic | met |
+| read noise, stretch (e rms) | 120 max, tt | 110.4 |  |  | extracted core, other blocks schematic | stretch, met |
+| residual offset after calibration, worst of 30 mismatch samples (mV) | 6 max | 1.73 | 1.63 | 2.71 | extracted core, other blocks schematic | met |
+| trim range (mV) | 24 min | 30.0 | 25.9 | 38.8 | extracted core, other blocks schematic | met |
 | comparator wrong decisions | 0 max | 0 | 0 | 0 | schematic comparator | met |
-| INL over 0.8 V (%) | 0.5 max | 0.0049 | 0.0077 | 0.0702 | extracted core, other blocks schematic | met |
-| settling to 1 mV (us) | 2 max | 0.882 | 0.924 | 0.883 | extracted core, other blocks schematic | met |
+| INL over 0.8 V (%) | 0.5 max | 0.0049 | 0.0077 | 0.0699 | extracted core, other blocks schematic | met |
+| settling to 1 mV (us) | 2 max | 0.882 | 0.924 | 0.882 | extracted core, other blocks schematic | met |
 | wake-up to ready (us) | 20 max, stretch 10 | 8.75 | 8.75 | 8.75 | extracted core, other blocks schematic | met |
 | power-down current (uA) | 1 max, fast_hot |  |  | 0.00968 | extracted core, other blocks schematic | met |
 | active current (uA) | 500 max, tt | 283 |  |  | extracted core, other blocks schematic | met |
 | phase margin, follower (deg) | 45 min | 70.9 | 72.1 | 66.3 | extracted core, other blocks schematic | met |
 | phase margin, integrating (deg) | 45 min | 96.9 | 94.7 | 99.7 | extracted core, other blocks schematic | met |
 | reference start-up | 1 min | 1 | 1 | 1 | extracted core, other blocks schematic | met |
-| 16-pixel frame, worst error (mV) | 16 max, tt | 2.57 |  |  | extracted core, other blocks schematic | met |
-| 4-pixel readout, worst error (mV) | 16 max | 0.539 | 0.466 | 6.34 | extracted core, other blocks schematic | met |
-| injected charge, shift of the pixel value (mV) | 3 max | 1.7 | 2.1 | 1.51 | extracted core, other blocks schematic | met |
+| 16-pixel frame, worst error (mV) | 16 max, tt | 2.56 |  |  | extracted core, other blocks schematic | met |
+| 4-pixel readout, worst error (mV) | 16 max | 0.539 | 0.458 | 6.36 | extracted core, other blocks schematic | met |
+| injected charge, shift of the pixel value (mV) | 3 max | 1.70 | 2.10 | 1.52 | extracted core, other blocks schematic | met |
 | injected charge, shift of each sample (mV) | 50 min | 90.3 | 87.9 | 86.7 | extracted core, other blocks schematic | met |
-| reset pedestal (mV) | 2 max | 0.72 | 1.22 | 0.687 | extracted core, other blocks schematic | met |
-| model against .noise, larger error of the two phases (%) | 15 max | 0.81 | 6.80 | 5.30 | model against the extracted core | met |
+| reset pedestal (mV) | 2 max | 0.72 | 1.22 | 0.686 | extracted core, other blocks schematic | met |
+| charge transfer with overexposed neighbours, worst error (mV) | 16 max | 0.87 | 11.80 | 14.18 | extracted core, other blocks schematic | met |
+| pixel read after one at 100 times full scale, error (mV) | 16 max | 0.329 | 0.351 | 3.22 | extracted core, other blocks schematic | met |
+| read noise of charge transfer (e rms) | 180 max | 146.3 | 135.8 | 178.0 | extracted core, other blocks schematic | met |
+| model against .noise, larger error of the two phases (%) | 15 max | 0.81 | 6.80 | 5.29 | model against the extracted core | met |
 
-That run of `.ci/run`, on a clean clone of revision eea2d31 with an empty HOME, ran `signoff run` on signoff/hawcol.toml and signoff/hawcol_core.toml and ended SIGNOFF PASS for both, in 2193 s on this 8-core machine. In signoff/hawcol.toml the core (amplifier, bias, trim DAC, Cf, Miller capacitor and reset switch) is simulated as extracted from its drawn layout with capacitance, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. signoff's own table labels these rows "on the schematic", because not every block of those benches is drawn. The model row compares the model, with its coefficients fitted in the same run, against the transistor `.noise` of the extracted core.
+The injection, pedestal, charge-transfer, overexposure and charge-transfer read-noise rows are the project's own rows in signoff/hawcol.toml; the others are the specification's limits in signoff/hawcol.limits.toml. That run of `.ci/run`, on a clean clone of revision 208583e with an empty HOME, ran `signoff run` on signoff/hawcol.toml and signoff/hawcol_core.toml and ended SIGNOFF PASS for both. In signoff/hawcol.toml the core (amplifier, bias, trim DAC, Cf, Miller capacitor and reset switch) is simulated as extracted from its drawn layout with capacitance, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. signoff's own table labels these rows "on the schematic", because not every block of those benches is drawn. The model row compares the model, with its coefficients fitted in the same run, against the transistor `.noise` of the extracted core.
+
+### CI time
+
+`make test` took 556 s in that run, and `.ci/run` 561 s, on this 8-core machine, against a budget of 30 minutes. The parts, from signoff's report (`build/signoff/*/report.json`) and the times at which each bench's runs wrote their last file:
+
+| part | time |
+|---|---|
+| pip, `make rtl gds` and pytest (233 tests, 4 s) | under 10 s |
+| signoff/hawcol.toml, `spec` check: 19 benches, 134 runs in parallel on the 8 cores | 474 s |
+| of it, `calibration`: 90 runs (30 mismatch samples at each corner), about 20 s each, ending 304 s in | |
+| of it, the longest single runs: `frame` at tt (one 16-pixel run, ending 454 s in) and `overexposure` at fast_hot (ending 471 s in) | |
+| signoff/hawcol.toml, `faults`: three planted faults, each with the benches that catch it | 68 s |
+| signoff/hawcol_core.toml: DRC, LVS, extraction, `core_loop` and the planted layout fault | 15 s |
+
+Each calibration run ends at `ready` plus its residual window, saves only the nodes that it measures, steps at most 20 ns with the KLU solver, and runs on a column top whose pixels all rest in reset (benches/wakeup_column.spice). Before these changes the calibration row alone took about 36 minutes of a 3283 s run, and whole runs took 2193 to 2767 s.
 
 The logic rows were met in the same run: the self-checking bench and the reset test had 0 failures and 0 unknown outputs, and the routed trim logic had a setup slack of 8.37 ns, a hold slack of 0.104 ns and no violations. The routed logic is timed by the flow at the kit's ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5% derate, since the kit ships no Liberty at 1.62 V or 1.98 V. The drawn core alone (signoff/hawcol_core.toml) had no DRC error in the KLayout deck or Magic's full rules, matched in LVS, and gave a follower phase margin (`core_loop`) of 71.0, 71.2, 67.3 deg at tt, slow_cold and fast_hot. Its area is 14,989 um2 against a budget of 15,000 um2.
 
@@ -67,14 +85,14 @@ Every row is met, but three budgets of the plan are not.
 - The open-loop gain misses 72 dB at every corner, at the reset level and at the top of the swing (table below).
 - The comparator's offset has a standard deviation of 5.71, 4.81 and 8.25 mV over 200 mismatch draws (doc/records/offset_draws.md) against 10 mV at 3 sigma. The two-pass search cancels it.
 
-The white noise comes from the noise bench at revision 26d3105 (`signoff sim signoff/hawcol.toml noise --corner tt`, then slow_cold and fast_hot), with the core extracted from its layout and the other blocks schematic. The same runs give the bias 7.6%, 5.3% and 9.7% of the Q_cds power (`bias_share_pct`), inside its budget of 10%; at fast_hot it was 10.3% before Q_cds counted the shot noise of the transistors' junction leakage. doc/notes/amplifier_noise.md gives the analysis. Q_cds still meets its budgets of 80 e at tt and 110 e at fast_hot, because the noise gain at tt is 16.5 rather than the 18 that the budget assumed and the 1/f noise, 9.7 to 11.2 nV/rtHz at 100 kHz, lies well inside its budget of 25 nV/rtHz.
+The white noise comes from the noise bench at revision 26d3105 (`signoff sim signoff/hawcol.toml noise --corner tt`, then slow_cold and fast_hot), which the CI run named in Results repeats, with the core extracted from its layout and the other blocks schematic. The same runs give the bias 7.6%, 5.3% and 9.7% of the Q_cds power (`bias_share_pct`), inside its budget of 10%; at fast_hot it was 10.3% before Q_cds counted the shot noise of the transistors' junction leakage. doc/notes/amplifier_noise.md gives the analysis. Q_cds still meets its budgets of 80 e at tt and 110 e at fast_hot, because the noise gain at tt is 16.5 rather than the 18 that the budget assumed and the 1/f noise, 9.7 to 11.2 nV/rtHz at 100 kHz, lies well inside its budget of 25 nV/rtHz.
 
-The open-loop gain comes from the stability bench at revision c4e05e9, run the same way (`signoff sim signoff/hawcol.toml stability --corner CORNER`), which prints the gain at both ends of the swing and the smaller of the two as `gain_db`.
+The open-loop gain comes from the stability bench of the CI run named in Results (revision 208583e), which prints the gain at both ends of the swing and the smaller of the two as `gain_db`. At fast_hot it reads 4.2 and 2.4 dB higher than at revision c4e05e9, before the pixel's reset switch became the low-threshold anti-blooming drain; the amplifier did not change (doc/notes/stability_bench.md).
 
 | open-loop gain (dB), stability bench, extracted core | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| at the reset level, 0.5 V (`gain_low_db`) | 60.6 | 66.8 | 54.0 |
-| at the top of the swing, 1.3 V (`gain_high_db`) | 61.6 | 66.5 | 62.7 |
+| at the reset level, 0.5 V (`gain_low_db`) | 60.6 | 66.8 | 58.2 |
+| at the top of the swing, 1.3 V (`gain_high_db`) | 61.6 | 66.5 | 65.1 |
 
 The INL row is met at every corner with these gains (doc/notes/stability_bench.md).
 

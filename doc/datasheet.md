@@ -123,6 +123,8 @@ T_pre is 0.6 us and T_cds is 1.0 us. The reset pedestal settles within 0.1 mV in
 
 `out` swings from the reset level at 0.5 V to 1.3 V. Under steady light the photocurrent already integrates during T_pre, so the full-scale pixel value is 0.8 V × T_cds / (T_pre + T_cds), which is 0.50 V. The readout bench measures about 0.55 V, because the integrator lags the photocurrent's ramp by its time constant at the reset sample.
 
+An overexposed pixel does not disturb the next read. In the `overexposure` bench a pixel lit at a hundred times full scale (96 to 100 times the metered charge of the full-scale pixel, which at fast_hot carries its dark current too) drives `out` to the supply and takes `col` 0.57 to 0.72 V below its virtual ground. The amplifier reset that ends its window brings both back before the next release, and a pixel at half of full scale read next is within 0.329, 0.351 and 3.22 mV of its charge at tt, slow_cold and fast_hot, judged as the `readout` row judges a pixel (`overexposure_recovery`, limit 16 mV, run named in Results).
+
 ### Column ADC
 
 The two samples and their timing are part of the IP's interface. The column ADC must take both samples on its 0.5 pF sampling capacitor and subtract them. Its own sampling noise, about 16 e rms for the two samples referred to the input, lies outside the IP and is not part of the read-noise figure.
@@ -161,7 +163,7 @@ The limits of the mode at each corner are below, with the errors of the `transfe
 | longest time from the release to the last read (us) | 7.8 | 7.8 | 7.8 |
 | worst error, limit 16 mV (mV) | 0.87 | 11.80 | 14.18 |
 
-These figures come from `signoff sim signoff/hawcol.toml transfer --corner CORNER` at revision fec380f, one corner at a time, with the core extracted and the pixels, the column wire, the comparator and the kit buffers schematic. The bench runs with a charge tolerance of 1e-16 C and Gear integration, because the default tolerance moved the charge of a release by up to 21 mV between runs (doc/notes/transfer_time_step.md).
+These figures come from `signoff sim signoff/hawcol.toml transfer --corner CORNER` at revision fec380f, one corner at a time, with the core extracted and the pixels, the column wire, the comparator and the kit buffers schematic; the CI run named in Results gave the same errors. The bench runs with a charge tolerance of 1e-16 C and Gear integration, because the default tolerance moved the charge of a release by up to 21 mV between runs (doc/notes/transfer_time_step.md).
 
 Each range is set by a different term, and the ranges at 27 C and -40 C are chosen so that they also hold at the crossings of the same temperature.
 
@@ -186,7 +188,7 @@ The trim DAC steers binary-weighted current units (1, 2, 4, 8 and 16) between th
 | shift of `out` at code 0 (mV) | +32.2 | +27.8 | +41.2 |
 | shift of `out` at code 31 (mV) | -30.0 | -25.9 | -38.8 |
 
-The trim range is the smaller of the two shifts. It and the residual offset after calibration are rows of the results below. The figures come from the `calibration` and `trim` benches of the run named in Results, on the extracted core; the mean and standard deviation were computed from the 30 samples' figures of `signoff sim signoff/hawcol.toml calibration --corner CORNER --samples 30` at revision 26d3105, whose worst residuals are those of that run. The calibration bench prints each sample's two pass codes, final code, trim step and the code an ideal search would choose, and doc/notes/calibration_residual.md traces what set the residual: the comparator's weak decisions at a loose simulator tolerance, now mended, and the search's own bias of up to one step.
+The trim range is the smaller of the two shifts. It and the residual offset after calibration are rows of the results below. The figures come from the `calibration` and `trim` benches of the run named in Results, on the extracted core; the mean and standard deviation (of the sample) were computed from the 30 samples' residuals that the same run wrote to its table of values, and equal those of `signoff sim signoff/hawcol.toml calibration --corner CORNER --samples 30` at revision 26d3105. The calibration bench prints each sample's two pass codes, final code, trim step and the code an ideal search would choose, and doc/notes/calibration_residual.md traces what set the residual: the comparator's weak decisions at a loose simulator tolerance, now mended, and the search's own bias of up to one step.
 
 ## Read noise
 
@@ -217,7 +219,7 @@ A charge-transfer value is the difference of two such reads of the same pixel, s
 | Q_cds at the charge-transfer T_cds of 1.1 us (e) | 76.3 | 70.1 | 101.2 |
 | read noise, charge transfer (e), `transfer_read_noise` row | 146.3 | 135.8 | 178.0 |
 
-These figures come from `signoff sim signoff/hawcol.toml noise --corner CORNER` at revision 26d3105, one corner at a time, with the core extracted and the other blocks schematic, and the CI run named in Results gave the same rows. doc/notes/noise_bench.md describes the two added terms.
+These figures come from `signoff sim signoff/hawcol.toml noise --corner CORNER` at revision 26d3105, one corner at a time, with the core extracted and the other blocks schematic, and the CI run named in Results gave the same rows and the same contributors below. doc/notes/noise_bench.md describes the two added terms.
 
 The bench also prints the five largest contributors in ngspice's per-device noise summary of the integrator over 10 kHz to 1 MHz, with the fingers of each extracted device merged. The table gives them at tt and fast_hot from the same runs at revision 26d3105, with the core extracted and the other blocks schematic.
 
@@ -239,30 +241,33 @@ The integrator's output noise spectrum with the terms that make it up.
 
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of revision eea2d31 (2193 s, exit 0), which ran `signoff run` on signoff/hawcol.toml and on signoff/hawcol_core.toml. In signoff/hawcol.toml the core is simulated as extracted from its layout with capacitance only, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. Rows whose bench contains the core are marked "extracted core" and mean the extracted core with every other block schematic. The report of `signoff` labels these rows "on the schematic", because not every block of those benches is drawn. The comparator row has no core in its bench and is marked "schematic". The `model_noise` row compares the model, fitted in the same run, with the transistors. A blank cell is a corner at which the row is not judged.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of revision 208583e with an empty HOME (556 s for `make test`, exit 0), which ran `signoff run` on signoff/hawcol.toml and on signoff/hawcol_core.toml. In signoff/hawcol.toml the core is simulated as extracted from its layout with capacitance only, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. Rows whose bench contains the core are marked "extracted core" and mean the extracted core with every other block schematic. The report of `signoff` labels these rows "on the schematic", because not every block of those benches is drawn. The comparator row has no core in its bench and is marked "schematic". The `model_noise` row compares the model, fitted in the same run, with the transistors. A blank cell is a corner at which the row is not judged.
 
 | row | figure | limit | tt | slow_cold | fast_hot | bench | basis | status |
 |---|---|---|---|---|---|---|---|---|
-| `read_noise`, `read_noise_typical` | read noise (e rms) | 180 max, stretch 120 max at tt | 110.3 | 102.6 | 128.9 | noise | extracted core | met, stretch met |
-| `offset_residual` | residual offset after calibration, largest of 30 mismatch samples (mV) | 6 max | 3.26 | 4.2 | 2.92 | calibration | extracted core | met |
+| `read_noise`, `read_noise_typical` | read noise (e rms) | 180 max, stretch 120 max at tt | 110.4 | 102.8 | 131.2 | noise | extracted core | met, stretch met |
+| `offset_residual` | residual offset after calibration, largest of 30 mismatch samples (mV) | 6 max | 1.73 | 1.63 | 2.71 | calibration | extracted core | met |
 | `trim_range` | trim range (mV) | 24 min | 30 | 25.9 | 38.8 | trim | extracted core | met |
 | `comparator_decision` | wrong comparator decisions | 0 max | 0 | 0 | 0 | comparator | schematic | met |
-| `inl` | endpoint INL over the 0.8 V swing (%) | 0.5 max | 0.0049 | 0.0077 | 0.0702 | inl | extracted core | met |
-| `settling` | charge-transfer settling to 1 mV (us) | 2 max | 0.882 | 0.924 | 0.883 | settling | extracted core | met |
+| `inl` | endpoint INL over the 0.8 V swing (%) | 0.5 max | 0.0049 | 0.0077 | 0.0699 | inl | extracted core | met |
+| `settling` | charge-transfer settling to 1 mV (us) | 2 max | 0.882 | 0.924 | 0.882 | settling | extracted core | met |
 | `wakeup`, `wakeup_fast` | wake-up to `ready` (us) | 20 max, stretch 10 max | 8.75 | 8.75 | 8.75 | wakeup | extracted core | met, stretch met |
 | `powerdown_current` | `vdda` current in power-down (uA) | 1 max at fast_hot | | | 0.00968 | powerdown | extracted core | met |
 | `active_current` | `vdda` current averaged over a pixel read (uA) | 500 max at tt | 283 | | | active | extracted core | met |
 | `phase_margin_follower` | phase margin in reset, as a follower (deg) | 45 min | 70.9 | 72.1 | 66.3 | stability | extracted core | met |
 | `phase_margin_integrate` | phase margin while integrating (deg) | 45 min | 96.9 | 94.7 | 99.7 | stability | extracted core | met |
 | `reference_startup` | reference start-up after a slow supply ramp and a fast power-down release (pass) | 1 min | 1 | 1 | 1 | startup | extracted core | met |
-| `frame` | 16-pixel frame, worst error (mV) | 16 max at tt | 2.57 | | | frame | extracted core | met |
-| `readout` | 4-pixel readout, worst error (mV) | 16 max | 0.539 | 0.466 | 6.34 | readout | extracted core | met |
+| `frame` | 16-pixel frame, worst error (mV) | 16 max at tt | 2.56 | | | frame | extracted core | met |
+| `readout` | 4-pixel readout, worst error (mV) | 16 max | 0.539 | 0.458 | 6.36 | readout | extracted core | met |
 | `injection_difference` | shift of the pixel value under injected charge (mV) | 3 max | 1.7 | 2.1 | 1.51 | injection | extracted core | met |
 | `injection_samples` | smaller shift of the two samples under injected charge (mV) | 50 min | 90.3 | 87.9 | 86.7 | injection | extracted core | met |
-| `reset_pedestal` | reset pedestal (mV) | 2 max | 0.72 | 1.22 | 0.687 | injection | extracted core | met |
-| `model_noise` | model against `.noise`, larger error of the reset and integration phases (%) | 15 max | 0.81 | 6.80 | 5.30 | model | model against extracted core | met |
+| `reset_pedestal` | reset pedestal (mV) | 2 max | 0.72 | 1.22 | 0.686 | injection | extracted core | met |
+| `model_noise` | model against `.noise`, larger error of the reset and integration phases (%) | 15 max | 0.81 | 6.80 | 5.29 | model | model against extracted core | met |
+| `transfer_error` | charge-transfer read of four pixels with overexposed neighbours, worst error (mV) | 16 max | 0.87 | 11.80 | 14.18 | transfer | extracted core | met |
+| `overexposure_recovery` | pixel read after one at a hundred times full scale, error (mV) | 16 max | 0.329 | 0.351 | 3.22 | overexposure | extracted core | met |
+| `transfer_read_noise` | read noise of the charge-transfer mode (e rms) | 180 max | 146.3 | 135.8 | 178.0 | noise | extracted core | met |
 
-The rows `injection_difference`, `injection_samples` and `reset_pedestal` are the project's own rows in signoff/hawcol.toml, and the others are limits of signoff/hawcol.limits.toml. The `wakeup` bench runs at a 1 ns largest time step, because at 2 ns the cosimulated logic once counted one clock edge twice at fast_hot and the wake-up read one clock short (doc/notes/wakeup_cycle.md). The integrating phase margin is read at the core's pins, where the input pair's gate capacitance bridges `vref` to `col`, so it reads a few degrees high.
+The rows `injection_difference`, `injection_samples`, `reset_pedestal`, `transfer_error`, `overexposure_recovery` and `transfer_read_noise` are the project's own rows in signoff/hawcol.toml, and the others are limits of signoff/hawcol.limits.toml. The `wakeup` bench runs at a 1 ns largest time step, because at 2 ns the cosimulated logic once counted one clock edge twice at fast_hot and the wake-up read one clock short (doc/notes/wakeup_cycle.md). The integrating phase margin is read at the core's pins, where the input pair's gate capacitance bridges `vref` to `col`, so it reads a few degrees high.
 
 The trim logic is judged without process corners.
 
@@ -302,13 +307,13 @@ The drawn `hawcol_core`, plotted by layout/plot.py from its GDS (`make plot`).
 
 Every row is met, but two budgets of the amplifier and the comparator's offset budget are not.
 
-- The amplifier's input-referred white noise is 15.45, 15.49 and 16.54 nV/rtHz at tt, slow_cold and fast_hot (`amp_white_nv` of the noise bench at revision c4e05e9, `signoff sim signoff/hawcol.toml noise --corner CORNER`, core extracted) against a budget of 8 nV/rtHz. Q_cds still meets its budgets of 80 e at tt and 110 e at fast_hot, because the noise gain at tt is 16.5 rather than the 18 that the budget assumed and the 1/f noise, 9.7 to 11.2 nV/rtHz at 100 kHz, is well inside its budget of 25 nV/rtHz.
-- The open-loop gain misses its budget of 72 dB at every corner, at the reset level and at the top of the swing. The stability bench at revision c4e05e9 (`signoff sim signoff/hawcol.toml stability --corner tt`, then `--corner slow_cold` and `--corner fast_hot`, core extracted) prints it at both ends, with the smaller as `gain_db`. The INL row is met at every corner.
+- The amplifier's input-referred white noise is 15.45, 15.49 and 16.54 nV/rtHz at tt, slow_cold and fast_hot (`amp_white_nv` of the noise bench in the CI run named in Results, core extracted) against a budget of 8 nV/rtHz. Q_cds still meets its budgets of 80 e at tt and 110 e at fast_hot, because the noise gain at tt is 16.5 rather than the 18 that the budget assumed and the 1/f noise, 9.7 to 11.2 nV/rtHz at 100 kHz, is well inside its budget of 25 nV/rtHz.
+- The open-loop gain misses its budget of 72 dB at every corner, at the reset level and at the top of the swing. The stability bench of the CI run named in Results (core extracted) prints it at both ends, with the smaller as `gain_db`; doc/notes/stability_bench.md gives the earlier fast_hot figures and why they differ. The INL row is met at every corner.
 
   | open-loop gain (dB) | tt | slow_cold | fast_hot |
   |---|---|---|---|
-  | at the reset level, 0.5 V (`gain_low_db`) | 60.6 | 66.8 | 54.0 |
-  | at the top of the swing, 1.3 V (`gain_high_db`) | 61.6 | 66.5 | 62.7 |
+  | at the reset level, 0.5 V (`gain_low_db`) | 60.6 | 66.8 | 58.2 |
+  | at the top of the swing, 1.3 V (`gain_high_db`) | 61.6 | 66.5 | 65.1 |
 
 - The comparator's offset has a standard deviation of 5.71, 4.81 and 8.25 mV at tt, slow_cold and fast_hot over 200 mismatch draws (doc/records/offset_draws.md), against a budget of 10 mV at 3 sigma. The two-pass search cancels it, and the largest sum of amplifier and comparator offset in those draws still lies inside the trim range of each pass, so no residual reached 6 mV.
 
@@ -367,14 +372,14 @@ The `model_noise` row compares each phase with the transistor `.noise` of the sa
 |---|---|---|---|
 | reset phase, model / `.noise` (uV rms) | 203.6 / 205.2 | 172.2 / 163.2 | 249.7 / 250.4 |
 | reset phase error (%) | −0.81 | +5.53 | −0.27 |
-| integration phase, model / `.noise` (uV rms) | 596.6 / 600.0 | 500.3 / 468.4 | 853.3 / 901.1 |
-| integration phase error (%) | −0.57 | +6.80 | −5.30 |
-| `noise_error_pct`, the row (limit 15%) | 0.81 | 6.80 | 5.30 |
+| integration phase, model / `.noise` (uV rms) | 596.6 / 600.0 | 500.3 / 468.4 | 853.4 / 901.1 |
+| integration phase error (%) | −0.57 | +6.80 | −5.29 |
+| `noise_error_pct`, the row (limit 15%) | 0.81 | 6.80 | 5.29 |
 | Q_cds, model (e) | 74.9 | 73.9 | 91.0 |
 | read noise, model / transistor estimate (e) | 110.0 / 110.3 | 105.9 / 102.6 | 125.2 / 128.9 |
 | reset charge Q_reset, model (e) | 396 | 344 | 476 |
 
-These figures come from the `model` bench of the CI run named in Results (revision eea2d31), and equal those of `signoff sim signoff/hawcol.toml model` at revision 2b548fe.
+These figures come from the `model` bench of the CI run named in Results (revision 208583e). Its transistor estimate of the read noise is Q_cds from `.noise` with the two kT/C terms, without the junction shot noise and the unsettled reset charge that the `noise` bench adds, so at fast_hot it reads 128.9 e against the 131.2 e of the `read_noise` row.
 
 ![Model against .noise](figures/model_noise.png)
 
@@ -391,9 +396,9 @@ The amplifier of the model has one pole, which holds while the compensation zero
 | offset at zero trim, nominal devices (mV) | 1.31 | 1.86 | 0.46 |
 | trim step (mV per code) | 2.01 | 1.73 | 2.58 |
 | residual of the two-pass search at nominal (mV) | 1.31 | 0.12 | 0.46 |
-| INL from the static transfer (%) | 0.0037 | 0.0076 | 0.0265 |
+| INL from the static transfer (%) | 0.0037 | 0.0076 | 0.0266 |
 
-The INL comes from the amplifier's static transfer. The hold current of the integrator sets `out` across the swing, and the column voltage that the amplifier needs at each level gives the charge through Q / Cf = (v − v0) − G (v_col(v) − v_col(v0)). The `inl` bench, a transient ramp, reads 0.0049, 0.0077 and 0.0702%. The difference at fast_hot is the integrator's lag and the junction leakage at 125 C, which a static transfer does not see.
+The INL comes from the amplifier's static transfer. The hold current of the integrator sets `out` across the swing, and the column voltage that the amplifier needs at each level gives the charge through Q / Cf = (v − v0) − G (v_col(v) − v_col(v0)). The `inl` bench, a transient ramp, reads 0.0049, 0.0077 and 0.0699%. The difference at fast_hot is the integrator's lag and the junction leakage at 125 C, which a static transfer does not see.
 
 ### Records
 

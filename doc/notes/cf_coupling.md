@@ -28,7 +28,7 @@ The coupling table was recorded in this note at revision a29e771, from `signoff 
 
 No other switching net (`reset_n`, `amp_rst`, `pd`, `trim0` to `trim4`, the DAC's inverse nets) couples to `col` in either extraction.
 
-The pedestal table comes from `signoff sim signoff/hawcol.toml injection --corner CORNER` with the core extracted. Its first three rows were recorded in this note at revision a29e771 and the last at 1f089dd, which the CI run at eea2d31 repeats (0.72, 1.22 and 0.687 mV in magnitude, README).
+The pedestal table comes from `signoff sim signoff/hawcol.toml injection --corner CORNER` with the core extracted. Its first three rows were recorded in this note at revision a29e771 and the last at 1f089dd, which the CI run at 208583e repeats within 0.004 mV (0.72, 1.22 and 0.686 mV in magnitude, README).
 
 | `pedestal_mv`, injection bench, extracted core | tt | slow_cold | fast_hot |
 |---|---|---|---|

@@ -25,7 +25,7 @@ The pin probe reads the follower's margin 7.6 deg high and the integrator's 19.9
 
 ## Figures
 
-The stability bench was run at revision c4e05e9 with `signoff sim signoff/hawcol.toml stability --corner tt`, then `--corner slow_cold` and `--corner fast_hot`, with the core extracted from its layout and the other blocks schematic.
+The stability bench ran in the clean-clone `.ci/run` at revision 208583e (`signoff run signoff/hawcol.toml`), with the core extracted from its layout and the other blocks schematic. Its figures, from each corner's run log:
 
 | stability bench, extracted core | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -33,9 +33,21 @@ The stability bench was run at revision c4e05e9 with `signoff sim signoff/hawcol
 | `pm_integrate_low_deg`, at the reset level | 96.9 | 94.7 | 99.9 |
 | `pm_integrate_high_deg`, at 1.3 V | 96.9 | 94.7 | 99.7 |
 | `gbw_mhz` | 20.4 | 16.4 | 23.7 |
-| `gain_low_db`, open-loop gain at the reset level | 60.6 | 66.8 | 54.0 |
-| `gain_high_db`, open-loop gain at 1.3 V | 61.6 | 66.5 | 62.7 |
-| `gain_db`, the smaller of the two | 60.6 | 66.5 | 54.0 |
-| `leakage_pa` | 0.06 | 0.01 | 486 |
+| `gain_low_db`, open-loop gain at the reset level | 60.6 | 66.8 | 58.2 |
+| `gain_high_db`, open-loop gain at 1.3 V | 61.6 | 66.5 | 65.1 |
+| `gain_db`, the smaller of the two | 60.6 | 66.5 | 58.2 |
+| `leakage_pa` | 0.06 | 0.01 | 487 |
 
 The open-loop gain misses the 72 dB budget at every corner and at both ends of the swing. It is lowest at fast_hot at the reset level, and at slow_cold it is slightly lower at 1.3 V than at the reset level. The INL row is met at every corner.
+
+## Gain at fast_hot across the anti-blooming change
+
+The same bench at fast_hot (`signoff sim signoff/hawcol.toml stability --corner fast_hot`, each in a scratch clone) gave:
+
+| revision | `gain_low_db` | `gain_high_db` |
+|---|---|---|
+| c4e05e9, standard-threshold reset switch, `prst` low at 0 V | 53.98 | 62.72 |
+| 63ea34e, low-threshold reset switch, `prst` low at V_ab = 0.4 V | 58.18 | 65.10 |
+| 208583e with the reset switch put back to sky130_fd_pr__nfet_01v8 | 55.69 | 63.76 |
+
+The figures at tt and slow_cold, and the margins and the crossover at every corner, are those of c4e05e9. The amplifier and the core's layout did not change between these revisions: only the pixel's reset switch, the low level of `prst` and the rig's row-driver buffers that set it did (cells/hawcol_pixel.spice, benches/stability.sp, benches/lib/). In the integrating half of the bench pixel 0 is selected with its `prst` low, so at 125 C its reset switch conducts from the diode, and through the select from `col`, to `vpix`. The bench reads the amplifier's gain at 0.1 Hz as `out` / (`vref` - `col`), and why that conductance on `col` raises the figure was not traced further. The 54.0 dB of c4e05e9 is the lower figure of the same amplifier.
