@@ -58,16 +58,17 @@ The injection, pedestal, charge-transfer, overexposure and charge-transfer read-
 
 ### CI time
 
-`make test` took 556 s in that run, and `.ci/run` 561 s, on this 8-core machine, against a budget of 30 minutes. The parts, from signoff's report (`build/signoff/*/report.json`) and the times at which each bench's runs wrote their last file:
+`make test` took 556 s in that run, and `.ci/run` 561 s, on this 8-core machine, against a budget of 30 minutes. The parts, from signoff's report (`build/signoff/*/report.json`), the times at which each bench's runs wrote their last file, and the times of the run's build and report files:
 
 | part | time |
 |---|---|
-| pip, `make rtl gds` and pytest (233 tests, 4 s) | under 10 s |
-| signoff/hawcol.toml, `spec` check: 19 benches, 134 runs in parallel on the 8 cores | 474 s |
-| of it, `calibration`: 90 runs (30 mismatch samples at each corner), about 20 s each, ending 304 s in | |
+| pip, `make rtl gds` and pytest (233 tests in 4 s) | about 10 s |
+| `signoff run signoff/hawcol.toml` | 541 s |
+| of it, the `spec` check: 19 benches, 134 runs in parallel on the 8 cores | 474 s |
+| of it, `calibration`: 90 runs (30 mismatch samples at each corner), about 20 s each, the last ending 304 s into the check | |
 | of it, the longest single runs: `frame` at tt (one 16-pixel run, ending 454 s in) and `overexposure` at fast_hot (ending 471 s in) | |
-| signoff/hawcol.toml, `faults`: three planted faults, each with the benches that catch it | 68 s |
-| signoff/hawcol_core.toml: DRC, LVS, extraction, `core_loop` and the planted layout fault | 15 s |
+| of it, the `faults` check: three planted faults, each with the benches that catch it | 68 s |
+| `signoff run signoff/hawcol_core.toml`: DRC, LVS, extraction, `core_loop` and the planted layout fault | 9 s |
 
 Each calibration run ends at `ready` plus its residual window, saves only the nodes that it measures, steps at most 20 ns with the KLU solver, and runs on a column top whose pixels all rest in reset (benches/wakeup_column.spice). Before these changes the calibration row alone took about 36 minutes of a 3283 s run, and whole runs took 2193 to 2767 s.
 
