@@ -138,9 +138,7 @@ def test_one_read_fails(tmp_path, monkeypatch):
 
 def test_garbled_record_fails(tmp_path, monkeypatch):
     path = record(tmp_path)
-    lines = path.read_text().splitlines()
-    lines[100] = lines[100].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    waveforms.garble(path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(waveform.WaveformError):
         injection.main([])

@@ -73,9 +73,7 @@ def test_too_little_overexposure_fails(tmp_path):
 
 def test_missing_column_voltage_fails(tmp_path, monkeypatch):
     path = column(tmp_path, [10e-15, 1000e-15, 5e-15])
-    lines = path.read_text().splitlines()
-    drop = lines[0].split().index("col")
-    path.write_text("\n".join(" ".join(w for i, w in enumerate(line.split()) if i != drop) for line in lines) + "\n")
+    waveforms.drop_column(path, "col")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(waveform.WaveformError, match="col"):
         overexposure.main([])

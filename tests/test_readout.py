@@ -134,10 +134,7 @@ def test_garbled_and_missing_files_fail(tmp_path):
 
 def test_command_fails_without_amp_rst(tmp_path, monkeypatch):
     path = column(tmp_path, [0, 12e-15])
-    lines = path.read_text().splitlines()
-    names = lines[0].split()
-    drop = names.index("amp_rst")
-    path.write_text("\n".join(" ".join(w for i, w in enumerate(line.split()) if i != drop) for line in lines) + "\n")
+    waveforms.drop_column(path, "amp_rst")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(waveform.WaveformError):
         readout.main(["readout", "--pixels", "2"])

@@ -121,9 +121,7 @@ def test_a_pixel_without_its_reference_fails(tmp_path):
 
 def test_missing_junction_meter_fails(tmp_path, monkeypatch):
     path = read(tmp_path, [0, 0.5e-9, 0, 1e-9])
-    lines = path.read_text().splitlines()
-    drop = lines[0].split().index("junction2")
-    path.write_text("\n".join(" ".join(w for i, w in enumerate(line.split()) if i != drop) for line in lines) + "\n")
+    waveforms.drop_column(path, "junction2")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(waveform.WaveformError, match="junction2"):
         transfer.main([])
@@ -131,9 +129,7 @@ def test_missing_junction_meter_fails(tmp_path, monkeypatch):
 
 def test_garbled_file_fails(tmp_path, monkeypatch):
     path = read(tmp_path, [0, 0.5e-9, 0, 1e-9])
-    lines = path.read_text().splitlines()
-    lines[100] = lines[100].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    waveforms.garble(path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(waveform.WaveformError):
         transfer.main([])
