@@ -8,8 +8,6 @@ xrig vdda vccd 0 vref_src vpix out vref wake ready clip strobe_reset strobe_samp
 + trim0 trim1 trim2 trim3 trim4 amp_rst cmp_clk cmp bench_column t0=11u
 + light1=0.75 light3=0.75 light5=0.75 light7=0.75 light9=0.75 light11=0.75 light13=0.75 light15=0.75
 
-* a 20 ns largest step: the cosimulation wrapper takes each clock edge once at any step, and at
-* tt every pixel's error agreed within 0.01 mV with a 2 ns step
 .option klu
 
 .control
@@ -17,6 +15,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vccd) v(xrig.xcol.amp_rst_a) v(strobe_reset) v(strobe_sample) i(v.xrig.vmeter0) i(v.xrig.vmeter1) i(v.xrig.vmeter2) i(v.xrig.vmeter3) i(v.xrig.vmeter4) i(v.xrig.vmeter5) i(v.xrig.vmeter6) i(v.xrig.vmeter7) i(v.xrig.vmeter8) i(v.xrig.vmeter9) i(v.xrig.vmeter10) i(v.xrig.vmeter11) i(v.xrig.vmeter12) i(v.xrig.vmeter13) i(v.xrig.vmeter14) i(v.xrig.vmeter15)
+* a 20 ns largest step: the cosimulation wrapper takes each clock edge once at any step, and at
+* tt every pixel's error agreed within 0.01 mV with a 2 ns step
 tran 10n 62.2u 0 20n
 let iph0 = i(v.xrig.vmeter0)
 let iph1 = i(v.xrig.vmeter1)

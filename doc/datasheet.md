@@ -267,7 +267,7 @@ Every figure in this section comes from one run of `.ci/run` on a clean clone of
 | `overexposure_recovery` | pixel read after one at a hundred times full scale, error (mV) | 16 max | 0.329 | 0.351 | 3.22 | overexposure | extracted core | met |
 | `transfer_read_noise` | read noise of the charge-transfer mode (e rms) | 180 max | 146.3 | 135.8 | 178.0 | noise | extracted core | met |
 
-The rows `injection_difference`, `injection_samples`, `reset_pedestal`, `transfer_error`, `overexposure_recovery` and `transfer_read_noise` are the project's own rows in signoff/hawcol.toml, and the others are limits of signoff/hawcol.limits.toml. The `wakeup` bench runs at a 1 ns largest time step, because at 2 ns the cosimulated logic once counted one clock edge twice at fast_hot and the wake-up read one clock short (doc/notes/wakeup_cycle.md). The integrating phase margin is read at the core's pins, where the input pair's gate capacitance bridges `vref` to `col`, so it reads a few degrees high.
+The rows `injection_difference`, `injection_samples`, `reset_pedestal`, `transfer_error`, `overexposure_recovery` and `transfer_read_noise` are the project's own rows in signoff/hawcol.toml, and the others are limits of signoff/hawcol.limits.toml. The benches with the trim logic run at a 20 ns largest time step, since the cosimulation wrapper holds each input of the logic at its last known level while the bridge reads it as unknown; before that, the cosimulated logic once counted one clock edge twice at fast_hot and the wake-up read one clock short (doc/notes/wakeup_cycle.md). The integrating phase margin is read at the core's pins, where the input pair's gate capacitance bridges `vref` to `col`, so it reads a few degrees high.
 
 The trim logic is judged without process corners.
 
