@@ -1,18 +1,21 @@
 hawcol charge-transfer read after a global exposure, with overexposed neighbours
 .include $ROOT/benches/lib/rig_top.spice
 
-* photocurrent in nA of the brightest pixel, which it collects up to the linear range by its read 7.8 us
-* after the release, and of each of the 12 neighbours, at the limits stated for each corner's temperature.
-* the ranges at 27 C and -40 C hold at the crossings of the same temperature too: 0.8 nA at 27 C lost
-* 50.7 mV to the clamp at sf, whose photodiode is 15 fF, and 0.25 nA at -40 C read 16.2 mV high at
-* ss_low_rc, whose Cf is 17 fF (doc/notes/transfer_range.md)
-bbright bright 0 v = temper < 0 ? 0.23 : (temper > 90 ? 0.1 : 0.6)
-boverflow overflow 0 v = temper < 0 ? 20 : 100
+* the mode's limits at 27 C, and at -40 C and 125 C in the control block: exposure, window of the sixteenth
+* pixel, top of the range against the part's own gain and against the nominal gain (fC), estimated dark
+* current and largest overflow current (nA)
+.param texp=6u last=15 top=7 nominal=1.5 dark=0 overflow=100
 
-* pixels 0 and 2 dark, 1 at half and 3 at the full current of bright
+* pixel 0 and pixel 3 at the top of the range, the first and the last read, pixel 1 at the top of the range
+* against the nominal gain and pixel 2 at half, which gives the part's own gain
 xrig vdda vccd 0 vref_src vpix out vref amp_rst strobe_reset strobe_sample
-+ sel_drv0 sel_drv1 sel_drv2 sel_drv3 prst_drv0 prst_drv1 prst_drv2 prst_drv3 bright overflow
-+ bench_column_transfer light1=0.5 light3=1
++ sel_drv0 sel_drv1 sel_drv2 sel_drv3 sel_drv4 prst_drv0 prst_drv1 prst_drv2 prst_drv3 prst_drv4
++ bench_column_transfer texp={texp} last={last} top={top} dark={dark} overflow={overflow}
++ light0=1 light1={nominal/top} light2=0.5 light3=1
+
+* temperature of the run
+btemperature temperature 0 v = temper
+rtemperature temperature 0 1meg
 
 * the default charge tolerance of the time step, 10 fC, is thirty times the 0.32 fC that the row allows, and
 * the charge that a release leaves on the diode moved by up to 21 mV with the step sequence. a tight charge
@@ -23,14 +26,47 @@ xrig vdda vccd 0 vref_src vpix out vref amp_rst strobe_reset strobe_sample
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vccd) v(amp_rst) v(strobe_reset) v(strobe_sample) v(xrig.diode4) v(sel_drv0) v(sel_drv1) v(sel_drv2) v(sel_drv3) v(prst_drv0) v(prst_drv1) v(prst_drv2) v(prst_drv3) i(v.xrig.xpd0.vmeter) i(v.xrig.xpd1.vmeter) i(v.xrig.xpd2.vmeter) i(v.xrig.xpd3.vmeter) i(v.xrig.xpd4.vmeter) @d.xrig.xpd0.xd.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xrig.xpd0.xd.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xrig.xpd1.xd.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xrig.xpd1.xd.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xrig.xpd2.xd.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xrig.xpd2.xd.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xrig.xpd3.xd.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xrig.xpd3.xd.dsky130_fd_pr__diode_pw2nd_05v5[capcur]
-tran 2n 20.1u
+op
+let celsius = v(temperature)
+set celsius = $&celsius
+
+* at -40 C the overflow limit is 20 nA, since the kit diode's model stops a transient near 0.1 V of forward
+* bias and 20 nA already takes a clamped neighbour to -0.07 V
+if $celsius lt 0
+  alterparam top=8
+  alterparam overflow=20
+  reset
+end
+
+* at 125 C a dark pixel fills at about 20 mV/us, so the exposure is short and the four pixels are read in
+* consecutive windows. the dark current estimate keeps each pixel's collected charge at its level of top
+if $celsius gt 100
+  alterparam texp=1.5u
+  alterparam last=4
+  alterparam top=6.5
+  alterparam nominal=1.7
+  alterparam dark=0.38
+  reset
+end
+
+* pixel supply of the charge-transfer mode
+alter vvpix dc=0.7
+save v(out) v(vccd) v(amp_rst) v(strobe_reset) v(strobe_sample) v(xrig.diode5) v(sel_drv0) v(sel_drv1) v(sel_drv2) v(sel_drv3) v(sel_drv4) v(prst_drv0) v(prst_drv1) v(prst_drv2) v(prst_drv3) v(prst_drv4) i(v.xrig.xpd0.vmeter) i(v.xrig.xpd1.vmeter) i(v.xrig.xpd2.vmeter) i(v.xrig.xpd3.vmeter) i(v.xrig.xpd5.vmeter) @d.xrig.xpd0.xd.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xrig.xpd0.xd.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xrig.xpd1.xd.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xrig.xpd1.xd.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xrig.xpd2.xd.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xrig.xpd2.xd.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xrig.xpd3.xd.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xrig.xpd3.xd.dsky130_fd_pr__diode_pw2nd_05v5[capcur]
+
+* the last reference read ends T_pre + T_cds after the amp_rst fall of window last + 5
+if $celsius gt 100
+  tran 2n 25.3u
+else
+  tran 2n 55.1u
+end
 let out = v(out)
 let amp_rst = v(amp_rst)/v(vccd)
 let strobe_reset = v(strobe_reset)
 let strobe_sample = v(strobe_sample)
-let neighbour = v(xrig.diode4)
-let overflow = i(v.xrig.xpd4.vmeter)
+let neighbour = v(xrig.diode5)
+let overflow = i(v.xrig.xpd5.vmeter)
+let sel4 = v(sel_drv4)/v(vccd)
+let prst4 = v(prst_drv4)/v(vccd)
 let sel0 = v(sel_drv0)/v(vccd)
 let prst0 = v(prst_drv0)/v(vccd)
 let light0 = i(v.xrig.xpd0.vmeter)
@@ -47,6 +83,6 @@ let sel3 = v(sel_drv3)/v(vccd)
 let prst3 = v(prst_drv3)/v(vccd)
 let light3 = i(v.xrig.xpd3.vmeter)
 let junction3 = @d.xrig.xpd3.xd.dsky130_fd_pr__diode_pw2nd_05v5[capcur] - @d.xrig.xpd3.xd.dsky130_fd_pr__diode_pw2nd_05v5[id]
-wrdata transfer.txt out amp_rst strobe_reset strobe_sample sel0 sel1 sel2 sel3 prst0 prst1 prst2 prst3 light0 light1 light2 light3 junction0 junction1 junction2 junction3 overflow neighbour
+wrdata transfer.txt out amp_rst strobe_reset strobe_sample sel0 sel1 sel2 sel3 sel4 prst0 prst1 prst2 prst3 prst4 light0 light1 light2 light3 junction0 junction1 junction2 junction3 overflow neighbour
 .endc
 .end

@@ -9,6 +9,8 @@ FIRST_FALL = 2.0e-6
 LEAD = 0.2e-6
 SWITCH = 60e-3
 DARK = 0.4e-9
+ECLIPSE_LIGHT = 100e-9
+ECLIPSE_TOP = 1.6
 
 
 def fall(window):
@@ -16,14 +18,16 @@ def fall(window):
 
 
 def read(tmp_path, lights, cf=20e-15, errors=(0, 0, 0, 0), delay=timing.TRANSFER_SELECT_DELAY, dark=DARK,
-         order=(0, 1, 2, 3, 0, 1, 2, 3)):
-    """Four pixels under steady light (A) and dark current, read in the windows given by order, the first
-    read of each after the global release and the second after its own release. Each read steps out by the
-    select's charge and the diode's collected charge over cf, with errors (V) added to the first reads."""
+         order=(0, 1, 2, 3, 0, 1, 2, 3, 4, 4)):
+    """Four pixels under steady light (A) and dark current, and the eclipse pixel 4, read in the windows given
+    by order, the first read of each after the global release and the second after its own release. Each read
+    steps out by the select's charge and the diode's collected charge over cf, with errors (V) added to the
+    first reads, and out clips at ECLIPSE_TOP."""
+    lights = list(lights) + [ECLIPSE_LIGHT]
     time = np.arange(0, fall(len(order)) + 0.1e-6, 2e-9)
     columns = {"time": time, "out": np.full_like(time, 0.5), "amp_rst": np.ones_like(time),
                "overflow": np.full_like(time, 100e-9), "neighbour": np.full_like(time, 0.05)}
-    for pixel in range(4):
+    for pixel in range(5):
         columns[f"light{pixel}"] = np.full_like(time, lights[pixel])
         columns[f"junction{pixel}"] = np.full_like(time, dark)
         columns[f"sel{pixel}"] = np.zeros_like(time)
@@ -45,9 +49,9 @@ def read(tmp_path, lights, cf=20e-15, errors=(0, 0, 0, 0), delay=timing.TRANSFER
         current = lights[pixel] + dark
         held = (time >= select) & (time < sample + 0.1e-6)
         step = SWITCH + current * (time[held] - release) / cf
-        if pixel not in releases:
+        if pixel not in releases and pixel < 4:
             step = step + errors[pixel]
-        columns["out"][held] = 0.5 + step
+        columns["out"][held] = np.minimum(0.5 + step, ECLIPSE_TOP)
         releases[pixel] = release
         resets.append(reset)
         samples.append(sample)
@@ -89,13 +93,60 @@ def test_the_gain_is_the_nominal_cf(tmp_path):
 
 def test_worst_error_in_either_order(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for errors in ((0, 3e-3, 0, -7e-3), (-7e-3, 0, 3e-3, 0)):
+    for errors in ((3e-3, 0, 0, -7e-3), (-7e-3, 0, 0, 3e-3)):
         read(tmp_path, [0, 0.5e-9, 0, 1e-9], errors=errors)
         transfer.main([])
         found = figures(capsys)
-        assert found["worst_error_mv"] == pytest.approx(7.0, abs=0.05)
+        assert found["own_gain_error_mv"] == pytest.approx(7.0, abs=0.05)
+        assert found["nominal_error_mv"] == pytest.approx(0.0, abs=0.2)
         assert found["last_read_us"] == pytest.approx(7.8, abs=0.01)
         assert found["brightest_charge_fc"] == pytest.approx(1.4e-9 * 7.8e-6 * 1e15, rel=1e-3)
+
+
+def test_nominal_error_is_the_pixel_at_the_nominal_range(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    read(tmp_path, [0, 0.5e-9, 0, 1e-9], errors=(0, 5e-3, 0, 9e-3))
+    transfer.main([])
+    found = figures(capsys)
+    assert found["nominal_error_mv"] == pytest.approx(5.0, abs=0.05)
+    assert found["own_gain_error_mv"] == pytest.approx(9.0, abs=0.05)
+    assert found["nominal_range_fc"] == pytest.approx(0.9e-9 * 3.2e-6 * 1e15, rel=1e-3)
+
+
+def test_own_gain_removes_the_spread_of_cf(tmp_path):
+    # cf 10% large reads every value 9% low against 20 fF, and not at all against the gain of pixel 2
+    reads = transfer.pixel_reads(waveform.read(read(tmp_path, [0.3e-9, 0.5e-9, 0.2e-9, 1e-9], cf=22e-15)))
+    assert transfer.errors(reads)[3] > 20e-3
+    assert np.max(transfer.own_gain_errors(reads)) < 0.2e-3
+
+
+def test_own_gain_needs_charge_on_its_pixel(tmp_path):
+    reads = transfer.pixel_reads(waveform.read(read(tmp_path, [0, 0.5e-9, 0, 1e-9], dark=0)))
+    with pytest.raises(ValueError, match="pixel 2"):
+        transfer.own_gain_errors(reads)
+
+
+def test_first_differences_of_the_top_and_eclipse_pixels(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    # the first difference is the select's charge and the charge from the release to the signal sample,
+    # 1.9 us for pixel 0 and 8.8 us for pixel 3; the eclipse pixel clips at ECLIPSE_TOP in both of its reads
+    for lights in ([4e-9, 0, 0, 0.5e-9], [0.5e-9, 0, 0, 4e-9]):
+        read(tmp_path, lights)
+        transfer.main([])
+        found = figures(capsys)
+        top = max(SWITCH + (lights[0] + DARK) * 1.9e-6 / 20e-15, SWITCH + (lights[3] + DARK) * 8.8e-6 / 20e-15)
+        assert found["top_first_difference_mv"] == pytest.approx(min(top, ECLIPSE_TOP - 0.5) * 1e3, abs=0.5)
+        assert found["eclipse_first_difference_mv"] == pytest.approx((ECLIPSE_TOP - 0.5) * 1e3, abs=0.5)
+        assert found["eclipse_value_mv"] == pytest.approx(0, abs=0.5)
+
+
+def test_dark_charge_of_the_last_pixel(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    read(tmp_path, [1e-9, 0.5e-9, 0, 1e-9])
+    transfer.main([])
+    found = figures(capsys)
+    assert found["last_dark_charge_fc"] == pytest.approx(DARK * 7.8e-6 * 1e15, rel=1e-3)
+    assert found["dark_current_pa"] == pytest.approx(DARK * 1e12, rel=1e-3)
 
 
 def test_reads_in_another_order(tmp_path):

@@ -38,18 +38,26 @@ EDGE = "5n"
 # row driver's low rail, the level of prst out of reset, and its source impedance
 V_AB_IMPEDANCE = "100"
 
-# charge-transfer sequence, times from t0 (s). a global release is followed by the first reads of pixels 0 to 3
-# and then by the reference read of each, whose pixel is reset and released again as before its first read
-TRANSFER_PIXELS = 4
-TRANSFER_FIRST_FALL = 2.0e-6
-# the release leads the amp_rst fall by as much in the reference read as before the first pixel's read,
-# and the reset before it starts after the previous pixel's select has opened
+# charge-transfer sequence, times from t0 (s). a global release starts the exposure of every pixel, and the
+# column's first reads follow in windows of TRANSFER_WINDOW, pixel k's select edge T_exp plus k windows after the
+# release. every first read comes before every reference read, in which the pixel is reset and released again
+TRANSFER_RELEASE = 1.8e-6
+# the release leads the amp_rst fall by as much in the reference read as in the shortest exposure, and the reset
+# before it starts after the previous pixel's select has opened
 TRANSFER_RELEASE_LEAD = 0.2e-6
 TRANSFER_RESET_LENGTH = 0.15e-6
 # signal sample to the next amp_rst fall, which leaves the follower 0.5 us to bring out back to the reset level
 TRANSFER_RECOVERY = 0.6e-6
 TRANSFER_WINDOW = TRANSFER_T_PRE + TRANSFER_T_CDS + TRANSFER_RECOVERY
+# the amp_rst fall leads the select edge by T_pre and the select delay
+TRANSFER_FALL_LEAD = TRANSFER_T_PRE + TRANSFER_SELECT_DELAY
 
+# windows of the first reads. pixels 0 to 2 are read first, then the eclipse pixel, an overexposed neighbour, and
+# pixel 3 last, in the window the parameter last names (15 for the sixteenth pixel of a column). the reference
+# reads follow in the same order
+TRANSFER_PIXELS = 4
+ECLIPSE_PIXEL = TRANSFER_PIXELS
+TRANSFER_ORDER = [0, 1, 2, ECLIPSE_PIXEL, 3]
 
 def us(seconds):
     return f"{seconds * 1e6:.4g}u"
@@ -210,43 +218,52 @@ def split_photodiode_lines():
     yield ".ends"
 
 
+def transfer_window(pixel, reference=False):
+    """Window of a pixel's read as a parameter expression of last."""
+    position = TRANSFER_ORDER.index(pixel)
+    first = "last" if pixel == TRANSFER_ORDER[-1] else str(position)
+    return f"last+{position + 1}" if reference else first
+
+
 def transfer_fall(window):
-    return TRANSFER_FIRST_FALL + window * TRANSFER_WINDOW
+    """amp_rst fall of a window, as a parameter expression from t0."""
+    return f"{us(TRANSFER_RELEASE - TRANSFER_FALL_LEAD)}+texp+({window})*{us(TRANSFER_WINDOW)}"
 
 
 def transfer_select(window):
-    """Select edge at the row driver's input and its opening, from t0."""
-    reset = transfer_fall(window) + TRANSFER_T_PRE
-    return reset + TRANSFER_SELECT_DELAY, reset + TRANSFER_T_CDS + 0.2e-6
+    """Select edge at the row driver's input and its opening."""
+    fall = transfer_fall(window)
+    return fall + f"+{us(TRANSFER_FALL_LEAD)}", fall + f"+{us(TRANSFER_T_PRE + TRANSFER_T_CDS + 0.2e-6)}"
 
 
 def pwl(edges, first):
-    """Logic waveform from t0 that starts at first (0 or 1) and toggles at each edge."""
+    """Logic waveform from t0 that starts at first (0 or 1) and toggles at each edge, given as expressions."""
     levels = ["0", "{vccd}"]
     level = first
     points = [f"0 {levels[level]}"]
     for edge in edges:
-        points.append(f"{{t0+{us(edge)}}} {levels[level]}")
+        points.append(f"{{t0+{edge}}} {levels[level]}")
         level = 1 - level
-        points.append(f"{{t0+{us(edge)}+{EDGE}}} {levels[level]}")
+        points.append(f"{{t0+{edge}+{EDGE}}} {levels[level]}")
     return "pwl(" + " ".join(points) + ")"
 
 
 def transfer_lines():
-    release = TRANSFER_FIRST_FALL - TRANSFER_RELEASE_LEAD
     held = TRANSFER_T_PRE + TRANSFER_T_CDS + 0.1e-6
-    sels = " ".join([f"sel{k}" for k in range(TRANSFER_PIXELS)] + ["sel_off"] * (PIXELS - TRANSFER_PIXELS))
-    prsts = " ".join([f"prst{k}" for k in range(TRANSFER_PIXELS)] + ["prst_rest"] * (PIXELS - TRANSFER_PIXELS))
+    read = TRANSFER_PIXELS + 1
+    sels = " ".join([f"sel{k}" for k in range(read)] + ["sel_off"] * (PIXELS - read))
+    prsts = " ".join([f"prst{k}" for k in range(read)] + ["prst_rest"] * (PIXELS - read))
     diodes = numbered("diode", PIXELS)
-    drives = numbered("sel_drv", TRANSFER_PIXELS)
-    resets = numbered("prst_drv", TRANSFER_PIXELS)
+    drives = numbered("sel_drv", read)
+    resets = numbered("prst_drv", read)
     lights = numbered("light", TRANSFER_PIXELS, "=0")
     yield "* charge transfer after a global exposure, with the column's logic pins driven by the bench and trim at"
-    yield "* code 16. pixels 0 to 3 are read first and then each again as its reference, and the other 12 are"
-    yield "* overexposed. bright and overflow carry the photocurrent in nA of a pixel at light 1 and of a neighbour"
+    yield "* code 16. pixels 0 to 3 and the eclipse pixel 4 are read first, each exposed from the release to its"
+    yield "* select edge, then each again as its reference. pixels 4 to 15 carry the overflow current (nA). pixel k"
+    yield "* collects light_k times top (fC) by its select edge, less the dark charge at the estimated dark current"
     yield ".subckt bench_column_transfer vdda vccd vss vref_src vpix out vref amp_rst strobe_reset strobe_sample"
-    yield f"+ {drives} {resets} bright overflow"
-    yield f"+ t0=0 {lights}"
+    yield f"+ {drives} {resets}"
+    yield f"+ t0=0 texp=6u last=15 top=0 dark=0 overflow=0 {lights}"
     yield "rref vref_src vref 1k"
     yield f"xcol vdda vccd vss vref vpix out {diodes}"
     yield f"+ {sels}"
@@ -259,31 +276,39 @@ def transfer_lines():
     yield from row_driver_rail_lines("{v_ab}")
     yield ""
     yield "* amplifier reset and measurement strobes, one window a read"
-    yield (f"vamprst amp_rst vss pulse({{vccd}} 0 {{t0+{us(TRANSFER_FIRST_FALL)}}} {EDGE} {EDGE} "
-           f"{us(held)} {us(TRANSFER_WINDOW)})")
-    yield (f"vstrr strobe_reset vss pulse(0 1 {{t0+{us(TRANSFER_FIRST_FALL + TRANSFER_T_PRE)}}} 1n 1n 20n "
+    first = transfer_fall(0)
+    yield f"vamprst amp_rst vss pulse({{vccd}} 0 {{t0+{first}}} {EDGE} {EDGE} {us(held)} {us(TRANSFER_WINDOW)})"
+    yield (f"vstrr strobe_reset vss pulse(0 1 {{t0+{first}+{us(TRANSFER_T_PRE)}}} 1n 1n 20n "
            f"{us(TRANSFER_WINDOW)})")
-    yield (f"vstrs strobe_sample vss pulse(0 1 {{t0+{us(TRANSFER_FIRST_FALL + TRANSFER_T_PRE + TRANSFER_T_CDS)}}} "
+    yield (f"vstrs strobe_sample vss pulse(0 1 {{t0+{first}+{us(TRANSFER_T_PRE + TRANSFER_T_CDS)}}} "
            f"1n 1n 20n {us(TRANSFER_WINDOW)})")
     yield ""
     yield "* neighbours, released with the others and never selected"
-    yield f"vprst_rest prst_rest_drv vss {pwl([release], 1)}"
+    yield f"vprst_rest prst_rest_drv vss {pwl([us(TRANSFER_RELEASE)], 1)}"
     yield "xbprst_rest prst_rest_drv vab vss vccd vccd prst_rest sky130_fd_sc_hd__buf_2"
     yield "xbsel_off vss vss vss vccd vccd sel_off sky130_fd_sc_hd__buf_2"
-    for k in range(TRANSFER_PIXELS, PIXELS):
-        yield f"xpd{k} diode{k} vss overflow bench_photodiode_split level=1"
-    for k in range(TRANSFER_PIXELS):
-        reference = TRANSFER_PIXELS + k
-        again = transfer_fall(reference) - TRANSFER_RELEASE_LEAD
+    yield "vunit unit vss 1"
+    for k in range(read, PIXELS):
+        yield f"xpd{k} diode{k} vss unit bench_photodiode_split level={{overflow}}"
+    for k in TRANSFER_ORDER:
+        first, reference = transfer_window(k), transfer_window(k, reference=True)
+        again = f"{transfer_fall(reference)}-{us(TRANSFER_RELEASE_LEAD)}"
         yield ""
-        yield f"* pixel {k}, read in window {k} and again in window {reference} after its own reset"
-        yield f"vprst{k} prst_drv{k} vss {pwl([release, again - TRANSFER_RESET_LENGTH, again], 1)}"
-        yield f"vsel{k} sel_drv{k} vss {pwl([*transfer_select(k), *transfer_select(reference)], 0)}"
+        if k == ECLIPSE_PIXEL:
+            yield f"* eclipse pixel {k}, an overexposed neighbour read in window {first} and again in window {reference}"
+        else:
+            yield f"* pixel {k}, read in window {first} and again in window {reference} after its own reset"
+        resets = [us(TRANSFER_RELEASE), f"{again}-{us(TRANSFER_RESET_LENGTH)}", again]
+        yield f"vprst{k} prst_drv{k} vss {pwl(resets, 1)}"
+        yield f"vsel{k} sel_drv{k} vss {pwl([*transfer_select(first), *transfer_select(reference)], 0)}"
         yield f"xbprst{k} prst_drv{k} vab vss vccd vccd prst{k} sky130_fd_sc_hd__buf_2"
         yield f"xbsel{k} sel_drv{k} vss vss vccd vccd sel{k} sky130_fd_sc_hd__buf_2"
-        yield f"xpd{k} diode{k} vss bright bench_photodiode_split level={{light{k}}}"
+        if k == ECLIPSE_PIXEL:
+            yield f"xpd{k} diode{k} vss unit bench_photodiode_split level={{overflow}}"
+        else:
+            exposure = f"(texp+({first})*{us(TRANSFER_WINDOW)})"
+            yield f"xpd{k} diode{k} vss unit bench_photodiode_split level={{max(light{k}*top*1e-6/{exposure}-dark, 0)}}"
     yield ".ends"
-
 
 def main():
     target = Path(__file__).with_name("column_rig.spice")
