@@ -71,6 +71,18 @@ MUTATIONS = [
     ("log-log interpolation made linear", "python/hawcol/noise.py",
      "return float(np.exp(np.interp(math.log(at), np.log(frequency), np.log(density))))",
      "return float(np.interp(at, frequency, density))"),
+    ("highest neighbour diode voltage for the lowest", "python/hawcol/transfer.py",
+     "np.min(columns['neighbour'])", "np.max(columns['neighbour'])"),
+    ("overflow current in pA for nA", "python/hawcol/transfer.py",
+     "np.max(columns['overflow']) * 1e9", "np.max(columns['overflow']) * 1e12"),
+    ("shortest reference exposure for the longest", "python/hawcol/transfer.py",
+     "max(read['reference_exposure'] for read in reads)", "min(read['reference_exposure'] for read in reads)"),
+    ("amp_rst rise inside a transfer read ignored", "python/hawcol/transfer.py",
+     "    if np.any((rises > falls[-1]) & (rises < sample)):\n"
+     "        raise waveform.WaveformError(f\"amp_rst rises before the signal sample at {sample * 1e6:.3f} us\")\n", ""),
+    ("release after the amp_rst fall ignored", "python/hawcol/transfer.py",
+     "    if releases[-1] > falls[-1]:\n"
+     "        raise waveform.WaveformError(f\"pixel {pixel} is released after the amp_rst fall\")\n", ""),
 ]
 
 

@@ -16,10 +16,11 @@ def fall(window):
 
 
 def read(tmp_path, lights, cf=20e-15, errors=(0, 0, 0, 0), delay=timing.TRANSFER_SELECT_DELAY, dark=DARK,
-         order=(0, 1, 2, 3, 0, 1, 2, 3)):
+         order=(0, 1, 2, 3, 0, 1, 2, 3), leads=(LEAD, LEAD, LEAD, LEAD)):
     """Four pixels under steady light (A) and dark current, read in the windows given by order, the first
-    read of each after the global release and the second after its own release. Each read steps out by the
-    select's charge and the diode's collected charge over cf, with errors (V) added to the first reads."""
+    read of each after the global release and the second after its own release, leads (s) ahead of the
+    amp_rst fall. Each read steps out by the select's charge and the diode's collected charge over cf, with
+    errors (V) added to the first reads."""
     time = np.arange(0, fall(len(order)) + 0.1e-6, 2e-9)
     columns = {"time": time, "out": np.full_like(time, 0.5), "amp_rst": np.ones_like(time),
                "overflow": np.full_like(time, 100e-9), "neighbour": np.full_like(time, 0.05)}
@@ -32,7 +33,7 @@ def read(tmp_path, lights, cf=20e-15, errors=(0, 0, 0, 0), delay=timing.TRANSFER
     resets, samples = [], []
     for window, pixel in enumerate(order):
         start = fall(window)
-        release = FIRST_FALL - LEAD if pixel not in releases else start - LEAD
+        release = FIRST_FALL - LEAD if pixel not in releases else start - leads[pixel]
         if pixel in releases:
             columns[f"prst{pixel}"][(time >= release - 0.15e-6) & (time < release)] = 1
         else:
@@ -105,6 +106,54 @@ def test_reads_in_another_order(tmp_path):
     assert reads[1]["exposure"] == pytest.approx(7.8e-6, abs=5e-9)
     assert reads[1]["value"] == pytest.approx(0.9e-9 * 6.9e-6 / 20e-15, abs=0.2e-3)
     assert np.max(transfer.errors(reads)) < 0.2e-3
+
+
+@pytest.mark.parametrize("leads", [(0.1e-6, 0.25e-6, 0.2e-6, 0.15e-6), (0.15e-6, 0.2e-6, 0.25e-6, 0.1e-6)])
+def test_longest_reference_exposure_in_either_order(tmp_path, monkeypatch, capsys, leads):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    path = read(tmp_path, [0, 0.5e-9, 0, 1e-9], leads=leads)
+    reads = transfer.pixel_reads(waveform.read(path))
+    exposures = [pixel["reference_exposure"] for pixel in reads]
+    assert exposures == pytest.approx([lead + 0.7e-6 for lead in leads], abs=5e-9)
+    assert np.max(transfer.errors(reads)) < 0.2e-3
+
+    # the longest lead, 0.25 us, and the 0.7 us from the amp_rst fall to the select edge
+    transfer.main([])
+    assert figures(capsys)["reference_exposure_us"] == pytest.approx(0.95, abs=0.005)
+
+
+def test_overflow_current_and_neighbour_dip(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    path = read(tmp_path, [0, 0.5e-9, 0, 1e-9])
+    columns = waveform.read(path)
+    time = columns["time"]
+
+    # overflow current rising from 20 to 100 nA, the neighbour's diode dipping from 0.4 V to -0.15 V and back
+    columns["overflow"] = np.interp(time, [0, 3e-6, 4e-6], [20e-9, 20e-9, 100e-9])
+    columns["neighbour"] = np.interp(time, [0, 5e-6, 6e-6, 9e-6, 10e-6], [0.4, 0.4, -0.15, -0.15, 0.4])
+    waveforms.write(path, **columns)
+
+    transfer.main([])
+    found = figures(capsys)
+    assert found["overflow_na"] == pytest.approx(100.0, abs=0.01)
+    assert found["neighbour_diode_v"] == pytest.approx(-0.15, abs=1e-4)
+
+
+def test_amp_rst_pulse_inside_a_read_fails(tmp_path):
+    columns = waveform.read(read(tmp_path, [0, 0.5e-9, 0, 1e-9]))
+    time = columns["time"]
+
+    # 50 ns of amp_rst between the reset and signal samples of pixel 2's first read
+    reset = fall(2) + timing.TRANSFER_T_PRE
+    columns["amp_rst"][(time >= reset + 0.5e-6) & (time < reset + 0.55e-6)] = 1
+    with pytest.raises(waveform.WaveformError, match="amp_rst rises"):
+        transfer.pixel_reads(columns)
+
+
+def test_release_after_the_amp_rst_fall_fails(tmp_path):
+    path = read(tmp_path, [0, 0.5e-9, 0, 1e-9], leads=(LEAD, LEAD, -0.1e-6, LEAD))
+    with pytest.raises(waveform.WaveformError, match="pixel 2 is released after"):
+        transfer.pixel_reads(waveform.read(path))
 
 
 def test_select_edge_off_the_timing_table_fails(tmp_path):
