@@ -83,6 +83,10 @@ MUTATIONS = [
     ("release after the amp_rst fall ignored", "python/hawcol/transfer.py",
      "    if releases[-1] > falls[-1]:\n"
      "        raise waveform.WaveformError(f\"pixel {pixel} is released after the amp_rst fall\")\n", ""),
+    ("overexposure clip margin tenfold", "python/hawcol/overexposure.py",
+     "CLIP_MARGIN = 0.15", "CLIP_MARGIN = 1.5"),
+    ("overexposure column fall halved", "python/hawcol/overexposure.py",
+     "EXCURSION = 0.1", "EXCURSION = 0.05"),
 ]
 
 

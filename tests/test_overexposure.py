@@ -11,8 +11,8 @@ SIGNAL_STROBE = RESET_STROBE + timing.T_CDS
 SUPPLY = 1.8
 
 
-def column(tmp_path, charges, cf=20e-15, bow=0.0, clip=True):
-    """Three windows under steady light, out clipping at the supply and col falling to -0.2 V once the
+def column(tmp_path, charges, cf=20e-15, bow=0.0, clip=True, ceiling=SUPPLY, floor=-0.2):
+    """Three windows under steady light, out clipping at ceiling and col falling to floor once the
     integrator runs out of swing."""
     time = np.arange(0, PERIOD * len(charges), 1e-9)
     meters = {f"iph{k}": np.zeros_like(time) for k in range(len(charges))}
@@ -30,8 +30,8 @@ def column(tmp_path, charges, cf=20e-15, bow=0.0, clip=True):
         if k == 2:
             ramp = ramp + bow * np.clip((time - start - RESET_STROBE) / timing.T_CDS, 0, 1)
         if clip:
-            col[held] = np.maximum(0.5 - (ramp[held] - SUPPLY) * cf / 0.3e-12, -0.2).clip(max=0.5)
-            ramp = np.minimum(ramp, SUPPLY)
+            col[held] = np.maximum(0.5 - (ramp[held] - ceiling) * cf / 0.3e-12, floor).clip(max=0.5)
+            ramp = np.minimum(ramp, ceiling)
         out[held] = ramp[held]
     starts = np.arange(len(charges)) * PERIOD
     return waveforms.write(tmp_path / "overexposure.txt", time=time, out=out, col=col,
@@ -62,6 +62,26 @@ def test_a_read_that_does_not_clip_fails(tmp_path, monkeypatch):
     column(tmp_path, [10e-15, 20e-15, 5e-15], clip=False)
     with pytest.raises(ValueError, match="clip"):
         overexposure.main([])
+
+
+@pytest.mark.parametrize("ceiling, floor", [(SUPPLY - 0.25, -0.2), (SUPPLY, 0.43)])
+def test_a_read_short_of_the_supply_or_of_the_column_fall_fails(tmp_path, monkeypatch, ceiling, floor):
+    # out 250 mV under the supply with col falling 700 mV, or out at the supply with col falling 70 mV
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    column(tmp_path, [10e-15, 1000e-15, 5e-15], ceiling=ceiling, floor=floor)
+    with pytest.raises(ValueError, match="clip"):
+        overexposure.main([])
+
+
+@pytest.mark.parametrize("ceiling, floor", [(SUPPLY - 0.1, -0.2), (SUPPLY, 0.35)])
+def test_a_read_inside_both_clip_margins_passes(tmp_path, monkeypatch, capsys, ceiling, floor):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    column(tmp_path, [10e-15, 1000e-15, 5e-15], ceiling=ceiling, floor=floor)
+    overexposure.main([])
+    found = figures(capsys)
+    assert found["out_headroom_mv"] == pytest.approx((SUPPLY - ceiling) * 1e3, abs=0.05)
+    assert found["column_fall_mv"] == pytest.approx((0.5 - floor) * 1e3, abs=0.05)
+    assert found["recovery_error_mv"] == pytest.approx(0.0, abs=0.05)
 
 
 def test_too_little_overexposure_fails(tmp_path):
