@@ -87,6 +87,12 @@ MUTATIONS = [
      "CLIP_MARGIN = 0.15", "CLIP_MARGIN = 1.5"),
     ("overexposure column fall halved", "python/hawcol/overexposure.py",
      "EXCURSION = 0.1", "EXCURSION = 0.05"),
+    ("Cf and C_pd exchanged in the transfer read noise", "python/hawcol/noise_bench.py",
+     "def transfer_read_noise(q_cds, unsettled, temp_k, cf, c_pd):",
+     "def transfer_read_noise(q_cds, unsettled, temp_k, c_pd, cf):"),
+    ("transfer read weighted at the direct-integration T_cds", "python/hawcol/noise_bench.py",
+     'transfer_cds = noise.cds_charge_electrons(cf, frequency, columns["onoise_spectrum"], TRANSFER_T_CDS)',
+     'transfer_cds = noise.cds_charge_electrons(cf, frequency, columns["onoise_spectrum"], T_CDS)'),
 ]
 
 

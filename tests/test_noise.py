@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+import waveforms
 from hawcol import noise, noise_bench
 
 
@@ -359,3 +360,60 @@ def test_unsettled_part_of_a_response_that_never_falls_fails():
 def test_transfer_read_noise_doubles_the_read_and_the_pixel_reset():
     total = noise_bench.transfer_read_noise(100.0, 6.0, 300.0, 20e-15, 20e-15)
     assert total == pytest.approx(math.sqrt(2 * 100 ** 2 + 2 * 6 ** 2 + 3 * 56.9 ** 2), rel=0.005)
+
+
+@pytest.mark.parametrize("cf, c_pd, first, second", [(20e-15, 80e-15, 1, 4), (80e-15, 20e-15, 4, 1)])
+def test_transfer_read_noise_with_unequal_capacitors(cf, c_pd, first, second):
+    # kT Cf once and kT C_pd twice, with C_pd four times Cf or a quarter of it
+    total = noise_bench.transfer_read_noise(100.0, 6.0, 300.0, cf, c_pd)
+    expected = math.sqrt(2 * 100 ** 2 + 2 * 6 ** 2 + (first + 2 * second) * 56.9 ** 2)
+    assert total == pytest.approx(expected, rel=0.005)
+
+
+def bench_logs(tmp_path, current_density):
+    """Logs and spectra of the noise bench's runs, with a white current of current_density (A/rtHz) into
+    an ideal integrator on Cf, a white reset noise on the column and a one-pole step of 160 ns."""
+    frequency = np.linspace(2e3, 20e6, 10000)
+    output = current_density / (2 * np.pi * frequency * 20e-15)
+    waveforms.write(tmp_path / "integration.txt", frequency=frequency, onoise_spectrum=output,
+                    onoise_rshot=0.5 * output, **{"onoise_r.xcore.xbias.xdegen.x0.rbody": math.sqrt(0.1) * output})
+    waveforms.write(tmp_path / "follower.txt", frequency=frequency,
+                    onoise_spectrum=np.full_like(frequency, 0.2e-3 / math.sqrt(frequency[-1] - frequency[0])))
+    step_frequency, response = one_pole(160e-9)
+    transimpedance = response / (2j * np.pi * step_frequency * 20e-15)
+    waveforms.write(tmp_path / "charge.txt", frequency=step_frequency, charge_re=transimpedance.real,
+                    charge_im=transimpedance.imag)
+    waveforms.write(tmp_path / "amplifier.txt", **amplifier_columns())
+    (tmp_path / "core.spice").write_text(HIERARCHICAL)
+    return {"leakage": "leakage = 4.800000e-10\n", "diode_cap": DIODE_LOG, "follower": FOLLOWER_LOG,
+            "summary": SUMMARY, "integration": "hold_level = 5.023100e-01\n", "amplifier": "",
+            "feedback_cap": FEEDBACK_LOG, "noise_gain": GAIN_LOG}
+
+
+def test_noise_bench_weights_each_mode_at_its_own_t_cds(tmp_path, monkeypatch, capsys):
+    # a white current S_i into the integrator leaves S_i T / 2 of charge variance over T_cds
+    current_density = math.sqrt(2 / 1e-6) * 50 * noise.ELECTRON
+    logs = bench_logs(tmp_path, current_density)
+    for name, setting in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_TEMP", 27), ("SIGNOFF_NETLIST", tmp_path / "core.spice"),
+                          ("SIGNOFF_HEADER", tmp_path / "header.spice"), ("PDK_ROOT", tmp_path)):
+        monkeypatch.setenv(name, str(setting))
+    monkeypatch.setattr(noise_bench, "run", lambda folder, name, text: logs[name])
+    noise_bench.main()
+    lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
+    found = {name: float(number) for name, number in (line.split(" = ") for line in lines)}
+
+    assert found["q_cds_e"] == pytest.approx(50.0, rel=0.01)
+    assert found["transfer_t_cds_us"] == pytest.approx(1.1)
+    assert found["transfer_q_cds_e"] == pytest.approx(50.0 * math.sqrt(1.1), rel=0.01)
+    assert found["junction_shot_e"] == pytest.approx(25.0, rel=0.01)
+    assert found["bias_share_pct"] == pytest.approx(10.0, abs=0.05)
+
+    # 0.2 mV rms on 310 fF, of which exp(-0.6 / 0.16) is left at the reset sample
+    reset = 310e-15 * 0.2e-3 / noise.ELECTRON
+    unsettled = math.exp(-0.6 / 0.16) * reset
+    assert found["reset_e"] == pytest.approx(reset, rel=0.001)
+    assert found["reset_unsettled_e"] == pytest.approx(unsettled, abs=0.003 * reset)
+    ktcf, ktcpd = noise.ktc_electrons(300.15, 20e-15), noise.ktc_electrons(300.15, 20.5e-15)
+    assert found["read_noise_e"] == pytest.approx(noise.quadrature(50.0, unsettled, ktcf, ktcpd), rel=0.005)
+    transfer = noise.quadrature(50.0 * math.sqrt(1.1), 50.0 * math.sqrt(1.1), unsettled, unsettled, ktcf, ktcpd, ktcpd)
+    assert found["transfer_read_noise_e"] == pytest.approx(transfer, rel=0.005)
