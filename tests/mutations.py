@@ -93,6 +93,11 @@ MUTATIONS = [
     ("transfer read weighted at the direct-integration T_cds", "python/hawcol/noise_bench.py",
      'transfer_cds = noise.cds_charge_electrons(cf, frequency, columns["onoise_spectrum"], TRANSFER_T_CDS)',
      'transfer_cds = noise.cds_charge_electrons(cf, frequency, columns["onoise_spectrum"], T_CDS)'),
+    ("offset trace read after the strobe", "python/hawcol/offset.py",
+     "rise - STROBE_LEAD - STROBE_AVERAGE, rise - STROBE_LEAD)",
+     "rise + STROBE_LEAD, rise + STROBE_LEAD + STROBE_AVERAGE)"),
+    ("smallest DNL for the worst", "python/hawcol/trim.py",
+     '"worst_dnl": float(np.max(np.abs(steps / lsb - 1)))', '"worst_dnl": float(np.min(np.abs(steps / lsb - 1)))'),
 ]
 
 

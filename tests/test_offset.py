@@ -23,11 +23,12 @@ def search(before, comparator, exchanged):
     return code, trace
 
 
-def wakeup(tmp_path, before, after, comparator=3e-3, vref=0.5, settle=None, ripple=0.0):
+def wakeup(tmp_path, before, after, comparator=3e-3, vref=0.5, settle=None, ripple=0.0, kick=0.0):
     """A two-pass search from the first strobe at 3.5 us, then the final code from 8.2 us and ready at 8.7 us.
 
-    After ready, out may carry a tail that dies out within the settle wait and a ripple of one whole
-    period in the averaging window, which a point value would read as a full ripple amplitude.
+    Each strobe may kick out by kick for 50 ns from 5 ns after its edge. After ready, out may carry a
+    tail that dies out within the settle wait and a ripple of one whole period in the averaging window,
+    which a point value would read as a full ripple amplitude.
     """
     time = np.arange(0, 12e-6, 5e-9)
     first, first_trace = search(before, comparator, False)
@@ -43,6 +44,7 @@ def wakeup(tmp_path, before, after, comparator=3e-3, vref=0.5, settle=None, ripp
         span = (time >= strobe - 0.4e-6) & (time < strobe + 0.1e-6)
         code[span] = trial
         out[span] = vref + level
+        out[(time >= strobe + 5e-9) & (time < strobe + 55e-9)] += kick
         cmp[(time >= strobe + 80e-9) & (time < strobe + 100e-9)] = VCCD if high else 0.0
     done = time >= READY - 0.5e-6
     code[done] = final
@@ -109,6 +111,15 @@ def test_thresholds_of_a_comparator_offset_cancel(tmp_path, monkeypatch, capsys)
     assert figures["pass1_threshold_mv"] == pytest.approx(-3.7, abs=1e-3)
     assert figures["pass2_threshold_mv"] == pytest.approx(2.3, abs=1e-3)
     assert figures["uncancelled_mv"] == pytest.approx(-0.7, abs=1e-3)
+
+
+@pytest.mark.parametrize("kick", [4e-3, -4e-3])
+def test_levels_are_read_before_the_kickback_of_each_strobe(tmp_path, kick):
+    columns = waveform.read(wakeup(tmp_path, 5.3e-3, -0.7e-3, kick=kick))
+    expected = search(5.3e-3, 3e-3, False)[1] + search(5.3e-3, 3e-3, True)[1]
+    trace = offset.comparisons(columns)
+    assert [level for _, level, _ in trace] == pytest.approx([level for _, level, _ in expected], abs=1e-6)
+    assert [trial for trial, _, _ in trace] == [trial for trial, _, _ in expected]
 
 
 def test_a_decision_the_logic_did_not_follow_is_counted(tmp_path):

@@ -37,6 +37,18 @@ def test_range_takes_the_code_0_side_when_it_is_shorter():
     assert trim.figures(CODES, settled(low_step=1.9e-3))["range"] == pytest.approx(30e-3)
 
 
+@pytest.mark.parametrize("wide, narrow", [(5, 20), (20, 5)])
+def test_worst_dnl_in_either_order(wide, narrow):
+    # one step of 3 mV and one of 1.5 mV among 2 mV steps: an lsb of 62.5 / 31 mV
+    out = settled()
+    out[wide + 1:] -= 1e-3
+    out[narrow + 1:] += 0.5e-3
+    result = trim.figures(CODES, out)
+    assert result["lsb"] == pytest.approx(62.5e-3 / 31)
+    assert result["worst_dnl"] == pytest.approx(3 * 31 / 62.5 - 1)
+    assert result["smallest_step"] == pytest.approx(1.5e-3)
+
+
 def test_a_dac_that_steps_the_wrong_way_has_no_range():
     out = settled()
     out[20], out[21] = out[21], out[20]
