@@ -6,8 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
 
-from hawcol.timing import (SWING, T_CDS, T_PRE, TRANSFER_SELECT_DELAY, TRANSFER_T_CDS,  # noqa: E402
-                           TRANSFER_T_PRE, V_AB)
+from hawcol.timing import (T_CDS, T_PRE, TRANSFER_SELECT_DELAY, TRANSFER_T_CDS, TRANSFER_T_PRE,  # noqa: E402
+                           V_AB, full_scale)
 
 PIXELS = 16
 
@@ -30,8 +30,8 @@ WINDOW = PRST_CLOSE + 0.5e-6
 INTEGRATOR_LAG = 0.16e-6
 
 # a ramp of this slope across a copy of cf draws the current that takes out from the reset level to the top
-# of the swing at the signal sample
-FULL_SCALE_SLOPE = SWING / (T_PRE + T_CDS - INTEGRATOR_LAG)
+# of the swing at the signal sample. out rises a lag after the release, as if T_pre were that much shorter
+FULL_SCALE_SLOPE = full_scale(T_PRE - INTEGRATOR_LAG) / T_CDS
 
 EDGE = "5n"
 
