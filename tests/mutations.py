@@ -71,6 +71,33 @@ MUTATIONS = [
     ("log-log interpolation made linear", "python/hawcol/noise.py",
      "return float(np.exp(np.interp(math.log(at), np.log(frequency), np.log(density))))",
      "return float(np.interp(at, frequency, density))"),
+    ("highest neighbour diode voltage for the lowest", "python/hawcol/transfer.py",
+     "np.min(columns['neighbour'])", "np.max(columns['neighbour'])"),
+    ("overflow current in pA for nA", "python/hawcol/transfer.py",
+     "np.max(columns['overflow']) * 1e9", "np.max(columns['overflow']) * 1e12"),
+    ("shortest reference exposure for the longest", "python/hawcol/transfer.py",
+     "max(read['reference_exposure'] for read in reads)", "min(read['reference_exposure'] for read in reads)"),
+    ("amp_rst rise inside a transfer read ignored", "python/hawcol/transfer.py",
+     "    if np.any((rises > falls[-1]) & (rises < sample)):\n"
+     "        raise waveform.WaveformError(f\"amp_rst rises before the signal sample at {sample * 1e6:.3f} us\")\n", ""),
+    ("release after the amp_rst fall ignored", "python/hawcol/transfer.py",
+     "    if releases[-1] > falls[-1]:\n"
+     "        raise waveform.WaveformError(f\"pixel {pixel} is released after the amp_rst fall\")\n", ""),
+    ("overexposure clip margin tenfold", "python/hawcol/overexposure.py",
+     "CLIP_MARGIN = 0.15", "CLIP_MARGIN = 1.5"),
+    ("overexposure column fall halved", "python/hawcol/overexposure.py",
+     "EXCURSION = 0.1", "EXCURSION = 0.05"),
+    ("Cf and C_pd exchanged in the transfer read noise", "python/hawcol/noise_bench.py",
+     "def transfer_read_noise(q_cds, unsettled, temp_k, cf, c_pd):",
+     "def transfer_read_noise(q_cds, unsettled, temp_k, c_pd, cf):"),
+    ("transfer read weighted at the direct-integration T_cds", "python/hawcol/noise_bench.py",
+     'transfer_cds = noise.cds_charge_electrons(cf, frequency, columns["onoise_spectrum"], TRANSFER_T_CDS)',
+     'transfer_cds = noise.cds_charge_electrons(cf, frequency, columns["onoise_spectrum"], T_CDS)'),
+    ("offset trace read after the strobe", "python/hawcol/offset.py",
+     "rise - STROBE_LEAD - STROBE_AVERAGE, rise - STROBE_LEAD)",
+     "rise + STROBE_LEAD, rise + STROBE_LEAD + STROBE_AVERAGE)"),
+    ("smallest DNL for the worst", "python/hawcol/trim.py",
+     '"worst_dnl": float(np.max(np.abs(steps / lsb - 1)))', '"worst_dnl": float(np.min(np.abs(steps / lsb - 1)))'),
 ]
 
 
