@@ -1,7 +1,7 @@
 hawcol charge-transfer read after a global exposure, with overexposed neighbours
 .include $ROOT/benches/lib/rig_top.spice
 
-* the mode's limits at 27 C, and at -40 C and 125 C in the control block: exposure, window of the sixteenth
+* the mode's limits from 0 to 70 C, and below and above in the control block: exposure, window of the sixteenth
 * pixel, top of the range against the part's own gain and against the nominal gain (fC), estimated dark
 * current and largest overflow current (nA)
 .param texp=6u last=15 top=7 nominal=1.5 dark=0 overflow=100
@@ -38,14 +38,17 @@ if $celsius lt 0
   reset
 end
 
-* at 125 C a dark pixel fills at about 20 mV/us, so the exposure is short and the four pixels are read in
-* consecutive windows. the dark current estimate keeps each pixel's collected charge at its level of top
-if $celsius gt 100
+* above 70 C the reset switch takes charge from a pixel that waits near the top of the range for the full
+* column's 40 us, and above 85 C the dark charge of the sixteenth pixel passes a tenth of the range. the
+* exposure is short there and four pixels are read in consecutive windows, each light lowered by the dark
+* current, which doubles about every 9.8 C from 384 pA at 125 C
+if $celsius gt 70
+  let dark_na = 0.384 * 2^(($celsius - 125) / 9.8)
   alterparam texp=1.5u
   alterparam last=4
   alterparam top=6.5
   alterparam nominal=1.7
-  alterparam dark=0.38
+  alterparam dark=$&dark_na
   reset
 end
 
@@ -54,7 +57,7 @@ alter vvpix dc=0.7
 save v(out) v(vccd) v(amp_rst) v(strobe_reset) v(strobe_sample) v(xrig.diode5) v(sel_drv0) v(sel_drv1) v(sel_drv2) v(sel_drv3) v(sel_drv4) v(prst_drv0) v(prst_drv1) v(prst_drv2) v(prst_drv3) v(prst_drv4) i(v.xrig.xpd0.vmeter) i(v.xrig.xpd1.vmeter) i(v.xrig.xpd2.vmeter) i(v.xrig.xpd3.vmeter) i(v.xrig.xpd5.vmeter) @d.xrig.xpd0.xd.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xrig.xpd0.xd.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xrig.xpd1.xd.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xrig.xpd1.xd.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xrig.xpd2.xd.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xrig.xpd2.xd.dsky130_fd_pr__diode_pw2nd_05v5[capcur] @d.xrig.xpd3.xd.dsky130_fd_pr__diode_pw2nd_05v5[id] @d.xrig.xpd3.xd.dsky130_fd_pr__diode_pw2nd_05v5[capcur]
 
 * the last reference read ends T_pre + T_cds after the amp_rst fall of window last + 5
-if $celsius gt 100
+if $celsius gt 70
   tran 2n 25.3u
 else
   tran 2n 55.1u

@@ -233,3 +233,17 @@ def test_garbled_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(waveform.WaveformError):
         transfer.main([])
+
+
+def fake_read(charge, value, reference_charge=0.0):
+    return {"charge": charge, "reference_charge": reference_charge, "value": value}
+
+
+@pytest.mark.parametrize("brightest", [0, 3])
+def test_clamp_loss_of_the_brightest_pixel(brightest):
+    # pixel 2 gives 50 mV/fC; the brightest, 7 fC less 0.2 fC of reference, reads 306 mV against 340 mV
+    reads = [fake_read(1e-15, 50e-3), fake_read(2e-15, 100e-3), fake_read(3.5e-15, 165e-3, 0.2e-15),
+             fake_read(1e-15, 50e-3)]
+    reads[brightest] = fake_read(7e-15, 306e-3, 0.2e-15)
+    assert transfer.clamp_loss(reads) == pytest.approx(0.1, rel=1e-6)
+    assert np.max(transfer.own_gain_errors(reads)) == pytest.approx(34e-3, rel=1e-6)

@@ -104,13 +104,25 @@ def errors(reads, cf=CF_NOMINAL):
     return np.array([abs(read["value"] - (read["charge"] - read["reference_charge"]) / cf) for read in reads])
 
 
-def own_gain_errors(reads, reference=MID_PIXEL):
-    """Each value against its charge times the gain of the reference pixel of the same read (V), so that Cf's
-    spread drops out. The reference pixel itself is left out."""
+def own_gain(reads, reference=MID_PIXEL):
+    """Gain of the reference pixel's value over its charge (V/C)."""
     charge = reads[reference]["charge"] - reads[reference]["reference_charge"]
     if charge <= 0:
         raise ValueError(f"pixel {reference} collected no charge, so no gain can be measured")
-    gain = reads[reference]["value"] / charge
+    return reads[reference]["value"] / charge
+
+
+def clamp_loss(reads, reference=MID_PIXEL):
+    """Share of the brightest pixel's charge that its value lacks against the reference pixel's gain."""
+    brightest = max(reads, key=lambda read: read["charge"])
+    expected = own_gain(reads, reference) * (brightest["charge"] - brightest["reference_charge"])
+    return (expected - brightest["value"]) / expected
+
+
+def own_gain_errors(reads, reference=MID_PIXEL):
+    """Each value against its charge times the gain of the reference pixel of the same read (V), so that Cf's
+    spread drops out. The reference pixel itself is left out."""
+    gain = own_gain(reads, reference)
     return np.array([abs(read["value"] - gain * (read["charge"] - read["reference_charge"]))
                      for pixel, read in enumerate(reads) if pixel != reference])
 
@@ -141,6 +153,7 @@ def main(argv=None):
     print(f"eclipse_value_mv = {(eclipse[0] - eclipse[1]) * 1e3:.2f}")
     print(f"saturation_threshold_mv = {SATURATION_THRESHOLD * 1e3:.0f}")
     print(f"own_gain_error_mv = {np.max(own) * 1e3:.3f}")
+    print(f"clamp_loss_pct = {clamp_loss(reads) * 100:.2f}")
     print(f"brightest_charge_fc = {max(read['charge'] for read in reads) * 1e15:.3f}")
     last = max(reads, key=lambda read: read["exposure"])
     print(f"last_read_us = {last['exposure'] * 1e6:.3f}")
