@@ -98,6 +98,18 @@ MUTATIONS = [
      "rise + STROBE_LEAD, rise + STROBE_LEAD + STROBE_AVERAGE)"),
     ("smallest DNL for the worst", "python/hawcol/trim.py",
      '"worst_dnl": float(np.max(np.abs(steps / lsb - 1)))', '"worst_dnl": float(np.min(np.abs(steps / lsb - 1)))'),
+    ("nominal error over every pixel", "python/hawcol/transfer.py",
+     'print(f"nominal_error_mv = {worst[NOMINAL_PIXEL] * 1e3:.3f}")', 'print(f"nominal_error_mv = {np.max(worst) * 1e3:.3f}")'),
+    ("lowest first difference for the top pixel's", "python/hawcol/transfer.py",
+     "max(read['first_difference'] for read in reads)", "min(read['first_difference'] for read in reads)"),
+    ("eclipse first difference from its reference read", "python/hawcol/transfer.py",
+     'print(f"eclipse_first_difference_mv = {eclipse[0] * 1e3:.2f}")', 'print(f"eclipse_first_difference_mv = {eclipse[1] * 1e3:.2f}")'),
+    ("clamp loss of the dimmest pixel", "python/hawcol/transfer.py",
+     'brightest = max(reads, key=lambda read: read["charge"])', 'brightest = min(reads, key=lambda read: read["charge"])'),
+    ("dark charge of the first pixel read", "python/hawcol/transfer.py",
+     'last = max(reads, key=lambda read: read["exposure"])', 'last = min(reads, key=lambda read: read["exposure"])'),
+    ("own gain from the brightest pixel", "python/hawcol/transfer.py",
+     "MID_PIXEL = 2", "MID_PIXEL = 3"),
 ]
 
 

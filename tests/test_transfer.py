@@ -18,12 +18,12 @@ def fall(window):
 
 
 def read(tmp_path, lights, cf=20e-15, errors=(0, 0, 0, 0), delay=timing.TRANSFER_SELECT_DELAY, dark=DARK,
-         order=(0, 1, 2, 3, 0, 1, 2, 3, 4, 4), leads=(LEAD, LEAD, LEAD, LEAD)):
+         order=(0, 1, 2, 3, 0, 1, 2, 3, 4, 4), leads=(LEAD, LEAD, LEAD, LEAD), eclipse=ECLIPSE_LIGHT):
     """Four pixels under steady light (A) and dark current, and the eclipse pixel 4, read in the windows given
     by order, the first read of each after the global release and the second after its own release, leads (s)
     ahead of the amp_rst fall. Each read steps out by the select's charge and the diode's collected charge over
     cf, with errors (V) added to the first reads, and out clips at ECLIPSE_TOP."""
-    lights = list(lights) + [ECLIPSE_LIGHT]
+    lights = list(lights) + [eclipse]
     leads = list(leads) + [LEAD]
     time = np.arange(0, fall(len(order)) + 0.1e-6, 2e-9)
     columns = {"time": time, "out": np.full_like(time, 0.5), "amp_rst": np.ones_like(time),
@@ -247,3 +247,15 @@ def test_clamp_loss_of_the_brightest_pixel(brightest):
     reads[brightest] = fake_read(7e-15, 306e-3, 0.2e-15)
     assert transfer.clamp_loss(reads) == pytest.approx(0.1, rel=1e-6)
     assert np.max(transfer.own_gain_errors(reads)) == pytest.approx(34e-3, rel=1e-6)
+
+
+def test_eclipse_first_difference_is_its_first_read(tmp_path, monkeypatch, capsys):
+    # at 2 nA the eclipse pixel's first read, 20.3 us after the release, clips at ECLIPSE_TOP, while its
+    # reference, 1.9 us after its own release, reads the select's charge and 2.4 nA over 1.9 us
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    read(tmp_path, [0, 0.5e-9, 0, 1e-9], eclipse=2e-9)
+    transfer.main([])
+    found = figures(capsys)
+    reference = SWITCH + (2e-9 + DARK) * 1.9e-6 / 20e-15
+    assert found["eclipse_first_difference_mv"] == pytest.approx((ECLIPSE_TOP - 0.5) * 1e3, abs=0.5)
+    assert found["eclipse_value_mv"] == pytest.approx((ECLIPSE_TOP - 0.5 - reference) * 1e3, abs=0.5)

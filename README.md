@@ -6,24 +6,40 @@ Hawcol is a passive-pixel column readout IP in SKY130 for automotive and industr
 
 ```
  diode0..15 (bench photodiodes)        vref (1 kOhm) ───────┬──────────────┐
-   │  prst0..15   sel0..15               │                 │              │
+   │  prst0..15 (V_ab)  sel0..15         │                 │              │
  ┌─┴──────────┐                          │   ┌─────────────┴──────────┐   │
  │ pixel x16  ├──── col (0.2 pF wire) ───┼──►│ inn  hawcol_ota   out   ├───┼──┬─► out (0.5 pF ADC load,
- └────────────┘         │                └──►│ inp                    │   │  │   reset and signal samples
-                        │   ┌── Cf 20 fF ───┐└──┬──────────▲──────────┘   │  │   T_cds apart)
-                        ├───┤               ├───┤ trima/b  │ vbp          │  │
+ └─┬──────────┘         │                └──►│ inp                    │   │  │   reset and signal samples
+   vpix (0.5 V direct,  │   ┌── Cf 20 fF ───┐└──┬──────────▲──────────┘   │  │   T_cds apart)
+   0.7 V transfer)      ├───┤               ├───┤ trima/b  │ vbp          │  │
                         │   └─ reset T-switch ┘ │      ┌───┴────────┐      │  │
                         │        amp_rst     ┌──┴────┐ │ hawcol_bias│◄─pd  │  │
-                        │                    │trimdac│◄┤ beta mult. │      │  │
+                        │               pd ─►│trimdac│◄┤ beta mult. │      │  │
                         │                    └──▲────┘ └────────────┘      ▼  ▼
                         │                 trim[4:0]               ┌──────────────────┐
-                        │   hawcol_ctrl (SV) ───┴── cmp_clk, swap►│ hawcol_comp      │
-                        │   wake, clk, rst_n, rst_in ◄── cmp ─────┤ StrongARM        │
-                        │   pd, amp_rst, ready, clip              └──────────────────┘
+                        │   buffers on vccd ────┴── cmp_clk, swap►│ hawcol_comp      │
+                        │      ▲  pd, amp_rst, trim, cmp_clk,     │ 0.5 pF on ref in │
+                        │      │  swap out, cmp in ◄──────────────┤ StrongARM        │
+                        │   hawcol_ctrl (SV): wake, clk, rst_n,   └──────────────────┘
+                        │   rst_in, cmp / ready, clip
                         └─ hawcol_core (drawn): ota, bias, trimdac, Cf, Miller capacitor, reset switch
 ```
 
-`hawcol_core` holds the amplifier, the bias, the trim DAC, Cf, the 3 pF Miller capacitor and the reset switch. `hawcol_column` adds the 16 pixels, the 0.2 pF column wire, the comparator and the interface buffers, and `hawcol_ctrl` is routed logic placed outside the column.
+`hawcol_core` holds the amplifier, the bias, the trim DAC, Cf, the 3 pF Miller capacitor and the reset switch, and `pd` stops both the bias and the DAC. `hawcol_column` adds the 16 pixels, the 0.2 pF column wire, the comparator and the interface buffers, which run from the logic supply `vccd` so that their leakage stays out of the analog power-down current. `vpix` is a pin that the imager drives per read mode. `hawcol_ctrl` is routed logic placed outside the column.
+
+| block | netlist | benches | rows | notes |
+|---|---|---|---|---|
+| pixel | cells/hawcol_pixel.spice | frame, readout, settling, transfer, overexposure | `frame`, `readout`, `settling`, `transfer_error`, `transfer_own_gain_error`, `transfer_range`, `eclipse`, `saturation_threshold`, `overexposure_recovery` | lit_neighbours.md, photodiode_forward_bias.md, column_leakage.md, transfer_range.md, transfer_exposure.md, transfer_time_step.md |
+| amplifier `hawcol_ota` | cells/hawcol_ota.spice | stability, inl, settling, noise, model | `phase_margin_follower`, `phase_margin_integrate`, `inl`, `read_noise`, `model_noise` | amplifier_noise.md, amplifier_headroom.md, stability_bench.md, miller_zero.md, inl_ramp.md, settling_drift.md |
+| bias `hawcol_bias` | cells/hawcol_bias.spice | startup, powerdown, active | `reference_startup`, `powerdown_current`, `active_current` | bias_startup.md |
+| trim DAC `hawcol_trimdac` | cells/hawcol_trimdac.spice | trim, calibration | `trim_range`, `offset_residual` | trim_dac.md, calibration_residual.md, offset_draws.md |
+| core `hawcol_core` | cells/hawcol_core.spice, layout/hawcol_core.py | core_loop, injection, and every bench above as extracted | `core_phase_margin`, `injection_difference`, `injection_samples`, `reset_pedestal` | core_layout.md, reset_pedestal.md, cf_coupling.md, noise_bench.md |
+| comparator `hawcol_comp` | cells/hawcol_comp.spice | comparator, calibration | `comparator_decision` | comp.md |
+| column `hawcol_column` | cells/hawcol_column.spice | every column bench through benches/lib/column_rig.spice | `wakeup`, `transfer_read_noise` | wakeup_cycle.md |
+| trim logic `hawcol_ctrl` | rtl/hawcol_ctrl.sv | logic, flow, wakeup, calibration | `logic_bench`, `logic_reset`, `flow_setup`, `flow_hold`, `flow_violations` | hawcol_ctrl.md, wakeup_cycle.md |
+| model | python/hawcol/model.py | model | `model_noise` | model_fit.md |
+
+The notes are in doc/notes/.
 
 ## Results
 
@@ -141,7 +157,7 @@ Four faults are planted by signoff in copies of the project, each a patch in tes
 | layout/ | the core's layout generator and its plot script |
 | rtl/ | `hawcol_ctrl` and its one-vector cosimulation wrapper |
 | benches/ | ngspice decks, the bench photodiode, the generated column rig (`benches/lib/make_rig.py`), and the crossing runner in benches/crossings/ |
-| python/hawcol/ | the model of errors and noise and its bench, the measurements (read-noise terms, the double-sampled read, injection and pedestal, offset, trim step and range, INL, settling, comparator decisions), the record writers and the read timing |
+| python/hawcol/ | the model of errors and noise (model.py) and its bench (model_bench.py), the measurements (noise.py and noise_bench.py for the read-noise terms, readout.py for the double-sampled read, injection.py for injection and pedestal, offset.py, trim.py for the trim step and range, inl.py, settling.py, comparator.py, transfer.py for the charge-transfer read with its eclipse pixel, overexposure.py for the read after an overexposed pixel), the record writers and the read timing (timing.py) |
 | plots/ | the scripts of the datasheet's figures |
 | tests/ | pytest tests of the measurements, the list of slips that they must catch (tests/mutations.py), the Icarus benches of the logic in tests/logic/, and the planted faults in tests/faults/ |
 | flow/ | the OpenROAD flow script of the trim logic |
