@@ -35,7 +35,10 @@ save v(out) v(col) v(vref) v(vccd)
 * the loop gain is read at the core's pins as T = v(col) / (v(vref) - v(col)) with the ac source
 * on vref. the input pair's gate capacitance also carries vref to col outside the loop, so T reads
 * the integrator's margin a few degrees high (about 7 deg for a 0.1 pF gate, 20 deg for a gate of
-* 0.8 pF) and the follower's by less.
+* 0.8 pF) and the follower's by less. where the common-mode gain exceeds 1, v(col) sits a little
+* above v(vref) while the loop gain is high, so T starts at -180 deg: the margins come from the
+* phase at the crossing wrapped into one turn, as in the core_loop bench, and a loop that starts
+* without gain or off the real axis reads as failed.
 * the open-loop gain is the one the integrator uses, |v(out) / v(col)| with vref held at ac ground
 * and a current into col. v(out) / (v(vref) - v(col)) with vref driven reads A_p / (1 - beta A_cm)
 * instead, so the common-mode gain A_cm is solved from that response and printed on its own.
@@ -60,7 +63,12 @@ while k < length(tdb)-1
       if tdb[k+1] < 0
         let x = tdb[k]/(tdb[k]-tdb[k+1])
         let ugf_f = fr[k]*(fr[k+1]/fr[k])^x
-        let pm_f = 180+tph[k]+x*(tph[k+1]-tph[k])
+        let phase = tph[k]+x*(tph[k+1]-tph[k])
+        let phase = phase-360*floor((phase+180)/360)
+        let pm_f = phase+180
+        if phase > 0
+          let pm_f = phase-180
+        end
         let found = 1
       end
     end
@@ -74,7 +82,7 @@ end
 if tdb[0] < 20
   let pm_f = 0
 end
-if abs(tph[0]) > 20
+if abs(sin(tph[0]*pi/180)) > sin(20*pi/180)
   let pm_f = 0
 end
 set pm_f = $&pm_f
@@ -109,7 +117,12 @@ while k < length(tdb)-1
     if tdb[k] >= 0
       if tdb[k+1] < 0
         let x = tdb[k]/(tdb[k]-tdb[k+1])
-        let pm_l = 180+tph[k]+x*(tph[k+1]-tph[k])
+        let phase = tph[k]+x*(tph[k+1]-tph[k])
+        let phase = phase-360*floor((phase+180)/360)
+        let pm_l = phase+180
+        if phase > 0
+          let pm_l = phase-180
+        end
         let found = 1
       end
     end
@@ -171,7 +184,12 @@ while k < length(tdb)-1
     if tdb[k] >= 0
       if tdb[k+1] < 0
         let x = tdb[k]/(tdb[k]-tdb[k+1])
-        let pm_h = 180+tph[k]+x*(tph[k+1]-tph[k])
+        let phase = tph[k]+x*(tph[k+1]-tph[k])
+        let phase = phase-360*floor((phase+180)/360)
+        let pm_h = phase+180
+        if phase > 0
+          let pm_h = phase-180
+        end
         let found = 1
       end
     end
@@ -243,7 +261,12 @@ while k < length(tdb)-1
     if tdb[k] >= 0
       if tdb[k+1] < 0
         let x = tdb[k]/(tdb[k]-tdb[k+1])
-        let pm_b = 180+tph[k]+x*(tph[k+1]-tph[k])
+        let phase = tph[k]+x*(tph[k+1]-tph[k])
+        let phase = phase-360*floor((phase+180)/360)
+        let pm_b = phase+180
+        if phase > 0
+          let pm_b = phase-180
+        end
         let found = 1
       end
     end
