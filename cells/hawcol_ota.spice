@@ -20,9 +20,10 @@ xloadd trimb trimb vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 
 xloado trima trimb vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * second stage
-* regular threshold, so its gate sits near the loads' with 0.24 V of overdrive at fast_hot
-* and it stays saturated with out at 0.5 V; l 3 for gain
-xdrive out trima vss vss sky130_fd_pr__nfet_01v8 w=81 l=3 ad=23.49 as=23.49 pd=162.58 ps=162.58
+* wide for a vdsat of 0.13 V at fast_hot, for gain with out low in a charge-transfer read
+* l 2.5 for gain, short enough that its gate leaves the follower 60 deg of margin
+* its gate sits 0.14 V below the loads' at fast_hot, a systematic offset of -6 mV there
+xdrive out trima vss vss sky130_fd_pr__nfet_01v8 w=324 l=2.5 ad=93.96 as=93.96 pd=648.58 ps=648.58
 * 90 uA at tt; l 2 for gain with out at 1.3 V and 1.62 V
 xsource out vbp vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
