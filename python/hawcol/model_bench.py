@@ -27,13 +27,11 @@ def write_complex(name, expression):
 
 
 def amplifier_runs(folder):
-    """The core's amplifier as a follower: noise, gain into its load, output impedance, reset switch, trim."""
+    """The core's amplifier as a follower: noise, output impedance, reset switch, trim."""
     alone = decks.run(folder, "amplifier", decks.amplifier(
         "amplifier noise, follower",
         f"op\nlet offset = v(out) - v(inp)\nprint offset\nnoise v(out) vamp {SWEEP}\nsetplot noise1\n"
         "wrdata amplifier.txt inoise_spectrum onoise_spectrum"))
-    decks.run(folder, "gain", decks.amplifier(
-        "amplifier gain into its load, follower", "ac dec 50 1 1g\n" + write_complex("gain", "v(out)/(v(inp) - v(col))")))
 
     # a unit current into out, with the input held, reads the output impedance
     quiet = decks.amplifier("output impedance", "ac dec 50 1 1g\n" + write_complex("impedance", "v(out)"),
@@ -52,12 +50,18 @@ def amplifier_runs(folder):
 
 
 def column_runs(folder):
-    """The column around the core: the two transistor spectra, Cf, C_col, vref's source, dark current and static
-    transfer."""
+    """The column around the core: the amplifier's gain, the two transistor spectra, Cf, C_col, vref's source, dark
+    current and static transfer."""
     probe = decks.run(folder, "leakage", decks.column(
         "column leakage, reset open", "0", "rprobe col out 10meg noisy=0",
         "op\nlet leakage = (v(out) - v(col))/10meg\nprint leakage"))
     hold = decks.hold(decks.value(probe, "leakage"))
+
+    # the amplifier's gain from col, which the loop uses: a unit current into col with vref held, integrating.
+    # driving the input in the follower reads A_p / (1 - A_cm) instead, which the common-mode gain moves
+    decks.run(folder, "gain", decks.column(
+        "amplifier gain into its load, reset open", "0", hold + "\niinj 0 col dc 0 ac 1",
+        "ac dec 50 1 1g\n" + write_complex("gain", "v(out)/(v(vref) - v(col))")))
 
     reset = decks.run(folder, "reset", decks.column(
         "column noise, reset closed", "{vdd}", "",
