@@ -28,7 +28,7 @@ xdrive out trima vss vss sky130_fd_pr__nfet_01v8 w=324 l=2.5 ad=93.96 as=93.96 p
 xsource out vbp vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * miller compensation
-* about 2.1 kohm, twice 1/gm2 at tt, which puts the zero in the left half plane near 45 MHz
+* about 2.1 kohm, 3.6 times 1/gm2 at tt, which puts the zero in the left half plane near 35 MHz
 xnull trima zero vss sky130_fd_pr__res_high_po_1p41 l=8
 * 3.0 pF at tt, 17 MHz gain-bandwidth at slow_cold
 xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
