@@ -80,22 +80,24 @@ doc/datasheet.md is the reference manual of the IP: its ports, the wake-up seque
 
 ## Budgets not met
 
-Every row is met, but three budgets of the plan are not.
+Every row is met, but these budgets of the plan are not.
 
 - The amplifier's input-referred white noise is 15.45, 15.49 and 16.54 nV/rtHz at tt, slow_cold and fast_hot against 8 nV/rtHz (`amp_white_nv`).
-- The open-loop gain misses 72 dB at every corner, at the reset level and at the top of the swing (table below).
+- The open-loop gain holds 72 dB from 0.44 V to 1.3 V at every corner, but not down to 0.24 V, the lowest level of `out` in a charge-transfer read with `vpix` at 0.7 V (table below).
 - The comparator's offset has a standard deviation of 5.71, 4.81 and 8.25 mV over 200 mismatch draws (doc/records/offset_draws.md) against 10 mV at 3 sigma. The two-pass search cancels it.
 
 The white noise comes from the noise bench at revision 26d3105 (`signoff sim signoff/hawcol.toml noise --corner tt`, then slow_cold and fast_hot), which the CI run named in Results repeats, with the core extracted from its layout and the other blocks schematic. The same runs give the bias 7.6%, 5.3% and 9.7% of the Q_cds power (`bias_share_pct`), inside its budget of 10%; at fast_hot it was 10.3% before Q_cds counted the shot noise of the transistors' junction leakage. doc/notes/amplifier_noise.md gives the analysis. Q_cds still meets its budgets of 80 e at tt and 110 e at fast_hot, because the noise gain at tt is 16.5 rather than the 18 that the budget assumed and the 1/f noise, 9.7 to 11.2 nV/rtHz at 100 kHz, lies well inside its budget of 25 nV/rtHz.
 
-The open-loop gain comes from the stability bench of the CI run named in Results (revision 208583e), which prints the gain at both ends of the swing and the smaller of the two as `gain_db`. At fast_hot it reads 4.2 and 2.4 dB higher than at revision c4e05e9, before the pixel's reset switch became the low-threshold anti-blooming drain; the amplifier did not change (doc/notes/stability_bench.md).
+The open-loop gain is the gain from `col` to `out` with `vref` held, which the stability bench reads with a current into `col` at the reset level, at 1.3 V and at 0.24 V, and prints with the smallest as `gain_db` (`signoff sim signoff/hawcol.toml stability --corner CORNER` at revision 3b0b46f, one corner at a time, core extracted, other blocks schematic). The CI run named in Results read v(out) / (v(vref) - v(col)) with `vref` driven, which the common-mode gain and the column's leakage move, and gave 58.2 to 66.8 dB for an amplifier whose gain from `col` was 65.5 to 75.7 dB (doc/notes/stability_bench.md). The second stage's drive is now 324/2.5, with a saturation voltage of 0.13 V at fast_hot in place of 0.24 V, so that the gain holds 72 dB down to 0.44 V at fast_hot and 0.26 V at tt. Charge transfer keeps its dark level inside that range by its choice of `vpix`. The drive's gate now sits 0.14 V below the mirror loads' at fast_hot, which puts the systematic offset at -5.8 mV there, raises the bias share of the Q_cds power at fast_hot to 11.1%, over its budget of 10%, and the charge-transfer read noise at fast_hot to 179.6 e against its limit of 180 e (doc/notes/amplifier_headroom.md, doc/notes/common_mode_gain.md). The Results above predate this change.
 
-| open-loop gain (dB), stability bench, extracted core | tt | slow_cold | fast_hot |
+| open-loop gain (dB), stability bench at 3b0b46f, extracted core | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| at the reset level, 0.5 V (`gain_low_db`) | 60.6 | 66.8 | 58.2 |
-| at the top of the swing, 1.3 V (`gain_high_db`) | 61.6 | 66.5 | 65.1 |
+| at the reset level, 0.5 V (`gain_low_db`) | 75.3 | 75.5 | 72.6 |
+| at the top of the swing, 1.3 V (`gain_high_db`) | 74.9 | 73.9 | 73.0 |
+| at the bottom of a charge-transfer read, 0.24 V (`gain_bottom_db`) | 71.4 | 73.0 | 64.9 |
+| lowest level of `out` that holds 72 dB | 0.26 V | below 0.24 V | 0.44 V |
 
-The INL row is met at every corner with these gains (doc/notes/stability_bench.md).
+The last row comes from a copy of the bench's step at 0.24 V with its target stepped in 10 mV steps (doc/notes/amplifier_headroom.md). The INL row is met at every corner with these gains, 0.0033%, 0.0053% and 0.0326% (`signoff sim signoff/hawcol.toml inl --corner CORNER` at 3b0b46f).
 
 | offset over 30 mismatch samples, and trim at nominal (extracted core) | tt | slow_cold | fast_hot |
 |---|---|---|---|
