@@ -293,7 +293,7 @@ With these results both signoff/hawcol.toml and signoff/hawcol_core.toml end SIG
 
 The endpoint INL of the charge-to-voltage transfer over the 0.8 V output swing.
 
-The three corners do not reach every combination that the operating conditions allow. The crossings (ss at 125 C, ff at 1.62 V and 125 C, sf and fs, passives against transistors) were run once outside CI with `make crossings`, each block's shortest bench and the `transfer` bench at each, and are recorded in doc/crossings.rst. In the run at revision 30818a1 every row of the check held at every crossing on the schematic, except two. Charge transfer at 125 C with the high capacitance corner missed `transfer_error` (25.0 mV at ss_hot, 44.0 mV at ff_high_rc) and `transfer_read_noise` (197.6 e and 190.0 e), which sets the mode's 100 C ceiling over the capacitor spread (Charge transfer). The tt-only stretch bound of the read noise, which a single-bench run judges at every corner, is printed as missed at the three hot crossings, where direct integration gave at most 146.7 e against its 180 e. The open-loop gain at the reset level fell to 51.6 dB at ff_low_hot and 48.2 dB at fs, and the `inl` bench at ff_low_hot gave 0.131% in an earlier crossing run, inside its 0.5%.
+The three corners do not reach every combination that the operating conditions allow. The crossings (ss at 125 C, ff at 1.62 V and 125 C, sf and fs, passives against transistors) were run once outside CI with `make crossings`, each block's shortest bench and the `transfer` bench at each, and are recorded in doc/crossings.rst. In the run at revision 30818a1 every row of the check held at every crossing on the schematic, except two. Charge transfer at 125 C with the high capacitance corner missed `transfer_error` (25.0 mV at ss_hot, 44.0 mV at ff_high_rc) and `transfer_read_noise` (197.6 e and 190.0 e), which sets the mode's 100 C ceiling over the capacitor spread (Charge transfer). The tt-only stretch bound of the read noise, which a single-bench run judges at every corner, is printed as missed at the three hot crossings, where direct integration gave at most 146.7 e against its 180 e. The `inl` bench at ff_low_hot gave 0.131% in an earlier crossing run, inside its 0.5%. The open-loop gain of that run was read with `vref` driven. Read from `col` with `vref` held, the stability bench at revision 3b0b46f (`signoff sim signoff/crossings/hawcol_crossings.toml stability --corner CROSSING`, one crossing at a time, core extracted) gave 71.1 dB at the reset level and 63.3 dB at 1.3 V at ff_low_hot, and 74.2 and 73.8 dB at fs. At 1.62 V and 125 C the output source has 0.32 V left with `out` at 1.3 V and runs near triode, so ss_hot gave 68.2 dB there.
 
 ## Drawn core
 
@@ -305,15 +305,19 @@ The drawn `hawcol_core`, plotted by layout/plot.py from its GDS (`make plot`).
 
 ## Budgets not met
 
-Every row is met, but two budgets of the amplifier and the comparator's offset budget are not.
+Every row is met, but these budgets of the amplifier and the comparator are not.
 
 - The amplifier's input-referred white noise is 15.45, 15.49 and 16.54 nV/rtHz at tt, slow_cold and fast_hot (`amp_white_nv` of the noise bench in the CI run named in Results, core extracted) against a budget of 8 nV/rtHz. Q_cds still meets its budgets of 80 e at tt and 110 e at fast_hot, because the noise gain at tt is 16.5 rather than the 18 that the budget assumed and the 1/f noise, 9.7 to 11.2 nV/rtHz at 100 kHz, is well inside its budget of 25 nV/rtHz.
-- The open-loop gain misses its budget of 72 dB at every corner, at the reset level and at the top of the swing. The stability bench of the CI run named in Results (core extracted) prints it at both ends, with the smaller as `gain_db`; doc/notes/stability_bench.md gives the earlier fast_hot figures and why they differ. The INL row is met at every corner.
+- The open-loop gain holds its budget of 72 dB from 0.44 V to 1.3 V at every corner, and from 0.26 V at tt, but not down to 0.24 V, the lowest level of `out` in a charge-transfer read with `vpix` at 0.7 V. The gain is the gain from `col` to `out` with `vref` held, which the stability bench reads with a current into `col` at three levels of `out` (`signoff sim signoff/hawcol.toml stability --corner CORNER` at revision 3b0b46f, core extracted), after the second stage's drive was widened to 324/2.5. The CI run named in Results read v(out) / (v(vref) - v(col)) with `vref` driven, which the common-mode gain and the column's leakage move, and predates the wider drive (doc/notes/stability_bench.md, doc/notes/amplifier_headroom.md). The INL row is met at every corner. A charge-transfer read keeps its dark level inside the range that holds 72 dB by its choice of `vpix`.
 
-  | open-loop gain (dB) | tt | slow_cold | fast_hot |
+  | open-loop gain (dB), stability bench at 3b0b46f | tt | slow_cold | fast_hot |
   |---|---|---|---|
-  | at the reset level, 0.5 V (`gain_low_db`) | 60.6 | 66.8 | 58.2 |
-  | at the top of the swing, 1.3 V (`gain_high_db`) | 61.6 | 66.5 | 65.1 |
+  | at the reset level, 0.5 V (`gain_low_db`) | 75.3 | 75.5 | 72.6 |
+  | at the top of the swing, 1.3 V (`gain_high_db`) | 74.9 | 73.9 | 73.0 |
+  | at the bottom of a charge-transfer read, 0.24 V (`gain_bottom_db`) | 71.4 | 73.0 | 64.9 |
+  | lowest level of `out` that holds 72 dB | 0.26 V | below 0.24 V | 0.44 V |
+
+  The wider drive's gate sits 0.14 V below the mirror loads' at fast_hot, so the systematic offset there is -5.8 mV, and the common-mode gain that it brings raises the bias share of Q_cds at fast_hot to 11.1%, over its budget of 10% (doc/notes/common_mode_gain.md). The last row of the table comes from a copy of the bench's step at 0.24 V with its target stepped in 10 mV steps (doc/notes/amplifier_headroom.md).
 
 - The comparator's offset has a standard deviation of 5.71, 4.81 and 8.25 mV at tt, slow_cold and fast_hot over 200 mismatch draws (doc/records/offset_draws.md), against a budget of 10 mV at 3 sigma. The two-pass search cancels it, and the largest sum of amplifier and comparator offset in those draws still lies inside the trim range of each pass, so no residual reached 6 mV.
 
@@ -350,19 +354,21 @@ e_ref is the thermal noise of the source of `vref`, 4kT times the real part of t
 
 ### Coefficients
 
-The `model` bench simulates the core's amplifier alone as a follower (reset closed, the ADC capacitor and the comparator on `out`, trim code 16) and the column around it, through the same netlists as the other benches, so the core is extracted. No result is shared with the `noise` bench.
+The `model` bench simulates the core's amplifier alone as a follower (reset closed, the ADC capacitor and the comparator on `out`, trim code 16) for its noise and output impedance, and the column around it for the amplifier's gain and the column's terms, through the same netlists as the other benches, so the core is extracted. No result is shared with the `noise` bench.
 
 | coefficient | simulation and fit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | S_w, white noise (nV/rtHz) | `.noise` of the follower, input-referred, median over 0.5 to 3 MHz | 15.82 | 15.85 | 16.90 |
 | 1/f corner (kHz), slope α | the same, fit over 10 Hz to 10 kHz | 33.2, 1.07 | 28.5, 1.04 | 34.5, 1.10 |
 | e_o, output noise (nV/rtHz) | the follower's output noise over 10 to 300 MHz, through the follower's equation | 16.77 | 15.34 | 19.84 |
-| A0 (dB) | the follower's gain `out` / (`inp` − `col`), de-embedded from C_L | 60.61 | 66.77 | 52.66 |
-| GBW (MHz) | the same, median of \|A\|·f over 1 to 5 MHz | 20.36 | 16.26 | 24.67 |
+| A0 (dB) | the gain from `col` with `vref` held, `out` / (`vref` − `col`) with a unit current into `col` of the column integrating, de-embedded from C_L, at 1 Hz | 75.31 | 75.49 | 72.62 |
+| GBW (MHz) | the same, median of \|A\|·f over 1 to 5 MHz | 19.86 | 15.85 | 24.27 |
 | R_o (kOhm), C_L (fF) | impedance at `out` over 200 to 600 MHz, where the loop is open | 1.98, 911 | 2.26, 957 | 1.79, 854 |
 | R_sw (kOhm) | a unit current into `col` of the follower | 3.59 | 6.37 | 3.00 |
 | Cf, C_col (fF) | the column integrating, a unit current and the noise gain at 10 kHz | 20.12, 311.5 | 23.65, 320.1 | 17.08, 305.3 |
 | dark current (pA), C_pd (fF) | the bench photodiode at 0.5 V | 0.04, 20.0 | 0.001, 22.2 | 383.7, 17.4 |
+
+The A0 and GBW rows come from `signoff sim signoff/hawcol.toml model --corner CORNER` at revision 3b0b46f, one corner at a time, with the second stage's drive at 324/2.5. The other rows and the tables below come from the CI run named in Results, whose bench read A0 from the follower driven at its input as `out` / (`inp` − `col`). That ratio is A_p / (1 − A_cm) and gave 60.61, 66.77 and 52.66 dB, and with the wider drive's common-mode gain it fell to 35.9 dB at fast_hot, where the row then missed with 17.1%. Reading A0 from `col`, the runs at 3b0b46f give the row as 10.54, 6.24 and 10.36% (doc/notes/common_mode_gain.md).
 
 ### Agreement with the transistors
 
@@ -385,7 +391,7 @@ These figures come from the `model` bench of the CI run named in Results (revisi
 
 The reset and integration spectra of the model against `.noise` at tt, with the integrated figures in the legend. Below about 100 Hz the transistors' integration spectrum flattens on the bench's 100 GOhm hold resistor while the model's keeps rising, which the weighting of the double-sampled read removes.
 
-The amplifier of the model has one pole, which holds while the compensation zero lies well above the crossover. The planted fault `ota_null_resistor_long` (the Miller null resistor ten times too long) moves that zero to about 3 MHz. The transistors' integration noise at fast_hot then rises by about 70% while the model moves by about 10%, and the row fails at every corner, with 39.7 to 46.6%.
+The amplifier of the model has one pole, which holds while the compensation zero lies well above the crossover. The planted fault `ota_null_resistor_long` (the Miller null resistor ten times too long) moves that zero to about 3 MHz. The transistors' integration noise at fast_hot then rises by about 70% while the model moves by about 10%, and the row fails at every corner, with 39.7 to 46.6%. With the model bench and amplifier of revision 3b0b46f and the patch applied in a scratch copy, it read 38.51, 35.88 and 33.35%.
 
 ### Errors of a read
 

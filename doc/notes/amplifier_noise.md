@@ -33,7 +33,7 @@ Figures come from the noise bench on the schematic unless a row says otherwise, 
 
 ## What the design uses now
 
-The mirror loads are lvt nfets, 24/4. In this kit the lvt nfet has far less 1/f noise than the regular one, and its lower threshold lets the loads run at 0.20 V of overdrive at tt, so their gm (0.33 mS) stays under the pair's (0.42 mS) within the pair's headroom at fast_hot. The second-stage driver stays a regular nfet so that it keeps its saturation voltage below the 0.5 V bottom of the output swing at fast_hot while its gate sits near the loads'.
+The mirror loads are lvt nfets, 24/4. In this kit the lvt nfet has far less 1/f noise than the regular one, and its lower threshold lets the loads run at 0.20 V of overdrive at tt, so their gm (0.33 mS) stays under the pair's (0.42 mS) within the pair's headroom at fast_hot. The second-stage driver stays a regular nfet, so that its gate sits near the loads'. At revision a13ed2d it was widened to 324/2.5 for the open-loop gain with `out` low, and its gate now sits 0.14 V below the loads' at fast_hot (doc/notes/amplifier_headroom.md).
 
 The pair is 48/0.8, 38 um2 of gate a side, which brings C_col to 285 fF at tt on the schematic (312 fF on the extracted core) and the tail's coupling down with it. The tail is five reference units. The bias runs at four units of current with wide devices eight times the diode, which lowers the beta multiplier's loop gain and the gain it gives its own noise. Neither change needs a filter on the tail gate, so the tail still wakes with the bias.
 
