@@ -65,9 +65,9 @@ Every figure is in the generated table below, from one run on the schematic. In 
   180 e limit. The table also prints the tt-only stretch bound of 120 e as missed at the three hot
   crossings, because a single-bench run judges every row at the corner it is given; the
   specification sets that bound at tt only.
-- The open-loop gain at the 0.5 V reset level falls to 51.6 dB at ff_low_hot and 48.2 dB at fs,
-  against the 72 dB budget, because the first stage's lvt mirror loads and short pair lose output
-  resistance when hot and fast. The ``inl`` bench at ff_low_hot, run once after an earlier
+- The open-loop gain at the 0.5 V reset level read 51.6 dB at ff_low_hot and 48.2 dB at fs. That
+  bench read v(out) / (v(vref) - v(col)) with ``vref`` driven, which the common-mode gain and the
+  column's leakage move; the gain from ``col`` is given below. The ``inl`` bench at ff_low_hot, run once after an earlier
   crossing run (``signoff sim signoff/crossings/hawcol_crossings.toml inl --corner ff_low_hot``),
   gave 0.131%, inside the 0.5% limit but far above the 0.004% of tt.
 - Charge transfer with overexposed neighbours held the 16 mV of ``transfer_error`` at sf (8.2 mV),
@@ -84,5 +84,59 @@ Every figure is in the generated table below, from one run on the schematic. In 
 - The lit-neighbour settling deck of earlier runs, in which every pixel's ``prst`` rested at 0 V
   out of reset, left the crossings once the ``transfer`` bench ran there: with ``prst`` at V_ab the
   reset switch drains an overexposed diode before the selects conduct (doc/notes/lit_neighbours.md).
+
+Open-loop gain from ``col``
+---------------------------
+
+The stability bench now reads the gain from ``col`` to ``out`` with ``vref`` held, at the reset
+level, at 1.3 V and at 0.24 V (doc/notes/stability_bench.md). It was run at every crossing with the
+core extracted, at revision dcec15a with the second-stage drive at 81/3 (``signoff sim
+signoff/crossings/hawcol_crossings.toml stability --corner ss_hot,ff_low_hot,sf,fs,ss_low_rc,ff_high_rc
+-j 3``) and at revision 3b0b46f with the drive at 324/2.5 (the same command with one crossing at a
+time). The budget is 72 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 14 14
+
+   * - Crossing
+     - gain at 0.24 V, 0.5 V, 1.3 V (dB), dcec15a
+     - gain at 0.24 V, 0.5 V, 1.3 V (dB), 3b0b46f
+     - follower margin (deg), dcec15a, 3b0b46f
+     - common-mode gain (dB), 3b0b46f
+   * - ss_hot
+     - 52.4, 70.7, 64.4
+     - 67.9, 74.0, 68.2
+     - 70.4, 64.2
+     - 26.3
+   * - ff_low_hot
+     - 39.6, 62.2, 54.6
+     - 63.8, 71.1, 63.3
+     - 63.8, 57.6
+     - 40.8
+   * - sf
+     - 63.6, 74.6, 74.3
+     - 71.6, 75.6, 75.2
+     - 72.1, 65.2
+     - 10.3
+   * - fs
+     - 61.0, 71.6, 71.5
+     - 70.3, 74.2, 73.8
+     - 70.3, 63.1
+     - 24.9
+   * - ss_low_rc
+     - 67.9, 75.3, 72.0
+     - 73.0, 75.9, 73.6
+     - 58.0, 50.9
+     - 9.9
+   * - ff_high_rc
+     - 51.5, 69.4, 71.1
+     - 67.2, 73.3, 73.7
+     - 78.7, 70.9
+     - 30.6
+
+At 1.62 V and 125 C (ss_hot, ff_low_hot) the output source has 0.32 V left with ``out`` at 1.3 V
+and runs near triode, so the gain at the top of the swing stays under 72 dB with either drive; at
+ff_low_hot the reset level also reads 71.1 dB. The integrating margins stayed at 95 deg or more.
 
 .. include:: crossings_results.rst
