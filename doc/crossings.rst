@@ -67,7 +67,7 @@ Every figure is in the generated table below, from one run on the schematic. In 
   specification sets that bound at tt only.
 - The open-loop gain at the 0.5 V reset level read 51.6 dB at ff_low_hot and 48.2 dB at fs. That
   bench read v(out) / (v(vref) - v(col)) with ``vref`` driven, which the common-mode gain and the
-  column's leakage move; the gain from ``col`` is given below. The ``inl`` bench at ff_low_hot, run once after an earlier
+  column's leakage move. The gain from ``col`` is given below. The ``inl`` bench at ff_low_hot, run once after an earlier
   crossing run (``signoff sim signoff/crossings/hawcol_crossings.toml inl --corner ff_low_hot``),
   gave 0.131%, inside the 0.5% limit but far above the 0.004% of tt.
 - Charge transfer with overexposed neighbours held the 16 mV of ``transfer_error`` at sf (8.2 mV),
@@ -136,7 +136,7 @@ time). The budget is 72 dB.
      - 30.6
 
 At 1.62 V and 125 C (ss_hot, ff_low_hot) the output source has 0.32 V left with ``out`` at 1.3 V
-and runs near triode, so the gain at the top of the swing stays under 72 dB with either drive; at
+and runs near triode, so the gain at the top of the swing stays under 72 dB with either drive. At
 ff_low_hot the reset level also reads 71.1 dB. The integrating margins stayed at 95 deg or more.
 
 .. include:: crossings_results.rst
