@@ -10,7 +10,7 @@ The noise redesign (doc/notes/amplifier_noise.md) returned to lvt loads, now 24/
 
 ## Second-stage drive
 
-The budget is 72 dB of gain from `col` to `out` over the output range in use, 0.24 V to 1.3 V, at every corner. With the drive at 81/3 the stability bench of revision dcec15a gave 65.5 dB at the reset level and 42.1 dB at 0.24 V at fast_hot (doc/notes/stability_bench.md). An operating point of the same extracted netlists at fast_hot with `out` at 0.5 V showed why, per finger of each device.
+The budget is 72 dB of gain from `col` to `out` over the output range in use, 0.24 V to 1.3 V, at every corner. With the drive at 81/3 the stability bench of revision dcec15a gave 65.5 dB at the reset level and 42.1 dB at 0.24 V at fast_hot (doc/notes/stability_bench.md). A copy of the bench's deck that prints each device's operating point, run on the same extracted netlists at fast_hot with `out` held at 0.5 V, showed why. The figures are per finger.
 
 | extracted core, fast_hot, `out` at 0.5 V | drive 81/3 (dcec15a) | drive 324/2.5 (3b0b46f) |
 |---|---|---|
