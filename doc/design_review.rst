@@ -11,7 +11,10 @@ tests and notes) was reviewed a third time, by calculation and with trial runs,
 and that round added five (R20 to R24). The cases that the same round found in the landed design
 itself are R25 to R30. Their figures come from the runs that each row names, the mutations of R29
 were applied and tested by ``tests/mutations.py`` (``make mutations``), and the documents of R30
-were compared with the runs that they quote. Each finding is listed below with the change it caused
+were compared with the runs that they quote. A fourth review of the landed design, reading netlists
+and waveforms with trial runs, found the charge-transfer mode, the gain bench, the tests and the
+documents short of what the datasheet offers, and added R31 to R40. Each finding is listed below
+with the change it caused
 and the bench, test or run that now covers it.
 
 .. list-table::
@@ -206,7 +209,8 @@ and the bench, test or run that now covers it.
      - Serious
      - The pair's configuration lists all three drawn leaves with their layouts, and its one row
        names the pair.
-     - ``signoff run`` on the pixel pair's configuration
+     - Not covered yet: the pixel pair's configuration, signoff/hawcol_pixel_pair.toml, is not written,
+       and the item stands in signoff/pending (``hawcol_pixel_pair:spec:pixel_settling``)
    * - R24
      - The CI budget had nothing behind it. The landed run took 37 to 46 minutes, the calibration
        about 36 of them, before two more configurations and a full-column row at three corners.
@@ -287,13 +291,112 @@ and the bench, test or run that now covers it.
      - Stability and noise benches of the CI run at 208583e, which the README and datasheet
        quote; ``tests/test_sweep_records.py`` and
        ``tests/test_records.py``; ``tests/test_column_decks.py::test_replacement_in_a_deck_must_happen_once``
+   * - R31
+     - The first pixel read by charge transfer had no exposure of its own. The global release came
+       0.2 us before the first window, so pixel 0 was exposed for 0.9 us, as long as its reference,
+       and read zero whatever its light: at 0.6 nA it read 0.62 mV where pixel 3 read 206.5 mV, and
+       the row called it correct. Pixels 0 and 2 of the bench were dark.
+     - Serious
+     - The mode has an exposure T_exp from the global release to the first select edge, and the
+       datasheet states the read skew. Every pixel of the bench is lit, pixels 0 and 3 at the top
+       of the range, and each light follows from the charge that its pixel must collect by its own
+       select edge.
+     - ``transfer_error``, ``transfer_own_gain_error`` and ``transfer_range`` rows (bench
+       ``transfer``) at every corner; ``test_transfer.py::test_values_follow_the_collected_charge``
+   * - R32
+     - A full column could not be read hot, and the bench could not show it. Its last read came
+       7.8 us after the release, while the sixteenth first read of a column comes about 35 us after
+       the first, and 384 pA of dark current over 35 us at 125 C is 13 fC.
+     - Serious
+     - The bench reads pixel 3 in the sixteenth window, 40.5 us after the release, up to 70 C. Above
+       70 C it reads four pixels in consecutive windows after 1.5 us of exposure, and the datasheet
+       states the full column to 70 C and, above it, how many pixels keep their dark charge under a
+       tenth of the range. The bench prints the dark charge of its last pixel.
+     - ``transfer`` bench at every corner and at 70, 85 and 100 C (``--at temp``), datasheet
+       (Charge transfer); doc/notes/transfer_exposure.md
+   * - R33
+     - A pixel far above the range read black. Its first read and its reference both clip ``out``,
+       and the two differences cancel: 10, 30 and 100 nA read 57.5, -0.06 and 0.01 mV at tt. No
+       bench read such a pixel in this mode.
+     - Serious
+     - The datasheet gives the imager a saturation rule, a first difference above 0.5 V reads full
+       scale. The bench reads an overexposed neighbour at the largest overflow current stated at
+       its temperature, first read and reference.
+     - ``eclipse`` row (its first difference at least 500 mV) and ``saturation_threshold`` row
+       (the top of the range at most 500 mV) at every corner
+   * - R34
+     - The stated ranges held only at their own capacitor corners. ss with high R and C at 27 C read
+       31.9 mV at the tt range, all of it Cf's gain error, and ff with low R and C at -40 C read
+       16.35 mV. At fast_hot the clamp's loss (0.548 fC of 3.77 fC) hid Cf's error, and 3.00 of
+       those 3.77 fC were dark charge.
+     - Serious
+     - ``vpix`` is 0.7 V in this mode, which gives the diode about 0.4 V of swing. The ranges are
+       stated per temperature over every process and capacitor corner of it, against the nominal
+       gain (``transfer_error``, the pixel at 1.5 fC) and against the part's own gain from the pixel
+       at half of the range (``transfer_own_gain_error``, 7 fC at 27 C), with the clamp's loss
+       printed apart as a linearity figure.
+     - ``transfer`` bench at every corner, and ``make crossings`` at the process and capacitor
+       corners of each temperature (doc/crossings_results.rst)
+   * - R35
+     - The stability bench read A_p/(1 - beta A_cm) as the open-loop gain. Driving ``vref`` and
+       dividing by v(vref) - v(col) reproduced every printed figure, and beta moved from 0.62 to
+       0.39 with the low-threshold reset switch, the unexplained 4 dB at fast_hot.
+     - Serious
+     - The bench reads |v(out)/v(col)| with ``vref`` held and a current into ``col``, at 0.5 V,
+       1.3 V and 0.24 V, and prints the common-mode gain apart. The second stage's drive is 324/2.5,
+       and the gain holds 72 dB from 0.44 V to 1.3 V at every corner. At 0.24 V it gives 64.9 dB at
+       fast_hot, and the budget stays unmet after the attempts of doc/notes/amplifier_headroom.md.
+     - ``stability`` bench at every corner and crossing; signoff/pending
+       (``budget_open_loop_gain``)
+   * - R36
+     - Raising ``vpix`` takes ``out`` below the budgeted gain range, to about 0.27 V in a dark read,
+       where the drive device at fast_hot sits at the edge of triode and the gain error differs
+       between the two reads.
+     - Serious
+     - The gain is measured at 0.24 V, and the charge-transfer rows are met at every corner and
+       crossing with ``vpix`` at 0.7 V, because the reference read shares most of the error. A
+       ``vpix`` that kept the dark level above 0.44 V would leave too little swing for 6 fC.
+     - ``stability`` bench (``gain_bottom_db``); ``transfer`` bench at every corner and crossing
+   * - R37
+     - The eclipse pixel could exceed the stated overflow current. A hundred times the range over a
+       short exposure is 120 nA at 5 us, above the 20 nA that the kit diode's model allows at -40 C.
+     - Serious
+     - The eclipse pixel carries the largest overflow current stated at its temperature (100 nA,
+       or 20 nA at -40 C), and the datasheet states the shortest T_exp against it.
+     - ``eclipse`` row; datasheet (Charge transfer)
+   * - R38
+     - The dark charge's shot noise over an exposure had no place in the datasheet, although at
+       125 C 2.65 fC of dark charge carries 129 e.
+     - Minor
+     - The datasheet states it beside the read noise, not in it, at the longest T_exp of each
+       temperature.
+     - Datasheet (Charge transfer), from the dark charge that the ``transfer`` bench prints
+   * - R39
+     - Slips in the charge-transfer, overexposure, noise and offset code survived every test: a max
+       for a min in the neighbour's voltage and the reference exposure, the overflow in pA, two
+       deleted timing checks, the clip margin tenfold, the excursion halved, Cf and C_pd exchanged,
+       the transfer read weighted at 1.0 us, the offset read after the strobe, and the smallest DNL.
+     - Serious
+     - Each has a test with a known answer and unequal values in both orders, and the new figures
+       of the transfer bench have their own slips.
+     - The mutation table below; ``make mutations``
+   * - R40
+     - The pending list and the documents did not match the files. Unmet budgets were missing from
+       signoff/pending, R23 claimed a configuration that does not exist, the datasheet's plots named
+       no run, and six notes and two measurement modules could not be reached from the README.
+     - Minor
+     - signoff/pending lists each unmet budget under a key without a colon. The plots are drawn
+       again with the command and revision in each caption, and the README maps every block to its
+       netlist, benches, rows and notes.
+     - ``.ci/run``, which prints signoff/pending; README
 
 Mutations
 ---------
 
 ``tests/mutations.py`` applies each mutation below to a scratch copy of the project and runs pytest
-on it. ``python3 tests/mutations.py`` at revision 26d3105, with the last six rows of this table
-added to it, reported every one of them failed by at least the tests named.
+on it. ``python3 tests/mutations.py`` reported every one of them failed by at least the tests named,
+at revision 26d3105 for the rows above the slips of R39, and for all of them on the tree that
+closed R39 (run again at the end of the CI preparation, see the README).
 
 .. list-table::
    :header-rows: 1
@@ -355,6 +458,40 @@ added to it, reported every one of them failed by at least the tests named.
      - ``test_offset.py::test_residual_waits_for_the_settle_and_averages_its_window``
    * - max for min in the trim range, with its arguments exchanged
      - ``test_trim.py::test_range_is_the_smaller_shift_in_either_order`` and three more
+   * - the neighbour's diode voltage taken as its highest
+     - ``test_transfer.py::test_overflow_current_and_neighbour_dip``
+   * - the overflow current in pA for nA
+     - ``test_transfer.py::test_overflow_current_and_neighbour_dip``
+   * - the shortest reference exposure for the longest
+     - ``test_transfer.py::test_longest_reference_exposure_in_either_order``, both orders
+   * - an ``amp_rst`` rise inside a transfer read ignored
+     - ``test_transfer.py::test_amp_rst_pulse_inside_a_read_fails``
+   * - a release after the ``amp_rst`` fall ignored
+     - ``test_transfer.py::test_release_after_the_amp_rst_fall_fails``
+   * - the overexposure clip margin tenfold
+     - ``test_overexposure.py::test_a_read_short_of_the_supply_or_of_the_column_fall_fails``
+   * - the overexposure column fall halved
+     - ``test_overexposure.py::test_a_read_short_of_the_supply_or_of_the_column_fall_fails``
+   * - Cf and C_pd exchanged in the transfer read noise
+     - ``test_noise.py::test_transfer_read_noise_with_unequal_capacitors``, both orders
+   * - the transfer read weighted at the direct read's T_cds
+     - ``test_noise.py::test_noise_bench_weights_each_mode_at_its_own_t_cds``
+   * - the offset trace read after the strobe
+     - ``test_offset.py::test_levels_are_read_before_the_kickback_of_each_strobe``
+   * - the smallest DNL for the worst
+     - ``test_trim.py::test_worst_dnl_in_either_order``, both orders
+   * - the nominal error taken over every pixel
+     - ``test_transfer.py::test_nominal_error_is_the_pixel_at_the_nominal_range``
+   * - the lowest first difference for the top pixel's
+     - ``test_transfer.py::test_first_differences_of_the_top_and_eclipse_pixels``, both orders
+   * - the eclipse pixel's first difference from its reference read
+     - ``test_transfer.py::test_eclipse_first_difference_is_its_first_read``
+   * - the clamp loss of the dimmest pixel
+     - ``test_transfer.py::test_clamp_loss_of_the_brightest_pixel``, both orders
+   * - the dark charge of the first pixel read
+     - ``test_transfer.py::test_dark_charge_of_the_last_pixel``
+   * - the own gain from the brightest pixel
+     - ``test_transfer.py::test_nominal_error_is_the_pixel_at_the_nominal_range`` and three more
 
 The review's calculations recomputed and held the wake-up table (87 clocks, 8.7 us), the feedback factor of
 1/18, the input-pair and tail headroom at slow_cold, the kT/C terms of 57 e and 66 e, the reset

@@ -104,7 +104,7 @@ Every row is met, but these budgets of the plan are not.
 
 The white noise comes from the noise bench at revision 26d3105 (`signoff sim signoff/hawcol.toml noise --corner tt`, then slow_cold and fast_hot), which the CI run named in Results repeats, with the core extracted from its layout and the other blocks schematic. The same runs give the bias 7.6%, 5.3% and 9.7% of the Q_cds power (`bias_share_pct`), inside its budget of 10%; at fast_hot it was 10.3% before Q_cds counted the shot noise of the transistors' junction leakage. doc/notes/amplifier_noise.md gives the analysis. Q_cds still meets its budgets of 80 e at tt and 110 e at fast_hot, because the noise gain at tt is 16.5 rather than the 18 that the budget assumed and the 1/f noise, 9.7 to 11.2 nV/rtHz at 100 kHz, lies well inside its budget of 25 nV/rtHz.
 
-The open-loop gain is the gain from `col` to `out` with `vref` held, which the stability bench reads with a current into `col` at the reset level, at 1.3 V and at 0.24 V, and prints with the smallest as `gain_db` (`signoff sim signoff/hawcol.toml stability --corner CORNER` at revision 3b0b46f, one corner at a time, core extracted, other blocks schematic). The CI run named in Results read v(out) / (v(vref) - v(col)) with `vref` driven, which the common-mode gain and the column's leakage move, and gave 58.2 to 66.8 dB for an amplifier whose gain from `col` was 65.5 to 75.7 dB (doc/notes/stability_bench.md). The second stage's drive is now 324/2.5, with a saturation voltage of 0.13 V at fast_hot in place of 0.24 V, so that the gain holds 72 dB down to 0.44 V at fast_hot and 0.26 V at tt. Charge transfer keeps its dark level inside that range by its choice of `vpix`. The drive's gate now sits 0.14 V below the mirror loads' at fast_hot, which puts the systematic offset at -5.8 mV there, raises the bias share of the Q_cds power at fast_hot to 11.1%, over its budget of 10%, and the charge-transfer read noise at fast_hot to 179.6 e against its limit of 180 e (doc/notes/amplifier_headroom.md, doc/notes/common_mode_gain.md). The Results above predate this change.
+The open-loop gain is the gain from `col` to `out` with `vref` held, which the stability bench reads with a current into `col` at the reset level, at 1.3 V and at 0.24 V, and prints with the smallest as `gain_db` (`signoff sim signoff/hawcol.toml stability --corner CORNER` at revision 3b0b46f, one corner at a time, core extracted, other blocks schematic). The CI run named in Results read v(out) / (v(vref) - v(col)) with `vref` driven, which the common-mode gain and the column's leakage move, and gave 58.2 to 66.8 dB for an amplifier whose gain from `col` was 65.5 to 75.7 dB (doc/notes/stability_bench.md). The second stage's drive is now 324/2.5, with a saturation voltage of 0.13 V at fast_hot in place of 0.24 V, so that the gain holds 72 dB down to 0.44 V at fast_hot and 0.26 V at tt. Charge transfer raises `vpix` to 0.7 V for its range of 6 fC or more, so a dark read takes `out` to about 0.27 V, below that range at fast_hot. The budget stays unmet there after three recorded attempts (signoff/pending, `budget_open_loop_gain`), and the charge-transfer rows, whose reference read cancels most of a gain error that both reads share, are met at every corner and crossing. The drive's gate now sits 0.14 V below the mirror loads' at fast_hot, which puts the systematic offset at -5.8 mV there, raises the bias share of the Q_cds power at fast_hot to 11.1%, over its budget of 10%, and the charge-transfer read noise at fast_hot to 179.6 e against its limit of 180 e (doc/notes/amplifier_headroom.md, doc/notes/common_mode_gain.md). The Results above predate this change.
 
 | open-loop gain (dB), stability bench at 3b0b46f, extracted core | tt | slow_cold | fast_hot |
 |---|---|---|---|

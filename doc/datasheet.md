@@ -308,7 +308,7 @@ The drawn `hawcol_core`, plotted by layout/plot.py from its GDS (`make plot`).
 Every row is met, but these budgets of the amplifier and the comparator are not.
 
 - The amplifier's input-referred white noise is 15.45, 15.49 and 16.54 nV/rtHz at tt, slow_cold and fast_hot (`amp_white_nv` of the noise bench in the CI run named in Results, core extracted) against a budget of 8 nV/rtHz. Q_cds still meets its budgets of 80 e at tt and 110 e at fast_hot, because the noise gain at tt is 16.5 rather than the 18 that the budget assumed and the 1/f noise, 9.7 to 11.2 nV/rtHz at 100 kHz, is well inside its budget of 25 nV/rtHz.
-- The open-loop gain holds its budget of 72 dB from 0.44 V to 1.3 V at every corner, and from 0.26 V at tt, but not down to 0.24 V, the lowest level of `out` in a charge-transfer read with `vpix` at 0.7 V. The gain is the gain from `col` to `out` with `vref` held, which the stability bench reads with a current into `col` at three levels of `out` (`signoff sim signoff/hawcol.toml stability --corner CORNER` at revision 3b0b46f, core extracted), after the second stage's drive was widened to 324/2.5. The CI run named in Results read v(out) / (v(vref) - v(col)) with `vref` driven, which the common-mode gain and the column's leakage move, and predates the wider drive (doc/notes/stability_bench.md, doc/notes/amplifier_headroom.md). The INL row is met at every corner. A charge-transfer read keeps its dark level inside the range that holds 72 dB by its choice of `vpix`.
+- The open-loop gain holds its budget of 72 dB from 0.44 V to 1.3 V at every corner, and from 0.26 V at tt, but not down to 0.24 V, the lowest level of `out` in a charge-transfer read with `vpix` at 0.7 V. The gain is the gain from `col` to `out` with `vref` held, which the stability bench reads with a current into `col` at three levels of `out` (`signoff sim signoff/hawcol.toml stability --corner CORNER` at revision 3b0b46f, core extracted), after the second stage's drive was widened to 324/2.5. The CI run named in Results read v(out) / (v(vref) - v(col)) with `vref` driven, which the common-mode gain and the column's leakage move, and predates the wider drive (doc/notes/stability_bench.md, doc/notes/amplifier_headroom.md). The INL row is met at every corner. A charge-transfer read with `vpix` at 0.7 V takes `out` to about 0.27 V in a dark read, below the range that holds 72 dB at fast_hot, and the charge-transfer rows are met there with this gain (Charge transfer).
 
   | open-loop gain (dB), stability bench at 3b0b46f | tt | slow_cold | fast_hot |
   |---|---|---|---|

@@ -31,7 +31,7 @@ The stability bench at revision 3b0b46f (`signoff sim signoff/hawcol.toml stabil
 | at 0.24 V (`gain_bottom_db`) | 71.37 | 73.02 | 64.91 |
 | lowest level of `out` that holds 72 dB | 0.26 V | below 0.24 V | 0.44 V |
 
-The last row comes from a copy of the bench's step at 0.24 V, with its target stepped in 10 mV steps and run on the netlists of the same runs. The gain therefore holds 72 dB from 0.44 V to 1.3 V at every corner, and from 0.26 V at 27 C. Charge transfer keeps its dark level inside that range by its choice of `vpix`. At slow_cold the supply of 1.62 V leaves the output source 0.32 V at 1.3 V, as before, and the gain there rose from 73.18 to 73.87 dB.
+The last row comes from a copy of the bench's step at 0.24 V, with its target stepped in 10 mV steps and run on the netlists of the same runs. The gain therefore holds 72 dB from 0.44 V to 1.3 V at every corner, and from 0.26 V at 27 C. Charge transfer raises `vpix` to 0.7 V, which takes `out` to about 0.27 V in a dark read, below that range at fast_hot, because a `vpix` that kept the dark level above 0.44 V would leave the diode too little swing for the mode's 6 fC (doc/notes/transfer_exposure.md). The budget at 0.24 V therefore stays unmet with the three attempts below, and the charge-transfer rows are met with the gain of the committed drive. At slow_cold the supply of 1.62 V leaves the output source 0.32 V at 1.3 V, as before, and the gain there rose from 73.18 to 73.87 dB.
 
 ## Attempts at 72 dB at 0.24 V
 
