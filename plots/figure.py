@@ -63,7 +63,7 @@ def revision():
     return f"{head} + local changes" if dirty else head
 
 
-def caption(bench, corner, folder, cells=("hawcol_core", "hawcol_pixel", "hawcol_comp")):
+def caption(bench, corner, folder, cells=("hawcol_core", "hawcol_pixel", "hawcol_comp"), options=""):
     kinds = netlists(folder)
     missing = [cell for cell in cells if cell not in kinds]
     if missing:
@@ -72,7 +72,8 @@ def caption(bench, corner, folder, cells=("hawcol_core", "hawcol_pixel", "hawcol
     schematic = [cell for cell in cells if kinds[cell] == "schematic"]
     parts = [f"{' and '.join(extracted)} extracted"] if extracted else []
     parts += [f"{' and '.join(schematic)} schematic"] if schematic else []
-    return f"bench {bench} at {corner}, {', '.join(parts)}, revision {revision()}"
+    command = f"signoff sim signoff/{CONFIG}.toml {bench} --corner {corner}{options}"
+    return f"{command}, {', '.join(parts)}, revision {revision()}"
 
 
 def new(rows=1, **options):

@@ -55,4 +55,4 @@ ready_axis.grid(False)
 logic.legend(handles=logic.lines + ready_axis.lines, loc="center left")
 logic.set_xlim(time[0], time[-1])
 
-figure.save(fig, "wakeup", figure.caption(BENCH, CORNER, folder))
+figure.save(fig, "wakeup", figure.caption(BENCH, CORNER, folder, options=" --samples 0"))

@@ -29,7 +29,13 @@ def test_extracted_and_schematic_cells(tmp_path):
 
 def test_caption_names_the_run(tmp_path):
     text = figure.caption("inl", "tt", run(tmp_path))
-    assert text.startswith("bench inl at tt, hawcol_core extracted, hawcol_pixel and hawcol_comp schematic, revision ")
+    assert text.startswith("signoff sim signoff/hawcol.toml inl --corner tt, hawcol_core extracted, "
+                           "hawcol_pixel and hawcol_comp schematic, revision ")
+
+
+def test_caption_names_the_options_of_the_run(tmp_path):
+    text = figure.caption("calibration", "tt", run(tmp_path), options=" --samples 0")
+    assert text.startswith("signoff sim signoff/hawcol.toml calibration --corner tt --samples 0, ")
 
 
 def test_schematic_core_is_not_called_extracted(tmp_path):
