@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -82,8 +83,9 @@ def new(rows=1, **options):
 
 def save(fig, name, text):
     """Write doc/figures/NAME.png with the run named along its foot."""
-    fig.text(0.01, 0.01, text, fontsize=7, color="0.3", ha="left", va="bottom")
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    lines = textwrap.wrap(text, 120)
+    fig.text(0.01, 0.01, "\n".join(lines), fontsize=7, color="0.3", ha="left", va="bottom")
+    fig.tight_layout(rect=(0, 0.01 + 0.03 * len(lines), 1, 1))
     FIGURES.mkdir(parents=True, exist_ok=True)
     path = FIGURES / f"{name}.png"
     fig.savefig(path, dpi=DPI)
