@@ -100,7 +100,7 @@ Clock cycles are counted from the first rising edge of `clk` at which `wake` is 
 
 ![Wake-up and calibration](figures/wakeup.png)
 
-The wake-up waveform from the rise of `wake` through both search passes to the rise of `ready`.
+The wake-up waveform from the rise of `wake` through both search passes to the rise of `ready`, from `signoff sim signoff/hawcol.toml calibration --corner tt --samples 0` at revision 050fe01 (`make figures`), with the core extracted and the other blocks schematic.
 
 The fall of `wake`, in any state, enters power-down. At the third rising edge of `clk` after the fall, 0.2 to 0.3 us later, `pd` rises, `ready`, `cmp_clk` and `swap` are cleared, and `amp_rst` is held high. The clock must run until then. The trim code and `clip` are held through power-down. A fall of `wake` during the wake-up aborts it, and the next rise runs the whole sequence again from code 16.
 
@@ -237,7 +237,7 @@ At tt the four devices of the input pair and the mirror loads carry 83.3% of the
 
 ![Output noise spectrum](figures/noise_spectrum.png)
 
-The integrator's output noise spectrum with the terms that make it up.
+The integrator's output noise spectrum with the terms of the model that make it up, from `signoff sim signoff/hawcol.toml model --corner tt` at revision 050fe01 (`make figures`), with the core extracted and the other blocks schematic.
 
 ## Results
 
@@ -291,7 +291,7 @@ With these results both signoff/hawcol.toml and signoff/hawcol_core.toml end SIG
 
 ![INL over the swing](figures/inl.png)
 
-The endpoint INL of the charge-to-voltage transfer over the 0.8 V output swing.
+The endpoint INL of the charge-to-voltage transfer over the 0.8 V output swing, from `signoff sim signoff/hawcol.toml inl --corner tt` at revision 050fe01 (`make figures`), with the core extracted and the other blocks schematic.
 
 The three corners do not reach every combination that the operating conditions allow. The crossings (ss at 125 C, ff at 1.62 V and 125 C, sf and fs, passives against transistors) were run once outside CI with `make crossings`, each block's shortest bench and the `transfer` bench at each, and are recorded in doc/crossings.rst. In the run at revision 30818a1 every row of the check held at every crossing on the schematic, except two. Charge transfer at 125 C with the high capacitance corner missed `transfer_error` (25.0 mV at ss_hot, 44.0 mV at ff_high_rc) and `transfer_read_noise` (197.6 e and 190.0 e), which sets the mode's 100 C ceiling over the capacitor spread (Charge transfer). The tt-only stretch bound of the read noise, which a single-bench run judges at every corner, is printed as missed at the three hot crossings, where direct integration gave at most 146.7 e against its 180 e. The `inl` bench at ff_low_hot gave 0.131% in an earlier crossing run, inside its 0.5%. The open-loop gain of that run was read with `vref` driven. Read from `col` with `vref` held, the stability bench at revision 3b0b46f (`signoff sim signoff/crossings/hawcol_crossings.toml stability --corner CROSSING`, one crossing at a time, core extracted) gave 71.1 dB at the reset level and 63.3 dB at 1.3 V at ff_low_hot, and 74.2 and 73.8 dB at fs. At 1.62 V and 125 C the output source has 0.32 V left with `out` at 1.3 V and runs near triode, so ss_hot gave 68.2 dB there.
 
@@ -389,7 +389,7 @@ These figures come from the `model` bench of the CI run named in Results (revisi
 
 ![Model against .noise](figures/model_noise.png)
 
-The reset and integration spectra of the model against `.noise` at tt, with the integrated figures in the legend. Below about 100 Hz the transistors' integration spectrum flattens on the bench's 100 GOhm hold resistor while the model's keeps rising, which the weighting of the double-sampled read removes.
+The reset and integration spectra of the model against `.noise` at tt, with the integrated figures in the legend, from `signoff sim signoff/hawcol.toml model --corner tt` at revision 050fe01 (`make figures`), with the core extracted and the other blocks schematic. Below about 100 Hz the transistors' integration spectrum flattens on the bench's 100 GOhm hold resistor while the model's keeps rising, which the weighting of the double-sampled read removes.
 
 The amplifier of the model has one pole, which holds while the compensation zero lies well above the crossover. The planted fault `ota_null_resistor_long` (the Miller null resistor ten times too long) moves that zero to about 3 MHz. The transistors' integration noise at fast_hot then rises by about 70% while the model moves by about 10%, and the row fails at every corner, with 39.7 to 46.6%. With the model bench and amplifier of revision 3b0b46f and the patch applied in a scratch copy, it read 38.51, 35.88 and 33.35%.
 
