@@ -33,7 +33,7 @@ Hawcol reads one column of 16 passive pixels in SKY130 for automotive and indust
 | logic supply `vccd` | equal to `vdda` |
 | temperature | -40 to 125 C |
 | `vref` | about 0.5 V, from a 1 kOhm source |
-| `vpix` | the same level as `vref`, on its own pin |
+| `vpix` | 0.5 V, the level of `vref`, in direct integration, and 0.7 V in charge transfer, from a 100 Ohm source |
 | `clk` | 10 MHz |
 
 Every result below is given at three corners.
@@ -53,7 +53,7 @@ Every result below is given at three corners.
 | vdda, vss | supply | analog supply and ground |
 | vccd | supply | logic supply of the interface buffers |
 | vref | input | reset level of the column |
-| vpix | input | pixel reset level |
+| vpix | input | pixel reset level, set by the imager for each read mode |
 | out | output | CTIA output to the column ADC, sampled twice a pixel |
 | diode0..15 | pixel | photodiode nodes |
 | sel0..15, prst0..15 | input | row select and pixel reset, from the imager's row driver |
