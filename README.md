@@ -43,87 +43,82 @@ The notes are in doc/notes/.
 
 ## Results
 
-Every figure in this table comes from one run of `.ci/run` at revision 208583e, described below it.
+Every figure in this table comes from one run of `.ci/run` at revision 5604438, described below it.
 
 | row | limit | tt | slow_cold | fast_hot | basis | status |
 |---|---|---|---|---|---|---|
-| read noise (e rms) | 180 max | 110.4 | 102.8 | 131.2 | extracted core, other blocks schematic | met |
-| read noise, stretch (e rms) | 120 max, tt | 110.4 |  |  | extracted core, other blocks schematic | stretch, met |
-| residual offset after calibration, worst of 30 mismatch samples (mV) | 6 max | 1.73 | 1.63 | 2.71 | extracted core, other blocks schematic | met |
+| read noise (e rms) | 180 max | 110.7 | 103.0 | 132.2 | extracted core, other blocks schematic | met |
+| read noise, stretch (e rms) | 120 max, tt | 110.7 |  |  | extracted core, other blocks schematic | stretch, met |
+| residual offset after calibration, worst of 30 mismatch samples (mV) | 6 max | 2.10 | 1.57 | 2.89 | extracted core, other blocks schematic | met |
 | trim range (mV) | 24 min | 30.0 | 25.9 | 38.8 | extracted core, other blocks schematic | met |
 | comparator wrong decisions | 0 max | 0 | 0 | 0 | schematic comparator | met |
-| INL over 0.8 V (%) | 0.5 max | 0.0049 | 0.0077 | 0.0699 | extracted core, other blocks schematic | met |
-| settling to 1 mV (us) | 2 max | 0.882 | 0.924 | 0.882 | extracted core, other blocks schematic | met |
+| INL over 0.8 V (%) | 0.5 max | 0.0033 | 0.0053 | 0.0326 | extracted core, other blocks schematic | met |
+| settling to 1 mV (us) | 2 max | 0.904 | 0.944 | 0.905 | extracted core, other blocks schematic | met |
 | wake-up to ready (us) | 20 max, stretch 10 | 8.75 | 8.75 | 8.75 | extracted core, other blocks schematic | met |
-| power-down current (uA) | 1 max, fast_hot |  |  | 0.00968 | extracted core, other blocks schematic | met |
+| power-down current (uA) | 1 max, fast_hot |  |  | 0.00982 | extracted core, other blocks schematic | met |
 | active current (uA) | 500 max, tt | 283 |  |  | extracted core, other blocks schematic | met |
-| phase margin, follower (deg) | 45 min | 70.9 | 72.1 | 66.3 | extracted core, other blocks schematic | met |
-| phase margin, integrating (deg) | 45 min | 96.9 | 94.7 | 99.7 | extracted core, other blocks schematic | met |
+| phase margin, follower (deg) | 45 min | 63.7 | 64.1 | 60.2 | extracted core, other blocks schematic | met |
+| phase margin, integrating (deg) | 45 min | 96.6 | 94.4 | 98.9 | extracted core, other blocks schematic | met |
 | reference start-up | 1 min | 1 | 1 | 1 | extracted core, other blocks schematic | met |
-| 16-pixel frame, worst error (mV) | 16 max, tt | 2.56 |  |  | extracted core, other blocks schematic | met |
-| 4-pixel readout, worst error (mV) | 16 max | 0.539 | 0.458 | 6.36 | extracted core, other blocks schematic | met |
-| injected charge, shift of the pixel value (mV) | 3 max | 1.70 | 2.10 | 1.52 | extracted core, other blocks schematic | met |
-| injected charge, shift of each sample (mV) | 50 min | 90.3 | 87.9 | 86.7 | extracted core, other blocks schematic | met |
-| reset pedestal (mV) | 2 max | 0.72 | 1.22 | 0.686 | extracted core, other blocks schematic | met |
-| charge transfer with overexposed neighbours, worst error (mV) | 16 max | 0.87 | 11.80 | 14.18 | extracted core, other blocks schematic | met |
-| pixel read after one at 100 times full scale, error (mV) | 16 max | 0.329 | 0.351 | 3.22 | extracted core, other blocks schematic | met |
-| read noise of charge transfer (e rms) | 180 max | 146.3 | 135.8 | 178.0 | extracted core, other blocks schematic | met |
-| model against .noise, larger error of the two phases (%) | 15 max | 0.81 | 6.80 | 5.29 | model against the extracted core | met |
+| 16-pixel frame, worst error (mV) | 16 max, tt | 2.62 |  |  | extracted core, other blocks schematic | met |
+| 4-pixel readout, worst error (mV) | 16 max | 0.543 | 0.456 | 6.43 | extracted core, other blocks schematic | met |
+| injected charge, shift of the pixel value (mV) | 3 max | 1.88 | 2.29 | 1.66 | extracted core, other blocks schematic | met |
+| injected charge, shift of each sample (mV) | 50 min | 90.2 | 87.7 | 87.0 | extracted core, other blocks schematic | met |
+| reset pedestal (mV) | 2 max | 0.81 | 1.27 | 0.42 | extracted core, other blocks schematic | met |
+| charge transfer, pixel at the top of the nominal-gain range, error against 20 fF (mV) | 16 max | 0.354 | 10.00 | 13.57 | extracted core, other blocks schematic | met |
+| charge transfer, every pixel against the part's own gain, worst error (mV) | 16 max | 0.924 | 0.634 | 11.29 | extracted core, other blocks schematic | met |
+| charge transfer, brightest pixel's charge (fC) | 6 min | 7.02 | 8.02 | 6.50 | extracted core, other blocks schematic | met |
+| eclipse pixel's first difference (mV) | 500 min | 1299 | 1112 | 1478 | extracted core, other blocks schematic | met |
+| first difference at the top of the charge-transfer range (mV) | 500 max | 155 | 175 | 330 | extracted core, other blocks schematic | met |
+| pixel read after one at 100 times full scale, error (mV) | 16 max | 0.328 | 0.338 | 3.30 | extracted core, other blocks schematic | met |
+| read noise of charge transfer (e rms) | 180 max | 146.8 | 135.9 | 179.6 | extracted core, other blocks schematic | met |
+| model against .noise, larger error of the two phases (%) | 15 max | 10.54 | 6.24 | 10.36 | model against the extracted core | met |
 
-The injection, pedestal, charge-transfer, overexposure and charge-transfer read-noise rows are the project's own rows in signoff/hawcol.toml; the others are the specification's limits in signoff/hawcol.limits.toml. That run of `.ci/run`, on a clean clone of revision 208583e with an empty HOME, ran `signoff run` on signoff/hawcol.toml and signoff/hawcol_core.toml and ended SIGNOFF PASS for both. In signoff/hawcol.toml the core (amplifier, bias, trim DAC, Cf, Miller capacitor and reset switch) is simulated as extracted from its drawn layout with capacitance, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. signoff's own table labels these rows "on the schematic", because not every block of those benches is drawn. The model row compares the model, with its coefficients fitted in the same run, against the transistor `.noise` of the extracted core.
+The injection, pedestal, charge-transfer, eclipse, saturation-threshold, overexposure and charge-transfer read-noise rows are the project's own rows in signoff/hawcol.toml; the others are the specification's limits in signoff/hawcol.limits.toml. That run of `.ci/run`, on a clean clone of revision 5604438 with an empty HOME, ran `signoff run` on signoff/hawcol.toml and signoff/hawcol_core.toml and ended SIGNOFF PASS for both. In signoff/hawcol.toml the core (amplifier, bias, trim DAC, Cf, Miller capacitor and reset switch) is simulated as extracted from its drawn layout with capacitance, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. signoff's own table labels these rows "on the schematic", because not every block of those benches is drawn. The model row compares the model, with its coefficients fitted in the same run, against the transistor `.noise` of the extracted core. The clone had no copy of the shared lock beside it, so that run compared no locked file; signoff/*.limits.toml are unchanged copies of it.
 
 ### CI time
 
-`make test` took 556 s in that run, and `.ci/run` 561 s, on this 8-core machine, against a budget of 30 minutes. The parts, from signoff's report (`build/signoff/*/report.json`), the times at which each bench's runs wrote their last file, and the times of the run's build and report files:
+`.ci/run` took 726 s in that run on this 8-core machine, against a budget of 30 minutes. The parts, from signoff's report (`build/signoff/*/report.json`) and the times at which each bench's runs wrote their last file:
 
 | part | time |
 |---|---|
-| pip, `make rtl gds` and pytest (233 tests in 4 s) | about 10 s |
-| `signoff run signoff/hawcol.toml` | 541 s |
-| of it, the `spec` check: 19 benches, 134 runs in parallel on the 8 cores | 474 s |
-| of it, `calibration`: 90 runs (30 mismatch samples at each corner), about 20 s each, the last ending 304 s into the check | |
-| of it, the longest single runs: `frame` at tt (one 16-pixel run, ending 454 s in) and `overexposure` at fast_hot (ending 471 s in) | |
-| of it, the `faults` check: three planted faults, each with the benches that catch it | 68 s |
-| `signoff run signoff/hawcol_core.toml`: DRC, LVS, extraction, `core_loop` and the planted layout fault | 9 s |
+| pip, `make rtl gds` and pytest (259 tests in 11 s) | about 15 s |
+| the `spec` check of signoff/hawcol.toml: 19 benches, 134 runs in parallel on the 8 cores | 601 s |
+| of it, `calibration`: 90 runs (30 mismatch samples at each corner), the last ending 367 s into the check | |
+| of it, `transfer` at tt, slow_cold and fast_hot, 161, 142 and 78 s a run, the last ending 598 s into the check | |
+| the `faults` check: three planted faults, each with the benches that catch it | 102 s |
+| `signoff run signoff/hawcol_core.toml`: DRC, LVS, extraction, `core_loop` and the planted layout fault | 17 s |
 
-Each calibration run ends at `ready` plus its residual window, saves only the nodes that it measures, steps at most 20 ns with the KLU solver, and runs on a column top whose pixels all rest in reset (benches/wakeup_column.spice). Before these changes the calibration row alone took about 36 minutes of a 3283 s run, and whole runs took 2193 to 2767 s.
+Each calibration run ends at `ready` plus its residual window, saves only the nodes that it measures, steps at most 20 ns with the KLU solver, and runs on a column top whose pixels all rest in reset (benches/wakeup_column.spice). The charge-transfer bench simulates 55 us at 27 C and -40 C, because its last pixel is read at the sixteenth pixel's time and its references follow.
 
-The logic rows were met in the same run: the self-checking bench and the reset test had 0 failures and 0 unknown outputs, and the routed trim logic had a setup slack of 8.37 ns, a hold slack of 0.104 ns and no violations. The routed logic is timed by the flow at the kit's ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5% derate, since the kit ships no Liberty at 1.62 V or 1.98 V. The drawn core alone (signoff/hawcol_core.toml) had no DRC error in the KLayout deck or Magic's full rules, matched in LVS, and gave a follower phase margin (`core_loop`) of 71.0, 71.2, 67.3 deg at tt, slow_cold and fast_hot. Its area is 14,989 um2 against a budget of 15,000 um2.
+The logic rows were met in the same run: the self-checking bench and the reset test had 0 failures and 0 unknown outputs, and the routed trim logic had a setup slack of 8.37 ns, a hold slack of 0.104 ns and no violations. The routed logic is timed by the flow at the kit's ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5% derate, since the kit ships no Liberty at 1.62 V or 1.98 V. The drawn core alone (signoff/hawcol_core.toml) had no DRC error in the KLayout deck or Magic's full rules, matched in LVS, and gave a follower phase margin (`core_loop`) of 63.9, 63.3 and 61.3 deg at tt, slow_cold and fast_hot. Its area is 16,663 um2.
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The crossings of these ranges (ss at 125 C, ff at 1.62 V and 125 C, sf, fs, and passives against transistors) were run once outside CI on the schematic with each block's shortest bench and the `transfer` bench, and are recorded in doc/crossings.rst. Every row held there except charge transfer at 125 C with the high capacitance corner (ss_hot and ff_high_rc), which missed both its error and its read noise; it holds at 100 C, so the datasheet states the mode to 100 C over the capacitor spread, and the case stays listed in signoff/pending (doc/notes/transfer_range.md). Charge transfer with lit neighbours, which failed while the pixels' `prst` rested at 0 V, holds at every corner since the reset switch became the anti-blooming drain, and the two misses at the crossings come from Cf and the read noise rather than from the neighbours (doc/notes/lit_neighbours.md).
+The corners are tt (1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The crossings of these ranges (ss at 125 C, ff at 1.62 V and 125 C, sf, fs, and passives against transistors) were run once outside CI with each block's shortest bench, and the `transfer` bench also at every other process and capacitor corner of each temperature, with the core extracted, and are recorded in doc/crossings.rst. Every row held there except the charge-transfer read noise at 125 C at ss_hot, ff_high_rc and ff_low_hot (198.5, 191.2 and 181.5 e against 180). At 100 C the three give at most 179.2 e, so the datasheet states the mode's read noise to 100 C over every corner, and the case stays listed in signoff/pending.
 
-doc/datasheet.md is the reference manual of the IP: its ports, the wake-up sequence, the pixel read and its timing, the trim, the read noise, the model of errors and noise, and the results at every corner with the run that made each.
+doc/datasheet.md is the reference manual of the IP: its ports, the wake-up sequence, the pixel read in both modes with their timing and limits, the trim, the read noise, the model of errors and noise, and the results at every corner with the run that made each.
 
 ## Budgets not met
 
-Every row is met, but these budgets of the plan are not.
+Every row is met, but these budgets of the plan are not, and each stands in signoff/pending under a key of its own. The figures come from the CI run named in Results unless a line says otherwise.
 
-- The amplifier's input-referred white noise is 15.45, 15.49 and 16.54 nV/rtHz at tt, slow_cold and fast_hot against 8 nV/rtHz (`amp_white_nv`).
-- The open-loop gain holds 72 dB from 0.44 V to 1.3 V at every corner, but not down to 0.24 V, the lowest level of `out` in a charge-transfer read with `vpix` at 0.7 V (table below).
-- The comparator's offset has a standard deviation of 5.71, 4.81 and 8.25 mV over 200 mismatch draws (doc/records/offset_draws.md) against 10 mV at 3 sigma. The two-pass search cancels it.
+- The open-loop gain from `col` with `vref` held is 75.3, 75.5 and 72.6 dB at the reset level and 74.9, 73.9 and 73.0 dB at 1.3 V, but 71.4, 73.0 and 64.9 dB at 0.24 V (tt, slow_cold, fast_hot), the bottom of a charge-transfer read with `vpix` at 0.7 V (`budget_open_loop_gain`).
+- Q_cds is 75.7 e at tt and 100.2 e at fast_hot against aims of 60 e and 83 e, with the amplifier's white noise at 15.4 to 16.3 nV/rtHz (`budget_q_cds`).
+- The bias carries 11.1% of the Q_cds power at fast_hot against 10% (`budget_bias_share`).
+- The comparator's offset has a standard deviation of 5.71, 4.81 and 8.25 mV over 200 mismatch draws (doc/records/offset_draws.md) against 10 mV at 3 sigma, which the two-pass search cancels (`budget_comparator_offset`).
+- The trim range is 25.9 mV at slow_cold against 30 mV (`budget_trim_range`).
+- The core is 16,663 um2 against 12,000 um2 for the core redrawn by placement (`budget_core_area`).
 
-The white noise comes from the noise bench at revision 26d3105 (`signoff sim signoff/hawcol.toml noise --corner tt`, then slow_cold and fast_hot), which the CI run named in Results repeats, with the core extracted from its layout and the other blocks schematic. The same runs give the bias 7.6%, 5.3% and 9.7% of the Q_cds power (`bias_share_pct`), inside its budget of 10%; at fast_hot it was 10.3% before Q_cds counted the shot noise of the transistors' junction leakage. doc/notes/amplifier_noise.md gives the analysis. Q_cds still meets its budgets of 80 e at tt and 110 e at fast_hot, because the noise gain at tt is 16.5 rather than the 18 that the budget assumed and the 1/f noise, 9.7 to 11.2 nV/rtHz at 100 kHz, lies well inside its budget of 25 nV/rtHz.
-
-The open-loop gain is the gain from `col` to `out` with `vref` held, which the stability bench reads with a current into `col` at the reset level, at 1.3 V and at 0.24 V, and prints with the smallest as `gain_db` (`signoff sim signoff/hawcol.toml stability --corner CORNER` at revision 3b0b46f, one corner at a time, core extracted, other blocks schematic). The CI run named in Results read v(out) / (v(vref) - v(col)) with `vref` driven, which the common-mode gain and the column's leakage move, and gave 58.2 to 66.8 dB for an amplifier whose gain from `col` was 65.5 to 75.7 dB (doc/notes/stability_bench.md). The second stage's drive is now 324/2.5, with a saturation voltage of 0.13 V at fast_hot in place of 0.24 V, so that the gain holds 72 dB down to 0.44 V at fast_hot and 0.26 V at tt. Charge transfer raises `vpix` to 0.7 V for its range of 6 fC or more, so a dark read takes `out` to about 0.27 V, below that range at fast_hot. The budget stays unmet there after three recorded attempts (signoff/pending, `budget_open_loop_gain`), and the charge-transfer rows, whose reference read cancels most of a gain error that both reads share, are met at every corner and crossing. The drive's gate now sits 0.14 V below the mirror loads' at fast_hot, which puts the systematic offset at -5.8 mV there, raises the bias share of the Q_cds power at fast_hot to 11.1%, over its budget of 10%, and the charge-transfer read noise at fast_hot to 179.6 e against its limit of 180 e (doc/notes/amplifier_headroom.md, doc/notes/common_mode_gain.md). The Results above predate this change.
-
-| open-loop gain (dB), stability bench at 3b0b46f, extracted core | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| at the reset level, 0.5 V (`gain_low_db`) | 75.3 | 75.5 | 72.6 |
-| at the top of the swing, 1.3 V (`gain_high_db`) | 74.9 | 73.9 | 73.0 |
-| at the bottom of a charge-transfer read, 0.24 V (`gain_bottom_db`) | 71.4 | 73.0 | 64.9 |
-| lowest level of `out` that holds 72 dB | 0.26 V | below 0.24 V | 0.44 V |
-
-The last row comes from a copy of the bench's step at 0.24 V with its target stepped in 10 mV steps (doc/notes/amplifier_headroom.md). The INL row is met at every corner with these gains, 0.0033%, 0.0053% and 0.0326% (`signoff sim signoff/hawcol.toml inl --corner CORNER` at 3b0b46f).
+The stability bench reads the gain with a current into `col` at the three levels and prints the common-mode gain apart. Driving `vref` and dividing by v(vref) - v(col), as it did before, reads A_p/(1 - beta A_cm), which gave 58.2 to 66.8 dB for an amplifier whose gain from `col` was 65.5 to 75.7 dB (doc/notes/stability_bench.md). The second stage's drive is now 324/2.5, with a saturation voltage of 0.13 V at fast_hot in place of 0.24 V, so that the gain holds 72 dB down to 0.44 V at fast_hot and 0.26 V at tt. Charge transfer raises `vpix` to 0.7 V for its range of 6 fC or more, so a dark read takes `out` to about 0.27 V, below that range at fast_hot, and the budget stays unmet there after the recorded attempts of doc/notes/amplifier_headroom.md (best 68.0 dB at fast_hot with a drive that took the follower's margin to 38 deg). The charge-transfer rows, whose reference read cancels most of a gain error that both reads share, are met at every corner and crossing. The drive's gate sits 0.14 V below the mirror loads' at fast_hot, which puts the systematic offset at -5.8 mV there, raises the bias share at fast_hot to 11.1%, and the charge-transfer read noise at fast_hot from 178.0 to 179.6 e (doc/notes/common_mode_gain.md).
 
 | offset over 30 mismatch samples, and trim at nominal (extracted core) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| offset before trim, largest (mV) | 5.9 | 6.6 | 4.8 |
-| residual after calibration, largest / mean / standard deviation (mV) | 1.73 / 0.84 / 0.50 | 1.63 / 0.69 / 0.48 | 2.71 / 1.52 / 0.79 |
-| budget of the residual, 1 LSB + 1 mV (mV) | 3.01 | 2.73 | 3.58 |
-| trim step (mV per code) | 2.01 | 1.73 | 2.58 |
-| shift at code 0 / code 31 (mV) | +32.2 / -30.0 | +27.8 / -25.9 | +41.2 / -38.8 |
+| offset before trim, largest (mV) | 5.5 | 4.6 | 9.6 |
+| residual after calibration, largest / mean / standard deviation (mV) | 2.10 / 0.96 / 0.62 | 1.57 / 0.69 / 0.43 | 2.89 / 1.16 / 0.79 |
+| budget of the residual, 0.75 LSB + 1 mV (mV) | 2.50 | 2.30 | 2.94 |
+| trim step (mV per code) | 2.01 | 1.74 | 2.58 |
+| shift at code 0 / code 31 (mV) | +32.2 / -30.0 | +27.9 / -25.9 | +41.2 / -38.8 |
 
-The trim figures come from the `trim` bench and the offset figures from the `calibration` bench of the same run; the mean and standard deviation from the 30 samples of `signoff sim signoff/hawcol.toml calibration --corner CORNER --samples 30` at revision 26d3105. The residual meets its budget of 1 LSB + 1 mV at every corner since the calibration bench runs at reltol 1e-4 (doc/notes/calibration_residual.md: at the default tolerance, integration error decided the comparator's weak decisions, and the residual reached 3.26, 4.2 and 2.92 mV).
+The trim figures come from the `trim` bench and the offset figures from the `calibration` bench of the same run, the mean and standard deviation from its 30 samples a corner. The calibration bench runs at reltol 1e-4 (doc/notes/calibration_residual.md: at the default tolerance, integration error decided the comparator's weak decisions, and the residual reached 3.26, 4.2 and 2.92 mV).
 
 ## Setting up and running
 

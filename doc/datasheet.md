@@ -131,16 +131,17 @@ The two samples and their timing are part of the IP's interface. The column ADC 
 
 ### Charge transfer
 
-A pixel can also be read by charge transfer after a global exposure. Every pixel leaves reset together, each integrates on its own photodiode, and each is then read in turn. The read is a double sample like the direct read, but the select closes only after the reset sample, so the whole charge of the diode moves onto Cf between the two samples. Each pixel is then reset, released and read again with the same sequence, and its value is the first difference minus this reference difference. The reference removes what the two reads share: the select's channel charge (50 to 80 mV alone), the charge of the reset switch's release, the offset of `vpix` against `vref` and the leakage of the column. The column ADC or the imager must store both differences. The reference read is itself exposed from its release to its select edge, 0.9 us, so the value is the charge collected over the exposure less the charge collected over those 0.9 us.
+A pixel can also be read by charge transfer after a global exposure. Every pixel leaves reset together at the global release, collects charge on its own photodiode for an exposure T_exp that the imager sets, and is then read in turn, so the mode is a global reset with a rolling read. The read is a double sample like the direct read, but the select closes only after the reset sample, so the whole charge of the diode moves onto Cf between the two samples. After every pixel of the column has had its first read, each is reset, released and read again with the same sequence, and its value is the first difference minus this reference difference. The reference removes what the two reads share: the select's channel charge, the charge of the reset switch's release, the offset of `vpix` against `vref` and the leakage of the column. The column ADC or the imager must store both differences.
+
+`vpix` is 0.7 V in this mode and 0.5 V in direct integration. A diode reset to 0.7 V has about 0.4 V of swing before the reset switch at V_ab begins to take charge from it, twice what a diode reset to the column's 0.5 V has. A dark first read therefore takes `out` down to about 0.27 V, and the reference read takes it to the same level, so the gain error that the open-loop gain leaves there (Budgets not met) is nearly the same in both reads and cancels in the value.
 
 The pixel's reset switch is also its anti-blooming drain. The row driver holds `prst` of every pixel out of reset at V_ab = 0.4 V, in both read modes, so that the reset switch drains an overexposed diode into `vpix` before its select switch begins to conduct from the column. The reset switch is a low-threshold sky130_fd_pr__nfet_01v8_lvt beside the sky130_fd_pr__nfet_01v8 select, which holds a clamped diode about 0.1 V higher than a standard device would. V_ab must come from a source that holds its level while the row driver's buffers switch (the benches use 100 Ohm).
 
-The read of each pixel follows the table below, with the times taken from the fall of `amp_rst` in that pixel's window. The select edge is a fixed delay after the reset sample, so that the transfer settles within 1 mV (0.92 us at slow_cold, `settling` row) by the signal sample. Four pixels are read in windows of 2.3 us, first each pixel once and then each again as its reference.
-
-| step of a charge-transfer read | time from the `amp_rst` fall |
+| step of a charge-transfer read | time from the `amp_rst` fall of its window |
 |---|---|
+| global release, every `prst` to V_ab, before the first window | T_exp - 0.7 us before the first window's fall |
 | pixel reset, before a reference read only | -0.35 to -0.2 us |
-| pixel release, `prst` to V_ab (the global release before the first window) | -0.2 us |
+| pixel release, `prst` to V_ab, before a reference read | -0.2 us |
 | `amp_rst` falls | 0 |
 | reset sample, T_pre after the fall | 0.6 us |
 | select closes, at the row driver's input, 0.1 us after the reset sample | 0.7 us |
@@ -149,31 +150,58 @@ The read of each pixel follows the table below, with the times taken from the fa
 | select opens | 1.9 us |
 | next window's `amp_rst` fall | 2.3 us |
 
-T_pre is 0.6 us and T_cds is 1.1 us in this mode. With four pixels read, the last first read takes its select edge 7.8 us after the global release.
+T_pre is 0.6 us and T_cds is 1.1 us in this mode, and a window is 2.3 us. T_exp runs from the global release to the first pixel's select edge, so pixel k of the read order is exposed for T_exp + k × 2.3 us, and the sixteenth pixel of a column 34.5 us longer than the first. The reference read is exposed from its own release to its select edge, 0.9 us, so the value is the charge collected over the pixel's exposure less the charge collected over those 0.9 us, and at the shortest exposures the imager must allow for that share.
 
-The limits of the mode at each corner are below, with the errors of the `transfer` bench at those limits. The bench reads four pixels, dark, lit at half the current of the brightest, dark, and the brightest, while the other 12 pixels carry the overflow current through the whole run. Each error is the value minus the charge that the photodiode collected from its release to the select edge, less the charge collected over the same stretch of the reference read, over the nominal 20 fF. The collected charge is the metered photocurrent and the diode's own junction current. The gain is not taken from the brightest pixel.
+A pixel whose first difference exceeds 0.5 V is saturated, and the imager must read it as full scale whatever its value. Far above the range a pixel clips `out` in its first read and in its reference read, because its photocurrent keeps flowing through the closed select, and the two clipped differences cancel, so without this rule a headlamp would read black. The first difference of a pixel at the top of the range stays below 0.5 V at every corner and crossing, and that of a pixel at the largest overflow current lies above it (rows `saturation_threshold` and `eclipse`).
 
-| charge transfer, `transfer` bench | tt | slow_cold | fast_hot |
+#### Limits of the mode at each temperature
+
+The `transfer` bench reads four pixels after a global exposure, with `prst` at V_ab and `vpix` at 0.7 V. Pixels 0 and 3 are at the top of the range, pixel 1 at the top of the range against the nominal gain, and pixel 2 at half of the range, and each light is set from the charge that its pixel must collect by its own select edge. Up to 70 C pixels 0 to 2 are read in the first three windows after 6 us of exposure and pixel 3 in the sixteenth window, 40.5 us after the release, and every reference follows every first read. Above 70 C the four pixels are read in consecutive windows after 1.5 us of exposure, with each light lowered by the dark current that the bench estimates from the temperature. The other twelve pixels carry the largest overflow current of the temperature through the whole run, and one of them, the eclipse pixel, is read with its reference between pixels 2 and 3.
+
+Each value is judged against the charge that its photodiode collected from its release to its select edge, less the charge collected over the same stretch of its reference read. The collected charge is the metered photocurrent and the diode's own junction current. `transfer_error` judges the pixel at the top of the nominal-gain range against the nominal 20 fF, so Cf's spread of about -15% to +18% counts in full. `transfer_own_gain_error` judges every pixel against the gain of pixel 2 of the same read, so Cf's spread drops out and the charge that the reset switch takes from the brightest pixels still counts. The clamp's loss is the share of the brightest pixel's charge that its value lacks against that gain.
+
+| charge transfer, over every corner run at the temperature | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| V_ab (V) | 0.4 | 0.4 | 0.4 |
-| linear range, charge the brightest pixel collects from its release to its select edge (fC) | 4.68 | 1.80 | 3.77 |
-| part of that charge from the diode's own dark current (fC) | 0.00 | 0.00 | 3.00 |
-| largest overflow current of a neighbour (nA) | 100 | 20 | 100 |
-| voltage of an overexposed neighbour's diode at that current (V) | -0.049 | -0.072 | +0.042 |
-| longest time from the release to the last read (us) | 7.8 | 7.8 | 7.8 |
-| worst error, limit 16 mV (mV) | 0.87 | 11.80 | 14.18 |
+| process and capacitor corners | slow_cold (ss, high R and C), ss_low_rc, ff_low_cold, ff_high_cold | tt, sf, fs, ss and ff with high and with low R and C | fast_hot (ff, low R and C), ss_hot, ff_low_hot at 1.62 V, ff_high_rc, ss_low_hot |
+| pixels read after one exposure | 16 | 16, up to 70 C | 1 under the dark-charge rule, 4 in the bench |
+| T_exp of the bench | 6 us | 6 us | 1.5 us |
+| range against the part's own gain, charge of the brightest pixel (fC) | 8.0 | 7.0 | 6.5, of it 4.1 fC dark charge |
+| worst error against the part's own gain, limit 16 mV (mV) | 1.84 (ff_low_cold) | 5.66 (sf) | 11.29 (fast_hot) |
+| largest clamp loss of the brightest pixel (%) | 0.22 (ff_low_cold) | 1.65 (sf) | 1.73 (ff_high_rc) |
+| range against the nominal gain (fC) | 1.5 | 1.5 | 1.7, of it about 1.4 fC dark charge |
+| worst error against the nominal gain, limit 16 mV (mV) | 13.73 (ff_low_cold) | 13.49 (ff_low_room) | 13.57 (fast_hot) |
+| largest overflow current of a neighbour or the eclipse pixel (nA) | 20 | 100 | 100 |
+| largest first difference of a pixel at the top of the range (mV) | 286 (ff_low_cold) | 207 (ff_low_room) | 347 (ff_low_hot) |
+| smallest first difference of the eclipse pixel (mV) | 1047 (ff_high_cold) | 1119 (ss_low_room) | 1116 (ss_low_hot) |
+| dark current of the photodiode (pA) | 0.42 | 0.5 | 384 |
+| longest T_exp, dark charge of the last pixel under a tenth of the range | 1.9 ms | 1.4 ms | 1.7 us, one pixel |
+| shortest T_exp that keeps a pixel at 100 times the range within the overflow current | 40 us | 7 us | none, 26 times the range at 1.7 us |
+| shot noise of the dark charge at the longest T_exp (e rms) | 71 | 66 | 64 |
 
-These figures come from `signoff sim signoff/hawcol.toml transfer --corner CORNER` at revision fec380f, one corner at a time, with the core extracted and the pixels, the column wire, the comparator and the kit buffers schematic; the CI run named in Results gave the same errors. The bench runs with a charge tolerance of 1e-16 C and Gear integration, because the default tolerance moved the charge of a release by up to 21 mV between runs (doc/notes/transfer_time_step.md).
+These figures come from `make crossings` at revision 0bfcf25 (doc/crossings_results.rst, whose circuits and benches are those of revision 7cff101) and from the `transfer` bench at tt, slow_cold and fast_hot in the CI run named in Results (revision 5604438), with the core extracted and the other blocks schematic. Each worst figure is taken over every corner of its column. The rows `transfer_error`, `transfer_own_gain_error`, `transfer_range`, `eclipse` and `saturation_threshold` hold at every one of those corners.
 
-Each range is set by a different term, and the ranges at 27 C and -40 C are chosen so that they also hold at the crossings of the same temperature.
+At 27 C the clamp sets the range against the part's own gain at sf, whose photodiode is 15.4 fF against 20.0 fF at tt, so 7 fC takes it furthest towards the reach of the reset switch at V_ab. At -40 C the clamp takes almost nothing from 8 fC, and the overflow limit of 20 nA comes from the kit diode's model, which stops a transient near 0.1 V of forward bias (doc/notes/photodiode_forward_bias.md). At every temperature the range against the nominal gain is Cf's: the ff and ss corners with low capacitors read 17.6% high, so 1.5 fC is about what 16 mV allows.
 
-- At 27 C the clamp sets the range at sf, whose photodiode is 15.4 fF against 20.0 fF at tt, so the same charge takes it further down towards the reach of the reset switch. 6.24 fC lost 50.7 mV there, and 4.68 fC gives 8.2 mV at sf and 0.87 mV at tt, where the worst pixel is a dark one.
-- At -40 C Cf sets the range. At slow_cold Cf is 18% above its nominal 20 fF, so every value reads 15% low against the nominal gain, and the brightest pixel gives 11.8 mV; at ss_low_rc Cf is 17.0 fF, every value reads 18% high and the brightest gives 15.0 mV. The overflow limit at -40 C comes from the diode itself, since 20 nA already takes a clamped neighbour to -0.072 V, and ngspice's model of the kit diode stops a transient near 0.1 V of forward bias (doc/notes/photodiode_forward_bias.md).
-- At fast_hot Cf is 15% below nominal, so every value reads 17% high, and the photodiode's dark current of 384 pA fills a dark pixel by 22 mV/us. The worst pixel is the dark one read 5.5 us after the release, whose 1.76 fC of dark charge between its two reads gives 14.2 mV. The brightest pixel reads only 4.1 mV high, because the clamp takes about 0.4 fC from it as it falls to 0.24 V, which offsets the gain error. A copy of the deck with pixel 1 at the brightest current and pixel 3 dark, run on the same netlists at fast_hot, gave the dark pixel read at 7.8 us an error of 12.6 mV, and the worst of that run stayed 14.2 mV.
+At 125 C the photodiode's dark current of 384 pA fills a dark pixel at about 20 mV/us. A tenth of the range then passes in 1.7 us, so only the first pixel of an exposure keeps its dark charge under a tenth of the range, and no T_exp both meets that rule and keeps a pixel at 100 times the range within 100 nA. The bench reads four pixels in consecutive windows after 1.5 us of exposure, beyond that count, so its last pixel collects 4.1 fC of dark charge, and every row still holds, since the dark charge is metered as charge. The dark charge's shot noise is not part of the read noise and adds to it in quadrature: 64 to 71 e at the longest T_exp, and 160 e for the 4.1 fC of the bench's last pixel at 125 C. The mode's read noise meets its 180 e at every corner, but at 125 C it misses at the crossings with the high capacitance corner and at ff_low_hot, so it is stated to 100 C over every corner (Results).
 
-The cancellation at fast_hot depends on Cf being low there. At 125 C with the high capacitance corner both terms read low and add, and with fast_hot's limits the worst errors were 25.0 mV at ss_hot and 44.0 mV at ff_high_rc, and the mode's read noise 197.6 e and 190.0 e against its 180 e (crossing runs outside CI, doc/crossings.rst). The mode is therefore stated up to 100 C over the whole capacitor spread: at 100 C the bench, which applies fast_hot's limits above 90 C, gave 7.6 mV at ss_hot and 7.3 mV at ff_high_rc, and the read noise at ss_hot was 178.4 e (180.8 e at 105 C). At 125 C fast_hot's limits hold at the low capacitance corner only (ff_low_hot). doc/notes/transfer_range.md gives the analysis, and the case stands in signoff/pending.
+At -40 C and 27 C the dark current is the model's junction current at 0.3 to 0.7 V, under 1 pA, most of it ngspice's gmin of 1 pS across the junction, so the longest T_exp there is a bound from the simulation rather than from the kit's diode.
 
-The ranges are stated at each corner's own capacitors. The crossings of 27 C keep nominal capacitors; at 27 C with Cf at either end of its spread, an uncalibrated value would carry Cf's gain error of 15 to 18% as at the other temperatures. With a gain calibrated for each part, the ranges would be set by the clamp and the dark current instead of by Cf. The direct read remains the main mode, and the `settling` row uses charge transfer of a 0.5 V step with the other pixels in reset and the read pixel's `prst` at 0 V, so that the clamp does not shrink the step.
+A full column reads by charge transfer up to 70 C with the limits of 27 C. `signoff sim signoff/hawcol.toml transfer --corner fast_hot,slow_cold --at temp=70,85,100` at revision 7cff101 gave an own-gain error of 12.8 mV at the ff corner with low capacitors at 70 C, with a clamp loss of 3.1%, and 0.7 mV at the ss corner with high capacitors, with 0.17 fC of dark charge on the sixteenth pixel. With the limits of 27 C at 75 C the ff corner gave 16.0 mV and at 85 C 30.8 mV (doc/notes/transfer_exposure.md), because the low-threshold reset switch conducts into a diode that waits near the top of the range for 40 us. Above 70 C the column reads four pixels after one exposure of 1.5 us in consecutive windows, which the same runs show at 85 C and 100 C (own-gain errors of 3.5 and 4.8 mV at the ff corner), and fewer where the dark-charge rule allows fewer.
+
+| temperature | dark current (pA) | pixels after one exposure of 1.5 us, dark-charge rule | pixels stated |
+|---|---|---|---|
+| 85 C | 14.9 | 16 | 4 |
+| 100 C | 53.0 | 5 | 4 |
+| 115 C | 178 | 1 | 1 |
+| 125 C | 384 | 1 | 1 |
+
+The dark currents at 85 C and 100 C come from the runs above, and at 115 C from the same bench at revision 2bd8374 (`--at temp=115`).
+
+#### Gain calibration
+
+Cf sets the gain of every read of a column, so an uncalibrated value carries Cf's gain error of up to 18%, and the range against the nominal gain is about a fifth of the range against the part's own gain. The error is the same for every pixel of the column at a temperature, so it is a gain of the column rather than fixed pattern noise of the pixels. An imager calibrates it once for each part, for example from a flat field at about half of the range with the exposure known, by scaling each column's values to the mean of the columns or to the charge that the known light gives, and again where the temperature moves Cf. The values are then held to the ranges against the part's own gain.
+
+The direct read remains the main mode. The `settling` row uses charge transfer of a 0.5 V step with the other pixels in reset and the read pixel's `prst` at 0 V, so that the clamp does not shrink the step.
 
 ## Offset and trim
 
@@ -181,14 +209,14 @@ The trim DAC steers binary-weighted current units (1, 2, 4, 8 and 16) between th
 
 | offset and trim | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| offset before trim, largest of 30 mismatch samples (mV) | 5.9 | 6.6 | 4.8 |
-| residual after calibration, largest / mean / standard deviation of the 30 (mV) | 1.73 / 0.84 / 0.50 | 1.63 / 0.69 / 0.48 | 2.71 / 1.52 / 0.79 |
-| budget of the residual, 1 LSB + 1 mV (mV) | 3.01 | 2.73 | 3.58 |
-| trim step (mV per code) | 2.01 | 1.73 | 2.58 |
-| shift of `out` at code 0 (mV) | +32.2 | +27.8 | +41.2 |
+| offset before trim, largest of 30 mismatch samples (mV) | 5.5 | 4.6 | 9.6 |
+| residual after calibration, largest / mean / standard deviation of the 30 (mV) | 2.10 / 0.96 / 0.62 | 1.57 / 0.69 / 0.43 | 2.89 / 1.16 / 0.79 |
+| budget of the residual, 0.75 LSB + 1 mV (mV) | 2.50 | 2.30 | 2.94 |
+| trim step (mV per code) | 2.01 | 1.74 | 2.58 |
+| shift of `out` at code 0 (mV) | +32.2 | +27.9 | +41.2 |
 | shift of `out` at code 31 (mV) | -30.0 | -25.9 | -38.8 |
 
-The trim range is the smaller of the two shifts. It and the residual offset after calibration are rows of the results below. The figures come from the `calibration` and `trim` benches of the run named in Results, on the extracted core; the mean and standard deviation (of the sample) were computed from the 30 samples' residuals that the same run wrote to its table of values, and equal those of `signoff sim signoff/hawcol.toml calibration --corner CORNER --samples 30` at revision 26d3105. The calibration bench prints each sample's two pass codes, final code, trim step and the code an ideal search would choose, and doc/notes/calibration_residual.md traces what set the residual: the comparator's weak decisions at a loose simulator tolerance, now mended, and the search's own bias of up to one step.
+The trim range is the smaller of the two shifts. It and the residual offset after calibration are rows of the results below. The figures come from the `calibration` and `trim` benches of the run named in Results, on the extracted core; the mean and standard deviation (of the sample) were computed from the 30 samples' residuals that the same run wrote to its table of values. The offset before trim at fast_hot includes the systematic offset of -5.8 mV that the wider second-stage drive brings (doc/notes/amplifier_headroom.md). The calibration bench prints each sample's two pass codes, final code, trim step and the code an ideal search would choose, and doc/notes/calibration_residual.md traces what set the residual: the comparator's weak decisions at a loose simulator tolerance, now mended, and the search's own bias of up to one step.
 
 ## Read noise
 
@@ -204,36 +232,36 @@ A charge-transfer value is the difference of two such reads of the same pixel, s
 
 | `noise` bench, extracted core | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| C_col, capacitance on the amplifier input (fF) | 312 | 320 | 305 |
-| noise gain 1 + C_col/Cf | 16.5 | 14.5 | 18.9 |
-| column leakage, pixel 0 selected (pA) | 0.06 | 0.01 | 486.7 |
-| of it the transistors' junctions (pA) | 0.02 | 0.01 | 103.0 |
-| Q_cds at T_cds 1.0 us (e) | 75.3 | 69.2 | 98.9 |
-| of it the shot noise of the transistors' junctions (e) | 0.3 | 0.2 | 23.5 |
-| Q_reset (e) | 399 | 326 | 477 |
-| part of Q_reset unsettled after T_pre (%) | 1.39 | 1.83 | 1.32 |
-| Q_unsettled (e) | 5.5 | 6.0 | 6.3 |
-| kT/C of Cf (e) | 57.0 | 54.5 | 60.5 |
+| C_col, capacitance on the amplifier input (fF) | 312 | 320 | 311 |
+| noise gain 1 + C_col/Cf | 16.5 | 14.5 | 19.3 |
+| column leakage, pixel 0 selected (pA) | 0.06 | 0.01 | 486.6 |
+| of it the transistors' junctions (pA) | 0.02 | 0.01 | 102.9 |
+| Q_cds at T_cds 1.0 us (e) | 75.7 | 69.2 | 100.2 |
+| of it the shot noise of the transistors' junctions (e) | 0.3 | 0.2 | 23.4 |
+| Q_reset (e) | 461 | 376 | 563 |
+| part of Q_reset unsettled after T_pre (%) | 1.56 | 2.03 | 1.48 |
+| Q_unsettled (e) | 7.2 | 7.7 | 8.3 |
+| kT/C of Cf (e) | 57.0 | 54.5 | 60.3 |
 | kT/C of the photodiode (e) | 56.9 | 52.8 | 61.1 |
-| read noise, direct read (e), `read_noise` row | 110.4 | 102.8 | 131.2 |
-| Q_cds at the charge-transfer T_cds of 1.1 us (e) | 76.3 | 70.1 | 101.2 |
-| read noise, charge transfer (e), `transfer_read_noise` row | 146.3 | 135.8 | 178.0 |
+| read noise, direct read (e), `read_noise` row | 110.7 | 103.0 | 132.2 |
+| Q_cds at the charge-transfer T_cds of 1.1 us (e) | 76.6 | 70.0 | 102.5 |
+| read noise, charge transfer (e), `transfer_read_noise` row | 146.8 | 135.9 | 179.6 |
 
-These figures come from `signoff sim signoff/hawcol.toml noise --corner CORNER` at revision 26d3105, one corner at a time, with the core extracted and the other blocks schematic, and the CI run named in Results gave the same rows and the same contributors below. doc/notes/noise_bench.md describes the two added terms.
+These figures come from the `noise` bench of the CI run named in Results (revision 5604438), with the core extracted and the other blocks schematic. doc/notes/noise_bench.md describes the two added terms. The charge-transfer read noise at fast_hot is 0.4 e under its limit, since the wider second-stage drive raised it from 178.0 e (doc/notes/common_mode_gain.md). The shot noise of the dark charge that a pixel collects over its exposure is stated beside it in Charge transfer.
 
-The bench also prints the five largest contributors in ngspice's per-device noise summary of the integrator over 10 kHz to 1 MHz, with the fingers of each extracted device merged. The table gives them at tt and fast_hot from the same runs at revision 26d3105, with the core extracted and the other blocks schematic.
+The bench also prints the five largest contributors in ngspice's per-device noise summary of the integrator over 10 kHz to 1 MHz, with the fingers of each extracted device merged. The table gives them at tt and fast_hot from the same runs.
 
 | contributor, share of the band's output noise power (of it in 1/f) | tt | fast_hot |
 |---|---|---|
-| input pair, `col` side (pfet_01v8_lvt, gate `col`) | 24.1% (10.2%) | 2.3% (0.8%) |
-| mirror load on the output side (nfet_01v8_lvt, `trima` to `vss`) | 22.9% (2.1%) | 2.1% (0.3%) |
-| mirror load, diode side (nfet_01v8_lvt, `trimb` to `vss`) | 20.7% (1.9%) | 1.7% (0.2%) |
-| input pair, `vref` side (pfet_01v8_lvt, gate `vref`) | 15.6% (6.5%) | under 1.7% |
+| input pair, `col` side (pfet_01v8_lvt, gate `col`) | 23.9% (10.2%) | 2.2% (0.8%) |
+| mirror load on the output side (nfet_01v8_lvt, `trima` to `vss`) | 22.7% (2.1%) | 2.0% (0.3%) |
+| mirror load, diode side (nfet_01v8_lvt, `trimb` to `vss`) | 20.4% (1.9%) | 1.7% (0.2%) |
+| input pair, `vref` side (pfet_01v8_lvt, gate `vref`) | 15.8% (6.8%) | under 1.7% |
 | the 1 kOhm source of `vref` | 4.6% (0%) | under 1.7% |
-| shot noise of the selected photodiode's dark current | under 4.6% | 71.1% (0%) |
-| shot noise of the transistors' junction leakage on `col` (the bench's `rshot`) | under 4.6% | 19.1% (0%) |
+| shot noise of the selected photodiode's dark current | under 4.6% | 70.8% (0%) |
+| shot noise of the transistors' junction leakage on `col` (the bench's `rshot`) | under 4.6% | 19.0% (0%) |
 
-At tt the four devices of the input pair and the mirror loads carry 83.3% of the band's power, and about a quarter of theirs (20.7 of the 83.3 points) is 1/f noise, most of it in the input pair. At fast_hot the shot noise of the column's leakage carries 90.2%, the photodiode's dark current 71.1 points of it. The band's total is 0.280 mV rms at `out` at tt and 1.215 mV rms at fast_hot.
+At tt the four devices of the input pair and the mirror loads carry 82.8% of the band's power, and about a quarter of theirs (21.0 of the 82.8 points) is 1/f noise, most of it in the input pair. At fast_hot the shot noise of the column's leakage carries 89.8%, the photodiode's dark current 70.8 points of it. The band's total is 0.280 mV rms at `out` at tt and 1.224 mV rms at fast_hot.
 
 ![Output noise spectrum](figures/noise_spectrum.png)
 
@@ -241,33 +269,37 @@ The integrator's output noise spectrum with the terms of the model that make it 
 
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of revision 208583e with an empty HOME (556 s for `make test`, exit 0), which ran `signoff run` on signoff/hawcol.toml and on signoff/hawcol_core.toml. In signoff/hawcol.toml the core is simulated as extracted from its layout with capacitance only, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. Rows whose bench contains the core are marked "extracted core" and mean the extracted core with every other block schematic. The report of `signoff` labels these rows "on the schematic", because not every block of those benches is drawn. The comparator row has no core in its bench and is marked "schematic". The `model_noise` row compares the model, fitted in the same run, with the transistors. A blank cell is a corner at which the row is not judged.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of revision 5604438 with an empty HOME (726 s, exit 0), which ran `signoff run` on signoff/hawcol.toml and on signoff/hawcol_core.toml. In signoff/hawcol.toml the core is simulated as extracted from its layout with capacitance only, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. Rows whose bench contains the core are marked "extracted core" and mean the extracted core with every other block schematic. The report of `signoff` labels these rows "on the schematic", because not every block of those benches is drawn. The comparator row has no core in its bench and is marked "schematic". The `model_noise` row compares the model, fitted in the same run, with the transistors. A blank cell is a corner at which the row is not judged.
 
 | row | figure | limit | tt | slow_cold | fast_hot | bench | basis | status |
 |---|---|---|---|---|---|---|---|---|
-| `read_noise`, `read_noise_typical` | read noise (e rms) | 180 max, stretch 120 max at tt | 110.4 | 102.8 | 131.2 | noise | extracted core | met, stretch met |
-| `offset_residual` | residual offset after calibration, largest of 30 mismatch samples (mV) | 6 max | 1.73 | 1.63 | 2.71 | calibration | extracted core | met |
-| `trim_range` | trim range (mV) | 24 min | 30 | 25.9 | 38.8 | trim | extracted core | met |
+| `read_noise`, `read_noise_typical` | read noise (e rms) | 180 max, stretch 120 max at tt | 110.7 | 103.0 | 132.2 | noise | extracted core | met, stretch met |
+| `offset_residual` | residual offset after calibration, largest of 30 mismatch samples (mV) | 6 max | 2.10 | 1.57 | 2.89 | calibration | extracted core | met |
+| `trim_range` | trim range (mV) | 24 min | 30.0 | 25.9 | 38.8 | trim | extracted core | met |
 | `comparator_decision` | wrong comparator decisions | 0 max | 0 | 0 | 0 | comparator | schematic | met |
-| `inl` | endpoint INL over the 0.8 V swing (%) | 0.5 max | 0.0049 | 0.0077 | 0.0699 | inl | extracted core | met |
-| `settling` | charge-transfer settling to 1 mV (us) | 2 max | 0.882 | 0.924 | 0.882 | settling | extracted core | met |
+| `inl` | endpoint INL over the 0.8 V swing (%) | 0.5 max | 0.0033 | 0.0053 | 0.0326 | inl | extracted core | met |
+| `settling` | charge-transfer settling to 1 mV (us) | 2 max | 0.904 | 0.944 | 0.905 | settling | extracted core | met |
 | `wakeup`, `wakeup_fast` | wake-up to `ready` (us) | 20 max, stretch 10 max | 8.75 | 8.75 | 8.75 | wakeup | extracted core | met, stretch met |
-| `powerdown_current` | `vdda` current in power-down (uA) | 1 max at fast_hot | | | 0.00968 | powerdown | extracted core | met |
+| `powerdown_current` | `vdda` current in power-down (uA) | 1 max at fast_hot | | | 0.00982 | powerdown | extracted core | met |
 | `active_current` | `vdda` current averaged over a pixel read (uA) | 500 max at tt | 283 | | | active | extracted core | met |
-| `phase_margin_follower` | phase margin in reset, as a follower (deg) | 45 min | 70.9 | 72.1 | 66.3 | stability | extracted core | met |
-| `phase_margin_integrate` | phase margin while integrating (deg) | 45 min | 96.9 | 94.7 | 99.7 | stability | extracted core | met |
+| `phase_margin_follower` | phase margin in reset, as a follower (deg) | 45 min | 63.7 | 64.1 | 60.2 | stability | extracted core | met |
+| `phase_margin_integrate` | phase margin while integrating (deg) | 45 min | 96.6 | 94.4 | 98.9 | stability | extracted core | met |
 | `reference_startup` | reference start-up after a slow supply ramp and a fast power-down release (pass) | 1 min | 1 | 1 | 1 | startup | extracted core | met |
-| `frame` | 16-pixel frame, worst error (mV) | 16 max at tt | 2.56 | | | frame | extracted core | met |
-| `readout` | 4-pixel readout, worst error (mV) | 16 max | 0.539 | 0.458 | 6.36 | readout | extracted core | met |
-| `injection_difference` | shift of the pixel value under injected charge (mV) | 3 max | 1.7 | 2.1 | 1.51 | injection | extracted core | met |
-| `injection_samples` | smaller shift of the two samples under injected charge (mV) | 50 min | 90.3 | 87.9 | 86.7 | injection | extracted core | met |
-| `reset_pedestal` | reset pedestal (mV) | 2 max | 0.72 | 1.22 | 0.686 | injection | extracted core | met |
-| `model_noise` | model against `.noise`, larger error of the reset and integration phases (%) | 15 max | 0.81 | 6.80 | 5.29 | model | model against extracted core | met |
-| `transfer_error` | charge-transfer read of four pixels with overexposed neighbours, worst error (mV) | 16 max | 0.87 | 11.80 | 14.18 | transfer | extracted core | met |
-| `overexposure_recovery` | pixel read after one at a hundred times full scale, error (mV) | 16 max | 0.329 | 0.351 | 3.22 | overexposure | extracted core | met |
-| `transfer_read_noise` | read noise of the charge-transfer mode (e rms) | 180 max | 146.3 | 135.8 | 178.0 | noise | extracted core | met |
+| `frame` | 16-pixel frame, worst error (mV) | 16 max at tt | 2.62 | | | frame | extracted core | met |
+| `readout` | 4-pixel readout, worst error (mV) | 16 max | 0.543 | 0.456 | 6.43 | readout | extracted core | met |
+| `injection_difference` | shift of the pixel value under injected charge (mV) | 3 max | 1.88 | 2.29 | 1.66 | injection | extracted core | met |
+| `injection_samples` | smaller shift of the two samples under injected charge (mV) | 50 min | 90.2 | 87.7 | 87.0 | injection | extracted core | met |
+| `reset_pedestal` | reset pedestal (mV) | 2 max | 0.81 | 1.27 | 0.42 | injection | extracted core | met |
+| `model_noise` | model against `.noise`, larger error of the reset and integration phases (%) | 15 max | 10.54 | 6.24 | 10.36 | model | model against extracted core | met |
+| `transfer_error` | charge-transfer read of the pixel at the top of the range against the nominal gain, error (mV) | 16 max | 0.354 | 10.00 | 13.57 | transfer | extracted core | met |
+| `transfer_own_gain_error` | charge-transfer reads against the part's own gain, worst error (mV) | 16 max | 0.924 | 0.634 | 11.29 | transfer | extracted core | met |
+| `transfer_range` | charge of the brightest pixel read by charge transfer (fC) | 6 min | 7.02 | 8.02 | 6.50 | transfer | extracted core | met |
+| `eclipse` | first difference of a pixel at the largest overflow current (mV) | 500 min | 1299 | 1112 | 1478 | transfer | extracted core | met |
+| `saturation_threshold` | largest first difference of a pixel at the top of the range (mV) | 500 max | 155 | 175 | 330 | transfer | extracted core | met |
+| `overexposure_recovery` | pixel read after one at a hundred times full scale, error (mV) | 16 max | 0.328 | 0.338 | 3.30 | overexposure | extracted core | met |
+| `transfer_read_noise` | read noise of the charge-transfer mode (e rms) | 180 max | 146.8 | 135.9 | 179.6 | noise | extracted core | met |
 
-The rows `injection_difference`, `injection_samples`, `reset_pedestal`, `transfer_error`, `overexposure_recovery` and `transfer_read_noise` are the project's own rows in signoff/hawcol.toml, and the others are limits of signoff/hawcol.limits.toml. The benches with the trim logic run at a 20 ns largest time step, since the cosimulation wrapper holds each input of the logic at its last known level while the bridge reads it as unknown; before that, the cosimulated logic once counted one clock edge twice at fast_hot and the wake-up read one clock short (doc/notes/wakeup_cycle.md). The integrating phase margin is read at the core's pins, where the input pair's gate capacitance bridges `vref` to `col`, so it reads a few degrees high.
+The rows `injection_difference`, `injection_samples`, `reset_pedestal`, `transfer_error`, `transfer_own_gain_error`, `transfer_range`, `eclipse`, `saturation_threshold`, `overexposure_recovery` and `transfer_read_noise` are the project's own rows in signoff/hawcol.toml, and the others are limits of signoff/hawcol.limits.toml. The benches with the trim logic run at a 20 ns largest time step, since the cosimulation wrapper holds each input of the logic at its last known level while the bridge reads it as unknown; before that, the cosimulated logic once counted one clock edge twice at fast_hot and the wake-up read one clock short (doc/notes/wakeup_cycle.md). The integrating phase margin is read at the core's pins, where the input pair's gate capacitance bridges `vref` to `col`, so it reads a few degrees high.
 
 The trim logic is judged without process corners.
 
@@ -285,19 +317,19 @@ The drawn core alone is judged by signoff/hawcol_core.toml. It had no DRC error 
 
 | row | figure | limit | tt | slow_cold | fast_hot | bench | basis | status |
 |---|---|---|---|---|---|---|---|---|
-| `core_phase_margin` | follower phase margin of the core alone (deg) | 45 min | 71.0 | 71.2 | 67.3 | core_loop | extracted core alone | met |
+| `core_phase_margin` | follower phase margin of the core alone (deg) | 45 min | 63.9 | 63.3 | 61.3 | core_loop | extracted core alone | met |
 
-With these results both signoff/hawcol.toml and signoff/hawcol_core.toml end SIGNOFF PASS, and the four planted faults were caught (the logic bench, the comparator-decision row, the `model_noise` row at every corner with 39.7 to 46.6%, and LVS of the drawn core).
+With these results both signoff/hawcol.toml and signoff/hawcol_core.toml end SIGNOFF PASS, and the four planted faults were caught (the logic bench with 147 failures, the comparator-decision row with 9 wrong decisions, the `model_noise` row at every corner with 33.4 to 38.5%, and LVS of the drawn core).
 
 ![INL over the swing](figures/inl.png)
 
 The endpoint INL of the charge-to-voltage transfer over the 0.8 V output swing, from `signoff sim signoff/hawcol.toml inl --corner tt` at revision 050fe01 (`make figures`), with the core extracted and the other blocks schematic.
 
-The three corners do not reach every combination that the operating conditions allow. The crossings (ss at 125 C, ff at 1.62 V and 125 C, sf and fs, passives against transistors) were run once outside CI with `make crossings`, each block's shortest bench and the `transfer` bench at each, and are recorded in doc/crossings.rst. In the run at revision 30818a1 every row of the check held at every crossing on the schematic, except two. Charge transfer at 125 C with the high capacitance corner missed `transfer_error` (25.0 mV at ss_hot, 44.0 mV at ff_high_rc) and `transfer_read_noise` (197.6 e and 190.0 e), which sets the mode's 100 C ceiling over the capacitor spread (Charge transfer). The tt-only stretch bound of the read noise, which a single-bench run judges at every corner, is printed as missed at the three hot crossings, where direct integration gave at most 146.7 e against its 180 e. The `inl` bench at ff_low_hot gave 0.131% in an earlier crossing run, inside its 0.5%. The open-loop gain of that run was read with `vref` driven. Read from `col` with `vref` held, the stability bench at revision 3b0b46f (`signoff sim signoff/crossings/hawcol_crossings.toml stability --corner CROSSING`, one crossing at a time, core extracted) gave 71.1 dB at the reset level and 63.3 dB at 1.3 V at ff_low_hot, and 74.2 and 73.8 dB at fs. At 1.62 V and 125 C the output source has 0.32 V left with `out` at 1.3 V and runs near triode, so ss_hot gave 68.2 dB there.
+The three corners do not reach every combination that the operating conditions allow. The crossings (ss at 125 C, ff at 1.62 V and 125 C, sf and fs, passives against transistors) were run once outside CI with `make crossings`, each block's shortest bench at each, and the `transfer` bench also at every other process and capacitor corner of each temperature (doc/crossings.rst). The run at revision 0bfcf25, whose circuits and benches are those of 7cff101, with the core extracted and the other blocks schematic, held every row of the check at every crossing except one. The charge-transfer read noise missed its 180 e at 125 C at ss_hot (198.5 e), ff_high_rc (191.2 e) and ff_low_hot (181.5 e), from kT/C of the larger capacitors at the high capacitance corner, the dark current's shot noise and, at ff_low_hot, the wider second-stage drive. `signoff sim signoff/crossings/hawcol_crossings.toml noise --corner ss_hot,ff_high_rc,ff_low_hot --at temp=95,100` at revision 5604438 gave at most 179.2 e at 100 C (ss_hot), so the mode's read noise is stated to 100 C over every corner, and the case stands in signoff/pending. The tt-only stretch bound of the read noise, which a single-bench run judges at every corner, is printed as missed at the three hot crossings, where direct integration gave at most 147.3 e against its 180 e. The open-loop gain from `col` held 72 dB at 0.5 V at every crossing but ff_low_hot (71.1 dB), and at 1.62 V and 125 C the output source has 0.32 V left with `out` at 1.3 V and runs near triode, so ff_low_hot gave 63.3 dB and ss_hot 68.2 dB there (doc/crossings.rst).
 
 ## Drawn core
 
-`hawcol_core` is drawn by layout/hawcol_core.py, a klayout.db script, and its area is 14,989 um2 against a budget of 15,000 um2 (signoff/hawcol_core.toml, same run). The input pair is a common-centroid array with two dummy fingers at each end, the mirror loads are interdigitated, and the DAC units, the tail and the bias mirror share one array. The Miller capacitor lies over the DAC array and Cf beside the input pair, both with their bottom plates on `out`. `col` is shielded by `vss` tracks from the reset drive.
+`hawcol_core` is drawn by layout/hawcol_core.py, a klayout.db script, and its area is 16,663 um2 (signoff/hawcol_core.toml, same run), over the 15,000 um2 of the first drawing's budget since the second stage's drive grew to 324/2.5, and against 12,000 um2 for the core redrawn by placement. The input pair is a common-centroid array with two dummy fingers at each end, the mirror loads are interdigitated, and the DAC units, the tail and the bias mirror share one array. The Miller capacitor lies over the DAC array and Cf beside the input pair, both with their bottom plates on `out`. `col` is shielded by `vss` tracks from the reset drive.
 
 ![hawcol_core layout](hawcol_core_layout.png)
 
@@ -305,32 +337,36 @@ The drawn `hawcol_core`, plotted by layout/plot.py from its GDS (`make plot`).
 
 ## Budgets not met
 
-Every row is met, but these budgets of the amplifier and the comparator are not.
+Every row is met, but these budgets of the plan are not. Each stands in signoff/pending under a key of its own.
 
-- The amplifier's input-referred white noise is 15.45, 15.49 and 16.54 nV/rtHz at tt, slow_cold and fast_hot (`amp_white_nv` of the noise bench in the CI run named in Results, core extracted) against a budget of 8 nV/rtHz. Q_cds still meets its budgets of 80 e at tt and 110 e at fast_hot, because the noise gain at tt is 16.5 rather than the 18 that the budget assumed and the 1/f noise, 9.7 to 11.2 nV/rtHz at 100 kHz, is well inside its budget of 25 nV/rtHz.
-- The open-loop gain holds its budget of 72 dB from 0.44 V to 1.3 V at every corner, and from 0.26 V at tt, but not down to 0.24 V, the lowest level of `out` in a charge-transfer read with `vpix` at 0.7 V. The gain is the gain from `col` to `out` with `vref` held, which the stability bench reads with a current into `col` at three levels of `out` (`signoff sim signoff/hawcol.toml stability --corner CORNER` at revision 3b0b46f, core extracted), after the second stage's drive was widened to 324/2.5. The CI run named in Results read v(out) / (v(vref) - v(col)) with `vref` driven, which the common-mode gain and the column's leakage move, and predates the wider drive (doc/notes/stability_bench.md, doc/notes/amplifier_headroom.md). The INL row is met at every corner. A charge-transfer read with `vpix` at 0.7 V takes `out` to about 0.27 V in a dark read, below the range that holds 72 dB at fast_hot, and the charge-transfer rows are met there with this gain (Charge transfer).
+| budget | figure | key in signoff/pending |
+|---|---|---|
+| open-loop gain of 72 dB over the output range in use, 0.24 to 1.3 V | 72 dB holds from 0.44 V to 1.3 V at every corner; at 0.24 V 71.4, 73.0 and 64.9 dB at tt, slow_cold and fast_hot | `budget_open_loop_gain` |
+| Q_cds of 60 e at tt and 83 e at fast_hot | 75.7 and 100.2 e, the amplifier's white noise 15.4 to 16.3 nV/rtHz | `budget_q_cds` |
+| bias under 10% of the Q_cds power | 8.2, 6.1 and 11.1% | `budget_bias_share` |
+| comparator offset of 10 mV at 3 sigma | standard deviation 5.71, 4.81 and 8.25 mV over 200 draws (doc/records/offset_draws.md) | `budget_comparator_offset` |
+| trim range of 30 mV at slow_cold | 25.9 mV, inside the 24 mV limit | `budget_trim_range` |
+| core area of 12,000 um2 when redrawn | 16,663 um2 as drawn now | `budget_core_area` |
 
-  | open-loop gain (dB), stability bench at 3b0b46f | tt | slow_cold | fast_hot |
-  |---|---|---|---|
-  | at the reset level, 0.5 V (`gain_low_db`) | 75.3 | 75.5 | 72.6 |
-  | at the top of the swing, 1.3 V (`gain_high_db`) | 74.9 | 73.9 | 73.0 |
-  | at the bottom of a charge-transfer read, 0.24 V (`gain_bottom_db`) | 71.4 | 73.0 | 64.9 |
-  | lowest level of `out` that holds 72 dB | 0.26 V | below 0.24 V | 0.44 V |
+The figures come from the CI run named in Results, with the core extracted, except the offset draws. The gain is the gain from `col` to `out` with `vref` held, which the stability bench reads with a current into `col` at 0.5 V, 1.3 V and 0.24 V and prints with the smallest as `gain_db`, and the common-mode gain apart. The second stage's drive is 324/2.5, with a saturation voltage of 0.13 V at fast_hot, and wider drives that reached 68.0 dB at 0.24 V at fast_hot took the follower's margin under 45 deg (doc/notes/amplifier_headroom.md). A charge-transfer read with `vpix` at 0.7 V takes `out` to about 0.27 V in a dark read, below the range that holds 72 dB at fast_hot, and the charge-transfer rows are met there with this gain, since the reference read shares most of the error.
 
-  The wider drive's gate sits 0.14 V below the mirror loads' at fast_hot, so the systematic offset there is -5.8 mV, and the common-mode gain that it brings raises the bias share of Q_cds at fast_hot to 11.1%, over its budget of 10% (doc/notes/common_mode_gain.md). The last row of the table comes from a copy of the bench's step at 0.24 V with its target stepped in 10 mV steps (doc/notes/amplifier_headroom.md).
+| open-loop gain (dB), stability bench, extracted core | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| at the reset level, 0.5 V (`gain_low_db`) | 75.3 | 75.5 | 72.6 |
+| at the top of the swing, 1.3 V (`gain_high_db`) | 74.9 | 73.9 | 73.0 |
+| at the bottom of a charge-transfer read, 0.24 V (`gain_bottom_db`) | 71.4 | 73.0 | 64.9 |
+| common-mode gain at the reset level (`cm_gain_low_db`) | 14.6 | 3.7 | 37.0 |
+| lowest level of `out` that holds 72 dB | 0.26 V | below 0.24 V | 0.44 V |
 
-- The comparator's offset has a standard deviation of 5.71, 4.81 and 8.25 mV at tt, slow_cold and fast_hot over 200 mismatch draws (doc/records/offset_draws.md), against a budget of 10 mV at 3 sigma. The two-pass search cancels it, and the largest sum of amplifier and comparator offset in those draws still lies inside the trim range of each pass, so no residual reached 6 mV.
-
-
-doc/notes/amplifier_noise.md gives the analysis of the amplifier's budgets.
+The last row comes from a copy of the bench's step at 0.24 V with its target stepped in 10 mV steps at revision 3b0b46f (doc/notes/amplifier_headroom.md). The wider drive's gate sits 0.14 V below the mirror loads' at fast_hot, so the systematic offset there is -5.8 mV, and the common-mode gain that it brings raises the bias share of Q_cds at fast_hot to 11.1% (doc/notes/common_mode_gain.md). doc/notes/amplifier_noise.md gives the analysis of the amplifier's noise budgets.
 
 ## Open items
 
-signoff/pending, printed by every CI run, lists what is open. One item is a case of this design that misses, and the others are parts not yet built.
+signoff/pending, printed by every CI run, lists what is open: the budgets above, one case of this design that misses at a crossing, and the parts not yet built.
 
 | item | state |
 |---|---|
-| `crossing_transfer_hot_high_cap` | Charge transfer at 125 C with the high capacitance corner, at fast_hot's limits (3.77 fC, 100 nA of overflow, last read 7.8 us after the release), crossing runs outside CI: the `transfer_error` row misses with 25.0 mV at ss_hot and 44.0 mV at ff_high_rc, because Cf 18% high reads every value 15% low and the clamp's loss on the brightest pixel adds to it, and the `transfer_read_noise` row with 197.6 e and 190.0 e. Both crossings hold at 100 C (7.6 and 7.3 mV, 178.4 e at ss_hot), so the mode is stated to 100 C over the capacitor spread (Charge transfer, doc/notes/transfer_range.md). |
+| `crossing_transfer_hot_read_noise` | The charge-transfer read noise at 125 C misses 180 e at the crossings ss_hot (198.5 e), ff_high_rc (191.2 e) and ff_low_hot (181.5 e), outside CI. At 100 C the three give at most 179.2 e, so the mode's read noise is stated to 100 C over every corner (Results, doc/notes/transfer_range.md). |
 | `hawcol_comp_layout`, `hawcol_comp:spec:comp_decision` | The comparator is not drawn yet, and is simulated as a schematic in every bench. |
 | `hawcol_pixel_pair_cell`, `hawcol_pixel_pair:spec:pixel_settling` | The pixel pair (two pixels mirrored about one shared column drain) is neither written nor drawn yet; the column instantiates 16 single pixels. |
 | `hawcol_core_redraw` | The core's layout script orders devices and assigns tracks from the netlist; the plan redraws it by placement with the repairs that architecture's Layout section lists. |

@@ -27,3 +27,7 @@ At sf the photodiode is 15.4 fF, against 20.0 fF at tt (`c_pd_ff` of the noise b
 The stated range is lowered to what holds at the crossings of the same temperature. In a copy of the deck at sf, 0.7 nA (5.46 fC) gave 24.0 mV and 0.6 nA (4.68 fC) gave 8.2 mV; at ss_low_rc 0.23 nA (1.80 fC) gave 15.0 mV. The bench now uses 0.6 nA at 27 C and 0.23 nA at -40 C, and gives 0.87 mV at tt and 11.80 mV at slow_cold (`signoff sim signoff/hawcol.toml transfer --corner CORNER` at fec380f, one corner at a time; fast_hot unchanged at 14.18 mV).
 
 The temperature ceiling over the capacitor spread is lowered from 105 C to 100 C, because the read noise sets it: `signoff sim signoff/crossings/hawcol_crossings.toml noise --corner ss_hot --at temp=105` gave 180.8 e, `--at temp=100` 178.4 e, and ff_high_rc at 105 C 172.8 e. The bench applies fast_hot's limits above 90 C, and with the same deck at 100 C (`transfer --corner ss_hot --at temp=100`, then ff_high_rc) the worst transfer errors were 7.6 mV at ss_hot and 7.3 mV at ff_high_rc. A range at 27 C over the capacitor spread would be limited by Cf's gain error as at 125 C; the crossings of 27 C keep nominal capacitors, and the datasheet states the ranges at each corner's capacitors.
+
+# The ranges per temperature with vpix raised
+
+The `transfer` bench now exposes every pixel for a stated T_exp, raises `vpix` to 0.7 V and judges the same reads against the nominal gain (one pixel at 1.5 fC, 1.7 fC at 125 C) and against the part's own gain (the brightest at 7 fC at 27 C, 8 fC at -40 C and 6.5 fC at 125 C), doc/notes/transfer_exposure.md. `make crossings` at revision 0bfcf25 ran it at every process and capacitor corner of each temperature, and every transfer row held, ss_hot and ff_high_rc included: the worst own-gain error at 125 C was 8.1 mV at ff_high_rc and the worst nominal-gain error 12.7 mV at ss_low_hot. The read noise of the mode still misses at 125 C with the high capacitance corner (198.5 e at ss_hot, 191.2 e at ff_high_rc) and now at ff_low_hot (181.5 e), and gives at most 179.2 e at 100 C (`signoff sim signoff/crossings/hawcol_crossings.toml noise --corner ss_hot,ff_high_rc,ff_low_hot --at temp=95,100` at 5604438), so the 100 C statement of the read noise stands.
