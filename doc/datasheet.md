@@ -333,7 +333,7 @@ The three corners do not reach every combination that the operating conditions a
 
 ![hawcol_core layout](hawcol_core_layout.png)
 
-The drawn `hawcol_core`, plotted by layout/plot.py from its GDS (`make plot`).
+The drawn `hawcol_core` of revision 5604438, plotted by layout/plot.py from its GDS (`make plot`).
 
 ## Budgets not met
 
