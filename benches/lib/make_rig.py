@@ -42,8 +42,8 @@ V_AB_IMPEDANCE = "100"
 # column's first reads follow in windows of TRANSFER_WINDOW, pixel k's select edge T_exp plus k windows after the
 # release. every first read comes before every reference read, in which the pixel is reset and released again
 TRANSFER_RELEASE = 1.8e-6
-# the release leads the amp_rst fall by as much in the reference read as in the shortest exposure, and the reset
-# before it starts after the previous pixel's select has opened
+# a reference read's release leads its amp_rst fall, so its exposure is 0.9 us, and the reset before it starts
+# after the previous pixel's select has opened
 TRANSFER_RELEASE_LEAD = 0.2e-6
 TRANSFER_RESET_LENGTH = 0.15e-6
 # signal sample to the next amp_rst fall, which leaves the follower 0.5 us to bring out back to the reset level
