@@ -395,8 +395,8 @@ Mutations
 
 ``tests/mutations.py`` applies each mutation below to a scratch copy of the project and runs pytest
 on it. ``python3 tests/mutations.py`` reported every one of them failed by at least the tests named,
-at revision 26d3105 for the rows above the slips of R39, and for all of them on the tree that
-closed R39 (run again at the end of the CI preparation, see the README).
+at revision 26d3105 for the rows above the slips of R39, and for all 45 of them at revision
+5604438, whose measurement code and tests are those of the CI run that the README quotes.
 
 .. list-table::
    :header-rows: 1
