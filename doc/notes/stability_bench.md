@@ -6,7 +6,7 @@ The first stability bench broke the loop with Middlebrook's double injection at 
 
 The follower is measured with the reset closed. The integrator is measured with the reset open and pixel 0 selected, at the reset level and at the top of the swing, and `pm_integrate_deg` is the smaller of the two margins. Every column load is present, including the comparator on `out` and `vref`. The bench also prints the integrator's margin with `out` at 0.24 V (`pm_integrate_bottom_deg`), which no row reads.
 
-Where the amplifier's common-mode gain exceeds 1, `col` follows `vref` a little more than one to one while the loop gain is high, so T starts at -180 deg rather than at 0 deg. The margins are therefore taken from the phase at the crossing wrapped into one turn, as the `core_loop` bench takes them, and a follower whose T starts without 20 dB of gain or off the real axis reads as failed. doc/notes/common_mode_gain.md gives the case that needed it.
+Where the amplifier's common-mode gain exceeds 1, `col` follows `vref` a little more than one to one while the loop gain is high, so T starts at -180 deg rather than at 0 deg. The margins are therefore taken from the phase at the crossing wrapped into one turn, as the `core_loop` bench takes them, and a loop whose T starts without 20 dB of gain, or a follower whose T starts off the real axis, reads as failed. doc/notes/common_mode_gain.md gives the case that needed it.
 
 ## Open-loop gain
 
@@ -16,7 +16,7 @@ The earlier bench read the gain as v(out) / (v(vref) - v(col)) with the AC sourc
 
 ## Integrator operating point
 
-The integration loop has no DC path from `out` to `col`. A first bench held it with a 1 GOhm resistor across Cf, and at fast_hot the column's leakage across that resistor lifted `out` to 1.05 V. The bench now works as the read-noise bench does. A noiseless 10 MOhm hold measures the leakage, a noiseless DC source returns it to `col`, and the hold becomes 100 GOhm. For the top of the swing the source returns 8 pA less. For 0.24 V the bench raises `vpix` to 0.7 V, as charge transfer does, measures the leakage again with the 10 MOhm hold and returns 2.6 pA more. Each figure at a level prints as 0 unless `out` sits within 10 mV of its target, the follower's reset level, 1.3 V or 0.24 V. ngspice's default gmin of 1 pS would swamp the 100 GOhm hold, so the bench sets it to 1 fS.
+The integration loop has no DC path from `out` to `col`. A first bench held it with a 1 GOhm resistor across Cf, and at fast_hot the column's leakage across that resistor lifted `out` to 1.05 V. The bench now works as the read-noise bench does. At each level a noiseless 10 MOhm hold measures the leakage (`leakage_low_pa`, `leakage_high_pa`, `leakage_bottom_pa`), a noiseless DC source returns it less the current that holds `out` at the level through the hold, and the hold becomes 100 GOhm: about 8 pA less for 1.3 V and 2.6 pA more for 0.24 V. For 0.24 V the bench raises `vpix` to 0.7 V first, as charge transfer does. The follower and the three levels run through one loop of the deck, which takes each margin the same way. Each figure at a level prints as 0 unless `out` sits within 10 mV of its target, the follower's reset level, 1.3 V or 0.24 V. ngspice's default gmin of 1 pS would swamp the 100 GOhm hold, so the bench sets it to 1 fS.
 
 ## Comparison with the Middlebrook probe
 
@@ -48,7 +48,7 @@ The bench was run with `signoff sim signoff/hawcol.toml stability --corner CORNE
 | `pm_integrate_bottom_deg` | 97.3 | 94.8 | 107.8 | 96.7 | 94.5 | 99.2 |
 | `gbw_mhz` | 20.4 | 16.4 | 23.7 | 21.3 | 17.0 | 25.2 |
 | `reset_level_v` | 0.5013 | 0.5019 | 0.5005 | 0.4984 | 0.4998 | 0.4942 |
-| `leakage_pa` | 0.06 | 0.01 | 487 | 0.06 | 0.01 | 487 |
+| leakage at the reset level (pA) | 0.06 | 0.01 | 487 | 0.06 | 0.01 | 487 |
 
 With the drive at 324/2.5 the gain meets 72 dB at the reset level and at 1.3 V at every corner, and at 0.24 V only at slow_cold. A copy of the bench's step at 0.24 V, with its target stepped in 10 mV steps and run on the netlists of the 3b0b46f runs, put the lowest level that holds 72 dB at 0.26 V at tt (72.17 dB) and 0.44 V at fast_hot (72.07 dB), while slow_cold holds it at 0.24 V. The margins are those of the CI run at 208583e for the amplifier of dcec15a, and the INL row is met at every corner with both amplifiers.
 
