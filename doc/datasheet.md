@@ -186,7 +186,7 @@ At 125 C the photodiode's dark current of 384 pA fills a dark pixel at about 20 
 
 At -40 C and 27 C the dark current is the model's junction current at 0.3 to 0.7 V, under 1 pA, most of it ngspice's gmin of 1 pS across the junction, so the longest T_exp there is a bound from the simulation rather than from the kit's diode.
 
-A full column reads by charge transfer up to 70 C with the limits of 27 C. `signoff sim signoff/hawcol.toml transfer --corner fast_hot,slow_cold --at temp=70,85,100` at revision 7cff101 gave an own-gain error of 12.8 mV at the ff corner with low capacitors at 70 C, with a clamp loss of 3.1%, and 0.7 mV at the ss corner with high capacitors, with 0.17 fC of dark charge on the sixteenth pixel. With the limits of 27 C at 75 C the ff corner gave 16.0 mV and at 85 C 30.8 mV (doc/notes/transfer_exposure.md), because the low-threshold reset switch conducts into a diode that waits near the top of the range for 40 us. Above 70 C the column reads four pixels after one exposure of 1.5 us in consecutive windows, which the same runs show at 85 C and 100 C (own-gain errors of 3.5 and 4.8 mV at the ff corner), and fewer where the dark-charge rule allows fewer.
+A full column reads by charge transfer up to 70 C with the limits of 27 C. `signoff sim signoff/hawcol.toml transfer --corner fast_hot,slow_cold --at temp=70,85,100` at revision 7cff101 gave an own-gain error of 12.8 mV at the ff corner with low capacitors at 70 C, with a clamp loss of 3.1%, and 0.7 mV at the ss corner with high capacitors, with 0.17 fC of dark charge on the sixteenth pixel. `signoff sim signoff/crossings/hawcol_crossings.toml transfer --corner ss_hot,ff_low_hot,ff_high_rc,ss_low_rc --at temp=70` at revision 51de528, with the same circuits, held every transfer row at the other process and capacitor corners of 70 C too, with an own-gain error of at most 9.2 mV (ff_high_rc) and a nominal-gain error of at most 12.8 mV (ff_low_hot). With the limits of 27 C at 75 C the ff corner gave 16.0 mV and at 85 C 30.8 mV (doc/notes/transfer_exposure.md), because the low-threshold reset switch conducts into a diode that waits near the top of the range for 40 us. Above 70 C the column reads four pixels after one exposure of 1.5 us in consecutive windows, which the same runs show at 85 C and 100 C (own-gain errors of 3.5 and 4.8 mV at the ff corner), and fewer where the dark-charge rule allows fewer.
 
 | temperature | dark current (pA) | pixels after one exposure of 1.5 us, dark-charge rule | pixels stated |
 |---|---|---|---|
