@@ -74,7 +74,7 @@ Every figure in this table comes from one run of `.ci/run` at revision 5604438, 
 | read noise of charge transfer (e rms) | 180 max | 146.8 | 135.9 | 179.6 | extracted core, other blocks schematic | met |
 | model against .noise, larger error of the two phases (%) | 15 max | 10.54 | 6.24 | 10.36 | model against the extracted core | met |
 
-The injection, pedestal, charge-transfer, eclipse, saturation-threshold, overexposure and charge-transfer read-noise rows are the project's own rows in signoff/hawcol.toml; the others are the specification's limits in signoff/hawcol.limits.toml. That run of `.ci/run`, on a clean clone of revision 5604438 with an empty HOME, ran `signoff run` on signoff/hawcol.toml and signoff/hawcol_core.toml and ended SIGNOFF PASS for both. In signoff/hawcol.toml the core (amplifier, bias, trim DAC, Cf, Miller capacitor and reset switch) is simulated as extracted from its drawn layout with capacitance, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. signoff's own table labels these rows "on the schematic", because not every block of those benches is drawn. The model row compares the model, with its coefficients fitted in the same run, against the transistor `.noise` of the extracted core. The clone had no copy of the shared lock beside it, so that run compared no locked file; signoff/*.limits.toml are unchanged copies of it.
+The injection, pedestal, charge-transfer, eclipse, saturation-threshold, overexposure and charge-transfer read-noise rows are the project's own rows in signoff/hawcol.toml; the others are the specification's limits in signoff/hawcol.limits.toml. That run of `.ci/run`, on a clean clone of revision 5604438 with an empty HOME, ran `signoff run` on signoff/hawcol.toml and signoff/hawcol_core.toml and ended SIGNOFF PASS for both. In signoff/hawcol.toml the core (amplifier, bias, trim DAC, Cf, Miller capacitor and reset switch) is simulated as extracted from its drawn layout with capacitance, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. signoff's own table labels these rows "on the schematic", because not every block of those benches is drawn. The model row compares the model, with its coefficients fitted in the same run, against the transistor `.noise` of the extracted core. That clone had no copy of the shared lock beside it, so that run compared no locked file. A second clean-clone `.ci/run` at revision 6eb80c3, after the stability deck was rewritten as one loop and with a read-only copy of the shared folder beside the clone, passed in 754 s with the lock compared (LOCK items passed), both configurations SIGNOFF PASS and every row figure identical to the run at 5604438.
 
 ### CI time
 
