@@ -1,18 +1,20 @@
 .subckt hawcol_bias vdda vss pd vbp vbn
 * beta multiplier
-* four 10 um reference units of every vbp mirror, 56 uA at tt
-* four units of current, which cuts the noise that each mirror copies by four in power
-xmirrorn vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmirrorp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* eight 10 um reference units of every vbp mirror, 111 uA at tt
+* eight units of current, which cuts the noise that each mirror copies by eight in power:
+* with the tail at eight units the bias carried 12% of Q_cds at tt and 15% at fast_hot at four
+xmirrorn vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmirrorp vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * weak inversion, so the current follows the pair's gm over temperature
-xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * eight times the diode, which lowers the multiplier's loop gain and so the gain it gives its own noise
-xwide1 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xwide2 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xwide3 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xwide4 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* about 1.75 kohm, sets 56 uA at tt with the eightfold ratio
+xwide1 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xwide2 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xwide3 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xwide4 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* two of about 1.75 kohm in parallel, which set 111 uA at tt with the eightfold ratio
 xdegen degen vss vss sky130_fd_pr__res_high_po_1p41 l=6.4
+xdegen2 degen vss vss sky130_fd_pr__res_high_po_1p41 l=6.4
 
 * start-up
 * weak pull-up, 0.5 uA once running, off in power-down

@@ -2,22 +2,26 @@
 * vbn is not used here: every current comes from vbp
 
 * tail
-* five 10 um reference units, 68 uA at tt, 0.30 V drain headroom at slow_cold
-* kept low because the bias noise it carries onto the column grows faster with current than the pair's gm
-xtail tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* eight 10 um reference units, 109 uA at tt, 0.56 V across it at tt
+* the white part of Q_cds goes as 1/Cc at a fixed gain-bandwidth, so gm1 and Cc rise together
+xtail tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * input pair
-* lvt for headroom at 0.5 V input, gm 0.42 mS at tt
-* 38 um2 of gate keeps the pair's share of C_col small, so the tail's noise couples weakly into col
+* lvt for headroom at 0.5 V input, gm 0.58 mS at tt
+* 38 um2 of gate keeps the pair's share of C_col small; 64/0.8 lowered its 1/f noise but raised
+* C_col by 19 fF and left Q_cds where it was
 * body on vdda raises the threshold, so the pair stays saturated at fast_hot
 xinn trimb inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xinp trima inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * mirror load
-* lvt for its low 1/f noise and for gate voltage, so the loads run at 0.20 V overdrive at tt
-* and their gm stays under the pair's; 0.15 V of margin left across the pair at fast_hot
-xloadd trimb trimb vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xloado trima trimb vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* lvt for its low 1/f noise. wide, near weak inversion, so that their gate sits where the 24/4 loads'
+* did although each now drops 0.09 V across its source resistor
+xloadd trimb trimb degend vss sky130_fd_pr__nfet_01v8_lvt w=76 l=2 ad=22.04 as=22.04 pd=152.58 ps=152.58
+* about 1.4 kohm, gm R 1.3 at tt: the loads carry 6% of the integrator's noise power, 44% undegenerated
+xdegend degend vss vss sky130_fd_pr__res_high_po_1p41 l=5
+xloado trima trimb degeno vss sky130_fd_pr__nfet_01v8_lvt w=76 l=2 ad=22.04 as=22.04 pd=152.58 ps=152.58
+xdegeno degeno vss vss sky130_fd_pr__res_high_po_1p41 l=5
 
 * second stage
 * wide for a vdsat of 0.13 V at fast_hot, for gain with out low in a charge-transfer read
@@ -28,8 +32,9 @@ xdrive out trima vss vss sky130_fd_pr__nfet_01v8 w=324 l=2.5 ad=93.96 as=93.96 p
 xsource out vbp vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * miller compensation
-* about 2.1 kohm, 3.6 times 1/gm2 at tt, which puts the zero in the left half plane near 35 MHz
-xnull trima zero vss sky130_fd_pr__res_high_po_1p41 l=8
-* 3.0 pF at tt, 17 MHz gain-bandwidth at slow_cold
-xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+* about 1.6 kohm, so that with 4.4 pF the left-half-plane zero stays near 35 MHz as it was with 3 pF;
+* at l 8 um the zero fell to 24 MHz, the follower settled 0.1 us slower and the model's reset noise read 18% low
+xnull trima zero vss sky130_fd_pr__res_high_po_1p41 l=6.2
+* 4.4 pF at tt, raised with gm1 so the follower still settles the transfer within 1 us at slow_cold
+xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=46.7 l=46.7
 .ends
