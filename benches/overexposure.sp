@@ -16,7 +16,9 @@ set wr_vecnames
 save v(out) v(vccd) v(vdda) v(xrig.xcol.col) v(xrig.xcol.amp_rst_a) v(strobe_reset) v(strobe_sample) i(v.xrig.vmeter0) i(v.xrig.vmeter1) i(v.xrig.vmeter2)
 * a largest step of 10 ns lets the overexposed diode cross the step of charge that ngspice's model of the kit
 * diode has at 0.1 V of forward bias within one step (doc/notes/photodiode_forward_bias.md). at 2 ns the run
-* stopped there at the ss_hot crossing
+* stopped there at the ss_hot crossing. with the amplifier of 8bc797e the trapezoidal rule stopped there at
+* slow_cold at every largest step from 4 to 40 ns, and gear integration crosses it
+.option method=gear
 tran 2n 20.6u 0 10n
 let iph0 = i(v.xrig.vmeter0)
 let iph1 = i(v.xrig.vmeter1)

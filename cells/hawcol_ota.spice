@@ -32,9 +32,10 @@ xdrive out trima vss vss sky130_fd_pr__nfet_01v8 w=324 l=2.5 ad=93.96 as=93.96 p
 xsource out vbp vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * miller compensation
-* about 1.6 kohm, so that with 4.4 pF the left-half-plane zero stays near 35 MHz as it was with 3 pF;
+* about 1.7 kohm, so that with 4.0 pF the left-half-plane zero stays near 35 MHz as it was with 3 pF;
 * at l 8 um the zero fell to 24 MHz, the follower settled 0.1 us slower and the model's reset noise read 18% low
-xnull trima zero vss sky130_fd_pr__res_high_po_1p41 l=6.2
-* 4.4 pF at tt, raised with gm1 so the follower still settles the transfer within 1 us at slow_cold
-xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=46.7 l=46.7
+xnull trima zero vss sky130_fd_pr__res_high_po_1p41 l=6.5
+* 4.0 pF at tt, raised with gm1; at 4.4 pF a charge frozen at the release settled with 178 ns rather
+* than 140 ns and left 3.3 mV of it in the value at slow_cold on the extracted core
+xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 .ends

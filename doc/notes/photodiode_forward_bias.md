@@ -15,3 +15,7 @@ The photodiode stays the kit's diode with its geometry. The cause lies in the de
 - The forward path is the pixel's reset switch with `prst` at V_ab (doc/notes/lit_neighbours.md). It takes an overexposed diode's current above the step in the charge-transfer bench, where each neighbour carries the datasheet's largest overflow current. The clamped neighbours sit at -0.072 V at slow_cold with 20 nA and above -0.05 V at tt and fast_hot with 100 nA, and the datasheet's overflow limit at slow_cold is set by this margin.
 - The overexposure bench drives a diode at a hundred times the full-scale current, 1.1 to 1.3 uA. There the clamp cannot hold the diode, which falls with the column to -0.23 V at slow_cold. The diode node falls with the column, so only its share of the discharge, about 80 nA, feeds the step, which then needs about 2 ns. With the default largest step of 2 ns the run crossed the step at the three corners but stopped there at the ss_hot crossing. The deck lets the step grow to 10 ns, which crossed it at ss_hot and left the figures at the three corners within 0.002 mV of the 2 ns runs (0.329, 0.351 and 3.219 mV).
 - A bench whose photocurrent rises slowly into forward bias (about 10 nA, which needs 13 ns at the step) stops. The earlier lit-neighbour trial met this, and worked around it with a copy of the diode whose sidewall potential was raised to 0.73 V. No bench uses such a copy.
+
+## Gear integration in the overexposure bench
+
+With the amplifier of revision 8bc797e (larger tail current and Miller capacitor) the overexposure bench stopped at the step at slow_cold, 15.2 us into the run, with the overexposed diode at about -0.1 V while the column fell at about 3 V/us. Trial copies of the deck at slow_cold with largest steps of 4, 7, 15, 20 and 40 ns stopped at the same point. A copy with `.option method=gear` and the 10 ns step ran through and gave a recovery error of 0.314 mV. The deck now integrates with gear. At tt and fast_hot the recovery error moved from 0.322 to 0.319 mV and from 3.292 to 3.287 mV against the trapezoidal runs of the same circuit (`signoff sim signoff/hawcol.toml overexposure --corner CORNER`, core extracted, revision after 8bc797e with the Miller capacitor at 4.0 pF).
