@@ -58,3 +58,56 @@ The amplifier alone has a white noise of 15.45 to 16.54 nV/rtHz on the extracted
 ## Offset and trim with the smaller pair
 
 The smaller pair raises the mismatch offset. Over the 30 mismatch samples of the calibration bench at slow_cold on the schematic (`signoff sim signoff/hawcol.toml calibration --corner slow_cold --schematic`, recorded in this note at revision ecb8a8f), the offset before calibration spread from -5.5 mV to 6.2 mV (sigma 2.5 mV), the codes from 13 to 19, no pass clipped, and the largest residual was 3.0 mV against 6 mV. The DAC units were resized to keep the trim step at about 2 mV on the new pair, which gave a trim range of 29.5 mV at slow_cold, 33.6 mV at tt and 42.4 mV at fast_hot on the schematic. On the extracted core the `trim` bench gives 25.9, 30.0 and 38.8 mV (README, CI run at eea2d31).
+
+## Towards the kT/C floor: Q_cds aims of 60 e at tt and 83 e at fast_hot
+
+### Starting point
+
+At revision 0a5cf95 the read noise was 110.7, 103.0 and 132.2 e and the charge-transfer read noise 146.8, 135.9 and 179.6 e at tt, slow_cold and fast_hot (CI run at 5604438, core extracted), 0.4 e under its 180 e limit at fast_hot. The per-device summary of the integrator at tt (noise bench on the schematic, 10 kHz to 1 MHz) put 41% of the output noise power in the input pair (18% of it 1/f), 44% in the two mirror loads, 5% in the 1 kOhm `vref` source and 7% in the bias. Because the integrator's closed-loop bandwidth is about gm1 / (2 pi Cc NG), the white part of Q_cds goes as (1 + r) C_col Cf / Cc, with r the loads' noise over the pair's, and not as the pair's gm: the levers are Cc raised with gm1 at a held gain-bandwidth, a lower r, and C_col.
+
+### Attempts
+
+Every figure in this table comes from trial runs on the schematic (`signoff sim` of the `noise`, `stability`, `settling` and `model` benches at the corner named, with copies of the amplifier and bias netlists in a scratch configuration), made at revision 0a5cf95 and recorded here; the trial netlists are not held in the repository, so the table is not rerun. The starting design gave Q_cds 74.2 e at tt and 97.6 e at fast_hot on the schematic, a bias share of 7.1% and 9.2%, a charge-transfer read noise of 176.2 e at fast_hot, a follower crossing of 18.2 MHz at slow_cold and a settling time of 0.855 us there.
+
+| attempt | Q_cds tt / fast_hot (e) | bias share tt / fast_hot (%) | other figures | why it was left or kept |
+|---|---|---|---|---|
+| 1. tail at eight units (109 uA), Miller capacitor 4.8 pF, pair 48/0.8, loads 24/4 | 66.7 / 93.8 | 11.1 / 19.4 | common-mode gain at fast_hot 45.9 dB (36.1 before) | the loads' gate rose with their current, so the pair's two drains sat further apart and the tail's noise reached `out` as a differential current; the loads still carried 35% of the power |
+| 2a. as 1 with the pair at 96/0.8 and loads 38/4, Miller capacitor 5.1 pF | 68.4 / 94.4 | 11.1 / 16.4 | C_col 340 fF against 284 fF | doubling the pair's width raised its gm by 13% at slow_cold and C_col by 56 fF |
+| 2b. as 3c below with the tail at nine units, and then the pair at 64/0.8 (1/f 8.6 against 10.0 nV/rtHz at 100 kHz) | 63.6 / 88.4, then 63.9 / 89.4 | 9.9 / 11.4, then 10.5 / 12.7 | C_col 302 fF with the wider pair | no better than 48/0.8: the lower 1/f noise is paid in C_col |
+| 2c. as 3a below with the pair at 48/1.2 | 75.0 / 98.6 | 12.3 / 15.1 | C_col 308 fF, frozen charge 5.6% unsettled at T_pre | longer pair: more gate capacitance and a slower loop |
+| 3a. as 1 with loads 38/4 and the bias at eight units (two copies of the four-unit multiplier) | 67.8 / 90.7 | 7.2 / 8.6 | active current 436 uA at tt | the bias's own noise copied into the tail halved in power; the loads still 41% of the power |
+| 3b. as 3a with lvt loads 76/2 over 1.85 kOhm source resistors | 61.8 / 86.4 | 9.6 / 11.3 | settling 1.006 us | the loads' share fell from 41% to about 6%; the 0.12 V across the resistors lifted `trimb` and the common-mode gain |
+| 3c. as 3b with 1.3 kOhm resistors | 63.0 / 87.2 | 8.8 / 9.5 | settling 1.003 us | the common-mode gain back at 32 dB at fast_hot |
+| 3d. as 3c with the Miller capacitor at 5.5 pF | 61.0 / 84.7 | 8.8 / 9.3 | settling 1.15 us, model row 17.1% at fast_hot | too slow for a transfer sampled 1.0 us after its select edge, and the Miller zero fell into the crossing |
+| 3e. as 3d with the null resistor at l 6 and l 4.5 | 56.7 / 81.4 and 54.4 / 79.6 | 9.8 / 11.1 | follower crossing at slow_cold 14.7 and 13.3 MHz | the noise fell only because the loop's bandwidth did; not admissible for settling |
+| 3f. as 3c with the bias at four units | 64.1 / 89.8 | 12.2 / 14.7 | | the bias over its 10% budget |
+| 3g. as 3c, Miller capacitor 4.4 pF, null resistor at l 8 | 64.4 / 88.9 | 8.8 / 9.7 | settling 0.918 us; on the extracted core the model row read 18.2% at tt and 19.2% at fast_hot | the zero at about 24 MHz left the model's one-pole amplifier 18% low on the reset phase |
+| 3h. as 3g with the null resistor at l 6.2 (revision 8bc797e) | 62.1 / 83.0 (fast_hot from the model bench's transistor run) | 8.5 / - | settling 0.907 us, model row 6.2% and 6.6%; on the extracted core Q_cds 63.9 / 90.5 e, but a charge frozen at the release settled with 178 to 185 ns against 140 ns before, and `injection_difference` read 3.28 mV at slow_cold against its 3 mV | the true gain-bandwidth gm1/Cc had fallen by about 6% and C_col had risen |
+| 3i, kept. as 3h with the Miller capacitor at 4.0 pF and the null resistor at l 6.5 | 64.7 at tt | 8.0 at tt | settling 0.824 us, model row 8.1% and 8.5% at tt and fast_hot | gm1/Cc back above the starting design's |
+| 3j. as 3h with the Miller capacitor at 3.7 pF, or with the tail at ten units | 66.9 / 92.3, and 63.7 / 90.6 | 7.9 / 9.9, and 10.7 / 15.0 | frozen charge settling 130 to 139 ns on the schematic (154 to 159 ns for 3h) | more noise, or 27 uA more and the bias share at 15% |
+
+The design kept (3i, revision b9a9067) has the tail at eight reference units (109 uA at tt), the pair at 48/0.8, lvt mirror loads 76/2 each over a 1.4 kOhm res_high_po source resistor (gm R about 1.3), a 4.0 pF Miller capacitor with a 1.7 kOhm null resistor, and the bias at eight units (111 uA a branch at tt). The DAC units went from 1/4.5 to 2.6/4.5 so that the trim step stays near 2 mV at slow_cold on the larger gm1.
+
+### Results on the extracted core
+
+`signoff sim signoff/hawcol.toml BENCH --corner CORNER --out DIR`, one run folder for each bench and corner, at revision b9a9067 (the trim bench at 8bc797e, whose DAC and layout of the DAC are the same), core extracted from its layout, the other blocks schematic:
+
+| figure | tt | slow_cold | fast_hot | before (CI run at 5604438) |
+|---|---|---|---|---|
+| Q_cds (e), aims 60 / - / 83 | 66.5 | 58.9 | 93.3 | 75.7 / 69.2 / 100.2 |
+| read noise (e) | 104.7 | 96.3 | 127.2 | 110.7 / 103.0 / 132.2 |
+| charge-transfer read noise (e), limit 180 | 137.5 | 125.6 | 172.2 | 146.8 / 135.9 / 179.6 |
+| bias share of Q_cds (%), budget 10 | 10.2 | 7.0 | 12.4 | 8.2 / 6.1 / 11.1 |
+| unsettled frozen charge (e) | 7.9 | 7.5 | 10.0 | 7.2 / 6.0 / 6.3 |
+| C_col (fF) | 326.8 | 335.5 | 325.7 | 312.0 / 320 / 311 |
+| amplifier white noise (nV/rtHz) | 12.76 | 12.68 | 14.07 | 15.42 / 15.47 / 16.28 |
+| amplifier 1/f noise at 100 kHz (nV/rtHz), budget 12 | 9.64 | 9.08 | 10.14 | 10.54 / - / - |
+| follower phase margin (deg) | 63.8 | 62.4 | 62.1 | 63.7 / 64.1 / 60.2 |
+| follower crossing (MHz) | 22.9 | 18.2 | 27.1 | 21.3 / 17.0 / 25.2 |
+| `model_noise` (%), limit 15 | 10.7 | 10.8 | 11.9 | 10.5 / 6.2 / 10.4 |
+| `injection_difference` (mV), limit 3 | 2.13 | 2.36 | 1.99 | 1.88 / 2.29 / 1.66 |
+| trim range (mV) and step (mV) | 37.3, 2.49 | 29.2, 1.95 | 53.7, 3.57 | 30.0 / 25.9 / 38.8 |
+| settling at slow_cold (us), limit 2 | | 0.956 | | 0.944 |
+| active current at tt (uA), limit 500 | 444 (at 8bc797e) | | | 283 |
+
+The aims are not reached: Q_cds is 66.5 e at tt and 93.3 e at fast_hot on the extracted core, the best kept figures after the attempts above (3h reached 63.9 and 90.5 e, and lost the injection row). The core's generic drawing adds 43 fF of wiring to `col` with the larger devices (C_col 326.8 fF against 283.6 fF on the schematic), which alone costs about 4 e at tt; the core redrawn by placement is to bring `col` short. What is left at tt is the pair (about half the power, a third of that 1/f), the bias (10%) and the `vref` source (6%). At fast_hot Q_cds holds 49 e of the selected diode's dark-current shot noise and 23 e of the junctions'. The charge-transfer row now has 7.8 e of margin at fast_hot. The bias carries 10.2% and 12.4% of Q_cds at tt and fast_hot on the extracted core, over its 10% budget, while the same design on the schematic gave 8.0% at tt; the supply current at tt rose from 283 uA to 444 uA, against the 500 uA limit and over the plan's 370 uA budget, of which the bias's doubling is 112 uA. Both stand in signoff/pending with these figures.

@@ -32,3 +32,17 @@ The figures come from `signoff sim signoff/hawcol.toml noise --corner CORNER` at
 With a per-read reference, each charge-transfer value is the difference of two double-sampled reads, so Q_cds at the mode's T_cds and the unsettled charge count twice in power, the pixel's own reset charge kT C_pd twice, and kT Cf once. The selected pixel's reset rests at V_ab in both modes, so the bench weights the integration spectrum at the mode's T_cds (`TRANSFER_T_CDS`) as well.
 
 At 784aa77 the mode's T_cds was 1.5 us, and the figure missed its 180 e limit at fast_hot with 185.1 e, because the shot noise of the 0.49 nA that leaves the column there (photodiode and junctions) is about 68 e of the 107 e of Q_cds. The same spectrum gave 179.4 e at a T_cds of 1.2 us and 175.4 e at 1.0 us. The transfer settles within 1 mV in 0.92 us from the select edge at slow_cold, so T_cds is now 1.1 us with the select 0.1 us after the reset sample, and the mode's read noise is 178.01 e at fast_hot, inside the limit with 2 e to spare.
+
+## What the junction term holds
+
+The bench takes the junctions' leakage as the column's whole leakage less the photodiode's dark current. Had that difference held channel current of the reset or select switches, to which BSIM4 already gives noise, its shot noise would be counted twice. The split was measured at fast_hot on the schematic (leakage deck of `signoff sim signoff/hawcol.toml noise --corner fast_hot --schematic --out DIR` at revision 0a5cf95, with the operating point of each switch on `col` printed from ngspice's `@m` vectors in a copy of the deck that the repository does not hold):
+
+| device on `col` | drain or source junction current (pA) | channel current (pA) | across the channel |
+|---|---|---|---|
+| 16 select switches, drain on `col` | 16 x 2.49 = 39.8 | 6e-6 each (the 15 off) | -5.4 mV, gate at 0 V |
+| selected pixel: select source and reset drain on its diode node | 2.49 + 2.73 = 5.2 | 0.08 (reset switch, gate at V_ab) | -5.4 mV |
+| T-switch, column side | 11.5 | 8e-6 | -5.4 mV |
+| dummy switch, both ends on `col` | 2 x 7.2 = 14.4 | 0 | 0 |
+| sum | 70.9 | under 0.1 | |
+
+The sum of the junction currents is the bench's `junction_leakage_pa` of 70.9 pA to the last digit, and every switch on the column sits with its two ends within a few millivolts of `vref`, so its channel carries under 0.1% of that. The term holds junction current only, and nothing is counted twice. The 389 pA that the selected select switch passes is the photodiode's dark current on its way to `col`, whose shot noise the kit diode already makes.
