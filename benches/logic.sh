@@ -18,13 +18,16 @@ count() {
     echo "$found"
 }
 
-failures=$(count failures "$work/bench.log")
+bench_failures=$(count failures "$work/bench.log")
+reset_failures=$(count failures "$work/reset.log")
+failures=$((bench_failures + reset_failures))
 unknown=$(count unknown_outputs "$work/reset.log")
 wakeups=$(count wakeups "$work/bench.log")
 cycles=$(count cycles "$work/reset.log")
 [ "$wakeups" -gt 0 ] && [ "$cycles" -gt 0 ] || { echo "a bench checked nothing" >&2; exit 1; }
 
-grep '^FAIL' "$work/bench.log" | head -20 >&2 || true
+grep '^FAIL' "$work/bench.log" "$work/reset.log" | head -20 >&2 || true
 echo "checked $wakeups wake-ups and $cycles cycles after reset"
+echo "failures in the wake-up bench $bench_failures, in the reset bench $reset_failures"
 echo "failures = $failures"
 echo "unknown_outputs = $unknown"

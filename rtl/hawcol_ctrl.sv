@@ -8,6 +8,7 @@ module hawcol_ctrl (
     input  logic       cmp,
     output logic       pd,
     output logic       amp_rst,
+    output logic       search,
     output logic       cmp_clk,
     output logic       swap,
     output logic [4:0] trim,
@@ -63,6 +64,7 @@ module hawcol_ctrl (
       second_pass <= 1'b0;
       first_code <= MidCode;
       pd <= 1'b1;
+      search <= 1'b0;
       cmp_clk <= 1'b0;
       swap <= 1'b0;
       trim <= MidCode;
@@ -74,6 +76,7 @@ module hawcol_ctrl (
       count <= '0;
       slot <= '0;
       pd <= 1'b1;
+      search <= 1'b0;
       cmp_clk <= 1'b0;
       swap <= 1'b0;
       ready <= 1'b0;
@@ -90,7 +93,10 @@ module hawcol_ctrl (
         Settle: begin
           count <= count + 5'd1;
           if (count == SettleLast) begin
+            // the dac's quarter-step cell raises out while a pass runs, so each pass stops a quarter
+            // step lower and the residual of the averaged code centres on zero
             state <= Search;
+            search <= 1'b1;
             slot <= '0;
             trial <= 5'b10000;
             second_pass <= 1'b0;
@@ -120,6 +126,7 @@ module hawcol_ctrl (
               end else begin
                 state <= Average;
                 count <= '0;
+                search <= 1'b0;
                 swap <= 1'b0;
                 trim <= code_sum[5:1];
               end

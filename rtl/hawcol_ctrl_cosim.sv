@@ -3,10 +3,10 @@
 // one input and one output vector for ngspice d_cosim, which lists a bus most significant bit first
 module hawcol_ctrl_cosim (
     input  logic [4:0]  din,
-    output logic [10:0] dout
+    output logic [11:0] dout
 );
 
-  logic pd, amp_rst, cmp_clk, swap, ready, clip;
+  logic pd, amp_rst, search, cmp_clk, swap, ready, clip;
   logic [4:0] trim;
   logic [4:0] held;
 
@@ -26,6 +26,7 @@ module hawcol_ctrl_cosim (
       .cmp(held[0]),
       .pd(pd),
       .amp_rst(amp_rst),
+      .search(search),
       .cmp_clk(cmp_clk),
       .swap(swap),
       .trim(trim),
@@ -33,6 +34,6 @@ module hawcol_ctrl_cosim (
       .clip(clip)
   );
 
-  assign dout = {pd, amp_rst, cmp_clk, swap, trim, ready, clip};
+  assign dout = {pd, amp_rst, search, cmp_clk, swap, trim, ready, clip};
 
 endmodule

@@ -5,11 +5,11 @@ module hawcol_ctrl_cosim_tb;
   localparam real Period = 100.0;
   localparam int WakeClocks = 87;
 
-  // din is clk, rst_n, wake, rst_in, cmp; dout is pd, amp_rst, cmp_clk, swap, trim[4:0], ready, clip
+  // din is clk, rst_n, wake, rst_in, cmp; dout is pd, amp_rst, search, cmp_clk, swap, trim[4:0], ready, clip
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic wake = 1'b0;
-  logic [10:0] dout;
+  logic [11:0] dout;
 
   hawcol_ctrl_cosim dut (.din({clk, rst_n, wake, 1'b0, 1'b1}), .dout(dout));
 

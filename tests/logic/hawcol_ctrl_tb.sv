@@ -13,7 +13,7 @@ module hawcol_ctrl_tb;
   logic wake = 1'b0;
   logic rst_in = 1'b0;
   logic cmp = 1'b0;
-  logic pd, amp_rst, cmp_clk, swap, ready, clip;
+  logic pd, amp_rst, search, cmp_clk, swap, ready, clip;
   logic [4:0] trim;
 
   // every port connects to the signal of its own name
@@ -55,7 +55,7 @@ module hawcol_ctrl_tb;
   always @(negedge cmp_clk) #(5) cmp <= !result;
 
   // reference search, written from the rules
-  function automatic logic [4:0] search(input logic second);
+  function automatic logic [4:0] reference_pass(input logic second);
     logic [4:0] code;
     logic decision;
     code = 5'd0;
@@ -70,6 +70,10 @@ module hawcol_ctrl_tb;
   // settling and strobe checks on every comparison
   realtime trim_changed = 0;
   realtime swap_changed = 0;
+  realtime search_changed = 0;
+  realtime strobe_fell = 0;
+  realtime search_fell = 0;
+  int search_rises = 0;
   realtime pd_fell = 0;
   realtime strobe_rose = 0;
   int strobes = 0;
@@ -78,6 +82,7 @@ module hawcol_ctrl_tb;
 
   always @(trim) trim_changed = $realtime;
   always @(swap) swap_changed = $realtime;
+  always @(search) search_changed = $realtime;
   int pd_falls = 0;
   always @(negedge pd) begin
     pd_fell = $realtime;
@@ -85,17 +90,27 @@ module hawcol_ctrl_tb;
   end
   always @(posedge ready) ready_rises++;
 
+  // search marks the passes alone: it rises once the amplifier has settled and falls with the last strobe
+  always @(posedge search) begin
+    search_rises++;
+    if ($realtime - pd_fell < 30 * Period) fail("search high before the amplifier settled");
+  end
+  always @(negedge search) search_fell = $realtime;
+
   always @(posedge cmp_clk) begin
     strobe_rose = $realtime;
     strobes++;
     if (swap) exchanged_strobes++;
     if ($realtime - trim_changed < MinSettle) fail("trim settled under 300 ns before cmp_clk");
     if ($realtime - swap_changed < MinSettle) fail("swap settled under 300 ns before cmp_clk");
+    if ($realtime - search_changed < MinSettle) fail("search settled under 300 ns before cmp_clk");
+    if (search !== 1'b1) fail("cmp_clk with search low");
     if ($realtime - pd_fell < 30 * Period + MinSettle) fail("cmp_clk too soon after pd fell");
     if (pd || ready || !amp_rst) fail("cmp_clk outside calibration");
   end
 
   always @(negedge cmp_clk) begin
+    strobe_fell = $realtime;
     if (rst_n && $realtime - strobe_rose != Period)
       fail($sformatf("cmp_clk high %0.1f ns", $realtime - strobe_rose));
   end
@@ -106,11 +121,11 @@ module hawcol_ctrl_tb;
 
   always @(negedge clk) begin
     if (rst_n) begin
-      if (pd && (!amp_rst || cmp_clk || swap || ready)) fail("power-down outputs");
+      if (pd && (!amp_rst || search || cmp_clk || swap || ready)) fail("power-down outputs");
       if (pd && pd_before && trim != trim_before) fail("trim moved in power-down");
       if (!ready && !amp_rst) fail("amp_rst low while not ready");
       if (ready && amp_rst !== rst_in) fail("amp_rst does not follow rst_in while ready");
-      if (ready && (pd || swap || cmp_clk)) fail("ready outputs");
+      if (ready && (pd || search || swap || cmp_clk)) fail("ready outputs");
     end
     trim_before = trim;
     pd_before = pd;
@@ -137,17 +152,18 @@ module hawcol_ctrl_tb;
     logic [4:0] first, second, expected;
     logic expected_clip;
     real ideal;
-    int strobes_before, exchanged_before;
+    int strobes_before, exchanged_before, search_rises_before;
 
     amp_offset = amplifier_mv;
     cmp_offset = comparator_mv;
-    first = search(1'b0);
-    second = search(1'b1);
+    first = reference_pass(1'b0);
+    second = reference_pass(1'b1);
     expected = 5'((6'(first) + 6'(second) + 6'd1) >> 1);
     expected_clip = first == 0 || first == 31 || second == 0 || second == 31;
     ideal = 16.0 + amplifier_mv / LsbMv;
     strobes_before = strobes;
     exchanged_before = exchanged_strobes;
+    search_rises_before = search_rises;
     wakeups++;
 
     raise_wake(raised);
@@ -165,6 +181,8 @@ module hawcol_ctrl_tb;
       fail($sformatf("wake to ready took %0.1f ns", $realtime - raised));
     if (strobes - strobes_before != 10 || exchanged_strobes - exchanged_before != 5)
       fail("not five comparisons in each pass");
+    if (search_rises - search_rises_before != 1) fail("search not high once through both passes");
+    if (search !== 1'b0 || search_fell != strobe_fell) fail("search did not fall with the last strobe");
     #1;
     if (trim !== expected)
       fail($sformatf("amplifier %0.1f mV comparator %0.1f mV: code %0d, expected %0d (passes %0d %0d)",
@@ -180,7 +198,7 @@ module hawcol_ctrl_tb;
     clip_held = clip;
     repeat (4) @(posedge clk);
     #1;
-    if (!pd || !amp_rst || cmp_clk || swap || ready) fail("no power-down 4 clocks after wake fell");
+    if (!pd || !amp_rst || search || cmp_clk || swap || ready) fail("no power-down 4 clocks after wake fell");
     repeat (clocks) @(posedge clk);
     if (clip !== clip_held) fail("clip changed in power-down");
   endtask
@@ -199,7 +217,7 @@ module hawcol_ctrl_tb;
     wake = 1'b0;
     repeat (4) @(posedge clk);
     #1;
-    if (!pd || !amp_rst || cmp_clk || swap || ready) fail({"no power-down after an abort in ", phase});
+    if (!pd || !amp_rst || search || cmp_clk || swap || ready) fail({"no power-down after an abort in ", phase});
     trim_at_abort = trim;
     repeat (20) @(posedge clk);
     if (trim !== trim_at_abort) fail({"trim moved after an abort in ", phase});
