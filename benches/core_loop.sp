@@ -19,7 +19,7 @@ xbrst rst_drive 0 0 vccd vccd amp_rst sky130_fd_sc_hd__buf_2
 xblow 0 0 0 vccd vccd trim_low sky130_fd_sc_hd__buf_2
 xbhigh trim_high 0 0 vccd vccd trim_msb sky130_fd_sc_hd__buf_2
 
-xcore vdda 0 pd vref col out amp_rst trim_low trim_low trim_low trim_low trim_msb hawcol_core
+xcore vdda 0 pd vref col out amp_rst trim_low trim_low trim_low trim_low trim_low trim_msb hawcol_core
 
 * column load
 * 9.9 um square mim stands for the 0.2 pF column wire

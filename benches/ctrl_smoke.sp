@@ -21,7 +21,7 @@ xbrstn rst_n_drv 0 0 vccd vccd rst_n sky130_fd_sc_hd__buf_2
 xbwake wake_drv 0 0 vccd vccd wake sky130_fd_sc_hd__buf_2
 xbrstin 0 0 0 vccd vccd rst_in sky130_fd_sc_hd__buf_2
 
-xctrl vccd 0 clk rst_n wake rst_in cmp pd amp_rst cmp_clk swap
+xctrl vccd 0 clk rst_n wake rst_in cmp pd amp_rst search cmp_clk swap
 + trim0 trim1 trim2 trim3 trim4 ready clip bench_ctrl
 
 * logic outputs to analog pins

@@ -23,17 +23,17 @@ xbrst rst_high 0 0 vccd vccd amp_rst sky130_fd_sc_hd__buf_2
 
 * slow: vdda ramps over 10 us from 1 us with pd low
 vmeterslow vdda_ramp supplyslow 0
-xcoreslow supplyslow 0 pd_low vref colslow outslow amp_rst trim_low trim_low trim_low trim_low trim_msb hawcol_core
+xcoreslow supplyslow 0 pd_low vref colslow outslow amp_rst trim_low trim_low trim_low trim_low trim_low trim_msb hawcol_core
 xadcslow outslow 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * fast: vdda up, pd falls at 2 us
 vmeterfast vdda supplyfast 0
-xcorefast supplyfast 0 pd_release vref colfast outfast amp_rst trim_low trim_low trim_low trim_low trim_msb hawcol_core
+xcorefast supplyfast 0 pd_release vref colfast outfast amp_rst trim_low trim_low trim_low trim_low trim_low trim_msb hawcol_core
 xadcfast outfast 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * always on, gives the operating current
 vmeteron vdda supplyon 0
-xcoreon supplyon 0 pd_low vref colon outon amp_rst trim_low trim_low trim_low trim_low trim_msb hawcol_core
+xcoreon supplyon 0 pd_low vref colon outon amp_rst trim_low trim_low trim_low trim_low trim_low trim_msb hawcol_core
 xadcon outon 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * the start-up is judged on a 5 us limit, so a 50 ns largest step is ample

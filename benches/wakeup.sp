@@ -4,7 +4,7 @@ hawcol wake-up time from power-down to calibrated and ready
 
 * wake at 1 us, held high
 vwake wake 0 pwl(0 0 1u 0 1.005u {vccd})
-xwake vdda vccd 0 vref_src vpix out vref wake ready clip trim0 trim1 trim2 trim3 trim4 cmp_clk cmp
+xwake vdda vccd 0 vref_src vpix out vref wake ready clip search trim0 trim1 trim2 trim3 trim4 cmp_clk cmp
 + bench_wakeup_column
 
 .option klu

@@ -1,6 +1,6 @@
 * the column through a wake-up, with the trim logic and every pixel held in reset
 .subckt bench_wakeup_column vdda vccd vss vref_src vpix out vref wake ready clip
-+ trim0 trim1 trim2 trim3 trim4 cmp_clk cmp
++ search trim0 trim1 trim2 trim3 trim4 cmp_clk cmp
 
 * column under test
 * first of the instances, so that it takes the same mismatch draws as in bench_column. no pixel
@@ -8,7 +8,7 @@
 xcol vdda vccd vss vref vpix out diode0 diode1 diode2 diode3 diode4 diode5 diode6 diode7 diode8 diode9 diode10 diode11 diode12 diode13 diode14 diode15
 + sel_low sel_low sel_low sel_low sel_low sel_low sel_low sel_low sel_low sel_low sel_low sel_low sel_low sel_low sel_low sel_low
 + prst_high prst_high prst_high prst_high prst_high prst_high prst_high prst_high prst_high prst_high prst_high prst_high prst_high prst_high prst_high prst_high
-+ pd amp_rst cmp_clk swap trim0 trim1 trim2 trim3 trim4 cmp hawcol_column
++ pd amp_rst search cmp_clk swap trim0 trim1 trim2 trim3 trim4 cmp hawcol_column
 xbsel vss vss vss vccd vccd sel_low sky130_fd_sc_hd__buf_2
 xbprst vccd vss vss vccd vccd prst_high sky130_fd_sc_hd__buf_2
 xpd0 diode0 vss bench_photodiode
@@ -39,6 +39,6 @@ xcadc out vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 vclk clk vss pulse(0 {vccd} 50n 2n 2n 48n 100n)
 vrstn rst_n vss pwl(0 0 300n 0 305n {vccd})
 xbrstin vccd vss vss vccd vccd rst_in sky130_fd_sc_hd__buf_2
-xctrl vccd vss clk rst_n wake rst_in cmp pd amp_rst cmp_clk swap
+xctrl vccd vss clk rst_n wake rst_in cmp pd amp_rst search cmp_clk swap
 + trim0 trim1 trim2 trim3 trim4 ready clip bench_ctrl
 .ends

@@ -4,7 +4,7 @@
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + prst0 prst1 prst2 prst3 prst4 prst5 prst6 prst7
 + prst8 prst9 prst10 prst11 prst12 prst13 prst14 prst15
-+ pd amp_rst cmp_clk swap trim0 trim1 trim2 trim3 trim4 cmp
++ pd amp_rst search cmp_clk swap trim0 trim1 trim2 trim3 trim4 cmp
 
 * pixels
 xpix0 col sel0 prst0 vpix diode0 vss hawcol_pixel
@@ -29,13 +29,14 @@ xpix15 col sel15 prst15 vpix diode15 vss hawcol_pixel
 cwire col vss 0.2p
 
 * readout core and comparator
-xcore vdda vss pd_a vref col out amp_rst_a trim0_a trim1_a trim2_a trim3_a trim4_a hawcol_core
+xcore vdda vss pd_a vref col out amp_rst_a search_a trim0_a trim1_a trim2_a trim3_a trim4_a hawcol_core
 xcomp vdda vss cmp_clk_a swap_a out vref cmp_q hawcol_comp
 
 * interface buffers
 * on the logic supply vccd, so their leakage stays out of the analog power-down current
 xbpd pd vss vss vccd vccd pd_a sky130_fd_sc_hd__buf_2
 xbrst amp_rst vss vss vccd vccd amp_rst_a sky130_fd_sc_hd__buf_2
+xbsearch search vss vss vccd vccd search_a sky130_fd_sc_hd__buf_2
 xbclk cmp_clk vss vss vccd vccd cmp_clk_a sky130_fd_sc_hd__buf_2
 xbswap swap vss vss vccd vccd swap_a sky130_fd_sc_hd__buf_2
 xbt0 trim0 vss vss vccd vccd trim0_a sky130_fd_sc_hd__buf_2

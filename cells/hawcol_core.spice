@@ -1,7 +1,7 @@
-.subckt hawcol_core vdda vss pd vref col out amp_rst trim0 trim1 trim2 trim3 trim4
+.subckt hawcol_core vdda vss pd vref col out amp_rst search trim0 trim1 trim2 trim3 trim4
 xota vdda vss vref col out vbp vbn trima trimb hawcol_ota
 xbias vdda vss pd vbp vbn hawcol_bias
-xdac vdda vss pd vbp trim0 trim1 trim2 trim3 trim4 trima trimb hawcol_trimdac
+xdac vdda vss pd vbp search trim0 trim1 trim2 trim3 trim4 trima trimb hawcol_trimdac
 
 * feedback capacitor
 * 19.3 fF at tt, 20.0 fF with the 0.8 fF that the drawn col and out wiring adds in parallel

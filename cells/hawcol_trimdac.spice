@@ -1,4 +1,4 @@
-.subckt hawcol_trimdac vdda vss pd vbp trim0 trim1 trim2 trim3 trim4 trima trimb
+.subckt hawcol_trimdac vdda vss pd vbp search trim0 trim1 trim2 trim3 trim4 trima trimb
 * bit complements
 * non-minimum length, low leakage at fast_hot
 xinvp0 inverse0 trim0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -69,6 +69,19 @@ xsteerb4 trimb trim4 cell4 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.1
 * on trimb, so code 16 is zero trim
 xunitfixed cellfixed vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsteerfixed trimb vss cellfixed vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* quarter-step cell, on while the search runs
+* a code moves one unit from trimb to trima, two units of difference, so half a unit on one side is a
+* quarter step. two unit devices in series carry half a unit and follow any change of the unit's w and l
+xquarter0 quartermid vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xquarter1 cellquarter vbp quartermid vdda sky130_fd_pr__pfet_01v8 w=1 l=4.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* to trimb while search is high, which raises out; to vss otherwise, so the cell keeps its current and
+* its node never floats. the size of the unit's own steering switches
+xsteerquarter trimb searchinverse cellquarter vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdumpquarter vss search cellquarter vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* search complement, as the bit complements
+xinvpsearch searchinverse search vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinvnsearch searchinverse search vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-down clamp
 * the dac's own, so its units stop even if vbp is left floating

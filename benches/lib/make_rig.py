@@ -89,7 +89,7 @@ def lines():
     yield f"xcol vdda vccd vss vref vpix out {diodes}"
     yield f"+ {sels}"
     yield f"+ {prsts}"
-    yield "+ pd amp_rst cmp_clk swap trim0 trim1 trim2 trim3 trim4 cmp hawcol_column"
+    yield "+ pd amp_rst search cmp_clk swap trim0 trim1 trim2 trim3 trim4 cmp hawcol_column"
     yield ""
     yield "* column adc sampling capacitor"
     yield "* 15.7 um square mim, 0.5 pF"
@@ -112,7 +112,7 @@ def lines():
     yield (f"vrstin rst_in_drv vss pulse({{vccd}} 0 {{t0+{us(AMP_RST_FALL)}}} {EDGE} {EDGE} "
            f"{us(AMP_RST_RISE - AMP_RST_FALL)} {{tpix}})")
     yield "xbrstin rst_in_drv vss vss vccd vccd rst_in sky130_fd_sc_hd__buf_2"
-    yield "xctrl vccd vss clk rst_n wake rst_in cmp pd amp_rst cmp_clk swap"
+    yield "xctrl vccd vss clk rst_n wake rst_in cmp pd amp_rst search cmp_clk swap"
     yield "+ trim0 trim1 trim2 trim3 trim4 ready clip bench_ctrl"
     yield ""
     yield "* measurement strobes, bench only"
@@ -163,7 +163,8 @@ def static_lines():
     diodes = numbered("diode", PIXELS)
     sels = " ".join(["sel0"] + ["vss"] * (PIXELS - 1))
     prsts = " ".join(f"prst{min(k, 1)}" for k in range(PIXELS))
-    yield "* the column with its logic pins driven by the bench, pixel 0 read and the others held in reset"
+    yield "* the column with its logic pins driven by the bench, pixel 0 read and the others held in reset, and no"
+    yield "* search, so search is held low"
     yield ".subckt bench_column_static vdda vccd vss vref_src vpix out vref"
     yield "+ pd amp_rst cmp_clk swap trim0 trim1 trim2 trim3 trim4 sel_drv prst_drv cmp"
     yield f"+ iph=0 ton=0 tlen=0 prst_low={V_AB:g}"
@@ -171,7 +172,7 @@ def static_lines():
     yield f"xcol vdda vccd vss vref vpix out {diodes}"
     yield f"+ {sels}"
     yield f"+ {prsts}"
-    yield "+ pd amp_rst cmp_clk swap trim0 trim1 trim2 trim3 trim4 cmp hawcol_column"
+    yield "+ pd amp_rst vss cmp_clk swap trim0 trim1 trim2 trim3 trim4 cmp hawcol_column"
     yield "* 15.7 um square mim, 0.5 pF"
     yield "xcadc out vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7"
     yield "xbsel sel_drv vss vss vccd vccd sel0 sky130_fd_sc_hd__buf_2"
@@ -188,9 +189,9 @@ def static_lines():
 
 def core_lines():
     yield "* the core on its column with every load, col and the logic pins after their buffers open to the bench,"
-    yield "* pixel 0 dark, metered and driven by the bench, the others held in reset, trim at code 16"
+    yield "* pixel 0 dark, metered and driven by the bench, the others held in reset, trim at code 16 and search low"
     yield ".subckt bench_core_column vdda vccd vss vref vpix col out pd amp_rst sel0 prst0"
-    yield "xcore vdda vss pd vref col out amp_rst trim_low trim_low trim_low trim_low trim_high hawcol_core"
+    yield "xcore vdda vss pd vref col out amp_rst trim_low trim_low trim_low trim_low trim_low trim_high hawcol_core"
     yield "xblow vss vss vss vccd vccd trim_low sky130_fd_sc_hd__buf_2"
     yield "xbhigh vccd vss vss vccd vccd trim_high sky130_fd_sc_hd__buf_2"
     yield "xbhold vccd vss vss vccd vccd prst_hold sky130_fd_sc_hd__buf_2"
@@ -258,9 +259,10 @@ def transfer_lines():
     resets = numbered("prst_drv", read)
     lights = numbered("light", TRANSFER_PIXELS, "=0")
     yield "* charge transfer after a global exposure, with the column's logic pins driven by the bench and trim at"
-    yield "* code 16. pixels 0 to 3 and the eclipse pixel 4 are read first, each exposed from the release to its"
-    yield "* select edge, then each again as its reference. pixels 4 to 15 carry the overflow current (nA). pixel k"
-    yield "* collects light_k times top (fC) by its select edge, less the dark charge at the estimated dark current"
+    yield "* code 16, search low. pixels 0 to 3 and the eclipse pixel 4 are read first, each exposed from the release"
+    yield "* to its select edge, then each again as its reference. pixels 4 to 15 carry the overflow current (nA)."
+    yield "* pixel k collects light_k times top (fC) by its select edge, less the dark charge at the estimated dark"
+    yield "* current"
     yield ".subckt bench_column_transfer vdda vccd vss vref_src vpix out vref amp_rst strobe_reset strobe_sample"
     yield f"+ {drives} {resets}"
     yield f"+ t0=0 texp=6u last=15 top=0 dark=0 overflow=0 {lights}"
@@ -268,7 +270,7 @@ def transfer_lines():
     yield f"xcol vdda vccd vss vref vpix out {diodes}"
     yield f"+ {sels}"
     yield f"+ {prsts}"
-    yield "+ vss amp_rst vss vss vss vss vss vss trim_high cmp hawcol_column"
+    yield "+ vss amp_rst vss vss vss vss vss vss vss trim_high cmp hawcol_column"
     yield "vtrim trim_high vss {vccd}"
     yield "* 15.7 um square mim, 0.5 pF"
     yield "xcadc out vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7"

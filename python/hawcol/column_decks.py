@@ -21,8 +21,8 @@ vvref vref_src 0 dc 0.5 ac {vref_ac}
 rref vref_src vref 1k
 vvpix vpix 0 0.5
 
-* core, trim at zero code
-xcore vdda 0 0 vref col out amp_rst 0 0 0 0 vdda hawcol_core
+* core, trim at zero code, search low
+xcore vdda 0 0 vref col out amp_rst 0 0 0 0 0 vdda hawcol_core
 vrst amp_rst 0 {amp_rst}
 
 * column: wire, pixel 0 selected with its reset at the row driver's low rail v_ab, as in both read
@@ -48,7 +48,7 @@ vvdd vdda 0 {{vdd}}
 * inp is driven without the 1 kohm of vref, so that the fitted input noise and gain are the
 * amplifier's own; the model adds that source as a term of its own
 vamp inp 0 dc 0.5 ac 1
-xcore vdda 0 0 inp col out vdda {trim} hawcol_core
+xcore vdda 0 0 inp col out vdda {search} {trim} hawcol_core
 xcadc out 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xcomp vdda 0 0 0 out inp cmp_q hawcol_comp
 {extra}
@@ -78,9 +78,9 @@ def column(title, amp_rst, extra, commands, vref_ac=0):
     return f"{includes(title)}{circuit}\n{control(commands)}"
 
 
-def amplifier(title, commands, extra="", trim="0 0 0 0 vdda"):
-    """The core's amplifier alone as a follower, its trim inputs trim0..trim4 on the nets given."""
-    return f"{includes(title)}{AMPLIFIER.format(trim=trim, extra=extra)}\n{control(commands)}"
+def amplifier(title, commands, extra="", trim="0 0 0 0 vdda", search="0"):
+    """The core's amplifier alone as a follower, its trim inputs trim0..trim4 and search on the nets given."""
+    return f"{includes(title)}{AMPLIFIER.format(trim=trim, search=search, extra=extra)}\n{control(commands)}"
 
 
 def replaced(text, old, new):
