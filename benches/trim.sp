@@ -1,4 +1,4 @@
-hawcol trim dac range, follower offset against code
+hawcol trim dac range, follower offset against code, with the search's quarter step and without
 .include $ROOT/cells/hawcol_core.spice
 .include $ROOT/benches/lib/photodiode.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -15,6 +15,8 @@ vpd pd_drive 0 0
 vrst rst_drive 0 {vccd}
 xbpd pd_drive 0 0 vccd vccd pd sky130_fd_sc_hd__buf_2
 xbrst rst_drive 0 0 vccd vccd amp_rst sky130_fd_sc_hd__buf_2
+vsearch search_drive 0 0
+xbsearch search_drive 0 0 vccd vccd search sky130_fd_sc_hd__buf_2
 vt0 t0_drive 0 0
 vt1 t1_drive 0 0
 vt2 t2_drive 0 0
@@ -27,7 +29,7 @@ xbt3 t3_drive 0 0 vccd vccd trim3 sky130_fd_sc_hd__buf_2
 xbt4 t4_drive 0 0 vccd vccd trim4 sky130_fd_sc_hd__buf_2
 
 * core in follower with its loads
-xcore vdda 0 pd vref col out amp_rst trim0 trim1 trim2 trim3 trim4 hawcol_core
+xcore vdda 0 pd vref col out amp_rst search trim0 trim1 trim2 trim3 trim4 hawcol_core
 cwire col 0 0.2p
 xadc out 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 xpixel0 col 0 vdda vpix diode0 0 hawcol_pixel
@@ -71,9 +73,11 @@ let logic_high = v(vccd)
 set logic_high = $&logic_high
 setplot const
 
-* one operating point for each code, which gave the same steps as a 3 us transient to each
+* one operating point for each code, which gave the same steps as a 3 us transient to each, first
+* with search low and then with it high, where the dac's quarter-step cell is on
 let codes = vector(32)
 let settled = vector(32)
+let searched = vector(32)
 let n = 0
 while n < 32
   let code = n
@@ -89,18 +93,25 @@ while n < 32
     end
   end
   set code_now = $&code
+  alter vsearch dc = 0
   op
   let out_last = v(out)
   set out_now = $&out_last
   setplot const
   let settled[$code_now] = $out_now
+  alter vsearch dc = $logic_high
+  op
+  let out_last = v(out)
+  set out_now = $&out_last
+  setplot const
+  let searched[$code_now] = $out_now
   let n = n+1
 end
 
-* settled out at each code, measured by hawcol.trim
+* settled out at each code without and with the search's shift, measured by hawcol.trim
 setscale codes
 set wr_singlescale
 set wr_vecnames
-wrdata trim.txt settled
+wrdata trim.txt settled searched
 .endc
 .end

@@ -66,8 +66,27 @@ def test_missing_or_reordered_codes_fail():
         trim.figures(CODES[::-1], settled())
 
 
+def searched(out, lsb):
+    """out with search high: 0.23 step higher at code 16, 0.21 at code 0 and 0.27 at code 31, linear between."""
+    return out + lsb * np.interp(CODES, [0, 16, 31], [0.21, 0.23, 0.27])
+
+
+def test_search_shift_in_steps_at_each_code():
+    out = settled()
+    shift = trim.search_shift(out, searched(out, 2e-3), 2e-3)
+    assert shift[16] == pytest.approx(0.23)
+    assert (np.min(shift), np.max(shift)) == (pytest.approx(0.21), pytest.approx(0.27))
+    # a cell that lowers out reads negative
+    assert trim.search_shift(out, out - 0.5e-3, 2e-3)[16] == pytest.approx(-0.25)
+    with pytest.raises(waveform.WaveformError):
+        trim.search_shift(out, out[:31], 2e-3)
+    with pytest.raises(waveform.WaveformError):
+        trim.search_shift(out, out, 0.0)
+
+
 def test_command_prints_the_figures(tmp_path, monkeypatch, capsys):
-    waveforms.write(tmp_path / "trim.txt", codes=CODES, settled=settled(low_step=1.625e-3))
+    out = settled(low_step=1.625e-3)
+    waveforms.write(tmp_path / "trim.txt", codes=CODES, settled=out, searched=searched(out, 56e-3 / 31))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     trim.main([])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
@@ -75,6 +94,17 @@ def test_command_prints_the_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["shift_code0_mv"]) == pytest.approx(26.0)
     assert float(printed["shift_code31_mv"]) == pytest.approx(-30.0)
     assert float(printed["lsb_mv"]) == pytest.approx(56 / 31, abs=1e-4)
+    assert float(printed["search_shift_lsb"]) == pytest.approx(0.23, abs=1e-4)
+    assert float(printed["search_shift_mv"]) == pytest.approx(0.23 * 56 / 31, abs=1e-4)
+    assert float(printed["search_shift_least_lsb"]) == pytest.approx(0.21, abs=1e-4)
+    assert float(printed["search_shift_most_lsb"]) == pytest.approx(0.27, abs=1e-4)
+
+
+def test_command_fails_without_the_searched_levels(tmp_path, monkeypatch):
+    waveforms.write(tmp_path / "trim.txt", codes=CODES, settled=settled())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(waveform.WaveformError):
+        trim.main([])
 
 
 def test_command_fails_on_a_missing_or_garbled_file(tmp_path, monkeypatch):
@@ -83,6 +113,6 @@ def test_command_fails_on_a_missing_or_garbled_file(tmp_path, monkeypatch):
         trim.main([])
     out = settled()
     out[5] = np.nan
-    waveforms.write(tmp_path / "trim.txt", codes=CODES, settled=out)
+    waveforms.write(tmp_path / "trim.txt", codes=CODES, settled=out, searched=out + 0.5e-3)
     with pytest.raises(waveform.WaveformError):
         trim.main([])

@@ -1,4 +1,5 @@
-"""Trim DAC step and range from the follower's settled output at each of the 32 codes."""
+"""Trim DAC step and range from the follower's settled output at each of the 32 codes, and the shift of out
+that the DAC's quarter-step cell makes while the search runs."""
 
 import argparse
 
@@ -39,18 +40,38 @@ def figures(codes, settled):
     }
 
 
+def search_shift(settled, searched, lsb):
+    """Rise of out when search goes high, at each code, in steps (out with search high minus out with it low).
+
+    The quarter-step cell must raise out by a quarter of the step at every code, so that each pass of the
+    search stops a quarter step lower.
+    """
+    settled = np.asarray(settled, dtype=float)
+    searched = np.asarray(searched, dtype=float)
+    if settled.shape != (CODES,) or searched.shape != settled.shape:
+        raise waveform.WaveformError(f"the trim run needs out with and without search at each of the {CODES} codes")
+    if lsb <= 0:
+        raise waveform.WaveformError("a search shift needs a positive step")
+    return (searched - settled) / lsb
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--file", default="trim.txt")
     args = parser.parse_args(argv)
-    columns = waveform.read_run(args.file, ["codes", "settled"])
+    columns = waveform.read_run(args.file, ["codes", "settled", "searched"])
     result = figures(columns["codes"], columns["settled"])
+    shift = search_shift(columns["settled"], columns["searched"], result["lsb"])
     print(f"out at code {MIDDLE}: {columns['settled'][MIDDLE]:.5f} V, smallest step "
           f"{result['smallest_step'] * 1e3:.4f} mV, worst dnl {result['worst_dnl']:.4f} lsb")
     print(f"shift_code0_mv = {result['shift'][0] * 1e3:.3f}")
     print(f"shift_code31_mv = {result['shift'][-1] * 1e3:.3f}")
     print(f"lsb_mv = {result['lsb'] * 1e3:.4f}")
     print(f"range_mv = {result['range'] * 1e3:.3f}")
+    print(f"search_shift_mv = {shift[MIDDLE] * result['lsb'] * 1e3:.4f}")
+    print(f"search_shift_lsb = {shift[MIDDLE]:.4f}")
+    print(f"search_shift_least_lsb = {np.min(shift):.4f}")
+    print(f"search_shift_most_lsb = {np.max(shift):.4f}")
 
 
 if __name__ == "__main__":
