@@ -209,13 +209,34 @@ def test_inl_of_a_quadratic_transfer():
 
 
 def test_trim_search_cancels_the_comparator_offset_of_either_sign():
-    code, residual = model.trim_search(5.3e-3, 0.0, 2e-3)
+    code, residual = model.trim_search(5.3e-3, 0.0, 2e-3, search_shift=0.0)
     assert (code, residual) == (18, pytest.approx(1.3e-3))
-    code, residual = model.trim_search(5.3e-3, 2.9e-3, 2e-3)
+    code, residual = model.trim_search(5.3e-3, 2.9e-3, 2e-3, search_shift=0.0)
     assert (code, residual) == (19, pytest.approx(-0.7e-3))
-    code, residual = model.trim_search(-5.3e-3, 2.9e-3, 2e-3)
+    code, residual = model.trim_search(-5.3e-3, 2.9e-3, 2e-3, search_shift=0.0)
     assert (code, residual) == (13, pytest.approx(0.7e-3))
-    code, residual = model.trim_search(5.3e-3, -2.9e-3, 2e-3)
+    code, residual = model.trim_search(5.3e-3, -2.9e-3, 2e-3, search_shift=0.0)
     assert (code, residual) == (19, pytest.approx(-0.7e-3))
-    assert model.trim_search(100e-3, 0.0, 2e-3)[0] == 31
-    assert model.trim_search(-100e-3, 0.0, 2e-3)[0] == 0
+    assert model.trim_search(100e-3, 0.0, 2e-3, search_shift=0.0)[0] == 31
+    assert model.trim_search(-100e-3, 0.0, 2e-3, search_shift=0.0)[0] == 0
+
+
+def test_search_shift_raises_out_during_the_passes_only():
+    # 0.3 mV below zero: without the shift both passes stop on code 15 and leave +1.7 mV, with 0.5 mV (a
+    # quarter of the 2 mV step) they keep code 16, and the residual, taken with the shift off, is -0.3 mV
+    assert model.trim_search(-0.3e-3, 0.0, 2e-3, search_shift=0.0) == (15, pytest.approx(1.7e-3))
+    assert model.trim_search(-0.3e-3, 0.0, 2e-3, search_shift=0.5e-3) == (16, pytest.approx(-0.3e-3))
+    # a shift the wrong way stops the passes a code lower than none does
+    assert model.trim_search(2.3e-3, 0.0, 2e-3, search_shift=-0.5e-3)[0] == 16
+    assert model.trim_search(2.3e-3, 0.0, 2e-3, search_shift=0.0)[0] == 17
+
+
+@pytest.mark.parametrize("shift, worst, mean", [(0.0, 1.0, 0.25), (0.25, 0.75, 0.0), (-0.25, 1.25, 0.5)])
+def test_search_shift_centres_the_residual(shift, worst, mean):
+    # uniform offsets over four steps each way and comparator offsets of 2.5 steps sigma, in steps
+    rng = np.random.default_rng(3)
+    residuals = np.array([model.trim_search(offset, comparator, 1.0, search_shift=shift)[1]
+                          for offset, comparator in zip(rng.uniform(-4, 4, 4000), np.clip(rng.normal(0, 2.5, 4000), -7, 7))])
+    assert np.max(np.abs(residuals)) == pytest.approx(worst, abs=0.02)
+    assert np.max(np.abs(residuals)) <= worst
+    assert np.mean(residuals) == pytest.approx(mean, abs=0.03)

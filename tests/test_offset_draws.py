@@ -61,10 +61,13 @@ def test_unreadable_trial_line_fails():
 
 
 def test_stale_operating_point_fails():
-    output = "plot_code_16 op1\nplot_code_0 op2\nplot_code_31 op2\n"
+    output = "plot_code_16 op1\nplot_code_0 op2\nplot_code_31 op3\nplot_search_16 op3\n"
     with pytest.raises(RuntimeError, match="plots"):
         offset_draws.plots(output)
-    assert offset_draws.plots("plot_code_16 op1\nplot_code_0 op2\nplot_code_31 op3\n")["code_31"] == "op3"
+    with pytest.raises(RuntimeError, match="plots"):
+        offset_draws.plots("plot_code_16 op1\nplot_code_0 op2\nplot_code_31 op3\n")
+    found = offset_draws.plots("plot_code_16 op1\nplot_code_0 op2\nplot_code_31 op3\nplot_search_16 op4\n")
+    assert (found["code_31"], found["search_16"]) == ("op3", "op4")
 
 
 def canned_runs(monkeypatch, tmp_path, shifts, threshold, comparator_draw=(-6.2e-3, -3.6e-3)):
@@ -85,30 +88,40 @@ def canned_runs(monkeypatch, tmp_path, shifts, threshold, comparator_draw=(-6.2e
 
 
 def test_printed_figures_of_a_known_draw(monkeypatch, tmp_path, capsys):
-    shifts = {"code_16": -7.1e-3, "code_0": 25.0e-3, "code_31": -37.0e-3}
+    # search raises out by 0.46 mV, 0.23 of the 2 mV step, so the passes keep one more bit: code 13, not 12
+    shifts = {"code_16": -7.1e-3, "code_0": 25.0e-3, "code_31": -37.0e-3, "search_16": -6.64e-3}
     canned_runs(monkeypatch, tmp_path, shifts, threshold=4.7e-3)
     offset_draws.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     step = 62.0e-3 / 31
-    code, residual = offset_draws.model.trim_search(-7.1e-3, -5e-3, step)
+    code, residual = offset_draws.model.trim_search(-7.1e-3, -5e-3, step, search_shift=0.46e-3)
+    assert offset_draws.model.trim_search(-7.1e-3, -5e-3, step, search_shift=0.0)[0] == 12
     assert float(printed["comparator_mv"]) == pytest.approx(-5.0)
     assert float(printed["trim_lsb_mv"]) == pytest.approx(2.0)
     assert float(printed["before_mv"]) == pytest.approx(7.1)
     assert float(printed["before_signed_mv"]) == pytest.approx(-7.1)
-    assert int(printed["code"]) == code == 12
+    assert float(printed["search_shift_lsb"]) == pytest.approx(0.23, abs=1e-4)
+    assert int(printed["code"]) == code == 13
     assert float(printed["residual_signed_mv"]) == pytest.approx(residual * 1e3, abs=1e-3)
     assert float(printed["residual_mv"]) == pytest.approx(abs(residual) * 1e3, abs=1e-3)
 
 
 def test_other_comparator_draw_fails(monkeypatch, tmp_path):
-    shifts = {"code_16": -7.1e-3, "code_0": 25.0e-3, "code_31": -37.0e-3}
+    shifts = {"code_16": -7.1e-3, "code_0": 25.0e-3, "code_31": -37.0e-3, "search_16": -6.64e-3}
     canned_runs(monkeypatch, tmp_path, shifts, threshold=4.7e-3, comparator_draw=(-3.6e-3, -6.2e-3))
     with pytest.raises(RuntimeError, match="other draws"):
         offset_draws.main()
 
 
 def test_trim_that_does_not_lower_out_fails(monkeypatch, tmp_path):
-    shifts = {"code_16": -7.1e-3, "code_0": -37.0e-3, "code_31": 25.0e-3}
+    shifts = {"code_16": -7.1e-3, "code_0": -37.0e-3, "code_31": 25.0e-3, "search_16": -6.64e-3}
     canned_runs(monkeypatch, tmp_path, shifts, threshold=4.7e-3)
     with pytest.raises(RuntimeError, match="fall in turn"):
+        offset_draws.main()
+
+
+def test_search_that_does_not_raise_out_fails(monkeypatch, tmp_path):
+    shifts = {"code_16": -7.1e-3, "code_0": 25.0e-3, "code_31": -37.0e-3, "search_16": -7.56e-3}
+    canned_runs(monkeypatch, tmp_path, shifts, threshold=4.7e-3)
+    with pytest.raises(RuntimeError, match="does not raise out"):
         offset_draws.main()

@@ -250,11 +250,12 @@ def inl_pct(output, column_voltage, noise_gain, swing):
     return 100 * float(np.max(np.abs(output - line))) / swing, 100 * (output - line) / swing
 
 
-def trim_search(offset, comparator_offset, step, bits=5):
+def trim_search(offset, comparator_offset, step, *, search_shift, bits=5):
     """Code and residual of the two-pass search: pass 2 exchanges the inputs, and the codes are averaged.
 
     A code k shifts out by -(k - 2^(bits-1)) * step. Each pass keeps a bit while out still reads above
-    vref to the comparator.
+    vref to the comparator. search_shift raises out during both passes only, as the DAC's quarter-step
+    cell does, so that each pass stops that much lower; the residual is taken with it off.
     """
     middle = 1 << (bits - 1)
 
@@ -262,7 +263,7 @@ def trim_search(offset, comparator_offset, step, bits=5):
         code = 0
         for bit in reversed(range(bits)):
             trial = code | (1 << bit)
-            if sense(offset - (trial - middle) * step):
+            if sense(offset + search_shift - (trial - middle) * step):
                 code = trial
         return code
 

@@ -46,6 +46,10 @@ def amplifier_runs(folder):
         output = decks.run(folder, name, decks.amplifier(
             f"trim at {name.replace('_', ' ')}", "op\nlet offset = v(out) - v(inp)\nprint offset", trim=trim))
         shifts[name] = decks.value(output, "offset")
+    # the dac's quarter-step cell on, as while the search runs, at code 16
+    output = decks.run(folder, "search", decks.amplifier(
+        "trim at code 16 with search high", "op\nlet offset = v(out) - v(inp)\nprint offset", search="vdda"))
+    shifts["search"] = decks.value(output, "offset")
     return decks.value(alone, "offset"), decks.value(switch, "r_switch"), shifts
 
 
@@ -171,13 +175,15 @@ def main():
 
     # errors of a read
     step = (shifts["code_0"] - shifts["code_31"]) / 31
-    code, residual = model.trim_search(offset, 0.0, step)
+    search_shift = shifts["search"] - offset
+    code, residual = model.trim_search(offset, 0.0, step, search_shift=search_shift)
     levels, column_voltage = static_transfer(folder / "transfer.txt")
     inl, _ = model.inl_pct(levels, column_voltage, column.noise_gain, SWING)
     print(f"offset_mv = {abs(offset) * 1e3:.3f}")
     print(f"offset_signed_mv = {offset * 1e3:.3f}")
     print(f"trim_lsb_mv = {step * 1e3:.3f}")
     print(f"trim_range_mv = {trim.trim_range(shifts['code_0'] - offset, shifts['code_31'] - offset) * 1e3:.2f}")
+    print(f"search_shift_mv = {search_shift * 1e3:.4f}")
     print(f"trim_code = {code}")
     print(f"residual_mv = {abs(residual) * 1e3:.3f}")
     print(f"conversion_gain_uv = {model.ELECTRON / cf * 1e6:.3f}")

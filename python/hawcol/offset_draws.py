@@ -10,17 +10,21 @@ from hawcol import model
 
 STEP = 1e-3
 BITS = 7
-CODES = {"code_16": "0 0 0 0 {vdd}", "code_0": "0 0 0 0 0", "code_31": "{vdd} {vdd} {vdd} {vdd} {vdd}"}
+# trim0..trim4 and search at each operating point; search_16 has the dac's quarter-step cell on, as in a pass
+CODES = {"code_16": "0 0 0 0 {vdd} 0", "code_0": "0 0 0 0 0 0", "code_31": "{vdd} {vdd} {vdd} {vdd} {vdd} 0",
+         "search_16": "0 0 0 0 {vdd} {vdd}"}
+LINES = ["vtrim0", "vtrim1", "vtrim2", "vtrim3", "vtrim4", "vsearch"]
 DEVICES = ("xinputpositive", "xinputnegative")
 
 # ngspice draws each device's mismatch in netlist order, so the comparator comes first in both decks and
 # takes the same draw in each; the core's draws follow it
 AMPLIFIER = """\
-* core as a follower, with the comparator and the adc capacitor on out and the trim inputs on sources
+* core as a follower, with the comparator and the adc capacitor on out and the trim inputs and search on
+* sources
 vvdd vdda 0 {{vdd}}
 vamp inp 0 dc 0.5
 xcomp vdda 0 0 0 out inp cmp_q hawcol_comp
-xcore vdda 0 0 inp col out vdda trim0 trim1 trim2 trim3 trim4 hawcol_core
+xcore vdda 0 0 inp col out vdda search trim0 trim1 trim2 trim3 trim4 hawcol_core
 xcadc out 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 {trim_sources}
 """
@@ -82,18 +86,19 @@ def draw_lines():
 
 
 def trim_sources(vdd):
-    return "\n".join(f"vtrim{bit} trim{bit} 0 dc {vdd if bit == 4 else 0}" for bit in range(5))
+    lines = [f"vtrim{bit} trim{bit} 0 dc {vdd if bit == 4 else 0}" for bit in range(5)]
+    return "\n".join(lines + ["vsearch search 0 dc 0"])
 
 
 def amplifier_deck(vdd):
-    """Operating points at codes 16, 0 and 31, each printed with the plot it came from."""
+    """Operating points at codes 16, 0 and 31, and at 16 with search high, each printed with the plot it came from."""
     lines = []
-    for name, trim in CODES.items():
-        for bit, level in enumerate(trim.format(vdd=vdd).split()):
-            lines.append(f"alter vtrim{bit} dc = {level}")
+    for name, levels in CODES.items():
+        for source, level in zip(LINES, levels.format(vdd=vdd).split(), strict=True):
+            lines.append(f"alter {source} dc = {level}")
         lines += ["op", f"let offset_{name} = v(out) - v(inp)", f"print offset_{name}", f"echo \"plot_{name} $curplot\""]
     circuit = AMPLIFIER.format(trim_sources=trim_sources(vdd))
-    return f"{decks.includes('core offset at trim codes 16, 0 and 31')}{circuit}\n{decks.control(chr(10).join(lines + draw_lines()))}"
+    return f"{decks.includes('core offset at trim codes 16, 0 and 31, and at 16 with search high')}{circuit}\n{decks.control(chr(10).join(lines + draw_lines()))}"
 
 
 def comparator_deck(vdd, bits=BITS, step=STEP):
@@ -109,10 +114,10 @@ def plots(output):
     found = {}
     for line in output.splitlines():
         words = line.split()
-        if len(words) == 2 and words[0].startswith("plot_code_"):
+        if len(words) == 2 and words[0].startswith("plot_"):
             found[words[0][len("plot_"):]] = words[1]
     if sorted(found) != sorted(CODES) or len(set(found.values())) != len(CODES):
-        raise RuntimeError(f"the operating points at codes 16, 0 and 31 left the plots {found}")
+        raise RuntimeError(f"the operating points at codes 16, 0 and 31 and with search left the plots {found}")
     return found
 
 
@@ -168,15 +173,21 @@ def main():
     if not shifts["code_0"] > shifts["code_16"] > shifts["code_31"]:
         raise RuntimeError(f"the offsets at codes 0, 16 and 31 do not fall in turn: {shifts}")
 
+    # the quarter-step cell raises out while the search runs
+    if not shifts["search_16"] > shifts["code_16"]:
+        raise RuntimeError(f"search high does not raise out at code 16: {shifts}")
+
     # the model adds the comparator offset to out minus vref, so the decision turns at minus that offset
     comparator_offset = -turn(trials(comparator), vdd)
     offset = shifts["code_16"]
     step = (shifts["code_0"] - shifts["code_31"]) / 31
-    code, residual = model.trim_search(offset, comparator_offset, step)
+    search_shift = shifts["search_16"] - offset
+    code, residual = model.trim_search(offset, comparator_offset, step, search_shift=search_shift)
     print(f"before_mv = {abs(offset) * 1e3:.3f}")
     print(f"before_signed_mv = {offset * 1e3:.3f}")
     print(f"comparator_mv = {comparator_offset * 1e3:.3f}")
     print(f"trim_lsb_mv = {step * 1e3:.3f}")
+    print(f"search_shift_lsb = {search_shift / step:.4f}")
     print(f"code = {code}")
     print(f"residual_mv = {abs(residual) * 1e3:.3f}")
     print(f"residual_signed_mv = {residual * 1e3:.3f}")

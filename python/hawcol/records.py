@@ -152,10 +152,11 @@ def offset_markdown(draws, corners, samples, planned, command, written_at, statu
     lines = [written_by(command, written_at), "",
              "# Offset before and after trim over mismatch draws", "",
              "Each draw is one mismatch sample of the `offset_draws` bench at one corner. The bench finds the offset "
-             "of the extracted core as a follower at trim code 16 and its shifts at codes 0 and 31 from operating "
+             "of the extracted core as a follower at trim code 16, its shifts at codes 0 and 31 and the rise of out "
+             "at code 16 with `search` high, where the DAC's quarter-step cell is on, from operating "
              "points, and the offset of the schematic comparator in the same draw by a successive-approximation "
-             f"search of {offset_draws.BITS} decisions on {offset_draws.STEP * 1e3:g} mV steps. The model's two-pass trim search then gives the code and the "
-             "residual offset. Offsets are out minus vref. The comparator offset is the voltage that the comparator "
+             f"search of {offset_draws.BITS} decisions on {offset_draws.STEP * 1e3:g} mV steps. The model's two-pass trim search, with out raised by that "
+             "rise during both passes, then gives the code and the residual offset. Offsets are out minus vref. The comparator offset is the voltage that the comparator "
              "adds to inp minus inn, as the model takes it.", ""]
     if samples < planned:
         lines += [f"The row `{OFFSET_ROW}` asks for {planned} draws at each corner. This run made {samples}, the "
