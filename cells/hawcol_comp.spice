@@ -1,8 +1,14 @@
 .subckt hawcol_comp vdda vss clk swap inp inn q
 
-* reference kickback load
-* 0.5 pF, as the sampling capacitor on inp
-xload inn vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* matched sources
+* inn is fed through vref's 1 kOhm onto xload, and inp through xseries onto xloadmatched, so the tail's
+* common kick moves both inputs alike; with inp on out alone the follower answered it with its own ringing
+* and left 0.55 mV at fast_hot that the exchange does not cancel (doc/notes/calibration_residual.md)
+* 0.25 pF each: 0.5 pF cost the follower 5 deg of margin through xseries, 0.25 pF costs 2.7 deg
+xload inn vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* 3.24 um at 230 Ohm/um and 255 Ohm of ends make 1 kOhm at tt, as vref's source
+xseries inp inpmatched vss sky130_fd_pr__res_high_po_1p41 l=3.24
+xloadmatched inpmatched vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * swap inverter
 * l 0.3 um, 1000x less leakage than 0.15 um at fast_hot
@@ -11,14 +17,13 @@ xswapn swapb swap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 
 
 * exchange switches
 * 2 um, small beside the 10 kOhm isolation
-xdirectpositive inp swapb positive vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdirectpositive inpmatched swapb positive vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdirectnegative inn swapb negative vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xexchangepositive inn swap positive vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xexchangenegative inp swap negative vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xexchangenegative inpmatched swap negative vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate isolation
-* Kickback reaches inp and inn through 10 kOhm, so their unequal source
-* impedances (1 kOhm and the amplifier) shift the decision by under 0.1 mV.
+* 10 kOhm in series with each gate attenuates the kick of the drains during the decision
 xisolatepositive positive gatepositive vss sky130_fd_pr__res_high_po_0p35 l=10
 xisolatenegative negative gatenegative vss sky130_fd_pr__res_high_po_0p35 l=10
 
