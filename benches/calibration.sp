@@ -8,8 +8,9 @@ xwake vdda vccd 0 vref_src vpix out vref wake ready clip search trim0 trim1 trim
 + bench_wakeup_column
 
 * at the default reltol of 1e-3 the comparator's decision at a small overdrive followed the
-* integration error, which the exchange of its inputs does not cancel (doc/notes/calibration_residual.md)
-.option reltol=1e-4 klu
+* integration error, which the exchange of its inputs does not cancel, and at 1e-4 decisions within about
+* 1 mV of the turn at fast_hot still did; at 1e-5 they turn once (doc/notes/calibration_residual.md)
+.option reltol=1e-5 klu
 
 .control
 set num_threads=1
