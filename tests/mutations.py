@@ -110,6 +110,20 @@ MUTATIONS = [
      'last = max(reads, key=lambda read: read["exposure"])', 'last = min(reads, key=lambda read: read["exposure"])'),
     ("own gain from the brightest pixel", "python/hawcol/transfer.py",
      "MID_PIXEL = 2", "MID_PIXEL = 3"),
+    ("offset before trim read at the first comparison", "python/hawcol/offset.py",
+     "rise - SEARCH_LEAD - BEFORE_WINDOW, rise - SEARCH_LEAD))", "first_compare[0] - BEFORE_WINDOW, first_compare[0]))"),
+    ("search levels without their own constant in the step fit", "python/hawcol/offset.py",
+     "codes - MID_CODE, searched])", "codes - MID_CODE])"),
+    ("population standard deviation for the sample's", "python/hawcol/offset.py",
+     "np.std(values, ddof=1)", "np.std(values)"),
+    ("codes above the ideal counted as below", "python/hawcol/offset.py",
+     '"one_above_ideal": int(np.sum(away == 1))', '"one_above_ideal": int(np.sum(away == -1))'),
+    ("search shift left out of the model's passes", "python/hawcol/model.py",
+     "if sense(offset + search_shift - (trial - middle) * step):", "if sense(offset - (trial - middle) * step):"),
+    ("search shift taken the wrong way round", "python/hawcol/trim.py",
+     "return (searched - settled) / lsb", "return (settled - searched) / lsb"),
+    ("kick turn of the wrong sign", "python/hawcol/kick.py",
+     "return -0.5 * (found[index][0] + found[index - 1][0])", "return 0.5 * (found[index][0] + found[index - 1][0])"),
 ]
 
 
