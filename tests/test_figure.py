@@ -4,7 +4,7 @@ import figure
 
 CELLS = """* The cells of bench inl
 * hawcol_core, extracted by Magic
-.subckt hawcol_core vdda vss pd vref col out amp_rst trim0 trim1 trim2 trim3 trim4
+.subckt hawcol_core vdda vss pd vref col out amp_rst search trim0 trim1 trim2 trim3 trim4
 .ends hawcol_core
 
 * hawcol_pixel
