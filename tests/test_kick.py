@@ -40,9 +40,11 @@ def test_printed_turn(tmp_path, monkeypatch, capsys):
     staircase(tmp_path, 0.53e-3)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     kick.main([])
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    lines = capsys.readouterr().out.splitlines()
+    printed = dict(line.split(" = ") for line in lines if " = " in line)
+    assert list(printed) == ["turn_mv"]
     assert float(printed["turn_mv"]) == pytest.approx(0.55)
-    assert printed["decisions"] == "0" * 26 + "1" * 15
+    assert "decisions: " + "0" * 26 + "1" * 15 in lines
 
 
 def test_a_decision_that_turns_twice_fails(tmp_path):

@@ -53,7 +53,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     found = decisions(waveform.read_run(args.file, COLUMNS))
     print(f"turn_mv = {turn(found) * 1e3:.3f}")
-    print("decisions = " + "".join("1" if high else "0" for _, high in found))
+    print("decisions: " + "".join("1" if high else "0" for _, high in found))
 
 
 if __name__ == "__main__":
