@@ -16,12 +16,12 @@ Hawcol is a passive-pixel column readout IP in SKY130 for automotive and industr
                         │        amp_rst     ┌──┴────┐ │ hawcol_bias│◄─pd  │  │
                         │               pd ─►│trimdac│◄┤ beta mult. │      │  │
                         │                    └──▲────┘ └────────────┘      ▼  ▼
-                        │                 trim[4:0]               ┌──────────────────┐
+                        │                 trim[4:0], search       ┌──────────────────┐
                         │   buffers on vccd ────┴── cmp_clk, swap►│ hawcol_comp      │
-                        │      ▲  pd, amp_rst, trim, cmp_clk,     │ 0.5 pF on ref in │
-                        │      │  swap out, cmp in ◄──────────────┤ StrongARM        │
-                        │   hawcol_ctrl (SV): wake, clk, rst_n,   └──────────────────┘
-                        │   rst_in, cmp / ready, clip
+                        │      ▲  pd, amp_rst, search, trim,      │ 1 kOhm, 0.25 pF  │
+                        │      │  cmp_clk, swap out, cmp in ◄─────┤ on each input    │
+                        │   hawcol_ctrl (SV): wake, clk, rst_n,   │ StrongARM        │
+                        │   rst_in, cmp / ready, clip             └──────────────────┘
                         └─ hawcol_core (drawn): ota, bias, trimdac, Cf, Miller capacitor, reset switch
 ```
 
@@ -106,7 +106,7 @@ Every row is met, but these budgets of the plan are not, and each stands in sign
 - The bias carries 11.1% of the Q_cds power at fast_hot against 10% (`budget_bias_share`).
 - The comparator's offset has a standard deviation of 5.71, 4.81 and 8.25 mV over 200 mismatch draws (doc/records/offset_draws.md) against 10 mV at 3 sigma, which the two-pass search cancels (`budget_comparator_offset`).
 - The trim range is 25.9 mV at slow_cold against 30 mV (`budget_trim_range`).
-- The core is 16,663 um2 against 12,000 um2 for the core redrawn by placement (`budget_core_area`).
+- The core is 17,459 um2 with the trim DAC's quarter-step cell (16,663 um2 in the CI run) against 12,000 um2 for the core redrawn by placement (`budget_core_area`).
 
 The stability bench reads the gain with a current into `col` at the three levels and prints the common-mode gain apart. Driving `vref` and dividing by v(vref) - v(col), as it did before, reads A_p/(1 - beta A_cm), which gave 58.2 to 66.8 dB for an amplifier whose gain from `col` was 65.5 to 75.7 dB (doc/notes/stability_bench.md). The second stage's drive is now 324/2.5, with a saturation voltage of 0.13 V at fast_hot in place of 0.24 V, so that the gain holds 72 dB down to 0.44 V at fast_hot and 0.26 V at tt. Charge transfer raises `vpix` to 0.7 V for its range of 6 fC or more, so a dark read takes `out` to about 0.27 V, below that range at fast_hot, and the budget stays unmet there after the recorded attempts of doc/notes/amplifier_headroom.md (best 68.0 dB at fast_hot with a drive that took the follower's margin to 38 deg). The charge-transfer rows, whose reference read cancels most of a gain error that both reads share, are met at every corner and crossing. The drive's gate sits 0.14 V below the mirror loads' at fast_hot, which puts the systematic offset at -5.8 mV there, raises the bias share at fast_hot to 11.1%, and the charge-transfer read noise at fast_hot from 178.0 to 179.6 e (doc/notes/common_mode_gain.md).
 
@@ -118,7 +118,7 @@ The stability bench reads the gain with a current into `col` at the three levels
 | trim step (mV per code) | 2.01 | 1.74 | 2.58 |
 | shift at code 0 / code 31 (mV) | +32.2 / -30.0 | +27.9 / -25.9 | +41.2 / -38.8 |
 
-The trim figures come from the `trim` bench and the offset figures from the `calibration` bench of the same run, the mean and standard deviation from its 30 samples a corner. The calibration bench runs at reltol 1e-4 (doc/notes/calibration_residual.md: at the default tolerance, integration error decided the comparator's weak decisions, and the residual reached 3.26, 4.2 and 2.92 mV).
+The trim figures come from the `trim` bench and the offset figures from the `calibration` bench of the same run, the mean and standard deviation from its 30 samples a corner. The calibration bench now runs at reltol 1e-5 (doc/notes/calibration_residual.md: at the default tolerance, integration error decided the comparator's weak decisions, and the residual reached 3.26, 4.2 and 2.92 mV; at 1e-4 decisions within about 1 mV of the turn at fast_hot still followed it). The table is from the CI run named in Results, before the search's quarter-step cell and the matched comparator sources; the same note gives the figures with them (worst 1.79, 1.12 and 1.83 mV at revision acb1ed9).
 
 ## Setting up and running
 

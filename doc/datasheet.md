@@ -16,14 +16,14 @@ Hawcol reads one column of 16 passive pixels in SKY130 for automotive and indust
                         │        amp_rst     ┌──┴────┐ │ hawcol_bias│◄─pd  │  │
                         │                    │trimdac│◄┤ beta mult. │      │  │
                         │                    └──▲────┘ └────────────┘      ▼  ▼
-                        │                 trim[4:0]               ┌──────────────────┐
+                        │                 trim[4:0], search       ┌──────────────────┐
                         │   hawcol_ctrl (SV) ───┴── cmp_clk, swap►│ hawcol_comp      │
                         │   wake, clk, rst_n, rst_in ◄── cmp ─────┤ StrongARM        │
                         │   pd, amp_rst, ready, clip              └──────────────────┘
                         └─ hawcol_core (drawn): ota, bias, trimdac, Cf, Miller capacitor, reset switch
 ```
 
-`hawcol_core` contains the amplifier, the bias, the trim DAC, Cf, the 3 pF Miller capacitor and the reset switch. The reset switch is a T-switch whose middle node is held at `vref` while it is open. `hawcol_column` adds the 16 pixels, the 0.2 pF column wire, the comparator and the interface buffers. The comparator carries a 0.5 pF MIM capacitor on its reference input, equal to the ADC load on `out`, so that both inputs see the same load and the exchange of inputs also cancels the comparator's kickback. `hawcol_ctrl` is SystemVerilog, routed by the kit's OpenROAD flow, and is placed outside the column.
+`hawcol_core` contains the amplifier, the bias, the trim DAC, Cf, the 3 pF Miller capacitor and the reset switch. The reset switch is a T-switch whose middle node is held at `vref` while it is open. `hawcol_column` adds the 16 pixels, the 0.2 pF column wire, the comparator and the interface buffers. The comparator's two inputs see matched sources: `vref` arrives through its 1 kOhm onto a 0.25 pF MIM capacitor in the comparator, and `out` through a 1 kOhm resistor in the comparator onto another 0.25 pF, so that the kick of the comparator's tail moves both inputs alike and the exchange of inputs also cancels what it leaves. The trim DAC holds a quarter-step cell that raises `out` by a quarter of a trim step while `search` is high, during the two search passes only. `hawcol_ctrl` is SystemVerilog, routed by the kit's OpenROAD flow, and is placed outside the column.
 
 ## Operating conditions
 
@@ -57,7 +57,7 @@ Every result below is given at three corners.
 | out | output | CTIA output to the column ADC, sampled twice a pixel |
 | diode0..15 | pixel | photodiode nodes |
 | sel0..15, prst0..15 | input | row select and pixel reset, from the imager's row driver |
-| pd, amp_rst, cmp_clk, swap, trim0..4 | input | from `hawcol_ctrl`, each through a `sky130_fd_sc_hd__buf_2` on `vccd` |
+| pd, amp_rst, search, cmp_clk, swap, trim0..4 | input | from `hawcol_ctrl`, each through a `sky130_fd_sc_hd__buf_2` on `vccd` |
 | cmp | output | comparator decision to `hawcol_ctrl`, through a `sky130_fd_sc_hd__buf_2` on `vccd` |
 
 The interface buffers run from `vccd`, so their leakage stays out of the analog power-down current. The photodiodes are not part of the IP. The benches model each as a 20 fF kit junction diode (`sky130_fd_pr__diode_pw2nd_05v5`) with a photocurrent source across it.
@@ -67,12 +67,13 @@ The interface buffers run from `vccd`, so their leakage stays out of the analog 
 | port | direction | function |
 |---|---|---|
 | clk | input | sequencing clock |
-| rst_n | input | asynchronous reset, active low, which sets `pd`, sets the trim code to 16 and clears `ready` and `clip` |
+| rst_n | input | asynchronous reset, active low, which sets `pd`, sets the trim code to 16 and clears `search`, `ready` and `clip` |
 | wake | input | level held high through the frame, read through a two-stage synchroniser |
 | rst_in | input | the imager's amplifier reset request |
 | cmp | input | comparator decision, high when `out` is above `vref` with `swap` low |
 | pd | output | power-down of the bias and with it of every analog block, active high |
 | amp_rst | output | amplifier reset, high while `ready` is low and equal to `rst_in` while `ready` is high |
+| search | output | high while a search pass runs, from the first trial of pass 1 to the last decision of pass 2; the trim DAC's quarter-step cell raises `out` while it is high |
 | cmp_clk | output | comparator clock, high for one clock cycle a bit |
 | swap | output | exchanges the comparator inputs during the second search pass |
 | trim[4:0] | output | trim code, offset binary with code 16 for zero trim |
@@ -91,18 +92,18 @@ Clock cycles are counted from the first rising edge of `clk` at which `wake` is 
 |---|---|---|---|
 | wake synchroniser | 2 | 0.2 us | `pd` high, `amp_rst` high |
 | reference start and amplifier settling | 30 | 3.0 us | `pd` low, trim code 16, `clip` cleared |
-| search pass 1, 5 bits at 5 cycles a bit | 25 | 2.5 us | `swap` low, first code c1 |
-| search pass 2, inputs exchanged | 25 | 2.5 us | `swap` high, decision inverted, second code c2 |
-| average (c1 + c2 + 1) / 2 rounded down, settling | 5 | 0.5 us | `swap` low, `ready` rises at the end |
+| search pass 1, 5 bits at 5 cycles a bit | 25 | 2.5 us | `search` high, `swap` low, first code c1 |
+| search pass 2, inputs exchanged | 25 | 2.5 us | `search` high, `swap` high, decision inverted, second code c2 |
+| average (c1 + c2 + 1) / 2 rounded down, settling | 5 | 0.5 us | `search` and `swap` low, `ready` rises at the end |
 | total | 87 | 8.7 us | |
 
-`wake` can rise up to one clock period before the first edge that samples it, so the wake-up takes 8.7 to 8.8 us at 10 MHz. Each pass starts from code 16 and tries the bits from the most significant down. Each trial code settles for four cycles, `cmp_clk` is then high for one cycle, and the decision is taken at the edge that ends it. The same edge applies the next trial code. A pass that ends on code 0 or 31 sets `clip`.
+`wake` can rise up to one clock period before the first edge that samples it, so the wake-up takes 8.7 to 8.8 us at 10 MHz. Each pass starts from code 16 and tries the bits from the most significant down. Each trial code settles for four cycles, `cmp_clk` is then high for one cycle, and the decision is taken at the edge that ends it. The same edge applies the next trial code. While `search` is high, out sits about a quarter of a trim step higher than the code alone sets (0.23 step in the `trim` bench), so each pass stops on a code a quarter step lower in `out`, and once `search` falls the residual of the averaged code is centred on zero rather than lying between zero and one step above it. A pass that ends on code 0 or 31 sets `clip`.
 
 ![Wake-up and calibration](figures/wakeup.png)
 
 The wake-up waveform from the rise of `wake` through both search passes to the rise of `ready`, from `signoff sim signoff/hawcol.toml calibration --corner tt --samples 0` at revision 050fe01 (`make figures`), with the core extracted and the other blocks schematic.
 
-The fall of `wake`, in any state, enters power-down. At the third rising edge of `clk` after the fall, 0.2 to 0.3 us later, `pd` rises, `ready`, `cmp_clk` and `swap` are cleared, and `amp_rst` is held high. The clock must run until then. The trim code and `clip` are held through power-down. A fall of `wake` during the wake-up aborts it, and the next rise runs the whole sequence again from code 16.
+The fall of `wake`, in any state, enters power-down. At the third rising edge of `clk` after the fall, 0.2 to 0.3 us later, `pd` rises, `ready`, `search`, `cmp_clk` and `swap` are cleared, and `amp_rst` is held high. The clock must run until then. The trim code and `clip` are held through power-down. A fall of `wake` during the wake-up aborts it, and the next rise runs the whole sequence again from code 16.
 
 ## Pixel read
 
@@ -205,7 +206,7 @@ The direct read remains the main mode. The `settling` row uses charge transfer o
 
 ## Offset and trim
 
-The trim DAC steers binary-weighted current units (1, 2, 4, 8 and 16) between the two drains of the amplifier's input pair, and one fixed unit makes code 16 zero trim. The calibration bench runs the whole wake-up with the trim logic over 30 mismatch samples at each corner, and takes the offset before trim at the first comparison, at code 16. It takes the residual offset as the mean of `out` minus `vref` over 0.5 us, starting 1 us after `ready` rises. The trim bench sets every code on nominal devices in the follower and reads the shift of `out` from its level at code 16.
+The trim DAC steers binary-weighted current units (1, 2, 4, 8 and 16) between the two drains of the amplifier's input pair, and one fixed unit makes code 16 zero trim. A quarter-step cell, two unit devices in series, adds half a unit to one drain while `search` is high and goes to ground otherwise, which raises `out` by 0.23 step during the search. The calibration bench runs the whole wake-up with the trim logic over 30 mismatch samples at each corner, and takes the offset before trim at code 16 just before `search` rises. It takes the residual offset as the mean of `out` minus `vref` over 0.5 us, starting 1 us after `ready` rises. The trim bench sets every code on nominal devices in the follower and reads the shift of `out` from its level at code 16.
 
 | offset and trim | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -216,7 +217,7 @@ The trim DAC steers binary-weighted current units (1, 2, 4, 8 and 16) between th
 | shift of `out` at code 0 (mV) | +32.2 | +27.9 | +41.2 |
 | shift of `out` at code 31 (mV) | -30.0 | -25.9 | -38.8 |
 
-The trim range is the smaller of the two shifts. It and the residual offset after calibration are rows of the results below. The figures come from the `calibration` and `trim` benches of the run named in Results, on the extracted core; the mean and standard deviation (of the sample) were computed from the 30 samples' residuals that the same run wrote to its table of values. The offset before trim at fast_hot includes the systematic offset of -5.8 mV that the wider second-stage drive brings (doc/notes/amplifier_headroom.md). The calibration bench prints each sample's two pass codes, final code, trim step and the code an ideal search would choose, and doc/notes/calibration_residual.md traces what set the residual: the comparator's weak decisions at a loose simulator tolerance, now mended, and the search's own bias of up to one step.
+The trim range is the smaller of the two shifts. It and the residual offset after calibration are rows of the results below. The figures come from the `calibration` and `trim` benches of the run named in Results, on the extracted core; the mean and standard deviation (of the sample) were computed from the 30 samples' residuals that the same run wrote to its table of values. The offset before trim at fast_hot includes the systematic offset of -5.8 mV that the wider second-stage drive brings (doc/notes/amplifier_headroom.md). The calibration bench prints each sample's two pass codes, final code, trim step and the code an ideal search would choose, and doc/notes/calibration_residual.md traces what set the residual: the comparator's weak decisions at a loose simulator tolerance, now mended, and the search's own bias of up to one step. The table above is from the CI run named in Results, before the quarter-step cell of the search and the matched comparator sources; doc/notes/calibration_residual.md gives the figures with them (worst 1.79, 1.12 and 1.83 mV at tt, slow_cold and fast_hot at revision acb1ed9).
 
 ## Read noise
 

@@ -39,3 +39,55 @@ The 30 mismatch samples at each corner, from `signoff sim signoff/hawcol.toml ca
 | `trace_mismatches`, every sample | 0 | 0 | 0 |
 
 The residual budget is met at every corner, where 047c760 left 3.26, 4.2 and 2.92 mV. No sample ends more than one code from the ideal, and every miss is the code below, the search's bias described above. The larger share of misses and the larger mean at fast_hot follow from the kickback's +0.7 mV, which moves each pass's threshold the same way.
+
+## The search's one-sided residual
+
+### Cause
+
+The results above left every miss on the code below the ideal and every residual on one side: at fast_hot 20 of 30 samples ended a code low, and a sample 0.167 mV from zero before trim ended at 2.707 mV. Two causes add. Each pass keeps a bit while `out` reads above `vref`, so both passes end on the largest code still above, and the averaged code leaves the residual between zero and one step above zero; the model of the search (`model.trim_search`) with uniform offsets and a comparator offset of 2.5 steps sigma gives a worst residual of 1.00 step and a mean of +0.25 step. The kick of the comparator's tail, which `out` and `vref` answered differently (comp.md), moved both passes' thresholds the same way, by +0.70 mV on average at fast_hot, so that the exchange did not cancel it.
+
+### Fix
+
+- `hawcol_ctrl` drives a new line, `search`, high from the first trial of pass 1 to the decision that ends pass 2, and low in power-down, in reset, in the settling phase and once the code is written. It reaches the core through one more kit buffer on `vccd`. The logic benches check it at every strobe, at every falling clock edge in power-down and while `ready` is high, against the rise of `pd`, once a wake-up and in reset.
+- While `search` is high a quarter-step cell of the trim DAC raises `out`, so each pass stops a quarter step lower (trim_dac.md). In the model the worst residual falls to 0.75 step and the mean to zero; a shift the other way gives 1.25 steps (tests/test_model.py). The cell's shift is 0.23 step as simulated.
+- The comparator's two inputs see matched sources, 1 kOhm onto 0.25 pF each, which removes the kick's uncancelled part at fast_hot and slow_cold but leaves +0.55 mV at tt (comp.md).
+- The calibration bench runs at reltol 1e-5. At 1e-4 its decisions within about 1 mV of the turn at fast_hot followed the integration error: the `kick` bench's staircase turned seven times over 1.2 mV at 1e-4, at 20 ns and at 2 ns largest steps, and once at 1e-5. A run takes about 40 s at fast_hot either way.
+- The post reads the offset before trim at code 16 over the 0.2 us that end 20 ns before `search` rises, with the cell off, since the first comparison now sees the shift; it prints the shift itself (`search_shift_mv`, `search_shift_steps`), the residual in steps, and the final code against the ideal code (`code_from_ideal`). The trim step is fitted through the levels with a constant of its own for those taken with `search` high. `python -m hawcol.offset --summary FOLDER` reads every sample of a run and prints the worst residual, the mean and standard deviation (of the sample) of the signed residual, the mean magnitude, the codes on, one below and one above the ideal, and the samples over 0.75 step + 1 mV of their own step (tests/test_offset.py).
+
+### Results
+
+Each corner from `signoff sim signoff/hawcol.toml calibration --corner CORNER --samples 30 -j 3 --out build/sim_cal_CORNER` at revision acb1ed9, one corner at a time, then `env PYTHONPATH=python python3 -m hawcol.offset --summary build/sim_cal_CORNER/spec/calibration`. The core is extracted from its layout and the comparator, pixels, buffers and logic are schematic. The trim step and the aim use the `trim` bench at the same revision (`signoff sim signoff/hawcol.toml trim --corner CORNER`, extracted core). The column "before" repeats the results above (revision 26d3105).
+
+| calibration bench, 30 samples | tt | slow_cold | fast_hot | fast_hot before |
+|---|---|---|---|---|
+| residual, worst (mV) | 1.793 | 1.118 | 1.826 | 2.707 |
+| residual, worst (steps of its own sample) | 0.892 | 0.651 | 0.712 | 1.05 |
+| aim, 0.75 step + 1 mV with the `trim` bench's step (mV) | 2.50 | 2.30 | 2.94 | |
+| samples over the aim of their own step | 0 | 0 | 0 | |
+| residual, mean of the signed values (mV) | +0.699 | +0.198 | +0.185 | |
+| residual, mean in steps | +0.351 | +0.114 | +0.072 | |
+| residual, standard deviation (mV) | 0.638 | 0.618 | 0.866 | 0.785 |
+| residual, mean magnitude (mV) | 0.804 | 0.537 | 0.718 | 1.523 |
+| samples on the ideal code / one below / one above | 19 / 11 / 0 | 23 / 6 / 1 | 25 / 3 / 2 | 10 / 20 / 0 |
+| search shift, mean (steps) | 0.236 | 0.236 | 0.230 | |
+| trim step fitted in the bench, mean (mV) | 1.993 | 1.720 | 2.569 | |
+| trim step and range, `trim` bench (mV) | 2.006, 30.0 | 1.736, 25.9 | 2.582, 38.8 | |
+| uncancelled part of the comparator's decision, mean (mV) | +0.55 | +0.08 | +0.06 | +0.70 |
+| `trace_mismatches` and `clip`, every sample | 0 | 0 | 0 | 0 |
+
+The worst residual is within 0.75 step + 1 mV at every corner, and the residual is centred at fast_hot and slow_cold. At tt it is not: the mean is +0.35 step and 11 samples end a code low, because the kick still leaves +0.55 mV there (the `kick` bench's figures below), which moves both passes' thresholds the same way as the +0.70 mV did at fast_hot before. The step fitted in the calibration bench agrees with the `trim` bench's within 1%.
+
+A run with the quarter-step cell alone (revision 698e54f, comparator as drawn before, reltol 1e-4, the post of c998395 run again on its folders) gave at fast_hot a worst residual of 2.218 mV (0.85 step), a mean of +0.701 mV, 23 / 7 / 0 codes and an uncancelled part of +0.54 mV: the cell alone moved the misses back onto the ideal code, and the kick kept the mean a quarter step high.
+
+The kick's uncancelled part on nominal devices, from `signoff sim signoff/records/hawcol_records.toml kick --corner CORNER --at swapped=0` and `=1` at revision e7c4e9d, half the sum of the two turns:
+
+| `kick` bench, nominal devices (mV) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| turn with the inputs direct | +0.55 | +0.05 | +0.05 |
+| turn with the inputs exchanged | +0.55 | +0.05 | +0.05 |
+| uncancelled part, half their sum | +0.55 | +0.05 | +0.05 |
+| the same with the comparator as drawn before (trial copy, comp.md) | +0.65 | +0.05 | +0.55 |
+
+Each turn is resolved to 0.05 mV, half the staircase's step, and both turns are alike at each corner, so on nominal devices the whole of it is tied to the pins and none is the comparator's own offset.
+
+Other figures at acb1ed9: the follower's phase margin in the `stability` bench is 61.0, 61.3 and 57.7 deg at tt, slow_cold and fast_hot (63.7, 64.1 and 60.2 deg before), and the comparator bench's decision time 16.33, 30.87 and 11.13 ns (16.35, 30.89 and 11.17 ns before) with no wrong decision.

@@ -29,3 +29,22 @@ After the change, the calibration residuals are 0.19 mV (slow_cold 17), 0.20 mV 
 ## Offset spread over its budget
 
 The offset record (doc/records/offset_draws.md, 200 mismatch draws a corner, schematic comparator) gives a standard deviation of 5.71, 4.81 and 8.25 mV at tt, slow_cold and fast_hot, against the 10 mV at 3 sigma that the plan budgeted. The cell's comment had claimed about 15 mV at 3 sigma from the kit's mismatch model. The input pair was left as drawn. The two-pass search cancels the comparator's offset, and in every draw the sum of the amplifier's and the comparator's offsets stayed within 11.9 trim steps of code 16, inside the 15 steps that each pass can reach, so no pass clipped and no residual passed 2.4 mV. A larger pair would only buy margin on the trim range at a cost in kickback and input capacitance on `out`.
+
+## Matched sources at the two inputs
+
+The comparator's `inn` reached `vref` through 1 kOhm onto the 0.5 pF load, and its `inp` sat on `out`, which the follower holds. The tail's kick at the strobe moves both pins, and the two recovered differently: `vref` within about 4 ns through its 1 kOhm, `out` with the follower's own ringing, 0.6 mV low 10 to 12 ns after the strobe at tt, where the latch is released. That difference is tied to the pins, so the exchange does not cancel it. The `kick` bench (signoff/records/hawcol_records.toml) holds the core as a follower at code 16 and steps the comparator's reference input through an ideal source in 0.1 mV steps, one strobe a step as in the search; the turn of the decision with the inputs direct and exchanged gives the part that the exchange leaves. At reltol 1e-4 its decisions near the turn changed up to seven times over 1.2 mV at fast_hot, and at 1e-5 they turn once, at 20 ns and at 2 ns largest steps alike, so the bench and the calibration bench run at 1e-5.
+
+`inp` now reaches the exchange switches through 1 kOhm (res_high_po_1p41, l 3.24 um) onto 0.25 pF, and `inn` is fed through `vref`'s 1 kOhm onto 0.25 pF, so both inputs see a matched source. Trial copies of the comparator in the same bench gave these uncancelled parts (mV, nominal devices, extracted core; the direct and exchanged turns were alike wherever both were run, for the comparator as drawn before at fast_hot and for the chosen pair at every corner):
+
+| `inp` side / `inn` side | tt | slow_cold | fast_hot | follower margin at tt (deg) |
+|---|---|---|---|---|
+| on `out` / 0.5 pF (as drawn before) | +0.65 | +0.05 | +0.55 | 63.7 |
+| 1 kOhm, no capacitor / 0.5 pF | | | +1.05 | |
+| 1 kOhm onto 0.25 pF / 0.25 pF (chosen) | +0.55 | +0.05 | +0.05 | 61.0 |
+| 1 kOhm onto 0.35 pF / 0.35 pF | +0.45 | +0.05 | -0.15 | 60.0 |
+| 1 kOhm onto 0.5 pF / 0.5 pF | +0.35 | +0.15 | -0.45 | 58.6 |
+| 1 kOhm onto 0.5 pF / 1 kOhm onto 0.5 pF, and 0.5 pF on the pin | +0.25 | +0.15 | -0.35 | |
+| 5 kOhm onto 0.5 pF / 5 kOhm onto 0.5 pF, and 0.5 pF on the pin | -0.15 | +0.05 | -0.65 | |
+| 1 kOhm onto 1 pF / 1 pF | -0.05 | +0.15 | -1.15 | |
+
+The capacitor behind the 1 kOhm loads `out` almost fully at the follower's crossover, so it costs phase margin: 0.5 pF took the follower from 63.7 to 58.6 deg at tt, under the 60 deg that the plan sets at the typical corner, and 0.25 pF takes it to 61.0 deg (57.7 deg at fast_hot, 61.3 at slow_cold). The chosen pair removes the error at fast_hot and slow_cold, but not at tt, where the follower's own undershoot is still there when the latch is released 12 ns after the strobe (at slow_cold the release comes after 23 ns, when it has settled). A longer release delay at tt and fast_hot would remove that part at the cost of decision time. The decision time is unchanged by the matched sources: resolve_ns is 16.33, 30.87 and 11.13 ns at tt, slow_cold and fast_hot, against 16.35, 30.89 and 11.17 ns before, with no wrong decision (comparator bench at acb1ed9).
