@@ -51,7 +51,7 @@ The results above left every miss on the code below the ideal and every residual
 - `hawcol_ctrl` drives a new line, `search`, high from the first trial of pass 1 to the decision that ends pass 2, and low in power-down, in reset, in the settling phase and once the code is written. It reaches the core through one more kit buffer on `vccd`. The logic benches check it at every strobe, at every falling clock edge in power-down and while `ready` is high, against the rise of `pd`, once a wake-up and in reset.
 - While `search` is high a quarter-step cell of the trim DAC raises `out`, so each pass stops a quarter step lower (trim_dac.md). In the model the worst residual falls to 0.75 step and the mean to zero; a shift the other way gives 1.25 steps (tests/test_model.py). The cell's shift is 0.23 step as simulated.
 - The comparator's two inputs see matched sources, 1 kOhm onto 0.25 pF each, which removes the kick's uncancelled part at fast_hot and slow_cold but leaves +0.55 mV at tt (comp.md).
-- The calibration bench runs at reltol 1e-5. At 1e-4 its decisions within about 1 mV of the turn at fast_hot followed the integration error: the `kick` bench's staircase turned seven times over 1.2 mV at 1e-4, at 20 ns and at 2 ns largest steps, and once at 1e-5. A run takes about 40 s at fast_hot either way.
+- The calibration bench runs at reltol 1e-5. At 1e-4 its decisions within about 1 mV of the turn at fast_hot followed the integration error: the `kick` bench's staircase turned seven times over 1.2 mV at 1e-4, at 20 ns and at 2 ns largest steps, and once at 1e-5. Thirty samples at fast_hot on three cores took 6.8 minutes at 1e-5, against 4.9 minutes at 1e-4.
 - The post reads the offset before trim at code 16 over the 0.2 us that end 20 ns before `search` rises, with the cell off, since the first comparison now sees the shift; it prints the shift itself (`search_shift_mv`, `search_shift_steps`), the residual in steps, and the final code against the ideal code (`code_from_ideal`). The trim step is fitted through the levels with a constant of its own for those taken with `search` high. `python -m hawcol.offset --summary FOLDER` reads every sample of a run and prints the worst residual, the mean and standard deviation (of the sample) of the signed residual, the mean magnitude, the codes on, one below and one above the ideal, and the samples over 0.75 step + 1 mV of their own step (tests/test_offset.py).
 
 ### Results
