@@ -240,3 +240,21 @@ def test_search_shift_centres_the_residual(shift, worst, mean):
     assert np.max(np.abs(residuals)) == pytest.approx(worst, abs=0.02)
     assert np.max(np.abs(residuals)) <= worst
     assert np.mean(residuals) == pytest.approx(mean, abs=0.03)
+
+
+def test_a_series_rc_load_is_taken_off_the_output_fit():
+    # 2 kOhm and 0.9 pF of amplifier, 1 kOhm in series with 0.25 pF of comparator input beside it
+    frequency = np.logspace(0, 9, 1801)
+    jw = 2j * np.pi * frequency
+    branch = jw * 0.25e-12 / (1 + jw * 1e3 * 0.25e-12)
+    impedance = 1 / (1 / 2e3 + jw * 0.9e-12 + branch)
+    resistance, _ = model.fit_output(frequency, impedance)
+    assert resistance < 1.8e3
+    assert model.fit_output(frequency, model.without_load(impedance, branch)) == pytest.approx((2e3, 0.9e-12),
+                                                                                              rel=1e-6)
+    assert model.load_capacitance(frequency, branch) == pytest.approx(0.25e-12, rel=0.01)
+    assert model.load_capacitance(frequency, 2 * branch) == pytest.approx(0.5e-12, rel=0.01)
+    with pytest.raises(ValueError):
+        model.load_capacitance(frequency, -branch)
+    with pytest.raises(ValueError):
+        model.without_load(impedance, branch[:-1])

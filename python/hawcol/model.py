@@ -13,6 +13,8 @@ CF_NOMINAL = 20e-15
 
 # bands of the fits (Hz)
 OUTPUT_BAND = (2e8, 6e8)
+# where a load's capacitance is read: the reset and integration noise lie below 100 MHz
+LOAD_BAND = (1e6, 1e8)
 GAIN_BAND = (1e6, 5e6)
 WHITE_BAND = (5e5, 3e6)
 FLICKER_BAND = (10.0, 1e4)
@@ -175,6 +177,25 @@ def _spectrum_arrays(frequency, values):
     if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(values)):
         raise ValueError("a response has falling frequencies or a value that is not finite")
     return frequency, values
+
+
+def without_load(impedance, admittance):
+    """Impedance at out with a known load taken off: Z' = 1 / (1/Z - Y_load)."""
+    impedance = np.asarray(impedance, dtype=complex)
+    admittance = np.asarray(admittance, dtype=complex)
+    if impedance.shape != admittance.shape:
+        raise ValueError("the impedance and the load's admittance need the same frequencies")
+    return 1 / (1 / impedance - admittance)
+
+
+def load_capacitance(frequency, admittance):
+    """Capacitance of a load, Im(Y)/w, over the band where the noise of both phases lies."""
+    frequency, admittance = _spectrum_arrays(frequency, admittance)
+    chosen = _band(frequency, LOAD_BAND)
+    capacitance = float(np.median(admittance[chosen].imag / (2 * np.pi * frequency[chosen])))
+    if not capacitance > 0:
+        raise ValueError("the load is not capacitive below 100 MHz")
+    return capacitance
 
 
 def fit_output(frequency, impedance):

@@ -14,6 +14,12 @@ SWEEP = "dec 200 1 1g"
 LOW_END = 0.5
 TOP_END = LOW_END + SWING
 CODES = {"code_0": "0 0 0 0 0", "code_31": "vdda vdda vdda vdda vdda"}
+COMPARATOR = """\
+vvdd vdda 0 {vdd}
+vcmp cin 0 dc 0.5 ac 1
+vvref vref 0 0.5
+xcomp vdda 0 0 0 cin vref cmp_q hawcol_comp
+"""
 
 
 def complex_response(path, name):
@@ -37,6 +43,11 @@ def amplifier_runs(folder):
     quiet = decks.amplifier("output impedance", "ac dec 50 1 1g\n" + write_complex("impedance", "v(out)"),
                             extra="iout 0 out dc 0 ac 1")
     decks.run(folder, "output", decks.replaced(quiet, "vamp inp 0 dc 0.5 ac 1", "vamp inp 0 dc 0.5"))
+
+    # the comparator's input on out alone: its 1 kOhm and 0.25 pF look resistive at the output fit's
+    # 200 to 600 MHz, where they would pass for a lower R_o, and capacitive in the noise bands below 100 MHz
+    decks.run(folder, "comparator", decks.includes("comparator input admittance") + COMPARATOR + decks.control(
+        "ac dec 50 1 1g\n" + write_complex("admittance", "-i(vcmp)")))
 
     switch = decks.run(folder, "switch", decks.amplifier(
         "reset switch resistance", "ac lin 1 1k 1k\nlet r_switch = mag(v(col) - v(out))\nprint r_switch",
@@ -125,7 +136,13 @@ def main():
     cf, c_col, r_ref, dark, c_pd = column_runs(folder)
 
     # amplifier coefficients
-    r_out, c_load = model.fit_output(*complex_response(folder / "impedance.txt", "impedance"))
+    frequency, impedance = complex_response(folder / "impedance.txt", "impedance")
+    load_frequency, comparator = complex_response(folder / "admittance.txt", "admittance")
+    if not np.array_equal(load_frequency, frequency):
+        raise RuntimeError("the output impedance and the comparator's admittance sweeps differ")
+    r_out, c_amplifier = model.fit_output(frequency, model.without_load(impedance, comparator))
+    c_comparator = model.load_capacitance(frequency, comparator)
+    c_load = c_amplifier + c_comparator
     a0, gbw = model.fit_gain(*complex_response(folder / "gain.txt", "gain"), r_out, c_load)
     alone = waveform.read(folder / "amplifier.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"])
     white, flicker, alpha, output_noise = model.fit_noise(alone["frequency"], alone["inoise_spectrum"],
@@ -140,6 +157,7 @@ def main():
     print(f"gain_db = {20 * np.log10(a0):.2f}")
     print(f"gbw_mhz = {gbw / 1e6:.2f}")
     print(f"r_out_kohm = {r_out / 1e3:.3f}")
+    print(f"c_comparator_ff = {c_comparator * 1e15:.1f}")
     print(f"c_load_ff = {c_load * 1e15:.1f}")
     print(f"r_switch_kohm = {r_switch / 1e3:.3f}")
     print(f"cf_ff = {cf * 1e15:.3f}")
