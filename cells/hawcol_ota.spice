@@ -18,7 +18,8 @@ xinp trima inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.8 ad=13.92 as=13.9
 * lvt for its low 1/f noise. wide, near weak inversion, so that their gate sits where the 24/4 loads'
 * did although each now drops 0.09 V across its source resistor
 xloadd trimb trimb degend vss sky130_fd_pr__nfet_01v8_lvt w=76 l=2 ad=22.04 as=22.04 pd=152.58 ps=152.58
-* about 1.4 kohm, gm R 1.3 at tt: the loads carry 6% of the integrator's noise power, 44% undegenerated
+* about 1.4 kohm, gm R 1.3 at tt: the two loads with their resistors carry about a quarter of the
+* integrator's noise power at tt (CI run at 606118f), 44% undegenerated
 xdegend degend vss vss sky130_fd_pr__res_high_po_1p41 l=5
 xloado trima trimb degeno vss sky130_fd_pr__nfet_01v8_lvt w=76 l=2 ad=22.04 as=22.04 pd=152.58 ps=152.58
 xdegeno degeno vss vss sky130_fd_pr__res_high_po_1p41 l=5

@@ -13,7 +13,8 @@ itself are R25 to R30. Their figures come from the runs that each row names, the
 were applied and tested by ``tests/mutations.py`` (``make mutations``), and the documents of R30
 were compared with the runs that they quote. A fourth review of the landed design, reading netlists
 and waveforms with trial runs, found the charge-transfer mode, the gain bench, the tests and the
-documents short of what the datasheet offers, and added R31 to R40. Each finding is listed below
+documents short of what the datasheet offers, and added R31 to R40. The same round's review of the
+revised plan added R41 to R43, on the calibration's centring and the read-noise aims. Each finding is listed below
 with the change it caused
 and the bench, test or run that now covers it.
 
@@ -389,6 +390,48 @@ and the bench, test or run that now covers it.
        again with the command and revision in each caption, and the README maps every block to its
        netlist, benches, rows and notes.
      - ``.ci/run``, which prints signoff/pending; README
+   * - R41
+     - The search left a one-sided residual. Each pass keeps a bit while ``out`` reads above
+       ``vref``, so both passes ended on the largest code still above: four fast_hot samples all
+       ended positive, one from 0.167 mV before trim to 2.707 mV after, and 20 of 30 fast_hot
+       samples ended a code below the ideal. The tail's kick, which ``out`` (held by the follower)
+       and ``vref`` (1 kOhm) answered differently, added +0.70 mV that the exchange does not cancel.
+     - Serious
+     - A quarter-step cell of the trim DAC (half a unit onto ``trimb``) raises ``out`` while a
+       line ``search`` from the logic is high, from the first trial of pass 1 to the last decision
+       of pass 2; the comparator's ``out`` input goes through 1 kOhm onto 0.25 pF, as ``vref``
+       through its 1 kOhm onto 0.25 pF. The calibration bench prints the residual in steps, its
+       mean and spread and the codes against the ideal code. In the CI run at 606118f no sample of
+       90 was more than one code from the ideal, 30 of 30 were on it at fast_hot and 28 of 30 at
+       slow_cold; at tt the kick still leaves +0.55 mV, and 12 of 30 ended a code below.
+     - ``offset_residual`` row (bench ``calibration``) at every corner; ``logic_bench`` and
+       ``logic_reset`` for the ``search`` line; ``trim`` bench (``search_shift_lsb``);
+       doc/notes/calibration_residual.md
+   * - R42
+     - The quarter-step shift had the wrong sign in the revised plan. Moving ``out`` low makes each
+       pass stop earlier, and a model of the logic's search gave a worst residual of 1.25 steps and
+       a mean of +0.50 step.
+     - Serious
+     - ``out`` moves a quarter step high during the search. The model of the search
+       (``model.trim_search``) gives a worst of 0.75 step and a mean of zero with the shift high,
+       and 1.25 steps with it low, and the trim bench reads the cell's shift at 0.226 to 0.243 of a
+       step at every corner and crossing.
+     - ``tests/test_model.py`` (the search with the shift of either sign); ``trim`` bench at every
+       corner and crossing (doc/crossings_results.rst)
+   * - R43
+     - A Q_cds aim of 50 e at tt could not be met: the 1 kOhm ``vref`` source (about 16 e) and the
+       bias (about 21 e) already add to about 26 e.
+     - Serious
+     - The aims are 60 e at tt and 83 e at fast_hot. The tail runs at eight units with a 4.0 pF
+       Miller capacitor, the mirror loads are degenerated lvt devices (with their resistors their
+       share of the integrator's noise power fell from 44% to about a quarter), and the bias runs
+       at eight units. In the CI run at
+       606118f Q_cds is 65.2 e at tt and 92.4 e at fast_hot on the extracted core (75.7 and 100.2 e
+       before), the read noise 103.9 and 126.5 e, and the charge-transfer read noise 171.0 e at
+       fast_hot against 180 e (179.6 e before); the aims stay unmet after the attempts recorded in
+       doc/notes/amplifier_noise.md, and the active current rose from 283 to 446 uA.
+     - ``read_noise``, ``transfer_read_noise`` and ``model_noise`` rows; signoff/pending
+       (``budget_q_cds``, ``budget_bias_share``, ``budget_active_current``)
 
 Mutations
 ---------

@@ -23,7 +23,7 @@ Hawcol reads one column of 16 passive pixels in SKY130 for automotive and indust
                         └─ hawcol_core (drawn): ota, bias, trimdac, Cf, Miller capacitor, reset switch
 ```
 
-`hawcol_core` contains the amplifier, the bias, the trim DAC, Cf, the 3 pF Miller capacitor and the reset switch. The reset switch is a T-switch whose middle node is held at `vref` while it is open. `hawcol_column` adds the 16 pixels, the 0.2 pF column wire, the comparator and the interface buffers. The comparator's two inputs see matched sources: `vref` arrives through its 1 kOhm onto a 0.25 pF MIM capacitor in the comparator, and `out` through a 1 kOhm resistor in the comparator onto another 0.25 pF, so that the kick of the comparator's tail moves both inputs alike and the exchange of inputs also cancels what it leaves. The trim DAC holds a quarter-step cell that raises `out` by a quarter of a trim step while `search` is high, during the two search passes only. `hawcol_ctrl` is SystemVerilog, routed by the kit's OpenROAD flow, and is placed outside the column.
+`hawcol_core` contains the amplifier, the bias, the trim DAC, Cf, the 4.0 pF Miller capacitor and the reset switch. The reset switch is a T-switch whose middle node is held at `vref` while it is open. `hawcol_column` adds the 16 pixels, the 0.2 pF column wire, the comparator and the interface buffers. The comparator's two inputs see matched sources: `vref` arrives through its 1 kOhm onto a 0.25 pF MIM capacitor in the comparator, and `out` through a 1 kOhm resistor in the comparator onto another 0.25 pF, so that the kick of the comparator's tail moves both inputs alike and the exchange of inputs also cancels what it leaves. The trim DAC holds a quarter-step cell that raises `out` by a quarter of a trim step while `search` is high, during the two search passes only. `hawcol_ctrl` is SystemVerilog, routed by the kit's OpenROAD flow, and is placed outside the column.
 
 ## Operating conditions
 
@@ -179,7 +179,7 @@ Each value is judged against the charge that its photodiode collected from its r
 | shortest T_exp that keeps a pixel at 100 times the range within the overflow current | 40 us | 7 us | none, 26 times the range at 1.7 us |
 | shot noise of the dark charge at the longest T_exp (e rms) | 71 | 66 | 64 |
 
-These figures come from `make crossings` at revision 0bfcf25 (doc/crossings_results.rst, whose circuits and benches are those of revision 7cff101) and from the `transfer` bench at tt, slow_cold and fast_hot in the CI run named in Results (revision 5604438), with the core extracted and the other blocks schematic. Each worst figure is taken over every corner of its column. The rows `transfer_error`, `transfer_own_gain_error`, `transfer_range`, `eclipse` and `saturation_threshold` hold at every one of those corners.
+These figures come from `make crossings` at revision 0bfcf25 (whose circuits and benches are those of revision 7cff101) and from the `transfer` bench at tt, slow_cold and fast_hot in the CI run at revision 5604438, with the core extracted and the other blocks schematic, that is with the amplifier, DAC and comparator before their rebuild for noise and calibration; the table was not drawn again. With the circuits of revision 4276048 `make crossings` held every charge-transfer row at all 13 of its crossings, with an error against the nominal gain of at most 13.7 mV, against the part's own gain of at most 8.1 mV, a first difference at the top of the range of at most 345 mV and an eclipse pixel of at least 1044 mV (doc/crossings.rst), and the CI run named in Results gives the three corners in Results. Each worst figure is taken over every corner of its column. The rows `transfer_error`, `transfer_own_gain_error`, `transfer_range`, `eclipse` and `saturation_threshold` hold at every one of those corners.
 
 At 27 C the clamp sets the range against the part's own gain at sf, whose photodiode is 15.4 fF against 20.0 fF at tt, so 7 fC takes it furthest towards the reach of the reset switch at V_ab. At -40 C the clamp takes almost nothing from 8 fC, and the overflow limit of 20 nA comes from the kit diode's model, which stops a transient near 0.1 V of forward bias (doc/notes/photodiode_forward_bias.md). At every temperature the range against the nominal gain is Cf's: the ff and ss corners with low capacitors read 17.6% high, so 1.5 fC is about what 16 mV allows.
 
@@ -210,14 +210,18 @@ The trim DAC steers binary-weighted current units (1, 2, 4, 8 and 16) between th
 
 | offset and trim | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| offset before trim, largest of 30 mismatch samples (mV) | 5.5 | 4.6 | 9.6 |
-| residual after calibration, largest / mean / standard deviation of the 30 (mV) | 2.10 / 0.96 / 0.62 | 1.57 / 0.69 / 0.43 | 2.89 / 1.16 / 0.79 |
-| budget of the residual, 0.75 LSB + 1 mV (mV) | 2.50 | 2.30 | 2.94 |
-| trim step (mV per code) | 2.01 | 1.74 | 2.58 |
-| shift of `out` at code 0 (mV) | +32.2 | +27.9 | +41.2 |
-| shift of `out` at code 31 (mV) | -30.0 | -25.9 | -38.8 |
+| offset before trim, largest of 30 mismatch samples (mV) | 8.1 | 7.0 | 11.7 |
+| residual after calibration, largest of the 30 (mV) | 2.24 | 1.11 | 1.88 |
+| residual, largest in steps of its own sample | 0.85 | 0.54 | 0.50 |
+| residual, mean / standard deviation of the signed values (mV) | +0.66 / 0.97 | +0.05 / 0.56 | -0.26 / 1.03 |
+| samples on the ideal code / one below / one above | 18 / 12 / 0 | 28 / 1 / 1 | 30 / 0 / 0 |
+| aim of the residual, 0.75 step + 1 mV with the `trim` bench's step (mV) | 2.97 | 2.54 | 3.84 |
+| trim step (mV per code) | 2.63 | 2.05 | 3.78 |
+| shift of `out` at code 0 (mV) | +42.2 | +33.0 | +60.4 |
+| shift of `out` at code 31 (mV) | -39.4 | -30.7 | -56.9 |
+| shift of the quarter-step cell while `search` is high (steps) | 0.233 | 0.233 | 0.228 |
 
-The trim range is the smaller of the two shifts. It and the residual offset after calibration are rows of the results below. The figures come from the `calibration` and `trim` benches of the run named in Results, on the extracted core; the mean and standard deviation (of the sample) were computed from the 30 samples' residuals that the same run wrote to its table of values. The offset before trim at fast_hot includes the systematic offset of -5.8 mV that the wider second-stage drive brings (doc/notes/amplifier_headroom.md). The calibration bench prints each sample's two pass codes, final code, trim step and the code an ideal search would choose, and doc/notes/calibration_residual.md traces what set the residual: the comparator's weak decisions at a loose simulator tolerance, now mended, and the search's own bias of up to one step. The table above is from the CI run named in Results, before the quarter-step cell of the search and the matched comparator sources; doc/notes/calibration_residual.md gives the figures with them (worst 1.79, 1.12 and 1.83 mV at tt, slow_cold and fast_hot at revision acb1ed9).
+The trim range is the smaller of the two shifts. It and the residual offset after calibration are rows of the results below. The figures come from the `calibration` and `trim` benches of the run named in Results, on the extracted core; the mean, standard deviation (of the sample) and code counts come from `python3 -m hawcol.offset --summary` over the 30 sample folders of each corner of that run. The offset before trim is larger than with the earlier amplifier (5.5, 4.6 and 9.6 mV), since the mismatch of the mirror loads' source resistors adds to it; the trim range covers it at every corner. The calibration bench prints each sample's two pass codes, final code, trim step and the code an ideal search would choose, and doc/notes/calibration_residual.md traces what set the residual: the comparator's weak decisions at a loose simulator tolerance, now mended; the search's own bias of up to one step, which the quarter-step cell centres; and the kick of the comparator's tail, which the matched sources at its inputs remove at slow_cold and fast_hot. At tt the kick still leaves about +0.55 mV, so the residual's mean there is +0.25 step and 12 samples of 30 end a code below the ideal.
 
 ## Read noise
 
@@ -233,33 +237,35 @@ A charge-transfer value is the difference of two such reads of the same pixel, s
 
 | `noise` bench, extracted core | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| C_col, capacitance on the amplifier input (fF) | 312 | 320 | 311 |
-| noise gain 1 + C_col/Cf | 16.5 | 14.5 | 19.3 |
+| C_col, capacitance on the amplifier input (fF) | 327 | 335 | 326 |
+| noise gain 1 + C_col/Cf | 17.3 | 15.2 | 20.2 |
 | column leakage, pixel 0 selected (pA) | 0.06 | 0.01 | 486.6 |
 | of it the transistors' junctions (pA) | 0.02 | 0.01 | 102.9 |
-| Q_cds at T_cds 1.0 us (e) | 75.7 | 69.2 | 100.2 |
-| of it the shot noise of the transistors' junctions (e) | 0.3 | 0.2 | 23.4 |
-| Q_reset (e) | 461 | 376 | 563 |
-| part of Q_reset unsettled after T_pre (%) | 1.56 | 2.03 | 1.48 |
-| Q_unsettled (e) | 7.2 | 7.7 | 8.3 |
+| Q_cds at T_cds 1.0 us (e) | 65.2 | 57.5 | 92.4 |
+| of it the shot noise of the transistors' junctions (e) | 0.3 | 0.2 | 23.3 |
+| Q_reset (e) | 422 | 344 | 521 |
+| part of Q_reset unsettled after T_pre (%) | 1.82 | 2.14 | 1.88 |
+| Q_unsettled (e) | 7.7 | 7.4 | 9.8 |
 | kT/C of Cf (e) | 57.0 | 54.5 | 60.3 |
 | kT/C of the photodiode (e) | 56.9 | 52.8 | 61.1 |
-| read noise, direct read (e), `read_noise` row | 110.7 | 103.0 | 132.2 |
-| Q_cds at the charge-transfer T_cds of 1.1 us (e) | 76.6 | 70.0 | 102.5 |
-| read noise, charge transfer (e), `transfer_read_noise` row | 146.8 | 135.9 | 179.6 |
+| read noise, direct read (e), `read_noise` row | 103.9 | 95.5 | 126.5 |
+| Q_cds at the charge-transfer T_cds of 1.1 us (e) | 65.9 | 58.1 | 94.7 |
+| read noise, charge transfer (e), `transfer_read_noise` row | 136.1 | 124.1 | 171.0 |
 
-These figures come from the `noise` bench of the CI run named in Results (revision 5604438), with the core extracted and the other blocks schematic. doc/notes/noise_bench.md describes the two added terms. The charge-transfer read noise at fast_hot is 0.4 e under its limit, since the wider second-stage drive raised it from 178.0 e (doc/notes/common_mode_gain.md). The shot noise of the dark charge that a pixel collects over its exposure is stated beside it in Charge transfer.
+These figures come from the `noise` bench of the CI run named in Results, with the core extracted and the other blocks schematic. doc/notes/noise_bench.md describes the two added terms and shows that the junction term holds no channel current. The amplifier's tail at eight units with a 4.0 pF Miller capacitor, its degenerated mirror loads and the bias at eight units brought Q_cds from 75.7, 69.2 and 100.2 e (CI run at 5604438) to these figures, and the charge-transfer read noise at fast_hot from 179.6 e to 171.0 e; the aims of 60 e and 83 e stay unmet (doc/notes/amplifier_noise.md). The shot noise of the dark charge that a pixel collects over its exposure is stated beside it in Charge transfer.
 
 The bench also prints the five largest contributors in ngspice's per-device noise summary of the integrator over 10 kHz to 1 MHz, with the fingers of each extracted device merged. The table gives them at tt and fast_hot from the same runs.
 
 | contributor, share of the band's output noise power (of it in 1/f) | tt | fast_hot |
 |---|---|---|
-| input pair, `col` side (pfet_01v8_lvt, gate `col`) | 23.9% (10.2%) | 2.2% (0.8%) |
-| mirror load on the output side (nfet_01v8_lvt, `trima` to `vss`) | 22.7% (2.1%) | 2.0% (0.3%) |
-| mirror load, diode side (nfet_01v8_lvt, `trimb` to `vss`) | 20.4% (1.9%) | 1.7% (0.2%) |
-| input pair, `vref` side (pfet_01v8_lvt, gate `vref`) | 15.8% (6.8%) | under 1.7% |
-| the 1 kOhm source of `vref` | 4.6% (0%) | under 1.7% |
-| shot noise of the selected photodiode's dark current | under 4.6% | 70.8% (0%) |
+| input pair, `col` side (pfet_01v8_lvt, gate `col`) | 30.1% (14.9%) | 2.3% (1.0%) |
+| input pair, `vref` side (pfet_01v8_lvt, gate `vref`) | 17.9% (9.0%) | 1.3% (0.6%) |
+| source resistor of the output-side mirror load (res_high_po_1p41) | 7.1% (0%) | under 0.8% |
+| mirror load on the output side (nfet_01v8_lvt, `trima` to its resistor) | 6.8% (0.3%) | under 0.8% |
+| source resistor of the diode-side mirror load (res_high_po_1p41) | 6.2% (0%) | under 0.8% |
+| the bias's diode (nfet_01v8, gate `vbn`) | under 6.2% | 0.8% (0.5%) |
+| shot noise of the selected photodiode's dark current | under 6.2% | 71.7% (0%) |
+| shot noise of the transistors' junctions (bench source) | under 6.2% | 19.2% (0%) |
 | shot noise of the transistors' junction leakage on `col` (the bench's `rshot`) | under 4.6% | 19.0% (0%) |
 
 At tt the four devices of the input pair and the mirror loads carry 82.8% of the band's power, and about a quarter of theirs (21.0 of the 82.8 points) is 1/f noise, most of it in the input pair. At fast_hot the shot noise of the column's leakage carries 89.8%, the photodiode's dark current 70.8 points of it. The band's total is 0.280 mV rms at `out` at tt and 1.224 mV rms at fast_hot.
@@ -270,35 +276,35 @@ The integrator's output noise spectrum with the terms of the model that make it 
 
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of revision 5604438 with an empty HOME (726 s, exit 0), which ran `signoff run` on signoff/hawcol.toml and on signoff/hawcol_core.toml. In signoff/hawcol.toml the core is simulated as extracted from its layout with capacitance only, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. Rows whose bench contains the core are marked "extracted core" and mean the extracted core with every other block schematic. The report of `signoff` labels these rows "on the schematic", because not every block of those benches is drawn. The comparator row has no core in its bench and is marked "schematic". The `model_noise` row compares the model, fitted in the same run, with the transistors. A blank cell is a corner at which the row is not judged.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of revision 606118f with an empty HOME (1727 s, exit 0), which ran `signoff run` on signoff/hawcol.toml and on signoff/hawcol_core.toml. In signoff/hawcol.toml the core is simulated as extracted from its layout with capacitance only, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. Rows whose bench contains the core are marked "extracted core" and mean the extracted core with every other block schematic. The report of `signoff` labels these rows "on the schematic", because not every block of those benches is drawn. The comparator row has no core in its bench and is marked "schematic". The `model_noise` row compares the model, fitted in the same run, with the transistors. A blank cell is a corner at which the row is not judged.
 
 | row | figure | limit | tt | slow_cold | fast_hot | bench | basis | status |
 |---|---|---|---|---|---|---|---|---|
-| `read_noise`, `read_noise_typical` | read noise (e rms) | 180 max, stretch 120 max at tt | 110.7 | 103.0 | 132.2 | noise | extracted core | met, stretch met |
-| `offset_residual` | residual offset after calibration, largest of 30 mismatch samples (mV) | 6 max | 2.10 | 1.57 | 2.89 | calibration | extracted core | met |
-| `trim_range` | trim range (mV) | 24 min | 30.0 | 25.9 | 38.8 | trim | extracted core | met |
+| `read_noise`, `read_noise_typical` | read noise (e rms) | 180 max, stretch 120 max at tt | 103.9 | 95.5 | 126.5 | noise | extracted core | met, stretch met |
+| `offset_residual` | residual offset after calibration, largest of 30 mismatch samples (mV) | 6 max | 2.24 | 1.11 | 1.88 | calibration | extracted core | met |
+| `trim_range` | trim range (mV) | 24 min | 39.4 | 30.7 | 56.9 | trim | extracted core | met |
 | `comparator_decision` | wrong comparator decisions | 0 max | 0 | 0 | 0 | comparator | schematic | met |
-| `inl` | endpoint INL over the 0.8 V swing (%) | 0.5 max | 0.0033 | 0.0053 | 0.0326 | inl | extracted core | met |
-| `settling` | charge-transfer settling to 1 mV (us) | 2 max | 0.904 | 0.944 | 0.905 | settling | extracted core | met |
+| `inl` | endpoint INL over the 0.8 V swing (%) | 0.5 max | 0.004 | 0.0052 | 0.043 | inl | extracted core | met |
+| `settling` | charge-transfer settling to 1 mV (us) | 2 max | 0.937 | 0.954 | 0.959 | settling | extracted core | met |
 | `wakeup`, `wakeup_fast` | wake-up to `ready` (us) | 20 max, stretch 10 max | 8.75 | 8.75 | 8.75 | wakeup | extracted core | met, stretch met |
 | `powerdown_current` | `vdda` current in power-down (uA) | 1 max at fast_hot | | | 0.00982 | powerdown | extracted core | met |
 | `active_current` | `vdda` current averaged over a pixel read (uA) | 500 max at tt | 283 | | | active | extracted core | met |
-| `phase_margin_follower` | phase margin in reset, as a follower (deg) | 45 min | 63.7 | 64.1 | 60.2 | stability | extracted core | met |
-| `phase_margin_integrate` | phase margin while integrating (deg) | 45 min | 96.6 | 94.4 | 98.9 | stability | extracted core | met |
-| `reference_startup` | reference start-up after a slow supply ramp and a fast power-down release (pass) | 1 min | 1 | 1 | 1 | startup | extracted core | met |
+| `phase_margin_follower` | phase margin in reset, as a follower (deg) | 45 min | 61.2 | 59.8 | 59.7 | stability | extracted core | met |
+| `phase_margin_integrate` | phase margin while integrating (deg) | 45 min | 99.0 | 96.2 | 101.4 | stability | extracted core | met |
+| `reference_startup` | reference start-up after a slow supply ramp and a fast power-down release (pass) | 1 min | 1.00 | 1.00 | 1.00 | startup | extracted core | met |
 | `frame` | 16-pixel frame, worst error (mV) | 16 max at tt | 2.62 | | | frame | extracted core | met |
-| `readout` | 4-pixel readout, worst error (mV) | 16 max | 0.543 | 0.456 | 6.43 | readout | extracted core | met |
-| `injection_difference` | shift of the pixel value under injected charge (mV) | 3 max | 1.88 | 2.29 | 1.66 | injection | extracted core | met |
-| `injection_samples` | smaller shift of the two samples under injected charge (mV) | 50 min | 90.2 | 87.7 | 87.0 | injection | extracted core | met |
-| `reset_pedestal` | reset pedestal (mV) | 2 max | 0.81 | 1.27 | 0.42 | injection | extracted core | met |
-| `model_noise` | model against `.noise`, larger error of the reset and integration phases (%) | 15 max | 10.54 | 6.24 | 10.36 | model | model against extracted core | met |
-| `transfer_error` | charge-transfer read of the pixel at the top of the range against the nominal gain, error (mV) | 16 max | 0.354 | 10.00 | 13.57 | transfer | extracted core | met |
-| `transfer_own_gain_error` | charge-transfer reads against the part's own gain, worst error (mV) | 16 max | 0.924 | 0.634 | 11.29 | transfer | extracted core | met |
+| `readout` | 4-pixel readout, worst error (mV) | 16 max | 0.545 | 0.467 | 6.43 | readout | extracted core | met |
+| `injection_difference` | shift of the pixel value under injected charge (mV) | 3 max | 2.12 | 2.41 | 2.10 | injection | extracted core | met |
+| `injection_samples` | smaller shift of the two samples under injected charge (mV) | 50 min | 89.9 | 88.9 | 86.5 | injection | extracted core | met |
+| `reset_pedestal` | reset pedestal (mV) | 2 max | 0.405 | 0.356 | 0.763 | injection | extracted core | met |
+| `model_noise` | model against `.noise`, larger error of the reset and integration phases (%) | 15 max | 10.02 | 12.04 | 11.56 | model | model against extracted core | met |
+| `transfer_error` | charge-transfer read of the pixel at the top of the range against the nominal gain, error (mV) | 16 max | 0.313 | 10.02 | 13.45 | transfer | extracted core | met |
+| `transfer_own_gain_error` | charge-transfer reads against the part's own gain, worst error (mV) | 16 max | 0.943 | 0.656 | 11.19 | transfer | extracted core | met |
 | `transfer_range` | charge of the brightest pixel read by charge transfer (fC) | 6 min | 7.02 | 8.02 | 6.50 | transfer | extracted core | met |
 | `eclipse` | first difference of a pixel at the largest overflow current (mV) | 500 min | 1299 | 1112 | 1478 | transfer | extracted core | met |
-| `saturation_threshold` | largest first difference of a pixel at the top of the range (mV) | 500 max | 155 | 175 | 330 | transfer | extracted core | met |
-| `overexposure_recovery` | pixel read after one at a hundred times full scale, error (mV) | 16 max | 0.328 | 0.338 | 3.30 | overexposure | extracted core | met |
-| `transfer_read_noise` | read noise of the charge-transfer mode (e rms) | 180 max | 146.8 | 135.9 | 179.6 | noise | extracted core | met |
+| `saturation_threshold` | largest first difference of a pixel at the top of the range (mV) | 500 max | 154.3 | 174.3 | 328.3 | transfer | extracted core | met |
+| `overexposure_recovery` | pixel read after one at a hundred times full scale, error (mV) | 16 max | 0.323 | 0.317 | 3.29 | overexposure | extracted core | met |
+| `transfer_read_noise` | read noise of the charge-transfer mode (e rms) | 180 max | 136.1 | 124.1 | 171.0 | noise | extracted core | met |
 
 The rows `injection_difference`, `injection_samples`, `reset_pedestal`, `transfer_error`, `transfer_own_gain_error`, `transfer_range`, `eclipse`, `saturation_threshold`, `overexposure_recovery` and `transfer_read_noise` are the project's own rows in signoff/hawcol.toml, and the others are limits of signoff/hawcol.limits.toml. The benches with the trim logic run at a 20 ns largest time step, since the cosimulation wrapper holds each input of the logic at its last known level while the bridge reads it as unknown; before that, the cosimulated logic once counted one clock edge twice at fast_hot and the wake-up read one clock short (doc/notes/wakeup_cycle.md). The integrating phase margin is read at the core's pins, where the input pair's gate capacitance bridges `vref` to `col`, so it reads a few degrees high.
 
@@ -326,15 +332,15 @@ With these results both signoff/hawcol.toml and signoff/hawcol_core.toml end SIG
 
 The endpoint INL of the charge-to-voltage transfer over the 0.8 V output swing, from `signoff sim signoff/hawcol.toml inl --corner tt` at revision 050fe01 (`make figures`), with the core extracted and the other blocks schematic.
 
-The three corners do not reach every combination that the operating conditions allow. The crossings (ss at 125 C, ff at 1.62 V and 125 C, sf and fs, passives against transistors) were run once outside CI with `make crossings`, each block's shortest bench at each, and the `transfer` bench also at every other process and capacitor corner of each temperature (doc/crossings.rst). The run at revision 0bfcf25, whose circuits and benches are those of 7cff101, with the core extracted and the other blocks schematic, held every row of the check at every crossing except one. The charge-transfer read noise missed its 180 e at 125 C at ss_hot (198.5 e), ff_high_rc (191.2 e) and ff_low_hot (181.5 e), from kT/C of the larger capacitors at the high capacitance corner, the dark current's shot noise and, at ff_low_hot, the wider second-stage drive. `signoff sim signoff/crossings/hawcol_crossings.toml noise --corner ss_hot,ff_high_rc,ff_low_hot --at temp=95,100` at revision 5604438 gave at most 179.2 e at 100 C (ss_hot), so the mode's read noise is stated to 100 C over every corner, and the case stands in signoff/pending. The tt-only stretch bound of the read noise, which a single-bench run judges at every corner, is printed as missed at the three hot crossings, where direct integration gave at most 147.3 e against its 180 e. The open-loop gain from `col` held 72 dB at 0.5 V at every crossing but ff_low_hot (71.1 dB), and at 1.62 V and 125 C the output source has 0.32 V left with `out` at 1.3 V and runs near triode, so ff_low_hot gave 63.3 dB and ss_hot 68.2 dB there (doc/crossings.rst).
+The three corners do not reach every combination that the operating conditions allow. The crossings (ss at 125 C, ff at 1.62 V and 125 C, sf and fs, passives against transistors) were run once outside CI with `make crossings`, each block's shortest bench at each, and the `transfer` bench also at every other process and capacitor corner of each temperature (doc/crossings.rst). The run with the circuits of revision 4276048 (the table names 0c1023c, the revision at its end, which changed only documents), with the core extracted and the other blocks schematic, held every row of the check at every crossing except one. The charge-transfer read noise missed its 180 e at 125 C at ss_hot with 186.2 e (198.5 e with the earlier amplifier), from kT/C of the larger capacitors at the high capacitance corner and the dark current's shot noise; ff_high_rc and ff_low_hot, which missed before, gave 178.2 and 172.6 e. `signoff sim signoff/crossings/hawcol_crossings.toml noise --corner ss_hot --at temp=100` at revision 0c1023c gave 166.4 e, so the mode's read noise is stated to 100 C over every corner, and the case stands in signoff/pending. The tt-only stretch bound of the read noise, which a single-bench run judges at every corner, is printed as missed at the three hot crossings, where direct integration gave at most 139.4 e against its 180 e. The open-loop gain from `col` held 72 dB at 0.5 V at every crossing but ff_low_hot (71.1 dB), and at 1.62 V and 125 C the output source has 0.32 V left with `out` at 1.3 V and runs near triode, so ff_low_hot gave 63.3 dB and ss_hot 68.2 dB there (doc/crossings.rst).
 
 ## Drawn core
 
-`hawcol_core` is drawn by layout/hawcol_core.py, a klayout.db script, and its area is 16,663 um2 (signoff/hawcol_core.toml, same run), over the 15,000 um2 of the first drawing's budget since the second stage's drive grew to 324/2.5, and against 12,000 um2 for the core redrawn by placement. The input pair is a common-centroid array with two dummy fingers at each end, the mirror loads are interdigitated, and the DAC units, the tail and the bias mirror share one array. The Miller capacitor lies over the DAC array and Cf beside the input pair, both with their bottom plates on `out`. `col` is shielded by `vss` tracks from the reset drive.
+`hawcol_core` is drawn by layout/hawcol_core.py, a klayout.db script, and its area is 34,856 um2 (signoff/hawcol_core.toml, same run), since the generic script spreads the larger devices of the low-noise amplifier (eight-unit tail and bias, 76/2 mirror loads with their resistors, 2.8/4.5 DAC units, the 4.0 pF Miller capacitor) over more area; the core redrawn by placement is to bring it to 12,000 um2. The input pair is a common-centroid array with two dummy fingers at each end, the mirror loads are interdigitated, and the DAC units, the tail and the bias mirror share one array. The Miller capacitor lies over the DAC array and Cf beside the input pair, both with their bottom plates on `out`. `col` is shielded by `vss` tracks from the reset drive.
 
 ![hawcol_core layout](hawcol_core_layout.png)
 
-The drawn `hawcol_core` of revision 5604438, plotted by layout/plot.py from its GDS (`make plot`).
+The drawn `hawcol_core` of revision 606118f, plotted by layout/plot.py from its GDS (`make plot`).
 
 ## Budgets not met
 
@@ -342,24 +348,24 @@ Every row is met, but these budgets of the plan are not. Each stands in signoff/
 
 | budget | figure | key in signoff/pending |
 |---|---|---|
-| open-loop gain of 72 dB over the output range in use, 0.24 to 1.3 V | 72 dB holds from 0.44 V to 1.3 V at every corner; at 0.24 V 71.4, 73.0 and 64.9 dB at tt, slow_cold and fast_hot | `budget_open_loop_gain` |
-| Q_cds of 60 e at tt and 83 e at fast_hot | 75.7 and 100.2 e, the amplifier's white noise 15.4 to 16.3 nV/rtHz | `budget_q_cds` |
-| bias under 10% of the Q_cds power | 8.2, 6.1 and 11.1% | `budget_bias_share` |
+| open-loop gain of 72 dB over the output range in use, 0.24 to 1.3 V | 72 dB holds from the reset level to 1.3 V at every corner; at 0.24 V 71.3, 73.1 and 64.7 dB at tt, slow_cold and fast_hot | `budget_open_loop_gain` |
+| Q_cds of 60 e at tt and 83 e at fast_hot | 65.2 and 92.4 e (75.7 and 100.2 e before the amplifier was rebuilt for noise, doc/notes/amplifier_noise.md) | `budget_q_cds` |
+| bias under 10% of the Q_cds power | 10.2, 6.8 and 12.5% | `budget_bias_share` |
+| active current of 370 uA at tt | 446 uA, inside the 500 uA limit: the tail and the bias at eight units for the read noise | `budget_active_current` |
 | comparator offset of 10 mV at 3 sigma | standard deviation 5.71, 4.81 and 8.25 mV over 200 draws (doc/records/offset_draws.md) | `budget_comparator_offset` |
-| trim range of 30 mV at slow_cold | 25.9 mV, inside the 24 mV limit | `budget_trim_range` |
-| core area of 12,000 um2 when redrawn | 16,663 um2 as drawn now | `budget_core_area` |
+| core area of 12,000 um2 when redrawn | 34,856 um2 as drawn now by the generic script | `budget_core_area` |
 
 The figures come from the CI run named in Results, with the core extracted, except the offset draws. The gain is the gain from `col` to `out` with `vref` held, which the stability bench reads with a current into `col` at 0.5 V, 1.3 V and 0.24 V and prints with the smallest as `gain_db`, and the common-mode gain apart. The second stage's drive is 324/2.5, with a saturation voltage of 0.13 V at fast_hot, and wider drives that reached 68.0 dB at 0.24 V at fast_hot took the follower's margin under 45 deg (doc/notes/amplifier_headroom.md). A charge-transfer read with `vpix` at 0.7 V takes `out` to about 0.27 V in a dark read, below the range that holds 72 dB at fast_hot, and the charge-transfer rows are met there with this gain, since the reference read shares most of the error.
 
 | open-loop gain (dB), stability bench, extracted core | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| at the reset level, 0.5 V (`gain_low_db`) | 75.3 | 75.5 | 72.6 |
-| at the top of the swing, 1.3 V (`gain_high_db`) | 74.9 | 73.9 | 73.0 |
-| at the bottom of a charge-transfer read, 0.24 V (`gain_bottom_db`) | 71.4 | 73.0 | 64.9 |
-| common-mode gain at the reset level (`cm_gain_low_db`) | 14.6 | 3.7 | 37.0 |
+| at the reset level, 0.5 V (`gain_low_db`) | 75.3 | 75.6 | 72.4 |
+| at the top of the swing, 1.3 V (`gain_high_db`) | 74.9 | 74.0 | 72.9 |
+| at the bottom of a charge-transfer read, 0.24 V (`gain_bottom_db`) | 71.3 | 73.1 | 64.7 |
+| common-mode gain at the reset level (`cm_gain_low_db`) | 16.4 | 9.8 | 36.3 |
 | lowest level of `out` that holds 72 dB | 0.26 V | below 0.24 V | 0.44 V |
 
-The last row comes from a copy of the bench's step at 0.24 V with its target stepped in 10 mV steps at revision 3b0b46f (doc/notes/amplifier_headroom.md). The wider drive's gate sits 0.14 V below the mirror loads' at fast_hot, so the systematic offset there is -5.8 mV, and the common-mode gain that it brings raises the bias share of Q_cds at fast_hot to 11.1% (doc/notes/common_mode_gain.md). doc/notes/amplifier_noise.md gives the analysis of the amplifier's noise budgets.
+The last row comes from a copy of the bench's step at 0.24 V with its target stepped in 10 mV steps at revision 3b0b46f, with the earlier amplifier, and was not run again (doc/notes/amplifier_headroom.md). The wider drive's gate sits below the mirror loads' at fast_hot, and the common-mode gain that it brings carries part of the tail's noise to `out` there (doc/notes/common_mode_gain.md). doc/notes/amplifier_noise.md gives the analysis of the amplifier's noise budgets.
 
 ## Open items
 
@@ -367,7 +373,7 @@ signoff/pending, printed by every CI run, lists what is open: the budgets above,
 
 | item | state |
 |---|---|
-| `crossing_transfer_hot_read_noise` | The charge-transfer read noise at 125 C misses 180 e at the crossings ss_hot (198.5 e), ff_high_rc (191.2 e) and ff_low_hot (181.5 e), outside CI. At 100 C the three give at most 179.2 e, so the mode's read noise is stated to 100 C over every corner (Results, doc/notes/transfer_range.md). |
+| `crossing_transfer_hot_read_noise` | The charge-transfer read noise at 125 C misses 180 e at the crossing ss_hot (186.2 e), outside CI; ff_high_rc and ff_low_hot give 178.2 and 172.6 e. At 100 C ss_hot gives 166.4 e, so the mode's read noise is stated to 100 C over every corner (Results, doc/crossings.rst). |
 | `hawcol_comp_layout`, `hawcol_comp:spec:comp_decision` | The comparator is not drawn yet, and is simulated as a schematic in every bench. |
 | `hawcol_pixel_pair_cell`, `hawcol_pixel_pair:spec:pixel_settling` | The pixel pair (two pixels mirrored about one shared column drain) is neither written nor drawn yet; the column instantiates 16 single pixels. |
 | `hawcol_core_redraw` | The core's layout script orders devices and assigns tracks from the netlist; the plan redraws it by placement with the repairs that architecture's Layout section lists. |

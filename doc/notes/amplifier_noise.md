@@ -76,7 +76,7 @@ Every figure in this table comes from trial runs on the schematic (`signoff sim`
 | 2b. as 3c below with the tail at nine units, and then the pair at 64/0.8 (1/f 8.6 against 10.0 nV/rtHz at 100 kHz) | 63.6 / 88.4, then 63.9 / 89.4 | 9.9 / 11.4, then 10.5 / 12.7 | C_col 302 fF with the wider pair | no better than 48/0.8: the lower 1/f noise is paid in C_col |
 | 2c. as 3a below with the pair at 48/1.2 | 75.0 / 98.6 | 12.3 / 15.1 | C_col 308 fF, frozen charge 5.6% unsettled at T_pre | longer pair: more gate capacitance and a slower loop |
 | 3a. as 1 with loads 38/4 and the bias at eight units (two copies of the four-unit multiplier) | 67.8 / 90.7 | 7.2 / 8.6 | active current 436 uA at tt | the bias's own noise copied into the tail halved in power; the loads still 41% of the power |
-| 3b. as 3a with lvt loads 76/2 over 1.85 kOhm source resistors | 61.8 / 86.4 | 9.6 / 11.3 | settling 1.006 us | the loads' share fell from 41% to about 6%; the 0.12 V across the resistors lifted `trimb` and the common-mode gain |
+| 3b. as 3a with lvt loads 76/2 over 1.85 kOhm source resistors | 61.8 / 86.4 | 9.6 / 11.3 | settling 1.006 us | the loads' own share fell from 41% to about 6% of the power, and with their resistors to about a quarter; the 0.12 V across the resistors lifted `trimb` and the common-mode gain |
 | 3c. as 3b with 1.3 kOhm resistors | 63.0 / 87.2 | 8.8 / 9.5 | settling 1.003 us | the common-mode gain back at 32 dB at fast_hot |
 | 3d. as 3c with the Miller capacitor at 5.5 pF | 61.0 / 84.7 | 8.8 / 9.3 | settling 1.15 us, model row 17.1% at fast_hot | too slow for a transfer sampled 1.0 us after its select edge, and the Miller zero fell into the crossing |
 | 3e. as 3d with the null resistor at l 6 and l 4.5 | 56.7 / 81.4 and 54.4 / 79.6 | 9.8 / 11.1 | follower crossing at slow_cold 14.7 and 13.3 MHz | the noise fell only because the loop's bandwidth did; not admissible for settling |
@@ -110,4 +110,6 @@ The design kept (3i, revision b9a9067) has the tail at eight reference units (10
 | settling at slow_cold (us), limit 2 | | 0.956 | | 0.944 |
 | active current at tt (uA), limit 500 | 444 (at 8bc797e) | | | 283 |
 
-The aims are not reached: Q_cds is 66.5 e at tt and 93.3 e at fast_hot on the extracted core, the best kept figures after the attempts above (3h reached 63.9 and 90.5 e, and lost the injection row). The core's generic drawing adds 43 fF of wiring to `col` with the larger devices (C_col 326.8 fF against 283.6 fF on the schematic), which alone costs about 4 e at tt; the core redrawn by placement is to bring `col` short. What is left at tt is the pair (about half the power, a third of that 1/f), the bias (10%) and the `vref` source (6%). At fast_hot Q_cds holds 49 e of the selected diode's dark-current shot noise and 23 e of the junctions'. The charge-transfer row now has 7.8 e of margin at fast_hot. The bias carries 10.2% and 12.4% of Q_cds at tt and fast_hot on the extracted core, over its 10% budget, while the same design on the schematic gave 8.0% at tt; the supply current at tt rose from 283 uA to 444 uA, against the 500 uA limit and over the plan's 370 uA budget, of which the bias's doubling is 112 uA. Both stand in signoff/pending with these figures.
+With the comparator's matched sources on `out` and `vref` (calibration_residual.md) the CI run at 606118f gave Q_cds 65.2, 57.5 and 92.4 e, a read noise of 103.9, 95.5 and 126.5 e, a charge-transfer read noise of 136.1, 124.1 and 171.0 e, a bias share of 10.2, 6.8 and 12.5% and a follower margin of 61.2, 59.8 and 59.7 deg (tt, slow_cold, fast_hot, core extracted). In that run's per-device summary at tt the input pair carries 48% of the band's noise power (24% in 1/f), the two mirror loads with their source resistors about a quarter, and the bias and the `vref` source the rest of what is named.
+
+The aims are not reached: Q_cds is 66.5 e at tt and 93.3 e at fast_hot on the extracted core at b9a9067 (65.2 and 92.4 e in the CI run), the best kept figures after the attempts above (3h reached 63.9 and 90.5 e, and lost the injection row). The core's generic drawing adds 43 fF of wiring to `col` with the larger devices (C_col 326.8 fF against 283.6 fF on the schematic), which alone costs about 4 e at tt; the core redrawn by placement is to bring `col` short. What is left at tt is the pair (about half the power, half of that 1/f), the loads with their resistors (a quarter), the bias (10%) and the `vref` source. At fast_hot Q_cds holds 49 e of the selected diode's dark-current shot noise and 23 e of the junctions'. The charge-transfer row now has 7.8 e of margin at fast_hot. The bias carries 10.2% and 12.4% of Q_cds at tt and fast_hot on the extracted core, over its 10% budget, while the same design on the schematic gave 8.0% at tt; the supply current at tt rose from 283 uA to 444 uA, against the 500 uA limit and over the plan's 370 uA budget, of which the bias's doubling is 112 uA. Both stand in signoff/pending with these figures.

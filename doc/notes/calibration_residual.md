@@ -91,3 +91,22 @@ The kick's uncancelled part on nominal devices, from `signoff sim signoff/record
 Each turn is resolved to 0.05 mV, half the staircase's step, and both turns are alike at each corner, so on nominal devices the whole of it is tied to the pins and none is the comparator's own offset.
 
 Other figures at acb1ed9: the follower's phase margin in the `stability` bench is 61.0, 61.3 and 57.7 deg at tt, slow_cold and fast_hot (63.7, 64.1 and 60.2 deg before), and the comparator bench's decision time 16.33, 30.87 and 11.13 ns (16.35, 30.89 and 11.17 ns before) with no wrong decision.
+
+### With the low-noise amplifier
+
+The amplifier was then rebuilt for read noise (amplifier_noise.md): a larger gm1, degenerated mirror loads, and DAC units of 2.8/4.5 so that the trim step stays near 2 mV at slow_cold. The quarter-step cell follows the units. The CI run at 606118f (`.ci/run` on a clean clone, core extracted, the other blocks schematic; mean, standard deviation and counts from `env PYTHONPATH=python python3 -m hawcol.offset --summary` over each corner's 30 sample folders of that run):
+
+| calibration bench, 30 samples, CI run at 606118f | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| offset before trim, largest (mV) | 8.06 | 7.02 | 11.72 |
+| residual, worst (mV) | 2.239 | 1.106 | 1.884 |
+| residual, worst (steps of its own sample) | 0.846 | 0.536 | 0.502 |
+| aim, 0.75 step + 1 mV with the `trim` bench's step (mV) | 2.97 | 2.54 | 3.84 |
+| samples over the aim of their own step | 0 | 0 | 0 |
+| residual, mean / standard deviation of the signed values (mV) | +0.664 / 0.968 | +0.046 / 0.562 | -0.259 / 1.033 |
+| residual, mean in steps | +0.254 | +0.022 | -0.069 |
+| samples on the ideal code / one below / one above | 18 / 12 / 0 | 28 / 1 / 1 | 30 / 0 / 0 |
+| search shift, mean (steps) | 0.235 | 0.236 | 0.230 |
+| trim step, `trim` bench (mV) | 2.631 | 2.053 | 3.783 |
+
+The aim holds at every corner, and no sample ends more than one code from the ideal. At slow_cold and fast_hot the residual is centred. At tt it is not, for the reason found above: the kick leaves about +0.55 mV there, which is a fifth of a step at tt, so its mean is +0.25 step and 12 samples end a code low. The tt offsets before trim are larger than with the earlier amplifier (largest 8.1 against 5.5 mV), since the source resistors of the mirror loads add their mismatch.
