@@ -15,8 +15,8 @@ xinn trimb inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.8 ad=13.92 as=13.9
 xinp trima inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.8 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * mirror load
-* lvt for its low 1/f noise. wide, near weak inversion, so that their gate sits where the 24/4 loads'
-* did although each now drops 0.09 V across its source resistor
+* lvt for its low 1/f noise. wide, near weak inversion (vdsat 0.10 V at tt), so that their gate stays
+* low although each drops 0.09 V across its source resistor
 xloadd trimb trimb degend vss sky130_fd_pr__nfet_01v8_lvt w=76 l=2 ad=22.04 as=22.04 pd=152.58 ps=152.58
 * about 1.4 kohm, gm R 1.3 at tt: the two loads with their resistors carry about a quarter of the
 * integrator's noise power at tt (CI run at 606118f), 44% undegenerated
@@ -27,7 +27,7 @@ xdegeno degeno vss vss sky130_fd_pr__res_high_po_1p41 l=5
 * second stage
 * wide for a vdsat of 0.13 V at fast_hot, for gain with out low in a charge-transfer read
 * l 2.5 for gain, short enough that its gate leaves the follower 60 deg of margin
-* its gate sits 0.14 V below the loads' at fast_hot, a systematic offset of -6 mV there
+* its gate sits below the loads' at fast_hot, a systematic offset of -5.7 mV there on the extracted core
 xdrive out trima vss vss sky130_fd_pr__nfet_01v8 w=324 l=2.5 ad=93.96 as=93.96 pd=648.58 ps=648.58
 * 90 uA at tt; l 2 for gain with out at 1.3 V and 1.62 V
 xsource out vbp vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
