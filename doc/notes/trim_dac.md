@@ -12,4 +12,4 @@ A code moves one unit from `trimb` to `trima`, two units of difference, so a qua
 
 The side was found by simulation: with the cell on `trimb` the `trim` bench (schematic core, at a523923) read `out` 0.233, 0.233 and 0.229 steps higher with `search` high at tt, slow_cold and fast_hot, and with it on `trima` 0.242, 0.240 and 0.248 steps lower. `trimb` is the mirror's diode side, so current there pulls the first stage's output down and `out` up. With the extracted core at acb1ed9 the shift is 0.234, 0.234 and 0.229 steps at code 16 and 0.229 to 0.244 steps over all codes. It falls short of 0.25 because the stack of two devices carries a little less than half a unit at the cell's drain voltage. In the calibration runs it read 0.236, 0.236 and 0.230 steps on average. The core's layout script places the cell's four devices among the logic, away from the matched DAC array, until the core is redrawn.
 
-The units are now 2.8/4.5, so that the trim step stays near 2 mV at slow_cold on the larger gm1 of the low-noise amplifier (amplifier_noise.md), and the cell's two devices are 2.8/4.5 with them. A first resize to 1.6/4.5 gave only 22.1 mV of range at slow_cold on the extracted core, where 25.5 mV was expected from the width, since the narrow units do not carry current in proportion to their width; 2.6/4.5 gave 29.2 mV. In the CI run at 606118f the `trim` bench reads a range of 39.4, 30.7 and 56.9 mV, a step of 2.63, 2.05 and 3.78 mV and the cell's shift at 0.233, 0.233 and 0.228 step at tt, slow_cold and fast_hot, core extracted.
+The units are now 2.8/4.5, so that the trim step stays near 2 mV at slow_cold on the larger gm1 of the low-noise amplifier (amplifier_noise.md), and the cell's two devices are 2.8/4.5 with them. A first resize to 1.6/4.5 gave only 22.1 mV of range at slow_cold on the extracted core, where the width alone would have given about 29 mV, since the narrow units do not carry current in proportion to their width; 2.6/4.5 gave 29.2 mV and 2.8/4.5 30.7 mV. In the CI run at 606118f the `trim` bench reads a range of 39.4, 30.7 and 56.9 mV, a step of 2.63, 2.05 and 3.78 mV and the cell's shift at 0.233, 0.233 and 0.228 step at tt, slow_cold and fast_hot, core extracted.
