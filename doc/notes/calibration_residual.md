@@ -92,7 +92,8 @@ Each turn is resolved to 0.05 mV, half the staircase's step, and both turns are 
 
 Other figures at acb1ed9: the follower's phase margin in the `stability` bench is 61.0, 61.3 and 57.7 deg at tt, slow_cold and fast_hot (63.7, 64.1 and 60.2 deg before), and the comparator bench's decision time 16.33, 30.87 and 11.13 ns (16.35, 30.89 and 11.17 ns before) with no wrong decision.
 
-`signoff run signoff/hawcol.toml --only spec -j 3` at revision da00f13 passed all 30 rows at every corner in 30 minutes. In `signoff run signoff/hawcol.toml --only faults -j 3` at the same revision each planted fault failed its row (`comp_exchange_miswired` 9 wrong decisions at each corner, `logic_second_pass_not_inverted` 147 failures, `ota_null_resistor_long` a model error of 32.6 to 37.6%), but the check itself ended in error: its run of the spec without a fault, which made one simulation at a time, was stopped at 50 minutes with 77 of the 90 calibration samples done.
+`signoff run signoff/hawcol.toml --only spec -j 3` at revision da00f13 passed all 30 rows at every corner in 30 minutes. In `signoff run signoff/hawcol.toml --only faults -j 3` at the same revision each planted fault failed its row (`comp_exchange_miswired` 9 wrong decisions at each corner, `logic_second_pass_not_inverted` 147 failures, `ota_null_resistor_long` a model error of 32.6 to 37.6%), but the check itself ended in error: its run of the spec without a fault, which made one simulation at a time, was stopped at 50 minutes with 77 of the 90 calibration samples done. In the CI run at 606118f on all 8 cores the same check passed in 159 s, each fault caught.
+
 ### With the low-noise amplifier
 
 The amplifier was then rebuilt for read noise (amplifier_noise.md): a larger gm1, degenerated mirror loads, and DAC units of 2.8/4.5 so that the trim step stays near 2 mV at slow_cold. The quarter-step cell follows the units. The CI run at 606118f (`.ci/run` on a clean clone, core extracted, the other blocks schematic; mean, standard deviation and counts from `env PYTHONPATH=python python3 -m hawcol.offset --summary` over each corner's 30 sample folders of that run):
