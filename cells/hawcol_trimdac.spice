@@ -42,6 +42,8 @@ xunit3_4 cell3 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2.8 l=4.5 ad=0.812 as=0.8
 xunit3_5 cell3 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2.8 l=4.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xunit3_6 cell3 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2.8 l=4.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xunit3_7 cell3 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2.8 l=4.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
+* steering 3 um, 6 um for bit 4: widened by half when the units' current grew from about 0.46 to 0.78 uA,
+* after the first sizing found that narrow switches here pushed the units into triode (trim_dac.md)
 xsteera3 trima inverse3 cell3 vdda sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsteerb3 trimb trim3 cell3 vdda sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
