@@ -74,11 +74,11 @@ Every figure in this table comes from one run of `.ci/run` at revision 606118f, 
 | read noise of charge transfer (e rms) | 180 max | 136.1 | 124.1 | 171.0 | extracted core, other blocks schematic | met |
 | model against .noise, larger error of the two phases (%) | 15 max | 10.02 | 12.04 | 11.56 | model against the extracted core | met |
 
-The injection, pedestal, charge-transfer, eclipse, saturation-threshold, overexposure and charge-transfer read-noise rows are the project's own rows in signoff/hawcol.toml; the others are the specification's limits in signoff/hawcol.limits.toml. That run of `.ci/run`, on a clean clone of revision 606118f with an empty HOME and a read-only copy of the shared folder beside the clone (so the lock was compared, LOCK items passed), ran `signoff run` on signoff/hawcol.toml and signoff/hawcol_core.toml and ended SIGNOFF PASS for both. In signoff/hawcol.toml the core (amplifier, bias, trim DAC, Cf, Miller capacitor and reset switch) is simulated as extracted from its drawn layout with capacitance, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. signoff's own table labels these rows "on the schematic", because not every block of those benches is drawn. The model row compares the model, with its coefficients fitted in the same run, against the transistor `.noise` of the extracted core. The run before it, at e00ed0d, failed on the model row at slow_cold (15.52%) and so on the `ota_null_resistor_long` fault, whose catch needs that row met without it; the model bench now takes the comparator's matched source off the output fit (doc/notes/model_fit.md), and every other figure of the two runs is the same. A last clean-clone `.ci/run` at revision e40c7a3, whose commits after 606118f change only documents and comments in cells/hawcol_ota.spice, passed in 1363 s with the lock compared, both configurations SIGNOFF PASS and every row figure identical to the run at 606118f.
+The injection, pedestal, charge-transfer, eclipse, saturation-threshold, overexposure and charge-transfer read-noise rows are the project's own rows in signoff/hawcol.toml; the others are the specification's limits in signoff/hawcol.limits.toml. That run of `.ci/run`, on a clean clone of revision 606118f with an empty HOME and a read-only copy of the shared folder beside the clone (so the lock was compared, LOCK items passed), ran `signoff run` on signoff/hawcol.toml and signoff/hawcol_core.toml and ended SIGNOFF PASS for both. In signoff/hawcol.toml the core (amplifier, bias, trim DAC, Cf, Miller capacitor and reset switch) is simulated as extracted from its drawn layout with capacitance, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. signoff's own table labels these rows "on the schematic", because not every block of those benches is drawn. The model row compares the model, with its coefficients fitted in the same run, against the transistor `.noise` of the extracted core. The run before it, at e00ed0d, failed on the model row at slow_cold (15.52%) and so on the `ota_null_resistor_long` fault, whose catch needs that row met without it; the model bench now takes the comparator's matched source off the output fit (doc/notes/model_fit.md), and every other figure of the two runs is the same. Clean-clone runs of `.ci/run` at revisions e40c7a3 and 1bd0a80, whose commits after 606118f change only documents and device comments in cells/hawcol_ota.spice and cells/hawcol_trimdac.spice, passed in 1363 s and 1126 s with the lock compared, both configurations SIGNOFF PASS and every row figure identical to the run at 606118f.
 
 ### CI time
 
-`.ci/run` took 1727 s in that run on this 8-core machine, against a budget of 30 minutes (1800 s), so the margin is 73 s; the run at e40c7a3 took 1363 s (`spec` 1162 s, `faults` 175 s) on the same machine with nothing else running. The parts, from signoff's report (`build/signoff/*/report.json`):
+`.ci/run` took 1727 s in that run on this 8-core machine, against a budget of 30 minutes (1800 s), so the margin is 73 s; the runs at e40c7a3 and 1bd0a80 took 1363 s and 1126 s (`spec` 1162 and 939 s) on the same machine with nothing else running. The parts, from signoff's report (`build/signoff/*/report.json`):
 
 | part | time |
 |---|---|
