@@ -2,8 +2,9 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN := signoff/hawcol.toml
-CORE_GDS := build/gds/hawcol_core.gds
-CORE_CELLS := cells/hawcol_core.spice cells/hawcol_ota.spice cells/hawcol_bias.spice cells/hawcol_trimdac.spice
+# one script a drawn block: layout/CELL.py writes build/gds/CELL.gds
+DRAWN := $(notdir $(basename $(wildcard layout/hawcol_*.py)))
+GDS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all rtl rig gds plot figures records records-model records-offset test mutations signoff frame sim crossings clean
 
@@ -18,14 +19,14 @@ build/rtl/hawcol_ctrl.vvp: rtl/hawcol_ctrl.sv rtl/hawcol_ctrl_cosim.sv
 rig:
 	$(PYTHON) benches/lib/make_rig.py
 
-gds: $(CORE_GDS)
+gds: $(GDS)
 
-$(CORE_GDS): $(wildcard layout/*.py) $(CORE_CELLS)
-	$(LAYOUT_PYTHON) layout/hawcol_core.py $@
+build/gds/%.gds: layout/%.py layout/draw.py $(wildcard cells/*.spice)
+	$(LAYOUT_PYTHON) $< $@
 
-plot: doc/hawcol_core_layout.png
+plot: $(DRAWN:%=doc/%_layout.png)
 
-doc/hawcol_core_layout.png: $(CORE_GDS) layout/plot.py
+doc/%_layout.png: build/gds/%.gds layout/plot.py
 	$(LAYOUT_PYTHON) layout/plot.py $< $@
 
 # --samples 0 gives one nominal run of the mismatch bench
