@@ -6,9 +6,9 @@ MAIN := signoff/hawcol.toml
 DRAWN := $(notdir $(basename $(wildcard layout/hawcol_*.py)))
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all rtl rig gds plot figures records records-model records-offset test mutations signoff frame sim crossings clean
+.PHONY: all rtl rig gds lef plot figures records records-model records-offset test mutations signoff frame sim crossings clean
 
-all: rtl gds
+all: rtl gds lef
 
 rtl: build/rtl/hawcol_ctrl.vvp
 
@@ -23,6 +23,16 @@ gds: $(GDS)
 
 build/gds/%.gds: layout/%.py layout/draw.py $(wildcard cells/*.spice)
 	$(LAYOUT_PYTHON) $< $@
+
+# abstracts that magic writes from each drawn block's GDS
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+lef: $(DRAWN:%=build/lef/%.lef)
+
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	mkdir -p build/lef
+	env CELL=$* GDS=$< LEF=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/$*.log 2>&1
+	grep -q "^END LIBRARY" $@
 
 plot: $(DRAWN:%=doc/%_layout.png)
 
@@ -50,15 +60,17 @@ records-model: rtl gds
 	-$(RECORD_SWEEP) -j 3 --out build/records/model
 	env PYTHONPATH=python $(PYTHON) -m hawcol.sweep_records build/records/model/spec/model doc/records --command "$(RECORD_SWEEP)"
 
-test: rtl gds
+test: rtl gds lef
 	$(PYTHON) -m pytest -q
-	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
+	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+		start=$$(date +%s); signoff run $$config || exit 1; echo "$$config: $$(( $$(date +%s) - start )) s"; \
+	done
 
 # each listed slip in a scratch copy must fail a test
 mutations:
 	$(PYTHON) tests/mutations.py
 
-signoff: rtl gds
+signoff: rtl gds lef
 	signoff run $(MAIN)
 
 frame: rtl gds
