@@ -1,5 +1,5 @@
 hawcol kickback at the comparator's inputs, the turn of its decision against a staircase on the reference side
-.include $ROOT/cells/hawcol_pixel.spice
+.include $ROOT/cells/hawcol_pixel_pair.spice
 .include $ROOT/benches/lib/photodiode.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -26,37 +26,29 @@ xcore vdda 0 pd vref col out amp_rst trim_low trim_low trim_low trim_low trim_lo
 * column and adc loads
 cwire col 0 0.2p
 xadc out 0 sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-xpixel0 col 0 vdda vpix diode0 0 hawcol_pixel
+xpair0 col 0 0 vdda vdda vpix diode0 diode1 0 hawcol_pixel_pair
+xpair1 col 0 0 vdda vdda vpix diode2 diode3 0 hawcol_pixel_pair
+xpair2 col 0 0 vdda vdda vpix diode4 diode5 0 hawcol_pixel_pair
+xpair3 col 0 0 vdda vdda vpix diode6 diode7 0 hawcol_pixel_pair
+xpair4 col 0 0 vdda vdda vpix diode8 diode9 0 hawcol_pixel_pair
+xpair5 col 0 0 vdda vdda vpix diode10 diode11 0 hawcol_pixel_pair
+xpair6 col 0 0 vdda vdda vpix diode12 diode13 0 hawcol_pixel_pair
+xpair7 col 0 0 vdda vdda vpix diode14 diode15 0 hawcol_pixel_pair
 xphoto0 diode0 0 bench_photodiode
-xpixel1 col 0 vdda vpix diode1 0 hawcol_pixel
 xphoto1 diode1 0 bench_photodiode
-xpixel2 col 0 vdda vpix diode2 0 hawcol_pixel
 xphoto2 diode2 0 bench_photodiode
-xpixel3 col 0 vdda vpix diode3 0 hawcol_pixel
 xphoto3 diode3 0 bench_photodiode
-xpixel4 col 0 vdda vpix diode4 0 hawcol_pixel
 xphoto4 diode4 0 bench_photodiode
-xpixel5 col 0 vdda vpix diode5 0 hawcol_pixel
 xphoto5 diode5 0 bench_photodiode
-xpixel6 col 0 vdda vpix diode6 0 hawcol_pixel
 xphoto6 diode6 0 bench_photodiode
-xpixel7 col 0 vdda vpix diode7 0 hawcol_pixel
 xphoto7 diode7 0 bench_photodiode
-xpixel8 col 0 vdda vpix diode8 0 hawcol_pixel
 xphoto8 diode8 0 bench_photodiode
-xpixel9 col 0 vdda vpix diode9 0 hawcol_pixel
 xphoto9 diode9 0 bench_photodiode
-xpixel10 col 0 vdda vpix diode10 0 hawcol_pixel
 xphoto10 diode10 0 bench_photodiode
-xpixel11 col 0 vdda vpix diode11 0 hawcol_pixel
 xphoto11 diode11 0 bench_photodiode
-xpixel12 col 0 vdda vpix diode12 0 hawcol_pixel
 xphoto12 diode12 0 bench_photodiode
-xpixel13 col 0 vdda vpix diode13 0 hawcol_pixel
 xphoto13 diode13 0 bench_photodiode
-xpixel14 col 0 vdda vpix diode14 0 hawcol_pixel
 xphoto14 diode14 0 bench_photodiode
-xpixel15 col 0 vdda vpix diode15 0 hawcol_pixel
 xphoto15 diode15 0 bench_photodiode
 
 * the comparator's reference input sits on vref through an ideal source, which adds no impedance: the

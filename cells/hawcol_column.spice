@@ -6,23 +6,15 @@
 + prst8 prst9 prst10 prst11 prst12 prst13 prst14 prst15
 + pd amp_rst search cmp_clk swap trim0 trim1 trim2 trim3 trim4 cmp
 
-* pixels
-xpix0 col sel0 prst0 vpix diode0 vss hawcol_pixel
-xpix1 col sel1 prst1 vpix diode1 vss hawcol_pixel
-xpix2 col sel2 prst2 vpix diode2 vss hawcol_pixel
-xpix3 col sel3 prst3 vpix diode3 vss hawcol_pixel
-xpix4 col sel4 prst4 vpix diode4 vss hawcol_pixel
-xpix5 col sel5 prst5 vpix diode5 vss hawcol_pixel
-xpix6 col sel6 prst6 vpix diode6 vss hawcol_pixel
-xpix7 col sel7 prst7 vpix diode7 vss hawcol_pixel
-xpix8 col sel8 prst8 vpix diode8 vss hawcol_pixel
-xpix9 col sel9 prst9 vpix diode9 vss hawcol_pixel
-xpix10 col sel10 prst10 vpix diode10 vss hawcol_pixel
-xpix11 col sel11 prst11 vpix diode11 vss hawcol_pixel
-xpix12 col sel12 prst12 vpix diode12 vss hawcol_pixel
-xpix13 col sel13 prst13 vpix diode13 vss hawcol_pixel
-xpix14 col sel14 prst14 vpix diode14 vss hawcol_pixel
-xpix15 col sel15 prst15 vpix diode15 vss hawcol_pixel
+* pixel pairs
+xpair0 col sel0 sel1 prst0 prst1 vpix diode0 diode1 vss hawcol_pixel_pair
+xpair1 col sel2 sel3 prst2 prst3 vpix diode2 diode3 vss hawcol_pixel_pair
+xpair2 col sel4 sel5 prst4 prst5 vpix diode4 diode5 vss hawcol_pixel_pair
+xpair3 col sel6 sel7 prst6 prst7 vpix diode6 diode7 vss hawcol_pixel_pair
+xpair4 col sel8 sel9 prst8 prst9 vpix diode8 diode9 vss hawcol_pixel_pair
+xpair5 col sel10 sel11 prst10 prst11 vpix diode10 diode11 vss hawcol_pixel_pair
+xpair6 col sel12 sel13 prst12 prst13 vpix diode12 diode13 vss hawcol_pixel_pair
+xpair7 col sel14 sel15 prst14 prst15 vpix diode14 diode15 vss hawcol_pixel_pair
 
 * column wire
 * estimated wire load of the 16-pixel column line, not a drawn capacitor

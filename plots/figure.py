@@ -64,7 +64,7 @@ def revision():
     return f"{head} + local changes" if dirty else head
 
 
-def caption(bench, corner, folder, cells=("hawcol_core", "hawcol_pixel", "hawcol_comp"), options=""):
+def caption(bench, corner, folder, cells=("hawcol_core", "hawcol_pixel_pair", "hawcol_comp"), options=""):
     kinds = netlists(folder)
     missing = [cell for cell in cells if cell not in kinds]
     if missing:

@@ -7,9 +7,9 @@ CELLS = """* The cells of bench inl
 .subckt hawcol_core vdda vss pd vref col out amp_rst search trim0 trim1 trim2 trim3 trim4
 .ends hawcol_core
 
-* hawcol_pixel
-.subckt hawcol_pixel col sel prst vpix diode vss
-.ends hawcol_pixel
+* hawcol_pixel_pair
+.subckt hawcol_pixel_pair col sel0 sel1 prst0 prst1 vpix diode0 diode1 vss
+.ends hawcol_pixel_pair
 
 * hawcol_comp
 .subckt hawcol_comp vdda vss clk swap inp inn q
@@ -24,13 +24,13 @@ def run(tmp_path, text=CELLS):
 
 def test_extracted_and_schematic_cells(tmp_path):
     kinds = figure.netlists(run(tmp_path))
-    assert kinds == {"hawcol_core": "extracted", "hawcol_pixel": "schematic", "hawcol_comp": "schematic"}
+    assert kinds == {"hawcol_core": "extracted", "hawcol_pixel_pair": "schematic", "hawcol_comp": "schematic"}
 
 
 def test_caption_names_the_run(tmp_path):
     text = figure.caption("inl", "tt", run(tmp_path))
     assert text.startswith("signoff sim signoff/hawcol.toml inl --corner tt, hawcol_core extracted, "
-                           "hawcol_pixel and hawcol_comp schematic, revision ")
+                           "hawcol_pixel_pair and hawcol_comp schematic, revision ")
 
 
 def test_caption_names_the_options_of_the_run(tmp_path):

@@ -21,9 +21,9 @@ BENCHES = [
     ("hawcol_ota in hawcol_core", "stability"),
     ("hawcol_trimdac", "trim"),
     ("hawcol_comp", "comparator"),
-    ("hawcol_pixel and hawcol_column", "settling"),
+    ("hawcol_pixel_pair and hawcol_column", "settling"),
     ("hawcol_core, read noise", "noise"),
-    ("hawcol_pixel and hawcol_column, charge transfer with lit neighbours", "transfer"),
+    ("hawcol_pixel_pair and hawcol_column, charge transfer with lit neighbours", "transfer"),
 ]
 
 WORKERS = 3

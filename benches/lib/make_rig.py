@@ -197,11 +197,13 @@ def core_lines():
     yield "xbhold vccd vss vss vccd vccd prst_hold sky130_fd_sc_hd__buf_2"
     yield "* estimated wire load of the column line"
     yield "cwire col vss 0.2p"
-    yield "xpix0 col sel0 prst0 vpix diode0 vss hawcol_pixel"
+    yield "xpair0 col sel0 vss prst0 prst_hold vpix diode0 diode1 vss hawcol_pixel_pair"
+    for pair in range(1, PIXELS // 2):
+        diodes = f"diode{2 * pair} diode{2 * pair + 1}"
+        yield f"xpair{pair} col vss vss prst_hold prst_hold vpix {diodes} vss hawcol_pixel_pair"
     yield "xpd0 diode0 vss meter0 bench_photodiode_metered"
     yield "vmeter0 meter0 vss 0"
     for k in range(1, PIXELS):
-        yield f"xpix{k} col vss prst_hold vpix diode{k} vss hawcol_pixel"
         yield f"xpd{k} diode{k} vss bench_photodiode"
     yield "* next stages: column adc sampling capacitor and comparator, clock low"
     yield "xcadc out vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7"

@@ -28,7 +28,7 @@ vrst amp_rst 0 {amp_rst}
 * column: wire, pixel 0 selected with its reset at the row driver's low rail v_ab, as in both read
 * modes, the other 15 held in reset
 cwire col 0 0.2p
-xpix0 col sel_on prst_on vpix diode0 0 hawcol_pixel
+xpair0 col sel_on 0 prst_on vdda vpix diode0 diode1 0 hawcol_pixel_pair
 xpd0 diode0 0 bench_photodiode
 vsel_on sel_on 0 {{vdd}}
 vprst_on prst_on 0 {v_ab}
@@ -56,10 +56,10 @@ xcomp vdda 0 0 0 out inp cmp_q hawcol_comp
 
 
 def pixel_lines():
-    lines = []
-    for k in range(1, 16):
-        lines.append(f"xpix{k} col 0 vdda vpix diode{k} 0 hawcol_pixel")
-        lines.append(f"xpd{k} diode{k} 0 bench_photodiode")
+    """Pairs 1 to 7 held in reset, and the photodiodes of pixels 1 to 15."""
+    lines = [f"xpair{pair} col 0 0 vdda vdda vpix diode{2 * pair} diode{2 * pair + 1} 0 hawcol_pixel_pair"
+             for pair in range(1, 8)]
+    lines += [f"xpd{k} diode{k} 0 bench_photodiode" for k in range(1, 16)]
     return "\n".join(lines) + "\n"
 
 
