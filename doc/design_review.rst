@@ -210,8 +210,9 @@ and the bench, test or run that now covers it.
      - Serious
      - The pair's configuration lists all three drawn leaves with their layouts, and its one row
        names the pair.
-     - Not covered yet: the pixel pair's configuration, signoff/hawcol_pixel_pair.toml, is not written,
-       and the item stands in signoff/pending (``hawcol_pixel_pair:spec:pixel_settling``)
+     - Covered by ``signoff run`` on signoff/hawcol_pixel_pair.toml, which judges the row on the
+       extracted pair and holds it open in signoff/pending (``hawcol_pixel_pair:spec:pixel_settling``)
+       until the comparator's layout is listed
    * - R24
      - The CI budget had nothing behind it. The landed run took 37 to 46 minutes, the calibration
        about 36 of them, before two more configurations and a full-column row at three corners.

@@ -8,7 +8,7 @@ Hawcol is a passive-pixel column readout IP in SKY130 for automotive and industr
  diode0..15 (bench photodiodes)        vref (1 kOhm) ───────┬──────────────┐
    │  prst0..15 (V_ab)  sel0..15         │                 │              │
  ┌─┴──────────┐                          │   ┌─────────────┴──────────┐   │
- │ pixel x16  ├──── col (0.2 pF wire) ───┼──►│ inn  hawcol_ota   out   ├───┼──┬─► out (0.5 pF ADC load,
+ │ pairs x8   ├──── col (0.2 pF wire) ───┼──►│ inn  hawcol_ota   out   ├───┼──┬─► out (0.5 pF ADC load,
  └─┬──────────┘         │                └──►│ inp                    │   │  │   reset and signal samples
    vpix (0.5 V direct,  │   ┌── Cf 20 fF ───┐└──┬──────────▲──────────┘   │  │   T_cds apart)
    0.7 V transfer)      ├───┤               ├───┤ trima/b  │ vbp          │  │
@@ -25,11 +25,11 @@ Hawcol is a passive-pixel column readout IP in SKY130 for automotive and industr
                         └─ hawcol_core (drawn): ota, bias, trimdac, Cf, Miller capacitor, reset switch
 ```
 
-`hawcol_core` holds the amplifier, the bias, the trim DAC, Cf, the 4.0 pF Miller capacitor and the reset switch, and `pd` stops both the bias and the DAC. `hawcol_column` adds the 16 pixels, the 0.2 pF column wire, the comparator and the interface buffers, which run from the logic supply `vccd` so that their leakage stays out of the analog power-down current. `vpix` is a pin that the imager drives per read mode. `hawcol_ctrl` is routed logic placed outside the column.
+`hawcol_core` holds the amplifier, the bias, the trim DAC, Cf, the 4.0 pF Miller capacitor and the reset switch, and `pd` stops both the bias and the DAC. `hawcol_column` adds the 16 pixels in eight drawn pairs, the 0.2 pF column wire, the comparator and the interface buffers, which run from the logic supply `vccd` so that their leakage stays out of the analog power-down current. `vpix` is a pin that the imager drives per read mode. `hawcol_ctrl` is routed logic placed outside the column.
 
 | block | netlist | benches | rows | notes |
 |---|---|---|---|---|
-| pixel | cells/hawcol_pixel.spice | frame, readout, settling, transfer, overexposure | `frame`, `readout`, `settling`, `transfer_error`, `transfer_own_gain_error`, `transfer_range`, `eclipse`, `saturation_threshold`, `overexposure_recovery` | lit_neighbours.md, photodiode_forward_bias.md, column_leakage.md, transfer_range.md, transfer_exposure.md, transfer_time_step.md |
+| pixel pair `hawcol_pixel_pair` | cells/hawcol_pixel_pair.spice, layout/hawcol_pixel_pair.py | frame, readout, settling, transfer, overexposure, and settling as extracted in signoff/hawcol_pixel_pair.toml | `frame`, `readout`, `settling`, `pixel_settling`, `transfer_error`, `transfer_own_gain_error`, `transfer_range`, `eclipse`, `saturation_threshold`, `overexposure_recovery` | pixel_pair.md, lit_neighbours.md, photodiode_forward_bias.md, column_leakage.md, transfer_range.md, transfer_exposure.md, transfer_time_step.md |
 | amplifier `hawcol_ota` | cells/hawcol_ota.spice | stability, inl, settling, noise, model | `phase_margin_follower`, `phase_margin_integrate`, `inl`, `read_noise`, `model_noise` | amplifier_noise.md, amplifier_headroom.md, stability_bench.md, miller_zero.md, inl_ramp.md, settling_drift.md |
 | bias `hawcol_bias` | cells/hawcol_bias.spice | startup, powerdown, active | `reference_startup`, `powerdown_current`, `active_current` | bias_startup.md |
 | trim DAC `hawcol_trimdac` | cells/hawcol_trimdac.spice | trim, calibration | `trim_range`, `offset_residual` | trim_dac.md, calibration_residual.md, offset_draws.md |

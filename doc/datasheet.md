@@ -354,8 +354,9 @@ Every row is met, but these budgets of the plan are not. Each stands in signoff/
 | active current of 370 uA at tt | 446 uA, inside the 500 uA limit: the tail and the bias at eight units for the read noise | `budget_active_current` |
 | comparator offset of 10 mV at 3 sigma | standard deviation 5.71, 4.81 and 8.25 mV over 200 draws (doc/records/offset_draws.md) | `budget_comparator_offset` |
 | core area of 12,000 um2 when redrawn | 34,856 um2 as drawn now by the generic script | `budget_core_area` |
+| C_col of 0.34 pF | 342.6 fF at tt with the drawn pixel pairs, whose col line adds 15.5 fF to the 0.2 pF wire estimate | `budget_c_col` |
 
-The figures come from the CI run named in Results, with the core extracted, except the offset draws. The gain is the gain from `col` to `out` with `vref` held, which the stability bench reads with a current into `col` at 0.5 V, 1.3 V and 0.24 V and prints with the smallest as `gain_db`, and the common-mode gain apart. The second stage's drive is 324/2.5, with a saturation voltage of 0.13 V at fast_hot, and wider drives that reached 68.0 dB at 0.24 V at fast_hot took the follower's margin under 45 deg (doc/notes/amplifier_headroom.md). A charge-transfer read with `vpix` at 0.7 V takes `out` to about 0.27 V in a dark read, below the range that holds 72 dB at fast_hot, and the charge-transfer rows are met there with this gain, since the reference read shares most of the error.
+The figures come from the CI run named in Results, with the core extracted, except the offset draws and C_col, which comes from `signoff sim signoff/hawcol.toml noise --corner tt` at revision eee75f4 with the core and the pixel pairs extracted (doc/notes/pixel_pair.md). The gain is the gain from `col` to `out` with `vref` held, which the stability bench reads with a current into `col` at 0.5 V, 1.3 V and 0.24 V and prints with the smallest as `gain_db`, and the common-mode gain apart. The second stage's drive is 324/2.5, with a saturation voltage of 0.13 V at fast_hot, and wider drives that reached 68.0 dB at 0.24 V at fast_hot took the follower's margin under 45 deg (doc/notes/amplifier_headroom.md). A charge-transfer read with `vpix` at 0.7 V takes `out` to about 0.27 V in a dark read, below the range that holds 72 dB at fast_hot, and the charge-transfer rows are met there with this gain, since the reference read shares most of the error.
 
 | open-loop gain (dB), stability bench, extracted core | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -375,9 +376,8 @@ signoff/pending, printed by every CI run, lists what is open: the budgets above,
 |---|---|
 | `crossing_transfer_hot_read_noise` | The charge-transfer read noise at 125 C misses 180 e at the crossing ss_hot (186.2 e), outside CI; ff_high_rc and ff_low_hot give 178.2 and 172.6 e. At 100 C ss_hot gives 166.4 e, so the mode's read noise is stated to 100 C over every corner (Results, doc/crossings.rst). |
 | `hawcol_comp_layout`, `hawcol_comp:spec:comp_decision` | The comparator is not drawn yet, and is simulated as a schematic in every bench. |
-| `hawcol_pixel_pair_cell`, `hawcol_pixel_pair:spec:pixel_settling` | The pixel pair (two pixels mirrored about one shared column drain) is neither written nor drawn yet; the column instantiates 16 single pixels. |
+| `hawcol_pixel_pair:spec:pixel_settling` | The pixel pair is drawn, and its configuration meets the settling row on the extracted pair, but holds the row open until the comparator in the row's column has a layout. |
 | `hawcol_core_redraw` | The core's layout script orders devices and assigns tracks from the netlist; the plan redraws it by placement with the repairs that architecture's Layout section lists. |
-| `layout_fault_comp_or_pair` | The planted layout slip in the comparator or the pixel pair comes with their layouts. |
 
 ## Model of errors and noise
 

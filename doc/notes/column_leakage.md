@@ -10,6 +10,8 @@ The photodiode's own dark current is charge that the pixel delivers, so the read
 
 The pixels are drawn in mirrored pairs, so two neighbouring select switches share one column drain. In the schematic each select carries half of that shared drain (0.0588 um2 and 0.70 um, against 0.1218 um2 and 1.42 um for a drain of its own). The kit model counts the drain perimeter with the gate edge included, so the sidewall away from the gate falls from 1.0 um to 0.28 um for each pixel. The select source and the reset drain on the diode node share one diffusion in the same way, which halves the junction that the selected pixel adds to the column beside its photodiode.
 
+The drawn pair (pixel_pair.md) keeps the shared column drain as the schematic had it. Its diode diffusion is 0.42 by 0.60 um, because the low threshold implant of the reset needs that length beside the select gate, so each diode node carries 0.252 um2 of transistor junction rather than 0.118 um2.
+
 ## Figures
 
 The injection bench measures the error directly. It is the change of a dark pixel's value over T_cds (1.0 us) minus the metered dark charge of its photodiode, scaled by the gain measured on the injected charge.
