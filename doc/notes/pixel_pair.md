@@ -41,7 +41,7 @@ The extracted pair holds 7.87 fF of wiring capacitance (`hawcol_pixel_pair.wirin
 
 ## Figures before and after
 
-Before is the clean-clone run of `.ci/run` at revision 606118f, with the core extracted and the single pixels as schematic with the junctions of a shared drain that was not drawn. After is `signoff sim signoff/hawcol.toml BENCH --corner CORNER --out build/sim/NAME` at revision eee75f4, with the core and the eight pixel pairs extracted and the comparator as schematic. The circuits of the two revisions differ only in the pixels.
+Before is the clean-clone run of `.ci/run` at revision 606118f, with the core extracted and the single pixels as schematic with the junctions of a shared drain that was not drawn. After is `signoff sim signoff/hawcol.toml BENCH --corner CORNER --out build/sim/NAME` at revision eee75f4 (the model and overexposure rows at 196a0ac, which changed only documents and the configuration's fault), with the core and the eight pixel pairs extracted and the comparator as schematic. The circuits of the two revisions differ only in the pixels.
 
 | bench, corner | figure | before | after |
 |---|---|---|---|
