@@ -624,8 +624,8 @@ def main(output):
     c.rect(M3, fx + cf, fy - 140, out_x, fy + 600)
     c.rect(M3, out_x - 200, fy - 140, out_x + 200, source[0]["buses"]["out"])
 
-    # nulling resistor below cf, its zero end straight down to the miller plate's stripes
-    null_y = boxes["pair"][1] + 905 + inner
+    # nulling resistor right of the reset switch, its zero end straight down to the miller plate's stripes
+    null_y = boxes["loads"][3] + 900 + inner + 905
     null_x = fx
     null_pins, null_box = draw.draw_resistor(c, 1410, 6500, null_x, null_y)
     boxes["null"] = ring(c, "n", null_box[0] - MARGIN, null_box[1] - MARGIN, null_box[2] + MARGIN,
