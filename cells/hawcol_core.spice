@@ -4,7 +4,8 @@ xbias vdda vss pd vbp vbn hawcol_bias
 xdac vdda vss pd vbp search trim0 trim1 trim2 trim3 trim4 trima trimb hawcol_trimdac
 
 * feedback capacitor
-* 19.3 fF at tt, 20.0 fF with the 0.8 fF that the drawn col and out wiring adds in parallel
+* 19.3 fF at tt. the drawn col and out wiring adds 0.1 fF in parallel (0.8 fF in the earlier generic drawing),
+* so the benches read 19.4 fF at tt
 xfeedback col out sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
 
 * reset t-switch

@@ -38,3 +38,7 @@ The pedestal table comes from `signoff sim signoff/hawcol.toml injection --corne
 | dummy switch 0.435 um wide | -0.72 | 1.22 | 0.69 |
 
 The last 2 to 3 mV are not explained by the coupling to `col`. With the phase trunks 5 um from the rings, `reset_clamp` couples only 0.017 fF to `col` and tt read 2.6 mV. At 3 um the rising `reset_clamp` puts back about 0.03 fF more, which cancels most of that at tt but not at slow_cold or fast_hot. Body tracks beside `reset_col` in every band, which cut its coupling to `reset_clamp` from 10 fF to 2.5 fF, gave 0.21 mV at tt but -2.76 mV at fast_hot. The rest was taken back in the schematic: the half-size dummy switch on `col` grew from 0.42 um to 0.435 um wide, 3.6% more channel charge, and the pedestal on the extracted core is now -0.72, 1.22 and 0.69 mV at tt, slow_cold and fast_hot (`signoff sim signoff/hawcol.toml injection`, signed figures from `pedestal_signed_mv`), within the 2 mV row at every corner.
+
+## Drawing by placement
+
+The core drawn by placement (core_layout.md) keeps `col` to the pair, the reset switch and Cf, which lie together, and extracts 0.12 fF between `col` and `out`, 0.34 fF between `col` and `vref`, 0.006 fF to `reset_col` and 0.011 fF to `reset_clamp` (`signoff extract signoff/hawcol_core.toml hawcol_core` at 3e6e0e2). The pedestal that this lighter wiring leaves is recorded there.
