@@ -615,6 +615,7 @@ def main(output):
     c.label(M3, "col", col_x, pair[0]["gates"]["col"])
     shield_low = boxes["reset"][3] - RING // 2
     drop(c, shield_x, shield_low)
+    c.rect(M1, boxes["reset"][2] - RING // 2, shield_low - 145, shield_x + 160, shield_low + 145)
     c.rect(M3, shield_x - 200, shield_low, shield_x + 200, pair[0]["gates"]["vref"] + 200)
     cf = 2950
     fx, fy = col_x + 1700, pair[0]["gates"]["col"] - cf // 2
