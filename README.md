@@ -105,9 +105,9 @@ Every row is met, but these budgets of the plan are not, and each stands in sign
 - The bias carries 10.2% and 12.5% of the Q_cds power at tt and fast_hot against 10% (`budget_bias_share`).
 - The active current is 446 uA at tt against the plan's 370 uA, inside the 500 uA limit, since the tail and the bias both run at eight units for the read noise (`budget_active_current`).
 - The comparator's offset has a standard deviation of 5.71, 4.81 and 8.25 mV over 200 mismatch draws (doc/records/offset_draws.md) against 10 mV at 3 sigma, which the two-pass search cancels (`budget_comparator_offset`).
-- The core drawn by placement is 13,048 um2 against 12,000 um2 (`signoff run signoff/hawcol_core.toml` at 3e6e0e2, `budget_core_area`).
+- The core drawn by placement is 13,048 um2 against 12,000 um2 (`signoff run signoff/hawcol_core.toml` at f707986, `budget_core_area`).
 
-On the core drawn by placement (3e6e0e2) the reset pedestal row is missed at tt and slow_cold, 2.60 and 3.14 mV against 2 mV in `signoff sim signoff/hawcol.toml injection`, because the dummy switch on `col` was sized against the heavier wiring of the earlier drawing; it stands in signoff/pending as `hawcol:spec:reset_pedestal` (doc/notes/core_layout.md).
+On the core drawn by placement (f707986) the reset pedestal row is missed at tt and slow_cold, 2.60 and 3.14 mV against 2 mV in `signoff sim signoff/hawcol.toml injection`, because the dummy switch on `col` was sized against the heavier wiring of the earlier drawing; it stands in signoff/pending as `hawcol:spec:reset_pedestal` (doc/notes/core_layout.md).
 
 The stability bench reads the gain with a current into `col` at the three levels and prints the common-mode gain apart. Driving `vref` and dividing by v(vref) - v(col), as it did before, reads A_p/(1 - beta A_cm), which gave 58.2 to 66.8 dB for an amplifier whose gain from `col` was 65.5 to 75.7 dB (doc/notes/stability_bench.md). The second stage's drive is now 324/2.5, with a saturation voltage of 0.13 V at fast_hot in place of 0.24 V, so that the gain holds 72 dB down to 0.44 V at fast_hot and 0.26 V at tt. Charge transfer raises `vpix` to 0.7 V for its range of 6 fC or more, so a dark read takes `out` to about 0.27 V, below that range at fast_hot, and the budget stays unmet there after the recorded attempts of doc/notes/amplifier_headroom.md (best 68.0 dB at fast_hot with a drive that took the follower's margin to 38 deg). The charge-transfer rows, whose reference read cancels most of a gain error that both reads share, are met at every corner and crossing. The drive's gate sits below the mirror loads' at fast_hot, which gives the amplifier a common-mode gain of about 36 dB there and carries part of the tail's noise to `out` (doc/notes/common_mode_gain.md).
 

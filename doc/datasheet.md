@@ -336,11 +336,11 @@ The three corners do not reach every combination that the operating conditions a
 
 ## Drawn core
 
-`hawcol_core` is drawn by layout/hawcol_core.py, a klayout.db script that places each group of devices by coordinates and wires each net where it lies. Its area is 13,048 um2 (`signoff run signoff/hawcol_core.toml` at 3e6e0e2), against 12,000 um2 in the plan. The input pair is a common-centroid array with two dummy fingers at each end, the mirror loads are interdigitated, and the DAC units, the quarter-step cell, the tail and the bias mirrors share one array. The Miller capacitor lies over the mirror loads and the second stage with the nulling resistor beside it, and Cf, the reset switch and the `col` and `vref` wires lie beside the input pair under fill-blocking layers. A `vss` bus lies between `vref` and `out` in the reset switch, and a supply wire or bus lies between `vref` and `col` wherever they run together. doc/notes/core_layout.md has the floor plan and the couplings before and after. On this drawing the reset pedestal of the injection bench is 2.60, 3.14 and 0.11 mV at tt, slow_cold and fast_hot (`signoff sim signoff/hawcol.toml injection` at 3e6e0e2), above the 2 mV row at tt and slow_cold, because the dummy switch on `col` was sized against the heavier wiring of the earlier drawing. The miss stands in signoff/pending until the dummy is sized again.
+`hawcol_core` is drawn by layout/hawcol_core.py, a klayout.db script that places each group of devices by coordinates and wires each net where it lies. Its area is 13,048 um2 (`signoff run signoff/hawcol_core.toml` at f707986), against 12,000 um2 in the plan. The input pair is a common-centroid array with two dummy fingers at each end, the mirror loads are interdigitated, and the DAC units, the quarter-step cell, the tail and the bias mirrors share one array. The Miller capacitor lies over the mirror loads and the second stage with the nulling resistor beside it, and Cf, the reset switch and the `col` and `vref` wires lie beside the input pair under fill-blocking layers. A `vss` bus lies between `vref` and `out` in the reset switch, and a supply wire or bus lies between `vref` and `col` wherever they run together. doc/notes/core_layout.md has the floor plan and the couplings before and after. On this drawing the reset pedestal of the injection bench is 2.60, 3.14 and 0.11 mV at tt, slow_cold and fast_hot (`signoff sim signoff/hawcol.toml injection` at f707986), above the 2 mV row at tt and slow_cold, because the dummy switch on `col` was sized against the heavier wiring of the earlier drawing. The miss stands in signoff/pending until the dummy is sized again.
 
 ![hawcol_core layout](hawcol_core_layout.png)
 
-The drawn `hawcol_core` of revision 3e6e0e2, plotted by layout/plot.py from its GDS (`make plot`).
+The drawn `hawcol_core` of revision f707986, plotted by layout/plot.py from its GDS (`make plot`).
 
 ## Budgets not met
 
@@ -353,7 +353,7 @@ Every row is met, but these budgets of the plan are not. Each stands in signoff/
 | bias under 10% of the Q_cds power | 10.2, 6.8 and 12.5% | `budget_bias_share` |
 | active current of 370 uA at tt | 446 uA, inside the 500 uA limit: the tail and the bias at eight units for the read noise | `budget_active_current` |
 | comparator offset of 10 mV at 3 sigma | standard deviation 5.71, 4.81 and 8.25 mV over 200 draws (doc/records/offset_draws.md) | `budget_comparator_offset` |
-| core area of 12,000 um2 | 13,048 um2 as drawn by placement (`signoff run signoff/hawcol_core.toml` at 3e6e0e2) | `budget_core_area` |
+| core area of 12,000 um2 | 13,048 um2 as drawn by placement (`signoff run signoff/hawcol_core.toml` at f707986) | `budget_core_area` |
 
 The figures come from the CI run named in Results, with the core extracted, except the offset draws. The gain is the gain from `col` to `out` with `vref` held, which the stability bench reads with a current into `col` at 0.5 V, 1.3 V and 0.24 V and prints with the smallest as `gain_db`, and the common-mode gain apart. The second stage's drive is 324/2.5, with a saturation voltage of 0.13 V at fast_hot, and wider drives that reached 68.0 dB at 0.24 V at fast_hot took the follower's margin under 45 deg (doc/notes/amplifier_headroom.md). A charge-transfer read with `vpix` at 0.7 V takes `out` to about 0.27 V in a dark read, below the range that holds 72 dB at fast_hot, and the charge-transfer rows are met there with this gain, since the reference read shares most of the error.
 

@@ -41,4 +41,4 @@ The last 2 to 3 mV are not explained by the coupling to `col`. With the phase tr
 
 ## Drawing by placement
 
-The core drawn by placement (core_layout.md) keeps `col` to the pair, the reset switch and Cf, which lie together, and extracts 0.12 fF between `col` and `out`, 0.34 fF between `col` and `vref`, 0.006 fF to `reset_col` and 0.011 fF to `reset_clamp` (`signoff extract signoff/hawcol_core.toml hawcol_core` at 3e6e0e2). The pedestal that this lighter wiring leaves is recorded there.
+The core drawn by placement (core_layout.md) keeps `col` to the pair, the reset switch and Cf, which lie together, and extracts 0.12 fF between `col` and `out`, 0.34 fF between `col` and `vref`, 0.006 fF to `reset_col` and 0.011 fF to `reset_clamp` (`signoff extract signoff/hawcol_core.toml hawcol_core` at f707986). The pedestal that this lighter wiring leaves is recorded there.

@@ -6,7 +6,7 @@ Three helpers carry the drawing. `bank` draws one diffusion with draw.Segment, t
 
 ## Floor plan
 
-Positions are in um, the outer edges of each ring or the extent of each group of wires, with the origin at the top left of the DAC array's first line (x to the right, y upwards), from the drawing of revision 3e6e0e2.
+Positions are in um, the outer edges of each ring or the extent of each group of wires, with the origin at the top left of the DAC array's first line (x to the right, y upwards), from the drawing of revision f707986.
 
 | group | x | y | contents |
 |---|---|---|---|
@@ -25,7 +25,7 @@ Positions are in um, the outer edges of each ring or the extent of each group of
 | Miller capacitor | 85.0 to 129.5 | -87.9 to -43.4 | over the loads and the drive |
 | `out` | 133.0 | -87 to -10 | met3 on the right edge |
 
-The bounding box is 134.2 by 97.2 um, 13,048 um2 (`hawcol_core.area_um2` of `signoff run signoff/hawcol_core.toml` at 3e6e0e2).
+The bounding box is 134.2 by 97.2 um, 13,048 um2 (`hawcol_core.area_um2` of `signoff run signoff/hawcol_core.toml` at f707986).
 
 ## Matching
 
@@ -37,7 +37,7 @@ The bounding box is 134.2 by 97.2 um, 13,048 um2 (`hawcol_core.area_um2` of `sig
 
 The generic drawing of revision 4c176d3 and this one were each extracted with `signoff extract signoff/hawcol_core.toml hawcol_core` (capacitance only). Each coupling is the sum of Magic's capacitors between the two nets.
 
-| extracted figure (fF) | generic, 4c176d3 | by placement, 3e6e0e2 |
+| extracted figure (fF) | generic, 4c176d3 | by placement, f707986 |
 |---|---|---|
 | `xota.zero` to every net but `out` | 60.2 | 6.1 |
 | `trima` to `trimb` | 49.1 | 7.6 |
@@ -64,7 +64,7 @@ The generic drawing of revision 4c176d3 and this one were each extracted with `s
 
 ## Column rows on the new extraction
 
-Each bench ran once at one corner with `signoff sim signoff/hawcol.toml BENCH --corner CORNER` on the extracted core of 3e6e0e2. The figures before are those of the last CI run on the generic drawing, except settling, which was run on the generic drawing at 4c176d3 with the same command.
+Each bench ran once at one corner with `signoff sim signoff/hawcol.toml BENCH --corner CORNER` on the extracted core of f707986. The figures before are those of the last CI run on the generic drawing, except settling, which was run on the generic drawing at 4c176d3 with the same command.
 
 | bench, figure | corner | generic | by placement | row |
 |---|---|---|---|---|
@@ -81,9 +81,18 @@ Each bench ran once at one corner with `signoff sim signoff/hawcol.toml BENCH --
 | model, `noise_error_pct` | slow_cold | 12.0 | 13.18 | met (15) |
 | settling, `settle_us` | slow_cold | 0.954 | 0.866 | met (2) |
 
-`signoff run signoff/hawcol_core.toml` at 3e6e0e2 gave `core_loop` follower margins of 66.1, 62.2 and 66.7 deg at tt, slow_cold and fast_hot (61.5 deg at worst on the generic drawing, README). The calibration bench and the whole CI were not run.
+`signoff run signoff/hawcol_core.toml` at f707986 gave `core_loop` follower margins of 66.1, 62.2 and 66.7 deg at tt, slow_cold and fast_hot (61.5 deg at worst on the generic drawing, README). The calibration bench and the whole CI were not run.
 
-The reset pedestal is the one row that the redraw breaks. The dummy switch on `col` was widened to 0.435 um to take back the pedestal of the generic drawing (cf_coupling.md), whose reset phases carried 28 to 46 fF of wiring each, whose middle node carried 24 fF and whose `reset_clamp` coupled 0.046 fF onto `col`. Here the phases carry 17 to 31 fF, the middle node 0.26 fF and the clamp 0.011 fF, and the pedestal spreads from -2.60 mV at tt to +3.14 mV at slow_cold. A trial drawing, not kept, that moved the `reset_col` wire away from `trima` (2.4 to 1.0 fF of coupling) gave -2.47 and +3.15 mV at tt and slow_cold, so the coupling into the amplifier's first stage is not the cause. The runs made do not separate the lighter phase wiring from the lighter middle node. The dummy is sized in cells/hawcol_core.spice, outside this redraw, and the miss stands in signoff/pending (`hawcol:spec:reset_pedestal`).
+The reset pedestal is the one row that the redraw breaks. The dummy switch on `col` was widened to 0.435 um to take back the pedestal of the generic drawing (cf_coupling.md), whose reset phases carried 28 to 46 fF of wiring each, whose middle node carried 24 fF and whose `reset_clamp` coupled 0.046 fF onto `col`. Here the phases carry 17 to 31 fF, the middle node 0.26 fF and the clamp 0.011 fF, and the pedestal spreads from -2.60 mV at tt to +3.14 mV at slow_cold. A trial drawing, not kept, that moved the `reset_col` wire away from `trima` (2.4 to 1.0 fF of coupling) gave -2.47 and +3.15 mV at tt and slow_cold, so the coupling into the amplifier's first stage is not the cause. To separate the causes, capacitors to `vss` were added to the extracted netlist of f707986 and the injection bench was run on it through a copy of signoff/hawcol.toml with the cell's `extracted` key set to that netlist (neither file is kept). Each row adds what the generic drawing had more.
+
+| `pedestal_signed_mv`, injection bench | tt | slow_cold |
+|---|---|---|
+| extracted, f707986 | -2.60 | +3.14 |
+| with 24 fF on `middle` | -2.39 | +1.97 |
+| with 10 to 18 fF more on each reset phase | -0.45 | +2.68 |
+| with both | -0.68 | +1.88 |
+
+The lighter phase wiring, whose edges are faster, moves the pedestal most at tt, and the lighter middle node most at slow_cold. With both restored the pedestal comes back to about what the generic drawing gave (-0.72 and +1.22 mV, cf_coupling.md). Neither load belongs in the drawing, whose task was to take them off, so the dummy switch and the phase chain are to be sized again on this extraction. They are sized in cells/hawcol_core.spice, outside this redraw, and the miss stands in signoff/pending (`hawcol:spec:reset_pedestal`).
 
 ## Area
 
@@ -97,5 +106,6 @@ The drawing is 13,048 um2 against the 12,000 um2 of the plan. The diffusion alon
 - The tail lines were more than 15 um from a tap (LU.3), and so was the drive's second line (LU.2). Tap bars now run above and below the tail lines and between the drive's second and third lines.
 - Resistors 0.6 um apart broke the rpm spacing; they are now 1.0 um apart. Cf 0.9 um from the `col` wire and the Miller plate 1.5 um in from its ring broke the MIM's spacing to other met3 (1.34 um); they are now 1.7 and 2.2 um.
 - LVS found `tail` shorted to `trim4`, because the tail's met2 from the tail lines crossed the steering lines' buses; the tail now goes over the steering on met4. It found `trima` shorted to `vss` through a met1 tie left on the nulling resistor's `trima` end, and `vdda` shorted to `vss` where the supply wires of two logic rings were drawn at the same x.
+- The `vss` wire between the `vref` and `col` wires was first left floating, because its lower end landed beside the reset ring rather than on it. LVS cannot see a floating wire; Magic's extraction listed it as a floating net. A met1 strap along the ring's top side now ties it.
 - LVS found `pd`, `vbp` and the start-up node open where a met3 wire passed beyond the end of a narrower line's buses; those buses now run on to the wire.
 - The first complete drawing put the logic below the bias and the Miller capacitor over the drive alone: 16,551 um2. The logic in the channel and the plate over the loads and the drive brought it to 13,048 um2.
