@@ -431,7 +431,7 @@ def main(output):
     boxes["bias_n"] = enclose(c, "n", [bias_n])
     logic_right = max(boxes[name][2] for name in ("dac_p", "dac_n", "bias_p", "bias_n"))
 
-    # right column: source, pair with cf and the nulling resistor, reset, loads and drive under the miller capacitor
+    # right column: source, pair with cf, reset with the nulling resistor, loads and drive under the miller capacitor
     channel = {net: logic_right + 600 + k * SPINE for k, net in enumerate(CHANNEL_NETS)}
     x = channel[CHANNEL_NETS[-1]] + 600 + 1200 + inner
     source = source_group(c, x, boxes["dac"][3] - inner - 570)
