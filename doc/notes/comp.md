@@ -48,3 +48,57 @@ The comparator's `inn` reached `vref` through 1 kOhm onto the 0.5 pF load, and i
 | 1 kOhm onto 1 pF / 1 pF | -0.05 | +0.15 | -1.15 | |
 
 The capacitor behind the 1 kOhm loads `out` almost fully at the follower's crossover, so it costs phase margin: 0.5 pF took the follower from 63.7 to 58.6 deg at tt, under the 60 deg that the plan sets at the typical corner, and 0.25 pF takes it to 61.0 deg (57.7 deg at fast_hot, 61.3 at slow_cold). The chosen pair removes the error at fast_hot and slow_cold, but not at tt, where the follower's own undershoot is still there when the latch is released 12 ns after the strobe (at slow_cold the release comes after 23 ns, when it has settled). A longer release delay at tt and fast_hot would remove that part at the cost of decision time. The decision time is unchanged by the matched sources: resolve_ns is 16.33, 30.87 and 11.13 ns at tt, slow_cold and fast_hot, against 16.35, 30.89 and 11.17 ns before, with no wrong decision (comparator bench at acb1ed9).
+
+## Layout
+
+`make gds` runs layout/hawcol_comp.py, which places every device of `hawcol_comp` by explicit coordinates and wires each net where it lies, and writes build/gds/hawcol_comp.gds. The cell is mirror-symmetric about a vertical axis, with the positive and negative nets exchanged, everywhere except in the timing logic, which lies left of the latch, and the nand latch and swap inverter, which lie right of it. `make doc/hawcol_comp_layout.png` draws doc/hawcol_comp_layout.png.
+
+### Floor plan, top to bottom
+
+| band | what lies there |
+|---|---|
+| sources | the 0.25 pF capacitor of `inpmatched` left of the axis, the 0.25 pF reference capacitor of `inn` right of it, each 11 um square on its met3 bottom plate at `vss`, and the 1 kOhm series resistor of `inp` on the axis between them; the top plates come out on met4 towards the axis and go down on met3 at 3.8 um either side of it |
+| exchange switches | the four switches on one diffusion centred on the axis, `inpmatched` on both end strips, `inn` on the middle strip, `positive` and `negative` between them, with a substrate tap each side |
+| isolation | the two 10 kOhm resistors, mirror images, their switch ends at the axis and their gate ends at the outer edges |
+| input pair | a cross-quad of two rows, each row an A unit and a B unit of two 1.5 um fingers round their drain, `gatepositive` upper left and lower right, `gatenegative` upper right and lower left, two shorted dummies at each row end, one tail strip in the middle of each row; the tail switch in two halves of w 0.5 um at the row ends |
+| well tap | the `vdda` bar across the cell |
+| latch, pfets | the latch pfets and the set and reset inverters' pfets in one row, gate heads facing down, symmetric about the axis; the timing pfets left, the nand latch and swap pfets right |
+| channel | the gate combs on met1, the cross-coupling of `outpositive` and `outnegative` on met2 and met3 |
+| latch, nfets | the latch, the four reset switches and the inverters' nfets in one row facing up, symmetric about the axis; the timing nfets left, the nand latch and swap nfets right |
+| substrate tap | the `vss` bar across the cell, with the release delay's 8 um capacitor below its left end |
+
+Every port is labelled in the top cell: `vdda` and `vss` on their met1 bars, `clk` and `swap` on the met1 gate columns of their inverters, `q` on its met3 drop, `inp` on met2 and `inn` on met3 at the top edge.
+
+The cross-quad puts each device's centroid on the axis in both directions, so the pair is common-centroid, and it is also a mirror image of itself with the two devices exchanged, which an ABBA row is not. The price is one crossing of the drains and one of the gates. Both are drawn as two routes that swap heights at the axis over a bridge 1.6 um wide, so each route is the mirror of the other except within 0.8 um of the axis. The two drains drop to the latch on met3 at 3.7 um either side of the axis between vdda shields on met3.
+
+The pair is drawn as four fingers of 1.5 um a device and the tail switch as two parallel halves of 0.5 um, so that the tail reaches both ends of the pair alike. LVS merges parallel fingers, so cells/hawcol_comp.spice keeps its devices and sizes unchanged.
+
+### Figures
+
+`signoff run signoff/hawcol_comp.toml` at ccc5047 ended SIGNOFF PASS, with no DRC error in KLayout or Magic, LVS matched, and the `comp_decision` row met at every corner. The cell is 1,506 um2 (`hawcol_comp.area_um2`) and its wiring holds 137 fF (`hawcol_comp.wiring_fF`), of which the extracted totals of the matched nets are these (from `signoff extract signoff/hawcol_comp.toml hawcol_comp` at the same revision):
+
+| net pair | positive side (fF) | negative side (fF) |
+|---|---|---|
+| `drainpositive`, `drainnegative` | 5.72 | 5.70 |
+| `outpositive`, `outnegative` | 4.15 | 4.12 |
+| `gatepositive`, `gatenegative` | 8.53 | 8.38 |
+| `positive`, `negative` | 1.61 | 1.65 |
+| `inpmatched`, `inn` | 5.56 | 4.95 |
+
+The 0.6 fF more on `inpmatched` is its met2 to the series resistor, 0.2% of the 0.25 pF that it sits on.
+
+The comparator bench before and after extraction. The schematic figures come from `signoff sim signoff/hawcol.toml comparator --corner tt` and `--corner fast_hot,slow_cold` at 4c176d3 (schematic comparator), the extracted ones from `signoff run signoff/hawcol_comp.toml` at ccc5047; `signoff sim signoff/hawcol.toml comparator` at ccc5047, with the comparator extracted in that configuration too, gave 12.68 ns at fast_hot and 37.19 ns at slow_cold with no wrong decision.
+
+| comparator bench | schematic, tt | extracted, tt | schematic, slow_cold | extracted, slow_cold | schematic, fast_hot | extracted, fast_hot |
+|---|---|---|---|---|---|---|
+| wrong decisions | 0 | 0 | 0 | 0 | 0 | 0 |
+| resolve_ns | 16.33 | 19.20 | 30.87 | 37.21 | 11.13 | 12.71 |
+| leakage_ua with clk low | 0.00007 | 0.00041 | 0.00006 | 0.00038 | 0.00064 | 0.00105 |
+
+The calibration bench at tt with one nominal run (`signoff sim signoff/hawcol.toml calibration --corner tt --samples 0` at 4c176d3 with the schematic comparator, and at ccc5047 with the extracted one, printed by `python3 -m hawcol.offset --summary`) gave the same result with both: a residual of +0.736 mV (0.281 steps) from -1.857 mV before trim, both passes and the final code at 15, the ideal code 15, and pass thresholds of 0.054 mV in both passes. The mismatch runs of 30 samples a corner were not repeated with the drawn comparator.
+
+### Failures met on the way
+
+- The first drawing had the pair as one ABBA row, `drainpositive` on a met1 bar joining the two outer units and `drainnegative` on met2 from the inner ones, and the gates joined likewise on one layer each. It passed DRC and LVS, but the extracted comparator made 18 wrong decisions of 36 at every corner, all with `q` high (`signoff run signoff/hawcol_comp.toml` on that first script, which was not committed). The wiring put 4.6 fF on `drainpositive` and 3.7 fF on `drainnegative`, and at the release the two drains rose 88 mV apart before the input had any effect. The pair is now the cross-quad described above.
+- The cross-quad with `drainpositive` crossing on met2 and `drainnegative` on met3, and the release inverter 1.9 um from the left drain drop, still made 6, 3 and 12 wrong decisions at tt, slow_cold and fast_hot. To find out why, a scratch copy of benches/comparator.sp stepped the offset in 0.1 mV steps with swap held, on the extracted netlist with single couplings set to the mean of themselves and their mirror images (not kept). Each 0.01 fF more from `resetgate` on one drain moved the threshold by about 0.25 mV at tt, because `resetgate` falls by the full supply at the release; 0.02 fF more of gate to drain coupling moved it by 0.5 mV, and the drains' totals by 14 mV/fF at tt and 19 mV/fF at fast_hot. The clkb line over the pair on met3 gave `drainpositive` 0.048 fF and `drainnegative` 0.014 fF. The fixes were the height swaps at the axis for both crossings, the clkb line on met2, the release inverter 3.2 um further out with stubs of `resetgate` copied right of the latch (they bring the two drains' `resetgate` coupling to 0.227 and 0.220 fF), the vdda shields beside the drops, and 0.3 um more met2 on `drainnegative`'s stub, which balances the drains' totals. The same scratch bench then put the threshold at -0.05 mV at tt and -0.15 mV at fast_hot.
+- DRC in KLayout and Magic asked for 1.2 um between a capacitor's bottom plate and other met3 (capm.2b_a) and 1.34 um from the capacitor's edge (capm.11), so the input capacitors sit 5.5 um either side of the axis and 0.6 um above the switch band. The implants of the clock, delay and release pfets were under 0.38 um apart (psdm.1) and now share one implant. Met1 extensions that stopped 15 nm short of a strip's met1 left notches and open dummies, and via pads wider than their met2 left notches; the extensions now overlap and met2 is drawn 0.37 um wide.
