@@ -97,6 +97,10 @@ The comparator bench before and after extraction. The schematic figures come fro
 
 The calibration bench at tt with one nominal run (`signoff sim signoff/hawcol.toml calibration --corner tt --samples 0` at 4c176d3 with the schematic comparator, and at ccc5047 with the extracted one, printed by `python3 -m hawcol.offset --summary`) gave the same result with both: a residual of +0.736 mV (0.281 steps) from -1.857 mV before trim, both passes and the final code at 15, the ideal code 15, and pass thresholds of 0.054 mV in both passes. The mismatch runs of 30 samples a corner were not repeated with the drawn comparator.
 
+### Planted faults
+
+signoff/hawcol_comp.toml plants `comp_drain_drop_open`, which leaves out the via2 between `drainpositive`'s drop and the pair's drain crossing; its LVS check must fail, and does. `comp_exchange_miswired` in signoff/hawcol.toml wires one exchange switch to the wrong input. Since the benches simulate the extracted comparator, its patch now carries the same slip in layout/hawcol_comp.py as in cells/hawcol_comp.spice, so LVS still matches and the comparator bench sees the miswired switch. In a patched copy of the project the comparator bench made 9 wrong decisions at tt, both from `signoff sim signoff/hawcol.toml comparator --corner tt` and from `signoff run signoff/hawcol_comp.toml`, which made 9 at each corner.
+
 ### Failures met on the way
 
 - The first drawing had the pair as one ABBA row, `drainpositive` on a met1 bar joining the two outer units and `drainnegative` on met2 from the inner ones, and the gates joined likewise on one layer each. It passed DRC and LVS, but the extracted comparator made 18 wrong decisions of 36 at every corner, all with `q` high (`signoff run signoff/hawcol_comp.toml` on that first script, which was not committed). The wiring put 4.6 fF on `drainpositive` and 3.7 fF on `drainnegative`, and at the release the two drains rose 88 mV apart before the input had any effect. The pair is now the cross-quad described above.
