@@ -75,7 +75,7 @@ The pair is drawn as four fingers of 1.5 um a device and the tail switch as two 
 
 ### Figures
 
-`signoff run signoff/hawcol_comp.toml` at ccc5047 ended SIGNOFF PASS, with no DRC error in KLayout or Magic, LVS matched, and the `comp_decision` row met at every corner. The cell is 1,506 um2 (`hawcol_comp.area_um2`) and its wiring holds 137 fF (`hawcol_comp.wiring_fF`), of which the extracted totals of the matched nets are these (from `signoff extract signoff/hawcol_comp.toml hawcol_comp` at the same revision):
+`signoff run signoff/hawcol_comp.toml` at ccc5047 ended SIGNOFF PASS, and took 16 s at 88eb083, with no DRC error in KLayout or Magic, LVS matched, and the `comp_decision` row met at every corner. The cell is 1,506 um2 (`hawcol_comp.area_um2`) and its wiring holds 137 fF (`hawcol_comp.wiring_fF`), of which the extracted totals of the matched nets are these (from `signoff extract signoff/hawcol_comp.toml hawcol_comp` at the same revision):
 
 | net pair | positive side (fF) | negative side (fF) |
 |---|---|---|
@@ -104,5 +104,5 @@ signoff/hawcol_comp.toml plants `comp_drain_drop_open`, which leaves out the via
 ### Failures met on the way
 
 - The first drawing had the pair as one ABBA row, `drainpositive` on a met1 bar joining the two outer units and `drainnegative` on met2 from the inner ones, and the gates joined likewise on one layer each. It passed DRC and LVS, but the extracted comparator made 18 wrong decisions of 36 at every corner, all with `q` high (`signoff run signoff/hawcol_comp.toml` on that first script, which was not committed). The wiring put 4.6 fF on `drainpositive` and 3.7 fF on `drainnegative`, and at the release the two drains rose 88 mV apart before the input had any effect. The pair is now the cross-quad described above.
-- The cross-quad with `drainpositive` crossing on met2 and `drainnegative` on met3, and the release inverter 1.9 um from the left drain drop, still made 6, 3 and 12 wrong decisions at tt, slow_cold and fast_hot. To find out why, a scratch copy of benches/comparator.sp stepped the offset in 0.1 mV steps with swap held, on the extracted netlist with single couplings set to the mean of themselves and their mirror images (not kept). Each 0.01 fF more from `resetgate` on one drain moved the threshold by about 0.25 mV at tt, because `resetgate` falls by the full supply at the release; 0.02 fF more of gate to drain coupling moved it by 0.5 mV, and the drains' totals by 14 mV/fF at tt and 19 mV/fF at fast_hot. The clkb line over the pair on met3 gave `drainpositive` 0.048 fF and `drainnegative` 0.014 fF. The fixes were the height swaps at the axis for both crossings, the clkb line on met2, the release inverter 3.2 um further out with stubs of `resetgate` copied right of the latch (they bring the two drains' `resetgate` coupling to 0.227 and 0.220 fF), the vdda shields beside the drops, and 0.3 um more met2 on `drainnegative`'s stub, which balances the drains' totals. The same scratch bench then put the threshold at -0.05 mV at tt and -0.15 mV at fast_hot.
+- The cross-quad with `drainpositive` crossing on met2 and `drainnegative` on met3, and the release inverter 1.9 um from the left drain drop, still made 6, 3 and 12 wrong decisions at tt, slow_cold and fast_hot. To find out why, a scratch copy of benches/comparator.sp stepped the offset in 0.1 mV steps with swap held, on the extracted netlist with single couplings set to the mean of themselves and their mirror images (not kept). Each 0.01 fF more from `resetgate` on one drain moved the threshold by about 0.25 mV at tt, because `resetgate` falls by the full supply at the release; 0.02 fF more of gate to drain coupling moved it by 0.5 mV, and the drains' totals by 14 mV/fF at tt and 19 mV/fF at fast_hot. The clkb line over the pair on met3 gave `drainpositive` 0.048 fF and `drainnegative` 0.014 fF. The fixes were the height swaps at the axis for both crossings, the clkb line on met2, the release inverter 3.2 um further out with stubs of `resetgate` copied right of the latch (they bring the two drains' `resetgate` coupling to 0.227 and 0.220 fF), the vdda shields beside the drops, and 0.3 um more met2 on `drainnegative`'s stub, which balances the drains' totals. The same scratch bench, on the netlist of `signoff extract signoff/hawcol_comp.toml hawcol_comp` at 88eb083, then put the threshold within 0.25 mV of zero at every corner with swap low and high: -0.05 and +0.05 mV at tt, -0.15 and -0.05 mV at slow_cold, -0.15 and +0.25 mV at fast_hot, against the 0.5 mV of the comparator bench's smallest offsets.
 - DRC in KLayout and Magic asked for 1.2 um between a capacitor's bottom plate and other met3 (capm.2b_a) and 1.34 um from the capacitor's edge (capm.11), so the input capacitors sit 5.5 um either side of the axis and 0.6 um above the switch band. The implants of the clock, delay and release pfets were under 0.38 um apart (psdm.1) and now share one implant. Met1 extensions that stopped 15 nm short of a strip's met1 left notches and open dummies, and via pads wider than their met2 left notches; the extensions now overlap and met2 is drawn 0.37 um wide.
