@@ -51,7 +51,7 @@ The capacitor behind the 1 kOhm loads `out` almost fully at the follower's cross
 
 ## Layout
 
-`make gds` runs layout/hawcol_comp.py, which places every device of `hawcol_comp` by explicit coordinates and wires each net where it lies, and writes build/gds/hawcol_comp.gds. The cell is mirror-symmetric about a vertical axis, with the positive and negative nets exchanged, everywhere except in the timing logic, which lies left of the latch, and the nand latch and swap inverter, which lie right of it. `make doc/hawcol_comp_layout.png` draws doc/hawcol_comp_layout.png.
+`make gds` runs layout/hawcol_comp.py, which places every device of `hawcol_comp` by explicit coordinates and wires each net where it lies, and writes build/gds/hawcol_comp.gds. The cell is mirror-symmetric about a vertical axis, with the positive and negative nets exchanged, everywhere except in the timing logic, which lies left of the latch, the nand latch and swap inverter, which lie right of it, and the two bridges and the balancing stub described below. `make doc/hawcol_comp_layout.png` draws doc/hawcol_comp_layout.png.
 
 ### Floor plan, top to bottom
 
@@ -87,7 +87,7 @@ The pair is drawn as four fingers of 1.5 um a device and the tail switch as two 
 
 The 0.6 fF more on `inpmatched` is its met2 to the series resistor, 0.2% of the 0.25 pF that it sits on.
 
-The comparator bench before and after extraction. The schematic figures come from `signoff sim signoff/hawcol.toml comparator --corner tt` and `--corner fast_hot,slow_cold` at 4c176d3 (schematic comparator), the extracted ones from `signoff run signoff/hawcol_comp.toml` at ccc5047; `signoff sim signoff/hawcol.toml comparator` at ccc5047, with the comparator extracted in that configuration too, gave 12.68 ns at fast_hot and 37.19 ns at slow_cold with no wrong decision.
+The comparator bench gave these figures before and after extraction. The schematic figures come from `signoff sim signoff/hawcol.toml comparator --corner tt` and `--corner fast_hot,slow_cold` at 4c176d3 (schematic comparator), the extracted ones from `signoff run signoff/hawcol_comp.toml` at ccc5047; `signoff sim signoff/hawcol.toml comparator` at ccc5047, with the comparator extracted in that configuration too, gave 12.68 ns at fast_hot and 37.19 ns at slow_cold with no wrong decision.
 
 | comparator bench | schematic, tt | extracted, tt | schematic, slow_cold | extracted, slow_cold | schematic, fast_hot | extracted, fast_hot |
 |---|---|---|---|---|---|---|
