@@ -2,7 +2,7 @@
 
 `make gds` runs layout/hawcol_core.py, which writes build/gds/hawcol_core.gds. The script places each group of devices at coordinates written into it and wires each net where it lies. It reads no netlist: the finger patterns, the net of every strip and gate, and the order of each group's buses are written out in the script, so a change of W or L in cells/ needs the script edited by hand, and LVS reports any difference.
 
-Three helpers carry the drawing. `bank` draws one diffusion with draw.Segment, takes each strip down on met1 to a met2 bus below the diffusion and each gate up to a met2 bus above it or onto a met1 bar across the gate heads, and ties dummy fingers to their own strips. `line` puts banks of different widths on one diffusion bottom with shared buses. `spine` is a met3 wire dropped onto the buses of one net where it crosses them. Every group sits in its own tap ring, and every body bus is tied to its ring.
+Three functions carry the drawing. `bank` draws one diffusion with draw.Segment, takes each strip down on met1 to a met2 bus below the diffusion and each gate up to a met2 bus above it or onto a met1 bar across the gate heads, and ties dummy fingers to their own strips. `line` puts banks of different widths on one diffusion bottom with shared buses. `spine` is a met3 wire dropped onto the buses of one net where it crosses them. Every group sits in its own tap ring, and every body bus is tied to its ring.
 
 ## Floor plan
 
