@@ -1,6 +1,6 @@
 # Hawcol
 
-Hawcol is a passive-pixel column readout IP in SKY130 for automotive and industrial machine-vision imagers. A capacitive transimpedance amplifier (CTIA) reads a column of 16 passive pixels onto a 20 fF MIM feedback capacitor, and each pixel is read as the difference of two samples of the output, so the noise frozen on the column when the reset opens, the reset pedestal and the residual offset drop out of every read. The amplifier is a two-stage Miller op-amp, sized for noise, biased by a beta-multiplier reference. A 5-bit bipolar current DAC trims its input offset, and at every wake-up SystemVerilog trim logic sets the DAC by a successive-approximation search on the decisions of a StrongARM comparator. The search runs twice, the second time with the comparator inputs exchanged and its decision inverted, and the two codes are averaged, so the comparator's own offset cancels. A second read mode, charge transfer after a global exposure, moves each pixel's whole charge onto the feedback capacitor after the reset sample and subtracts a reference read of the same pixel. In both modes each pixel's reset switch, a low-threshold device whose gate rests at V_ab = 0.4 V out of reset, is also its anti-blooming drain, so an overexposed pixel drains into the pixel supply rather than into the column. The column runs from 1.8 V (1.62 to 1.98 V) over -40 to 125 C and powers down between frames. The core (amplifier, bias, DAC, capacitors and reset switch) is drawn by a script and signed off extracted.
+Hawcol is a passive-pixel column readout IP in SKY130 for automotive and industrial machine-vision imagers. A capacitive transimpedance amplifier (CTIA) reads a column of 16 passive pixels onto a 20 fF MIM feedback capacitor, and each pixel is read as the difference of two samples of the output, so the noise frozen on the column when the reset opens, the reset pedestal and the residual offset drop out of every read. The amplifier is a two-stage Miller op-amp, sized for noise, biased by a beta-multiplier reference. A 5-bit bipolar current DAC trims its input offset, and at every wake-up SystemVerilog trim logic sets the DAC by a successive-approximation search on the decisions of a StrongARM comparator. The search runs twice, the second time with the comparator inputs exchanged and its decision inverted, and the two codes are averaged, so the comparator's own offset cancels. A second read mode, charge transfer after a global exposure, moves each pixel's whole charge onto the feedback capacitor after the reset sample and subtracts a reference read of the same pixel. In both modes each pixel's reset switch, a low-threshold device whose gate rests at V_ab = 0.4 V out of reset, is also its anti-blooming drain, so an overexposed pixel drains into the pixel supply rather than into the column. The column runs from 1.8 V (1.62 to 1.98 V) over -40 to 125 C and powers down between frames. The core (amplifier, bias, DAC, capacitors and reset switch), the comparator and the pixel pair are each drawn by a placement script and signed off extracted.
 
 ## Block diagram
 
@@ -34,7 +34,7 @@ Hawcol is a passive-pixel column readout IP in SKY130 for automotive and industr
 | bias `hawcol_bias` | cells/hawcol_bias.spice | startup, powerdown, active | `reference_startup`, `powerdown_current`, `active_current` | bias_startup.md |
 | trim DAC `hawcol_trimdac` | cells/hawcol_trimdac.spice | trim, calibration | `trim_range`, `offset_residual` | trim_dac.md, calibration_residual.md, offset_draws.md |
 | core `hawcol_core` | cells/hawcol_core.spice, layout/hawcol_core.py | core_loop, injection, and every bench above as extracted | `core_phase_margin`, `injection_difference`, `injection_samples`, `reset_pedestal` | core_layout.md, reset_pedestal.md, cf_coupling.md, noise_bench.md |
-| comparator `hawcol_comp` | cells/hawcol_comp.spice | comparator, calibration | `comparator_decision` | comp.md |
+| comparator `hawcol_comp` | cells/hawcol_comp.spice, layout/hawcol_comp.py | comparator, calibration, and comparator as extracted in signoff/hawcol_comp.toml | `comparator_decision`, `comp_decision` | comp.md |
 | column `hawcol_column` | cells/hawcol_column.spice | every column bench through benches/lib/column_rig.spice | `wakeup`, `transfer_read_noise` | wakeup_cycle.md |
 | trim logic `hawcol_ctrl` | rtl/hawcol_ctrl.sv | logic, flow, wakeup, calibration | `logic_bench`, `logic_reset`, `flow_setup`, `flow_hold`, `flow_violations` | hawcol_ctrl.md, wakeup_cycle.md |
 | model | python/hawcol/model.py | model | `model_noise` | model_fit.md |
@@ -127,25 +127,28 @@ The trim figures come from the `trim` bench and the offset figures from the `cal
 The project needs the tools of the `chip` machine image: ngspice 45 with its XSPICE code models, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen and KLayout, the sky130A kit in `$PDK_ROOT`, Python 3 with NumPy, pytest, matplotlib and the klayout module, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 ```
-make gds        # draws the core into build/gds/hawcol_core.gds
+make gds        # draws every block of layout/hawcol_*.py into build/gds/
+make lef        # the LEF abstract of each drawn block, written by Magic into build/lef/
 make frame      # builds the trim logic and the core, and runs the 16-pixel frame at tt
 make test       # pytest, then signoff run on every configuration in signoff/
 make mutations  # each slip listed in tests/mutations.py, in a scratch copy, must fail a test
 make crossings  # every block's shortest bench at each crossing, into doc/crossings_results.rst
 make records    # the model over temperature and over many mismatch draws, into doc/records/
 make figures    # the datasheet's plots in doc/figures/, from runs at tt
-make plot       # the layout plot in doc/
+make plot       # the layout plots in doc/
 ```
 
 `.ci/run` installs what these use, prints signoff/pending and calls `make test`. One bench at one corner runs with `make sim BENCH=readout CORNER=fast_hot`.
 
-Four faults are planted by signoff in copies of the project, each a patch in tests/faults/:
+Six faults are planted by signoff in copies of the project, each a patch in tests/faults/:
 
 | fault | slip | caught by |
 |---|---|---|
 | `cf_floating` | the Cf top plate left without its via in the layout | LVS of signoff/hawcol_core.toml |
 | `ota_null_resistor_long` | the Miller null resistor drawn ten times too long, which moves the compensation zero below the follower's crossover | the `model_noise` row: the model's one-pole amplifier no longer follows the integration noise |
-| `comp_exchange_miswired` | a comparator exchange switch wired to the wrong input | the comparator-decision row |
+| `comp_exchange_miswired` | a comparator exchange switch wired to the wrong input, in the netlist and in the layout script | the comparator-decision row |
+| `pair_col_contact_missing` | the pixel pair's shared column contact left out | LVS of signoff/hawcol_pixel_pair.toml |
+| `comp_drain_drop_open` | one via of a comparator drain's drop to the latch left out | LVS of signoff/hawcol_comp.toml |
 | `logic_second_pass_not_inverted` | the second search pass does not invert the comparator decision | the logic bench |
 
 ## Repository
@@ -153,12 +156,12 @@ Four faults are planted by signoff in copies of the project, each a patch in tes
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block |
-| layout/ | the core's layout generator and its plot script |
+| layout/ | one placement script a drawn block (hawcol_core.py, hawcol_comp.py, hawcol_pixel_pair.py) with their shared drawing primitives (draw.py), the Magic script of the LEF abstracts (lef.tcl) and the plot script |
 | rtl/ | `hawcol_ctrl` and its one-vector cosimulation wrapper |
 | benches/ | ngspice decks, the bench photodiode, the generated column rig (`benches/lib/make_rig.py`), and the crossing runner in benches/crossings/ |
 | python/hawcol/ | the model of errors and noise (model.py) and its bench (model_bench.py), the measurements (noise.py and noise_bench.py for the read-noise terms, readout.py for the double-sampled read, injection.py for injection and pedestal, offset.py, trim.py for the trim step and range, inl.py, settling.py, comparator.py, transfer.py for the charge-transfer read with its eclipse pixel, overexposure.py for the read after an overexposed pixel), the record writers and the read timing (timing.py) |
 | plots/ | the scripts of the datasheet's figures |
 | tests/ | pytest tests of the measurements, the list of slips that they must catch (tests/mutations.py), the Icarus benches of the logic in tests/logic/, and the planted faults in tests/faults/ |
 | flow/ | the OpenROAD flow script of the trim logic |
-| signoff/ | the two sign-off configurations, the locked limits, the pending list, the crossing configuration in signoff/crossings/ and the record configuration in signoff/records/ |
+| signoff/ | the four sign-off configurations, the locked limits, the pending list, the crossing configuration in signoff/crossings/ and the record configuration in signoff/records/ |
 | doc/ | the datasheet and its figures, the design-review table, the crossings, the model's records and the notes on design failures |
