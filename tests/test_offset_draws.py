@@ -70,13 +70,56 @@ def test_stale_operating_point_fails():
     assert (found["code_31"], found["search_16"]) == ("op3", "op4")
 
 
+SCHEMATIC_PAIR = """\
+.subckt hawcol_comp vdda vss clk swap inp inn q
+xinputpositive drainpositive gatepositive tail vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5
+xinputnegative drainnegative gatenegative tail vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5
+xlatchppositive outpositive outnegative drainpositive vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3
+.ends
+"""
+
+# two fingers a side as an extraction writes them, negative side first, with a dummy on the tail
+EXTRACTED_PAIR = """\
+.subckt hawcol_comp vdda vss clk swap inp inn q
+X4 tail tail tail vdda sky130_fd_pr__pfet_01v8_lvt ad=0.27 pd=1.86 as=7.92 ps=55.52 w=1.5 l=1.5
+X15 drainnegative gatenegative tail vdda sky130_fd_pr__pfet_01v8_lvt ad=0.27 pd=1.86 as=0.27 ps=1.86
++ w=1.5 l=1.5
+X21 tail gatepositive drainpositive vdda sky130_fd_pr__pfet_01v8_lvt ad=0.27 pd=1.86 as=0.27 ps=1.86 w=1.5 l=1.5
+X20 drainnegative gatenegative tail vdda sky130_fd_pr__pfet_01v8_lvt ad=0.27 pd=1.86 as=0.27 ps=1.86 w=1.5 l=1.5
+X39 drainpositive gatepositive tail vdda sky130_fd_pr__pfet_01v8_lvt ad=0.27 pd=1.86 as=0.27 ps=1.86 w=1.5 l=1.5
+.ends
+"""
+
+
+def test_pair_devices_of_the_schematic_and_of_the_extraction(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC_PAIR)
+    assert offset_draws.pair_devices(netlist) == ["xinputpositive", "xinputnegative"]
+    netlist.write_text(EXTRACTED_PAIR)
+    assert offset_draws.pair_devices(netlist) == ["x21", "x39", "x15", "x20"]
+
+
+def test_missing_or_unequal_pair_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC_PAIR.replace("gatenegative tail", "gatenegativ tail"))
+    with pytest.raises(RuntimeError, match="input pair"):
+        offset_draws.pair_devices(netlist)
+    netlist.write_text("\n".join(line for line in EXTRACTED_PAIR.splitlines() if not line.startswith("X39")))
+    with pytest.raises(RuntimeError, match="input pair"):
+        offset_draws.pair_devices(netlist)
+    netlist.write_text(SCHEMATIC_PAIR.replace("hawcol_comp", "hawcol_other"))
+    with pytest.raises(RuntimeError, match="input pair"):
+        offset_draws.pair_devices(netlist)
+
+
 def canned_runs(monkeypatch, tmp_path, shifts, threshold, comparator_draw=(-6.2e-3, -3.6e-3)):
+    devices = ("xinputpositive", "xinputnegative")
     draw_lines = "\n".join(f"@m.xcomp.{device}.msky130_fd_pr__pfet_01v8_lvt[delvto] = {value:.9e}"
-                           for device, value in zip(offset_draws.DEVICES, (-6.2e-3, -3.6e-3)))
+                           for device, value in zip(devices, (-6.2e-3, -3.6e-3)))
     amplifier = "\n".join(f"offset_{name} = {value:.9e}\nplot_{name} op{index + 1}"
                           for index, (name, value) in enumerate(shifts.items())) + "\n" + draw_lines
     comparator_lines = "\n".join(f"@m.xcomp.{device}.msky130_fd_pr__pfet_01v8_lvt[delvto] = {value:.9e}"
-                                 for device, value in zip(offset_draws.DEVICES, comparator_draw))
+                                 for device, value in zip(devices, comparator_draw))
     comparator = comparator_lines + "\n" + "\n".join(f"trial {offset} {level}" for offset, level in search(threshold))
     outputs = {"amplifier": amplifier, "comparator": comparator}
     monkeypatch.setattr(offset_draws.decks, "run", lambda folder, name, text: outputs[name])
@@ -84,7 +127,8 @@ def canned_runs(monkeypatch, tmp_path, shifts, threshold, comparator_draw=(-6.2e
     monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    (tmp_path / "cells.spice").write_text(SCHEMATIC_PAIR)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
 
 
 def test_printed_figures_of_a_known_draw(monkeypatch, tmp_path, capsys):

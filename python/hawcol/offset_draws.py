@@ -14,7 +14,8 @@ BITS = 7
 CODES = {"code_16": "0 0 0 0 {vdd} 0", "code_0": "0 0 0 0 0 0", "code_31": "{vdd} {vdd} {vdd} {vdd} {vdd} 0",
          "search_16": "0 0 0 0 {vdd} {vdd}"}
 LINES = ["vtrim0", "vtrim1", "vtrim2", "vtrim3", "vtrim4", "vsearch"]
-DEVICES = ("xinputpositive", "xinputnegative")
+PAIR_GATES = ("gatepositive", "gatenegative")
+PAIR_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 
 # ngspice draws each device's mismatch in netlist order, so the comparator comes first in both decks and
 # takes the same draw in each; the core's draws follow it
@@ -81,8 +82,34 @@ end
 end"""
 
 
+def pair_devices(netlist):
+    """Instance names of the comparator's input pair in the netlist, its two schematic devices or the fingers
+    that the extraction of the drawn comparator gives, positive side first."""
+    lines, inside, found = [], False, {gate: [] for gate in PAIR_GATES}
+    for line in Path(netlist).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.lower().split()
+        if words[:2] == [".subckt", "hawcol_comp"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and len(words) > 5 and words[0].startswith("x") and words[5] == PAIR_MODEL and words[2] in found:
+            found[words[2]].append(words[0])
+    if not all(found.values()) or len(found[PAIR_GATES[0]]) != len(found[PAIR_GATES[1]]):
+        raise RuntimeError(f"no matched input pair of hawcol_comp in {netlist}: {found}")
+    return [device for gate in PAIR_GATES for device in found[gate]]
+
+
+def probe(device):
+    return f"@m.xcomp.{device}.m{PAIR_MODEL}[delvto]"
+
+
 def draw_lines():
-    return [f"print @m.xcomp.{device}.msky130_fd_pr__pfet_01v8_lvt[delvto]" for device in DEVICES]
+    return [f"print {probe(device)}" for device in pair_devices(os.environ["SIGNOFF_NETLIST"])]
 
 
 def trim_sources(vdd):
@@ -122,7 +149,7 @@ def plots(output):
 
 
 def draw(output):
-    return tuple(decks.value(output, f"@m.xcomp.{device}.msky130_fd_pr__pfet_01v8_lvt[delvto]") for device in DEVICES)
+    return tuple(decks.value(output, probe(device)) for device in pair_devices(os.environ["SIGNOFF_NETLIST"]))
 
 
 def trials(output):

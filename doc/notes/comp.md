@@ -95,7 +95,7 @@ The comparator bench gave these figures before and after extraction. The schemat
 | resolve_ns | 16.33 | 19.20 | 30.87 | 37.21 | 11.13 | 12.71 |
 | leakage_ua with clk low | 0.00007 | 0.00041 | 0.00006 | 0.00038 | 0.00064 | 0.00105 |
 
-The calibration bench at tt with one nominal run (`signoff sim signoff/hawcol.toml calibration --corner tt --samples 0` at 4c176d3 with the schematic comparator, and at ccc5047 with the extracted one, printed by `python3 -m hawcol.offset --summary`) gave the same result with both: a residual of +0.736 mV (0.281 steps) from -1.857 mV before trim, both passes and the final code at 15, the ideal code 15, and pass thresholds of 0.054 mV in both passes. The mismatch runs of 30 samples a corner were not repeated with the drawn comparator. The `offset_draws` records bench, outside CI, no longer runs: it prints the mismatch draw of the input pair by the schematic's device names, which the extracted comparator does not have, and `signoff sim signoff/records/hawcol_records.toml offset_draws --corner tt --samples 2` at b5b65c0 failed on them. It stands in signoff/pending (`records_offset_draws_drawn_comp`).
+The calibration bench at tt with one nominal run (`signoff sim signoff/hawcol.toml calibration --corner tt --samples 0` at 4c176d3 with the schematic comparator, and at ccc5047 with the extracted one, printed by `python3 -m hawcol.offset --summary`) gave the same result with both: a residual of +0.736 mV (0.281 steps) from -1.857 mV before trim, both passes and the final code at 15, the ideal code 15, and pass thresholds of 0.054 mV in both passes. The mismatch runs of 30 samples a corner were not repeated with the drawn comparator. The `offset_draws` records bench, outside CI, printed the mismatch draw of the input pair by the schematic's device names, which the extracted comparator does not have, and `signoff sim signoff/records/hawcol_records.toml offset_draws --corner tt --samples 2` at b5b65c0 failed on them. The bench now finds the pair's devices by their gate nets in the netlist that it simulates, the two schematic devices or the eight extracted fingers, and the same command ran both samples at tt with the drawn comparator (residuals 0.001 and 1.171 mV). The 200 draws of doc/records/offset_draws.md were not run again.
 
 ### Planted faults
 
