@@ -25,6 +25,9 @@ vinjmeter inj_meter inj 0
 xinj inj col sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .option klu
+* a 2 mV pedestal is 0.04 fC on cf, and at the default tolerances the time step error
+* put up to 6 mV on it
+.option reltol=1e-4 trtol=1
 
 .control
 set num_threads=1
