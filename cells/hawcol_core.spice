@@ -4,9 +4,8 @@ xbias vdda vss pd vbp vbn hawcol_bias
 xdac vdda vss pd vbp search trim0 trim1 trim2 trim3 trim4 trima trimb hawcol_trimdac
 
 * feedback capacitor
-* 19.3 fF at tt. the drawn col and out wiring adds 0.1 fF in parallel (0.8 fF in the earlier generic drawing),
-* so the benches read 19.4 fF at tt
-xfeedback col out sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95
+* 19.85 fF at tt, and the drawn col and out wiring adds 0.1 fF in parallel
+xfeedback col out sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
 
 * reset t-switch
 * about 1.5 kohm each at slow_cold, a pole far above the follower's crossover
@@ -14,9 +13,9 @@ xresetcol col reset_col middle vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24
 xresetout middle reset_out out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * holds the middle at vref, so the open switch sees no voltage across it
 xresetmid middle reset_clamp vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* a little over half of xresetcol, takes back its channel charge and the charge that the drawn
-* reset drive couples onto col; 0.42 um left a 2.3 mV pedestal at fast_hot on the extracted core
-xdummy col reset_clamp col vss sky130_fd_pr__nfet_01v8 w=0.435 l=0.15 ad=0.1262 as=0.1262 pd=1.45 ps=1.45
+* takes back the channel charge that xresetcol leaves on col
+* 0.485 um centres the pedestal of the extracted core at tt, slow_cold and fast_hot
+xdummy col reset_clamp col vss sky130_fd_pr__nfet_01v8 w=0.485 l=0.15 ad=0.1407 as=0.1407 pd=1.55 ps=1.55
 
 * reset phases
 * one local chain orders the edges whatever the edge of amp_rst. at the release the column-side

@@ -314,7 +314,7 @@ def pair_group(c, x0, top):
 
 def reset_group(c, x0, bottom):
     """T-switch, clamp and dummy; the middle node on the strip bus nearest the devices."""
-    parts = [(435, 150, ["col", "col"], ["reset_clamp"], False),
+    parts = [(485, 150, ["col", "col"], ["reset_clamp"], False),
              (840, 150, ["col", "middle", "out"], ["reset_col", "reset_out"], False),
              (420, 150, ["middle", "vref"], ["reset_clamp"], False)]
     return line(c, x0, bottom, "n", parts, ["vref", "middle", "col", "vss", "out"],
@@ -617,7 +617,7 @@ def main(output):
     drop(c, shield_x, shield_low)
     c.rect(M1, boxes["reset"][2] - RING // 2, shield_low - 145, shield_x + 160, shield_low + 145)
     c.rect(M3, shield_x - 200, shield_low, shield_x + 200, pair[0]["gates"]["vref"] + 200)
-    cf = 2950
+    cf = 3000
     fx, fy = col_x + 1700, pair[0]["gates"]["col"] - cf // 2
     pad = draw.draw_mim(c, cf, cf, fx, fy)
     via3(c, col_x, pair[0]["gates"]["col"])
