@@ -60,7 +60,7 @@ The generic drawing of revision 4c176d3 and this one were each extracted with `s
 - The Miller capacitor covers the loads and the drive, and `vbp` runs nowhere under it. The `out` to `trima` coupling rose by 24 fF now that the plate covers the drive, whose gates are `trima`. It lies in parallel with the 4 pF Miller capacitor.
 - The fill-blocking layers of met1 to met4 (62/24, 105/52, 107/24 and 112/4, Magic's `fillblock`) cover one box over the pair, Cf, the reset switch and the `col` and `vref` wires.
 - The wiring that `col` sees fell from 66 fF to 5 fF. The noise bench now reads `c_col_ff` 288.0 fF at tt, against 323 to 332 fF on the generic drawing in the crossings runs (doc/crossings_results.rst).
-- The `col` to `out` wiring, which the netlist counted as 0.8 fF beside Cf's 19.3 fF, is now 0.12 fF. The benches read Cf as 19.39 fF at tt (`cf_ff`, noise bench) where the generic drawing gave about 20.1 fF.
+- The `col` to `out` wiring, which the netlist counted as 0.8 fF beside Cf's 19.3 fF, is now 0.12 fF. The benches read Cf as 19.39 fF at tt (`cf_ff`, noise bench) where the generic drawing gave about 20.1 fF. Cf is now drawn 3.0 um square instead of 2.95 um (revision ad7436b), which the kit's model gives as 19.85 fF at tt, so that with this wiring it makes the specified 20 fF. The injection bench reads it as 20.11 fF at tt (`cf_ff`, `signoff sim signoff/hawcol.toml injection --corner tt` at ad7436b, against 19.44 fF at 8215175).
 
 ## Column rows on the new extraction
 
@@ -92,7 +92,7 @@ The reset pedestal is the one row that the redraw breaks. The dummy switch on `c
 | with 10 to 18 fF more on each reset phase | -0.45 | +2.68 |
 | with both | -0.68 | +1.88 |
 
-The lighter phase wiring, whose edges are faster, moves the pedestal most at tt, and the lighter middle node most at slow_cold. With both restored the pedestal comes back to about what the generic drawing gave (-0.72 and +1.22 mV, cf_coupling.md). Neither load belongs in the drawing, whose task was to take them off, so the dummy switch and the phase chain are to be sized again on this extraction. They are sized in cells/hawcol_core.spice, outside this redraw, and the miss stands in signoff/pending (`hawcol:spec:reset_pedestal`).
+The lighter phase wiring, whose edges are faster, moves the pedestal most at tt, and the lighter middle node most at slow_cold. With both restored the pedestal comes back to about what the generic drawing gave (-0.72 and +1.22 mV, cf_coupling.md). These figures were taken at the injection bench's default tolerances, whose time step error turned out to be as large as the pedestal. The bench now runs at tighter ones, and a dummy switch 0.485 um wide brings the pedestal of the extracted core to -0.04, -0.28 and +0.81 mV at tt, slow_cold and fast_hot (`signoff sim signoff/hawcol.toml injection` at ad7436b). The cause, the change and the figures are in reset_pedestal.md, under Core drawn by placement.
 
 ## Area
 

@@ -33,3 +33,64 @@ With a pedestal under 1 mV, 0.4 us would settle it within 0.1 mV. The reset samp
 ## Drawn core
 
 On the first extracted core the pedestal was 101 mV at tt, because 1.1 fF of wiring coupled `reset_col` onto `col`. The layout fix and the wider dummy that took back the last 2 mV are in cf_coupling.md.
+
+## Core drawn by placement
+
+### Cause
+
+On the core drawn by placement (core_layout.md) the injection bench read a pedestal of -2.64 mV at tt and +3.12 mV at slow_cold. Most of that spread was the simulator's. A 2 mV pedestal is 0.04 fC on Cf, the small difference between the part of the column-side switch's channel charge that reaches `col` and the charge that the dummy takes back, each about 0.5 fC. With the bench's 1 ns step and ngspice's default tolerances (reltol 1e-3, trtol 7) the time step error on that difference was several millivolts. The run deck that `signoff sim signoff/hawcol.toml injection --corner tt` wrote at 8215175 gave +3.78 mV when rerun with a 0.05 ns step, where the bench had read -2.64 mV.
+
+The bench now sets reltol to 1e-4 and trtol to 1 (revision 3ed9c0d). On the run decks of 8215175 this agrees with a 0.1 ns step and reltol 1e-4 within 0.04 mV at every corner, and a run takes about 50 s at tt instead of 20 s. The copies of the run decks were rerun with ngspice and are not kept.
+
+| `pedestal_signed_mv`, run decks of 8215175, extracted core | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 1 ns step, default tolerances (the bench before 3ed9c0d) | -2.64 | +3.12 | +0.17 |
+| 0.1 ns step, reltol 1e-4 | +3.77 | +2.38 | +6.24 |
+| 1 ns step, reltol 1e-4, trtol 1 (the bench from 3ed9c0d) | +3.74 | +2.35 | +6.27 |
+
+On the corrected bench the old sizing leaves a positive pedestal at all three corners, because the 0.435 um dummy takes back too little of the channel charge of `xresetcol`. The trials with the generic drawing's phase and middle loads added back (core_layout.md), and the widening of the dummy from 0.42 to 0.435 um on the generic drawing (cf_coupling.md), moved the figure by less than that time step error.
+
+### Change
+
+The dummy switch `xdummy` is 0.485 um wide instead of 0.435 um (revision ad7436b). In trials on the extracted netlist of 8215175 at the corrected tolerances, each 0.01 um of dummy width moved the pedestal by -0.78 mV at tt, -0.54 mV at slow_cold and -1.11 mV at fast_hot, and 0.485 um puts the three corners within 0.9 mV of zero. The phase chain keeps its sizes, since once the dummy is centred the corners lie within 1.1 mV of each other without a change of the edges. Cf grew from 2.95 to 3.0 um square in the same revision (core_layout.md), which scales the pedestal down by 3%. Both devices are drawn in layout/hawcol_core.py.
+
+The pedestal still depends on the wiring of the reset phases and of the middle node, but by less than the row. The trials below added capacitors to `vss` to the extracted netlist of 8215175 with the dummy set to 0.485 um in it, at the corrected tolerances. The loads are those by which the generic drawing was heavier.
+
+| `pedestal_signed_mv`, trial, extracted core of 8215175 | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| dummy 0.485 um | -0.15 | -0.36 | +0.72 |
+| and 15 fF more on each of `reset_n`, `reset_col`, `reset_clamp` and `reset_out` | -1.25 | -0.72 | -1.19 |
+| and 24 fF more on `middle` | -1.51 | -1.43 | -1.18 |
+
+### Figures
+
+Each bench ran once at one corner with `signoff sim signoff/hawcol.toml BENCH --corner CORNER`, core and pixel pairs extracted. The bench before the tolerance change ran at 8215175, the corrected bench on the old sizing at 3ed9c0d, and the new sizing at ad7436b.
+
+| `pedestal_signed_mv`, injection bench, extracted core | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 8215175, default tolerances | -2.643 | +3.118 | +0.174 |
+| 3ed9c0d, corrected tolerances, dummy 0.435 um | +3.740 | +2.345 | +6.271 |
+| ad7436b, dummy 0.485 um, Cf 3.0 um | -0.044 | -0.278 | +0.810 |
+
+The pedestal row (at most 2 mV) is met at all three corners. The other rows of the injection bench hold.
+
+| injection bench, extracted core | corner | 8215175 | ad7436b | row |
+|---|---|---|---|---|
+| `difference_shift_mv` | tt | 1.788 | 1.535 | at most 3 |
+| `difference_shift_mv` | slow_cold | 2.099 | 1.796 | at most 3 |
+| `difference_shift_mv` | fast_hot | 1.805 | 1.543 | at most 3 |
+| `sample_shift_mv` | tt | 93.55 | 90.79 | at least 50 |
+| `sample_shift_mv` | slow_cold | 95.18 | 92.25 | at least 50 |
+| `sample_shift_mv` | fast_hot | 90.64 | 87.93 | at least 50 |
+| `cf_ff` | tt | 19.44 | 20.11 | |
+
+The other rows that the change could move were run the same way. The frame bench's bright pixels read 12.8 mV high at 8215175 because Cf was 3% under the 20 fF by which the row divides. With Cf at 3.0 um that error is gone. The stability figure before is that of f707986 (core_layout.md).
+
+| bench, figure, extracted core | corner | before | ad7436b | row |
+|---|---|---|---|---|
+| stability, `pm_follower_deg` | slow_cold | 60.28 (f707986) | 59.69 | at least 45 |
+| powerdown, `idd_ua` | fast_hot | 0.0179 (8215175) | 0.0179 | at most 1 |
+| frame, `worst_error_mv` | tt | 12.77 (8215175) | 0.557 | at most 16 |
+| readout, `worst_error_mv` | fast_hot | 7.09 (8215175) | 6.89 | at most 16 |
+
+`signoff run signoff/hawcol_core.toml` at ad7436b ends SIGNOFF PASS, with DRC clean, LVS matched, the planted fault caught and `core_loop` follower margins from 62.2 deg at slow_cold to 66.7 deg. The frame and readout benches still run at ngspice's default tolerances. Their rows allow 16 mV, and they were not rerun at tighter ones. The calibration bench and the whole CI were not run.
