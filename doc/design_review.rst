@@ -473,9 +473,11 @@ and the bench, test or run that now covers it.
      - The reset T-switch's middle node went about 50 um out to a trunk (13.8 fF).
      - Minor
      - The middle node is a strip bus under 5 um long in the reset ring (24.0 fF to 0.26 fF in
-       all). The lighter middle node and reset phases moved the reset pedestal to -2.60 mV at tt and
-       +3.14 mV at slow_cold, since the dummy switch and the phase chain had been sized against the
-       generic drawing's wiring; they were sized again on the new extraction
+       all). The injection bench then read the reset pedestal as -2.60 mV at tt and +3.14 mV at
+       slow_cold. Most of that was the bench's time-step error on a difference of two charges of
+       about 0.5 fC, so the bench now runs at reltol 1e-4 and trtol 1, and on it the dummy switch,
+       sized against the generic drawing, took back too little charge; at 0.485 um it gives -0.04,
+       -0.28 and +0.81 mV, and Cf, 3.0 um square, reads 20.1 fF with its drawn wiring
        (doc/notes/reset_pedestal.md).
      - ``reset_pedestal``, ``injection_difference`` and ``injection_samples`` rows
    * - R49
