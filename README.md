@@ -145,7 +145,7 @@ Six faults are planted by signoff in copies of the project, each a patch in test
 | fault | slip | caught by |
 |---|---|---|
 | `cf_floating` | the Cf top plate left without its via in the layout | LVS of signoff/hawcol_core.toml |
-| `ota_null_resistor_long` | the Miller null resistor drawn ten times too long, which moves the compensation zero below the follower's crossover | the `model_noise` row: the model's one-pole amplifier no longer follows the integration noise |
+| `ota_null_resistor_long` | the Miller null resistor drawn in the narrow 0.35 um poly at 16.25 um, in the netlist and the layout alike, ten times its value, which moves the compensation zero below the follower's crossover | the `model_noise` row: the model's one-pole amplifier no longer follows the integration noise |
 | `comp_exchange_miswired` | a comparator exchange switch wired to the wrong input, in the netlist and in the layout script | the comparator-decision row |
 | `pair_col_contact_missing` | the pixel pair's shared column contact left out | LVS of signoff/hawcol_pixel_pair.toml |
 | `comp_drain_drop_open` | one via of a comparator drain's drop to the latch left out | LVS of signoff/hawcol_comp.toml |

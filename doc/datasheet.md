@@ -434,7 +434,7 @@ These figures come from the `model` bench of the CI run named in Results (revisi
 
 The reset and integration spectra of the model against `.noise` at tt, with the integrated figures in the legend, from `signoff sim signoff/hawcol.toml model --corner tt` at revision 050fe01 (`make figures`), with the core extracted and the other blocks schematic. Below about 100 Hz the transistors' integration spectrum flattens on the bench's 100 GOhm hold resistor while the model's keeps rising, which the weighting of the double-sampled read removes.
 
-The amplifier of the model has one pole, which holds while the compensation zero lies well above the crossover. The planted fault `ota_null_resistor_long` (the Miller null resistor ten times too long) moves that zero to about 3 MHz. The transistors' integration noise at fast_hot then rises by about 70% while the model moves by about 10%, and the row fails at every corner, with 39.7 to 46.6%. With the model bench and amplifier of revision 3b0b46f and the patch applied in a scratch copy, it read 38.51, 35.88 and 33.35%.
+The amplifier of the model has one pole, which holds while the compensation zero lies well above the crossover. The planted fault `ota_null_resistor_long` (the Miller null resistor drawn in the 0.35 um poly at 16.25 um, ten times its value, in the netlist and the layout alike, since the core's script draws the resistor at its own size and LVS does not compare resistor bodies) moves that zero to a few megahertz. The transistors' integration noise at fast_hot then rises by about 70% while the model moves by about 10%, and the row fails at every corner, with 39.7 to 46.6%. With the model bench and amplifier of revision 3b0b46f and the patch applied in a scratch copy, it read 38.51, 35.88 and 33.35%.
 
 ### Errors of a read
 
