@@ -43,84 +43,109 @@ The notes are in doc/notes/.
 
 ## Results
 
-Every figure in this table comes from one run of `.ci/run` at revision 606118f, described below it.
+Every figure in this table comes from one run of `.ci/run` at revision c6dce26, described below it. Every analog block is drawn, and every bench simulates the core, the comparator and the eight pixel pairs as extracted from their layouts with capacitance; the kit buffers, the bench's own sources, resistors and capacitors and the trim logic (in Icarus through `d_cosim`) are not drawn.
 
 | row | limit | tt | slow_cold | fast_hot | basis | status |
 |---|---|---|---|---|---|---|
-| read noise (e rms) | 180 max | 103.9 | 95.5 | 126.5 | extracted core, other blocks schematic | met |
-| read noise, stretch (e rms) | 120 max, tt | 103.9 |  |  | extracted core, other blocks schematic | stretch, met |
-| residual offset after calibration, worst of 30 mismatch samples (mV) | 6 max | 2.24 | 1.11 | 1.88 | extracted core, other blocks schematic | met |
-| trim range (mV) | 24 min | 39.4 | 30.7 | 56.9 | extracted core, other blocks schematic | met |
-| comparator wrong decisions | 0 max | 0 | 0 | 0 | schematic comparator | met |
-| INL over 0.8 V (%) | 0.5 max | 0.004 | 0.0052 | 0.043 | extracted core, other blocks schematic | met |
-| settling to 1 mV (us) | 2 max | 0.937 | 0.954 | 0.959 | extracted core, other blocks schematic | met |
-| wake-up to ready (us) | 20 max, stretch 10 | 8.75 | 8.75 | 8.75 | extracted core, other blocks schematic | met |
-| power-down current (uA) | 1 max, fast_hot |  |  | 0.018 | extracted core, other blocks schematic | met |
-| active current (uA) | 500 max, tt | 445.9 |  |  | extracted core, other blocks schematic | met |
-| phase margin, follower (deg) | 45 min | 61.2 | 59.8 | 59.7 | extracted core, other blocks schematic | met |
-| phase margin, integrating (deg) | 45 min | 99.0 | 96.2 | 101.4 | extracted core, other blocks schematic | met |
-| reference start-up | 1 min | 1.00 | 1.00 | 1.00 | extracted core, other blocks schematic | met |
-| 16-pixel frame, worst error (mV) | 16 max, tt | 2.87 |  |  | extracted core, other blocks schematic | met |
-| 4-pixel readout, worst error (mV) | 16 max | 0.545 | 0.467 | 6.43 | extracted core, other blocks schematic | met |
-| injected charge, shift of the pixel value (mV) | 3 max | 2.12 | 2.41 | 2.10 | extracted core, other blocks schematic | met |
-| injected charge, shift of each sample (mV) | 50 min | 89.9 | 88.9 | 86.5 | extracted core, other blocks schematic | met |
-| reset pedestal (mV) | 2 max | 0.405 | 0.356 | 0.763 | extracted core, other blocks schematic | met |
-| charge transfer, pixel at the top of the nominal-gain range, error against 20 fF (mV) | 16 max | 0.313 | 10.02 | 13.45 | extracted core, other blocks schematic | met |
-| charge transfer, every pixel against the part's own gain, worst error (mV) | 16 max | 0.943 | 0.656 | 11.19 | extracted core, other blocks schematic | met |
-| charge transfer, brightest pixel's charge (fC) | 6 min | 7.02 | 8.02 | 6.50 | extracted core, other blocks schematic | met |
-| eclipse pixel's first difference (mV) | 500 min | 1299 | 1112 | 1478 | extracted core, other blocks schematic | met |
-| first difference at the top of the charge-transfer range (mV) | 500 max | 154.3 | 174.3 | 328.3 | extracted core, other blocks schematic | met |
-| pixel read after one at 100 times full scale, error (mV) | 16 max | 0.323 | 0.317 | 3.29 | extracted core, other blocks schematic | met |
-| read noise of charge transfer (e rms) | 180 max | 136.1 | 124.1 | 171.0 | extracted core, other blocks schematic | met |
-| model against .noise, larger error of the two phases (%) | 15 max | 10.02 | 12.04 | 11.56 | model against the extracted core | met |
+| read noise (e rms) | 180 max | 102.1 | 94.1 | 124.4 | extracted | met |
+| read noise, stretch (e rms) | 120 max, tt | 102.1 |  |  | extracted | stretch, met |
+| residual offset after calibration, worst of 30 mismatch samples (mV) | 6 max | 2.13 | 1.07 | 2.87 | extracted | met |
+| trim range (mV) | 24 min | 39.4 | 30.7 | 56.9 | extracted | met |
+| comparator wrong decisions | 0 max | 0 | 0 | 0 | extracted comparator | met |
+| INL over 0.8 V (%) | 0.5 max | 0.0022 | 0.0040 | 0.033 | extracted | met |
+| settling to 1 mV (us) | 2 max | 0.864 | 0.872 | 0.895 | extracted | met |
+| wake-up to ready (us) | 20 max, stretch 10 | 8.75 | 8.75 | 8.75 | extracted | met |
+| power-down current (uA) | 1 max, fast_hot |  |  | 0.018 | extracted | met |
+| active current (uA) | 500 max, tt | 438.1 |  |  | extracted | met |
+| phase margin, follower (deg) | 45 min | 62.5 | 59.6 | 62.4 | extracted | met |
+| phase margin, integrating (deg) | 45 min | 97.6 | 94.6 | 100.3 | extracted | met |
+| reference start-up | 1 min | 1.00 | 1.00 | 1.00 | extracted | met |
+| 16-pixel frame, worst error (mV) | 16 max, tt | 0.556 |  |  | extracted | met |
+| 4-pixel readout, worst error (mV) | 16 max | 0.517 | 0.433 | 6.88 | extracted | met |
+| injected charge, shift of the pixel value (mV) | 3 max | 1.53 | 1.79 | 1.54 | extracted | met |
+| injected charge, shift of each sample (mV) | 50 min | 90.8 | 92.3 | 87.9 | extracted | met |
+| reset pedestal (mV) | 2 max | 0.034 | 0.275 | 0.825 | extracted | met |
+| charge transfer, pixel at the top of the nominal-gain range, error against 20 fF (mV) | 16 max | 0.608 | 10.02 | 15.28 | extracted | met |
+| charge transfer, every pixel against the part's own gain, worst error (mV) | 16 max | 0.950 | 0.657 | 11.92 | extracted | met |
+| charge transfer, brightest pixel's charge (fC) | 6 min | 7.02 | 8.02 | 6.50 | extracted | met |
+| eclipse pixel's first difference (mV) | 500 min | 1301 | 1113 | 1480 | extracted | met |
+| first difference at the top of the charge-transfer range (mV) | 500 max | 143.7 | 165.0 | 320.6 | extracted | met |
+| pixel read after one at 100 times full scale, error (mV) | 16 max | 0.284 | 0.278 | 3.49 | extracted | met |
+| read noise of charge transfer (e rms) | 180 max | 133.5 | 122.1 | 168.0 | extracted | met |
+| model against .noise, larger error of the two phases (%) | 15 max | 7.80 | 13.75 | 9.23 | model against the extracted blocks | met |
+| follower phase margin of the core alone (deg) | 45 min | 66.1 | 62.2 | 66.7 | extracted core alone | met |
+| comparator alone, wrong decisions | 0 max | 0 | 0 | 0 | extracted comparator alone | met |
+| charge-transfer settling through the pixel pair (us) | 2 max | 0.864 | 0.872 | 0.895 | extracted, configuration of the pair | met |
 
-The injection, pedestal, charge-transfer, eclipse, saturation-threshold, overexposure and charge-transfer read-noise rows are the project's own rows in signoff/hawcol.toml; the others are the specification's limits in signoff/hawcol.limits.toml. That run of `.ci/run`, on a clean clone of revision 606118f with an empty HOME and a read-only copy of the shared folder beside the clone (so the lock was compared, LOCK items passed), ran `signoff run` on signoff/hawcol.toml and signoff/hawcol_core.toml and ended SIGNOFF PASS for both. In signoff/hawcol.toml the core (amplifier, bias, trim DAC, Cf, Miller capacitor and reset switch) is simulated as extracted from its drawn layout with capacitance, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. signoff's own table labels these rows "on the schematic", because not every block of those benches is drawn. The model row compares the model, with its coefficients fitted in the same run, against the transistor `.noise` of the extracted core. The run before it, at e00ed0d, failed on the model row at slow_cold (15.52%) and so on the `ota_null_resistor_long` fault, whose catch needs that row met without it; the model bench now takes the comparator's matched source off the output fit (doc/notes/model_fit.md), and every other figure of the two runs is the same. Clean-clone runs of `.ci/run` at revisions e40c7a3 and 1bd0a80, whose commits after 606118f change only documents and device comments in cells/hawcol_ota.spice and cells/hawcol_trimdac.spice, passed in 1363 s and 1126 s with the lock compared, both configurations SIGNOFF PASS and every row figure identical to the run at 606118f.
+The injection, pedestal, charge-transfer, eclipse, saturation-threshold, overexposure and charge-transfer read-noise rows are the project's own rows in signoff/hawcol.toml; the others are the specification's limits in signoff/hawcol.limits.toml and, for the last three, in the locked limits of the three drawn blocks. That run of `.ci/run`, on a clean clone of revision c6dce26 with an empty HOME and a read-only copy of the shared folder beside the clone (so the lock was compared, LOCK items passed), ran `signoff run` on signoff/hawcol.toml, signoff/hawcol_comp.toml, signoff/hawcol_core.toml and signoff/hawcol_pixel_pair.toml, and each ended SIGNOFF PASS. signoff's own table of signoff/hawcol.toml labels most rows "on the schematic", because the kit buffers and the bench's own capacitors in those decks have no layout. The model row compares the model, with its coefficients fitted in the same run, against the transistor `.noise` of the extracted blocks. The run before it, at a894bc0, gave every row figure of this table but failed on the planted fault `ota_null_resistor_long`: its patch changed only the netlist, which the core drawn by placement no longer follows, so the extracted resistor kept its size; the patch now draws the slip in the layout as well.
 
 ### CI time
 
-`.ci/run` took 1727 s in that run on this 8-core machine, against a budget of 30 minutes (1800 s), so the margin is 73 s; the runs at e40c7a3 and 1bd0a80 took 1363 s and 1126 s (`spec` 1162 and 939 s) on the same machine with nothing else running. The parts, from signoff's report (`build/signoff/*/report.json`):
+`.ci/run` took 986 s in that run on this 8-core machine, against a budget of 30 minutes (1800 s). `make test` prints the time of each configuration, and the parts come from signoff's report (`build/signoff/*/report.json`):
 
 | part | time |
 |---|---|
-| pip, `make rtl gds` and pytest (281 tests in 11 s) | about 20 s |
-| the `spec` check of signoff/hawcol.toml: 19 benches in parallel on the 8 cores | 1543 s |
-| of it, `calibration`: 90 runs (30 mismatch samples at each corner) at reltol 1e-5, the last ending about 1110 s into the check | |
-| the `faults` check: three planted faults, each with the benches that catch it | 159 s |
-| `signoff run signoff/hawcol_core.toml`: DRC, LVS, extraction, `core_loop` and the planted layout fault | 23 s |
+| pip, `make rtl gds lef` and pytest (283 tests) | about 14 s |
+| signoff/hawcol.toml: the `spec` check, 19 benches in parallel on the 8 cores | 792 s |
+| signoff/hawcol.toml: the `faults` check, three planted faults with the benches that catch them | 131 s |
+| signoff/hawcol.toml in all | 923 s |
+| signoff/hawcol_comp.toml: DRC, LVS, extraction, LEF, `comparator` at three corners, one planted fault | 18 s |
+| signoff/hawcol_core.toml: DRC, LVS, extraction, LEF, `core_loop`, one planted fault | 10 s |
+| signoff/hawcol_pixel_pair.toml: DRC, LVS and extraction of the three drawn blocks, LEF, `settling` at three corners, one planted fault | 21 s |
 
-The calibration bench runs at reltol 1e-5 since the matched comparator sources went in (doc/notes/calibration_residual.md), which took the `spec` check from 601 s to 1543 s; it is the part to shorten before the new configurations are added. Each calibration run ends at `ready` plus its residual window, saves only the nodes that it measures, steps at most 20 ns with the KLU solver, and runs on a column top whose pixels all rest in reset (benches/wakeup_column.spice). The charge-transfer bench simulates 55 us at 27 C and -40 C, because its last pixel is read at the sixteenth pixel's time and its references follow.
+The calibration bench is the longest part of the `spec` check: 90 runs (30 mismatch samples at each corner) at reltol 1e-5, each ending at `ready` plus its residual window, saving only the nodes that it measures and stepping at most 20 ns with the KLU solver on a column top whose pixels all rest in reset (benches/wakeup_column.spice). The `spec` check took 792 s against 939 to 1543 s in the runs on the generic core drawing, whose extraction held more than twice the wiring capacitance (4,526 fF against 1,950 fF). The charge-transfer bench simulates 55 us at 27 C and -40 C, because its last pixel is read at the sixteenth pixel's time and its references follow.
 
-The logic rows were met in the same run: the self-checking bench and the reset test, which check the new `search` line, had 0 failures and 0 unknown outputs, and the routed trim logic had a setup slack of 8.63 ns, a hold slack of 0.104 ns and no violations. The routed logic is timed by the flow at the kit's ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5% derate, since the kit ships no Liberty at 1.62 V or 1.98 V. The drawn core alone (signoff/hawcol_core.toml) had no DRC error in the KLayout deck or Magic's full rules, matched in LVS, and gave a follower phase margin (`core_loop`) of 61.5 deg at worst over tt, slow_cold and fast_hot. Its area is 34,856 um2.
+The logic rows were met in the same run: the self-checking bench and the reset test had 0 failures and 0 unknown outputs, and the routed trim logic had a setup slack of 8.63 ns, a hold slack of 0.104 ns and no violations. The routed logic is timed by the flow at the kit's ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5% derate, since the kit ships no Liberty at 1.62 V or 1.98 V.
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The crossings of these ranges (ss at 125 C, ff at 1.62 V and 125 C, sf, fs, and passives against transistors) were run once outside CI with each block's shortest bench, and the `transfer` bench also at every other process and capacitor corner of each temperature, with the core extracted, and are recorded in doc/crossings.rst. The run with the circuits of revision 4276048 held every row there except the charge-transfer read noise at 125 C at ss_hot (186.2 e against 180; 198.5 e with the earlier amplifier). At 100 C ss_hot gives 166.4 e, so the datasheet states the mode's read noise to 100 C over every corner, and the case stays listed in signoff/pending.
+The corners are tt (1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The crossings of these ranges (ss at 125 C, ff at 1.62 V and 125 C, sf, fs, and passives against transistors) were run once outside CI with each block's shortest bench, and the `transfer` bench also at every other process and capacitor corner of each temperature, with the core extracted and the comparator and pixels schematic, and are recorded in doc/crossings.rst. The run with the circuits of revision 4276048 held every row there except the charge-transfer read noise at 125 C at ss_hot (186.2 e against 180). At 100 C ss_hot gives 166.4 e, so the datasheet states the mode's read noise to 100 C over every corner, and the case stays listed in signoff/pending. The crossings were not run again with the drawn comparator, pixel pairs and core by placement.
 
 doc/datasheet.md is the reference manual of the IP: its ports, the wake-up sequence, the pixel read in both modes with their timing and limits, the trim, the read noise, the model of errors and noise, and the results at every corner with the run that made each.
+
+## Drawn blocks
+
+Each analog block is drawn by a klayout.db script in layout/ that places its devices by explicit coordinates, group by group, and wires each net where it lies; `make gds` writes build/gds/CELL.gds, `make lef` the LEF abstract that Magic writes from it, and `make plot` the plots below. Each block has its own configuration of kind analog with one row on that block, and each passed DRC (the KLayout deck and Magic's full rules), LVS and the LEF check in the run named in Results.
+
+| block | script | area (um2) | its own configuration and row | notes |
+|---|---|---|---|---|
+| `hawcol_core` | layout/hawcol_core.py | 13,048 | signoff/hawcol_core.toml, `core_phase_margin` | core_layout.md |
+| `hawcol_comp` | layout/hawcol_comp.py | 1,506 | signoff/hawcol_comp.toml, `comp_decision` | comp.md |
+| `hawcol_pixel_pair` | layout/hawcol_pixel_pair.py | 98 | signoff/hawcol_pixel_pair.toml, `pixel_settling` | pixel_pair.md |
+
+The core places the DAC units, the quarter-step cell, the tail and the bias mirrors in one common-centroid array beside the bias, and the input pair (ABBA over BAAB with two dummies at each end), Cf, the reset switch, the nulling resistor, the interdigitated mirror loads and the second stage in a second column under the Miller capacitor, which covers the loads and the drive and none of the matched array. `vss` runs between `vref` and `out`, and fill-blocking layers cover the pair, Cf, the reset switch and the `col` and `vref` wires. The comparator is mirror-symmetric, its input pair a cross-quad with two dummies at each row end, and its two matched sources lie either side of its axis. The pixel pair holds two pixels at a 7 um pitch on one diffusion, mirrored about their shared column drain, each select's source and reset's drain one diffusion on the diode node.
+
+![hawcol_core layout](doc/hawcol_core_layout.png)
+
+![hawcol_comp layout](doc/hawcol_comp_layout.png)
+
+![hawcol_pixel_pair layout](doc/hawcol_pixel_pair_layout.png)
+
+The three layouts of revision c6dce26, plotted by layout/plot.py from their GDS (`make plot`): the core, the comparator and the pixel pair (pixel 0 below, its photodiode site left free).
 
 ## Budgets not met
 
 Every row is met, but these budgets of the plan are not, and each stands in signoff/pending under a key of its own. The figures come from the CI run named in Results unless a line says otherwise.
 
-- The open-loop gain from `col` with `vref` held holds 72 dB from the reset level to 1.3 V at every corner, but is 71.3, 73.1 and 64.7 dB at 0.24 V (tt, slow_cold, fast_hot), the bottom of a charge-transfer read with `vpix` at 0.7 V (`budget_open_loop_gain`).
-- Q_cds is 65.2 e at tt and 92.4 e at fast_hot against aims of 60 e and 83 e (75.7 and 100.2 e before the amplifier was rebuilt for noise; the attempts are in doc/notes/amplifier_noise.md) (`budget_q_cds`).
-- The bias carries 10.2% and 12.5% of the Q_cds power at tt and fast_hot against 10% (`budget_bias_share`).
-- The active current is 446 uA at tt against the plan's 370 uA, inside the 500 uA limit, since the tail and the bias both run at eight units for the read noise (`budget_active_current`).
-- The comparator's offset has a standard deviation of 5.71, 4.81 and 8.25 mV over 200 mismatch draws (doc/records/offset_draws.md) against 10 mV at 3 sigma, which the two-pass search cancels (`budget_comparator_offset`).
-- The core drawn by placement is 13,048 um2 against 12,000 um2 (`signoff run signoff/hawcol_core.toml` at f707986, `budget_core_area`).
+- The open-loop gain from `col` with `vref` held holds 72 dB from the reset level to 1.3 V at every corner, but is 71.6, 73.3 and 65.0 dB at 0.24 V (tt, slow_cold, fast_hot), the bottom of a charge-transfer read with `vpix` at 0.7 V (`budget_open_loop_gain`).
+- Q_cds is 62.7 e at tt and 89.9 e at fast_hot against aims of 60 e and 83 e (65.2 and 92.4 e with the generic core drawing, 75.7 and 100.2 e before the amplifier was rebuilt for noise; the attempts are in doc/notes/amplifier_noise.md) (`budget_q_cds`).
+- The bias carries 8.7%, 5.8% and 10.7% of the Q_cds power at tt, slow_cold and fast_hot against 10% (`budget_bias_share`).
+- The active current is 438 uA at tt against the plan's 370 uA, inside the 500 uA limit, since the tail and the bias both run at eight units for the read noise (`budget_active_current`).
+- The comparator's offset has a standard deviation of 5.71, 4.81 and 8.25 mV over 200 mismatch draws of the schematic comparator (doc/records/offset_draws.md) against 10 mV at 3 sigma, which the two-pass search cancels (`budget_comparator_offset`).
+- The core drawn by placement is 13,048 um2 against 12,000 um2; the logic between its two columns of rings and the well spacing take the difference (`budget_core_area`).
 
-On the core drawn by placement (f707986) the reset pedestal row is missed at tt and slow_cold, 2.60 and 3.14 mV against 2 mV in `signoff sim signoff/hawcol.toml injection`, because the dummy switch on `col` was sized against the heavier wiring of the earlier drawing; it stands in signoff/pending as `hawcol:spec:reset_pedestal` (doc/notes/core_layout.md).
+C_col, the column capacitance on the amplifier's input, is 304, 312 and 302 fF at tt, slow_cold and fast_hot, inside the plan's 0.34 pF: the core by placement puts 5.4 fF of wiring on `col` where the generic drawing put 66 fF, and the eight drawn pairs add 15.5 fF of `col` line to the 0.2 pF column wire, which is kept whole on top of them.
 
-The stability bench reads the gain with a current into `col` at the three levels and prints the common-mode gain apart. Driving `vref` and dividing by v(vref) - v(col), as it did before, reads A_p/(1 - beta A_cm), which gave 58.2 to 66.8 dB for an amplifier whose gain from `col` was 65.5 to 75.7 dB (doc/notes/stability_bench.md). The second stage's drive is now 324/2.5, with a saturation voltage of 0.13 V at fast_hot in place of 0.24 V, so that the gain holds 72 dB down to 0.44 V at fast_hot and 0.26 V at tt. Charge transfer raises `vpix` to 0.7 V for its range of 6 fC or more, so a dark read takes `out` to about 0.27 V, below that range at fast_hot, and the budget stays unmet there after the recorded attempts of doc/notes/amplifier_headroom.md (best 68.0 dB at fast_hot with a drive that took the follower's margin to 38 deg). The charge-transfer rows, whose reference read cancels most of a gain error that both reads share, are met at every corner and crossing. The drive's gate sits below the mirror loads' at fast_hot, which gives the amplifier a common-mode gain of about 36 dB there and carries part of the tail's noise to `out` (doc/notes/common_mode_gain.md).
+The stability bench reads the gain with a current into `col` at the three levels and prints the common-mode gain apart. Driving `vref` and dividing by v(vref) - v(col), as it did before, reads A_p/(1 - beta A_cm), which gave 58.2 to 66.8 dB for an amplifier whose gain from `col` was 65.5 to 75.7 dB (doc/notes/stability_bench.md). The second stage's drive is 324/2.5, with a saturation voltage of 0.13 V at fast_hot in place of 0.24 V, so that the gain holds 72 dB down to 0.44 V at fast_hot and 0.26 V at tt. Charge transfer raises `vpix` to 0.7 V for its range of 6 fC or more, so a dark read takes `out` to about 0.27 V, below that range at fast_hot, and the budget stays unmet there after the recorded attempts of doc/notes/amplifier_headroom.md (best 68.0 dB at fast_hot with a drive that took the follower's margin to 38 deg). The charge-transfer rows, whose reference read cancels most of a gain error that both reads share, are met at every corner. The drive's gate sits below the mirror loads' at fast_hot, which gives the amplifier a common-mode gain of about 36 dB there and carries part of the tail's noise to `out` (doc/notes/common_mode_gain.md).
 
-| offset over 30 mismatch samples, and trim at nominal (extracted core) | tt | slow_cold | fast_hot |
+| offset over 30 mismatch samples, and trim at nominal (extracted) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| offset before trim, largest (mV) | 8.1 | 7.0 | 11.7 |
-| residual after calibration, largest / mean / standard deviation of the signed values (mV) | 2.24 / +0.66 / 0.97 | 1.11 / +0.05 / 0.56 | 1.88 / -0.26 / 1.03 |
-| samples on the ideal code / one below / one above | 18 / 12 / 0 | 28 / 1 / 1 | 30 / 0 / 0 |
-| aim of the residual, 0.75 step + 1 mV (mV) | 2.97 | 2.54 | 3.84 |
-| trim step (mV per code) | 2.63 | 2.05 | 3.78 |
-| shift at code 0 / code 31 (mV) | +42.2 / -39.4 | +33.0 / -30.7 | +60.4 / -56.9 |
+| offset before trim, largest (mV) | 6.2 | 5.2 | 10.7 |
+| residual after calibration, largest / mean / standard deviation of the signed values (mV) | 2.13 / +0.66 / 0.99 | 1.07 / -0.11 / 0.60 | 2.87 / -0.13 / 1.26 |
+| samples on the ideal code / one below / one above | 19 / 11 / 0 | 28 / 1 / 1 | 26 / 1 / 3 |
+| aim of the residual, 0.75 step + 1 mV (mV) | 2.98 | 2.54 | 3.84 |
+| trim step (mV per code) | 2.63 | 2.06 | 3.78 |
+| shift at code 0 / code 31 (mV) | +42.3 / -39.4 | +33.1 / -30.7 | +60.4 / -56.9 |
 
-The trim figures come from the `trim` bench and the offset figures from the `calibration` bench of the same run; the mean, standard deviation and code counts come from `python3 -m hawcol.offset --summary` over each corner's 30 sample folders. While a search pass runs, the logic holds `search` high and a quarter-step cell of the DAC raises `out` by 0.23 step, so that each pass stops a quarter step lower and the residual centres on zero; the comparator's `out` input goes through 1 kOhm onto 0.25 pF, as `vref` through its own 1 kOhm onto 0.25 pF, so that the kick of its tail moves both inputs alike. At tt the kick still leaves about +0.55 mV, and 12 samples of 30 end a code below the ideal there (doc/notes/calibration_residual.md). The calibration bench runs at reltol 1e-5, since at 1e-4 decisions within about 1 mV of the turn at fast_hot followed the integration error.
+The trim figures come from the `trim` bench and the offset figures from the `calibration` bench of the same run; the mean, standard deviation and code counts come from `python3 -m hawcol.offset --summary` over each corner's 30 sample folders. While a search pass runs, the logic holds `search` high and a quarter-step cell of the DAC raises `out` by 0.23 step, so that each pass stops a quarter step lower and the residual centres on zero; the comparator's `out` input goes through 1 kOhm onto 0.25 pF, as `vref` through its own 1 kOhm onto 0.25 pF, so that the kick of its tail moves both inputs alike. At tt the kick still leaves about +0.55 mV, and 11 samples of 30 end a code below the ideal there (doc/notes/calibration_residual.md). The calibration bench runs at reltol 1e-5, since at 1e-4 decisions within about 1 mV of the turn at fast_hot followed the integration error.
 
 ## Setting up and running
 

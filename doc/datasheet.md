@@ -1,6 +1,6 @@
 # Hawcol datasheet
 
-Hawcol reads one column of 16 passive pixels in SKY130 for automotive and industrial machine-vision imagers. A capacitive transimpedance amplifier (CTIA) integrates the selected pixel's photocurrent on a 20 fF MIM feedback capacitor (Cf), and the column ADC reads each pixel as the difference of two samples of the amplifier output. The difference removes the noise charge frozen on the column when the amplifier reset opens, the reset pedestal and the residual offset. The amplifier is a two-stage Miller op-amp biased by a beta-multiplier reference. Its input offset is trimmed by a 5-bit bipolar current DAC, which the trim logic `hawcol_ctrl` sets at every wake-up by a successive-approximation search on the decisions of a StrongARM comparator. The search runs twice, the second time with the comparator inputs exchanged and its decision inverted, and the two codes are averaged, so the comparator's own offset cancels. The column runs from 1.8 V and powers down between frames. Its core (`hawcol_core`) is drawn by a script and is signed off as extracted from its layout.
+Hawcol reads one column of 16 passive pixels in SKY130 for automotive and industrial machine-vision imagers. A capacitive transimpedance amplifier (CTIA) integrates the selected pixel's photocurrent on a 20 fF MIM feedback capacitor (Cf), and the column ADC reads each pixel as the difference of two samples of the amplifier output. The difference removes the noise charge frozen on the column when the amplifier reset opens, the reset pedestal and the residual offset. The amplifier is a two-stage Miller op-amp biased by a beta-multiplier reference. Its input offset is trimmed by a 5-bit bipolar current DAC, which the trim logic `hawcol_ctrl` sets at every wake-up by a successive-approximation search on the decisions of a StrongARM comparator. The search runs twice, the second time with the comparator inputs exchanged and its decision inverted, and the two codes are averaged, so the comparator's own offset cancels. The column runs from 1.8 V and powers down between frames. Its core (`hawcol_core`), its comparator (`hawcol_comp`) and its pixels, in pairs (`hawcol_pixel_pair`), are each drawn by a placement script and signed off as extracted from their layouts.
 
 ## Block diagram
 
@@ -235,24 +235,24 @@ Q_cds is Cf times the integrated output noise of the integrator, weighted by |1 
 
 A charge-transfer value is the difference of two such reads of the same pixel, so its read noise counts Q_cds at the mode's T_cds of 1.1 us and Q_unsettled twice in power, kT·C_pd twice (one reset for each read) and kT·Cf once.
 
-| `noise` bench, extracted core | tt | slow_cold | fast_hot |
+| `noise` bench, every block extracted | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| C_col, capacitance on the amplifier input (fF) | 327 | 335 | 326 |
-| noise gain 1 + C_col/Cf | 17.3 | 15.2 | 20.2 |
-| column leakage, pixel 0 selected (pA) | 0.06 | 0.01 | 486.6 |
-| of it the transistors' junctions (pA) | 0.02 | 0.01 | 102.9 |
-| Q_cds at T_cds 1.0 us (e) | 65.2 | 57.5 | 92.4 |
-| of it the shot noise of the transistors' junctions (e) | 0.3 | 0.2 | 23.3 |
-| Q_reset (e) | 422 | 344 | 521 |
-| part of Q_reset unsettled after T_pre (%) | 1.82 | 2.14 | 1.88 |
-| Q_unsettled (e) | 7.7 | 7.4 | 9.8 |
-| kT/C of Cf (e) | 57.0 | 54.5 | 60.3 |
+| C_col, capacitance on the amplifier input (fF) | 304 | 312 | 302 |
+| noise gain 1 + C_col/Cf | 16.2 | 14.2 | 19.0 |
+| column leakage, pixel 0 selected (pA) | 0.06 | 0.01 | 494.3 |
+| of it the transistors' junctions (pA) | 0.02 | 0.01 | 110.6 |
+| Q_cds at T_cds 1.0 us (e) | 62.7 | 55.6 | 89.9 |
+| of it the shot noise of the transistors' junctions (e) | 0.3 | 0.2 | 24.3 |
+| Q_reset (e) | 405 | 331 | 500 |
+| part of Q_reset unsettled after T_pre (%) | 1.29 | 1.48 | 1.39 |
+| Q_unsettled (e) | 5.2 | 4.9 | 7.0 |
+| kT/C of Cf (e) | 56.9 | 54.5 | 60.0 |
 | kT/C of the photodiode (e) | 56.9 | 52.8 | 61.1 |
-| read noise, direct read (e), `read_noise` row | 103.9 | 95.5 | 126.5 |
-| Q_cds at the charge-transfer T_cds of 1.1 us (e) | 65.9 | 58.1 | 94.7 |
-| read noise, charge transfer (e), `transfer_read_noise` row | 136.1 | 124.1 | 171.0 |
+| read noise, direct read (e), `read_noise` row | 102.1 | 94.1 | 124.4 |
+| Q_cds at the charge-transfer T_cds of 1.1 us (e) | 63.5 | 56.2 | 92.3 |
+| read noise, charge transfer (e), `transfer_read_noise` row | 133.5 | 122.1 | 168.0 |
 
-These figures come from the `noise` bench of the CI run named in Results, with the core extracted and the other blocks schematic. doc/notes/noise_bench.md describes the two added terms and shows that the junction term holds no channel current. The amplifier's tail at eight units with a 4.0 pF Miller capacitor, its degenerated mirror loads and the bias at eight units brought Q_cds from 75.7, 69.2 and 100.2 e (CI run at 5604438) to these figures, and the charge-transfer read noise at fast_hot from 179.6 e to 171.0 e; the aims of 60 e and 83 e stay unmet (doc/notes/amplifier_noise.md). The shot noise of the dark charge that a pixel collects over its exposure is stated beside it in Charge transfer.
+These figures come from the `noise` bench of the CI run named in Results, with the core, the comparator and the pixel pairs extracted. doc/notes/noise_bench.md describes the two added terms and shows that the junction term holds no channel current. The amplifier's tail at eight units with a 4.0 pF Miller capacitor, its degenerated mirror loads and the bias at eight units brought Q_cds from 75.7, 69.2 and 100.2 e (CI run at 5604438) to 65.2, 57.5 and 92.4 e on the generic core drawing (CI run at 606118f), and the core drawn by placement, with 5.4 fF of wiring on `col` in place of 66 fF, to these figures; the aims of 60 e and 83 e stay unmet (doc/notes/amplifier_noise.md). The shot noise of the dark charge that a pixel collects over its exposure is stated beside it in Charge transfer.
 
 The bench also prints the five largest contributors in ngspice's per-device noise summary of the integrator over 10 kHz to 1 MHz, with the fingers of each extracted device merged. The table gives them at tt and fast_hot from the same runs.
 
@@ -276,35 +276,35 @@ The integrator's output noise spectrum with the terms of the model that make it 
 
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of revision 606118f with an empty HOME (1727 s, exit 0), which ran `signoff run` on signoff/hawcol.toml and on signoff/hawcol_core.toml. In signoff/hawcol.toml the core is simulated as extracted from its layout with capacitance only, while the pixels, the column wire, the comparator, the kit buffers and the trim logic (in Icarus through `d_cosim`) stay schematic. Rows whose bench contains the core are marked "extracted core" and mean the extracted core with every other block schematic. The report of `signoff` labels these rows "on the schematic", because not every block of those benches is drawn. The comparator row has no core in its bench and is marked "schematic". The `model_noise` row compares the model, fitted in the same run, with the transistors. A blank cell is a corner at which the row is not judged.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of revision c6dce26 with an empty HOME (986 s, exit 0), which ran `signoff run` on signoff/hawcol.toml, signoff/hawcol_comp.toml, signoff/hawcol_core.toml and signoff/hawcol_pixel_pair.toml. In signoff/hawcol.toml the core, the comparator and the eight pixel pairs are simulated as extracted from their layouts with capacitance only, while the kit buffers, the bench's own sources, resistors and capacitors and the trim logic (in Icarus through `d_cosim`) are not drawn; the report of `signoff` labels most rows "on the schematic" for that reason. Rows marked "extracted" mean every drawn block extracted. The `model_noise` row compares the model, fitted in the same run, with the transistors. A blank cell is a corner at which the row is not judged.
 
 | row | figure | limit | tt | slow_cold | fast_hot | bench | basis | status |
 |---|---|---|---|---|---|---|---|---|
-| `read_noise`, `read_noise_typical` | read noise (e rms) | 180 max, stretch 120 max at tt | 103.9 | 95.5 | 126.5 | noise | extracted core | met, stretch met |
-| `offset_residual` | residual offset after calibration, largest of 30 mismatch samples (mV) | 6 max | 2.24 | 1.11 | 1.88 | calibration | extracted core | met |
-| `trim_range` | trim range (mV) | 24 min | 39.4 | 30.7 | 56.9 | trim | extracted core | met |
-| `comparator_decision` | wrong comparator decisions | 0 max | 0 | 0 | 0 | comparator | schematic | met |
-| `inl` | endpoint INL over the 0.8 V swing (%) | 0.5 max | 0.004 | 0.0052 | 0.043 | inl | extracted core | met |
-| `settling` | charge-transfer settling to 1 mV (us) | 2 max | 0.937 | 0.954 | 0.959 | settling | extracted core | met |
-| `wakeup`, `wakeup_fast` | wake-up to `ready` (us) | 20 max, stretch 10 max | 8.75 | 8.75 | 8.75 | wakeup | extracted core | met, stretch met |
-| `powerdown_current` | `vdda` current in power-down (uA) | 1 max at fast_hot | | | 0.00982 | powerdown | extracted core | met |
-| `active_current` | `vdda` current averaged over a pixel read (uA) | 500 max at tt | 283 | | | active | extracted core | met |
-| `phase_margin_follower` | phase margin in reset, as a follower (deg) | 45 min | 61.2 | 59.8 | 59.7 | stability | extracted core | met |
-| `phase_margin_integrate` | phase margin while integrating (deg) | 45 min | 99.0 | 96.2 | 101.4 | stability | extracted core | met |
-| `reference_startup` | reference start-up after a slow supply ramp and a fast power-down release (pass) | 1 min | 1.00 | 1.00 | 1.00 | startup | extracted core | met |
-| `frame` | 16-pixel frame, worst error (mV) | 16 max at tt | 2.62 | | | frame | extracted core | met |
-| `readout` | 4-pixel readout, worst error (mV) | 16 max | 0.545 | 0.467 | 6.43 | readout | extracted core | met |
-| `injection_difference` | shift of the pixel value under injected charge (mV) | 3 max | 2.12 | 2.41 | 2.10 | injection | extracted core | met |
-| `injection_samples` | smaller shift of the two samples under injected charge (mV) | 50 min | 89.9 | 88.9 | 86.5 | injection | extracted core | met |
-| `reset_pedestal` | reset pedestal (mV) | 2 max | 0.405 | 0.356 | 0.763 | injection | extracted core | met |
-| `model_noise` | model against `.noise`, larger error of the reset and integration phases (%) | 15 max | 10.02 | 12.04 | 11.56 | model | model against extracted core | met |
-| `transfer_error` | charge-transfer read of the pixel at the top of the range against the nominal gain, error (mV) | 16 max | 0.313 | 10.02 | 13.45 | transfer | extracted core | met |
-| `transfer_own_gain_error` | charge-transfer reads against the part's own gain, worst error (mV) | 16 max | 0.943 | 0.656 | 11.19 | transfer | extracted core | met |
-| `transfer_range` | charge of the brightest pixel read by charge transfer (fC) | 6 min | 7.02 | 8.02 | 6.50 | transfer | extracted core | met |
-| `eclipse` | first difference of a pixel at the largest overflow current (mV) | 500 min | 1299 | 1112 | 1478 | transfer | extracted core | met |
-| `saturation_threshold` | largest first difference of a pixel at the top of the range (mV) | 500 max | 154.3 | 174.3 | 328.3 | transfer | extracted core | met |
-| `overexposure_recovery` | pixel read after one at a hundred times full scale, error (mV) | 16 max | 0.323 | 0.317 | 3.29 | overexposure | extracted core | met |
-| `transfer_read_noise` | read noise of the charge-transfer mode (e rms) | 180 max | 136.1 | 124.1 | 171.0 | noise | extracted core | met |
+| `read_noise`, `read_noise_typical` | read noise (e rms) | 180 max, stretch 120 max at tt | 102.1 | 94.1 | 124.4 | noise | extracted | met, stretch met |
+| `offset_residual` | residual offset after calibration, largest of 30 mismatch samples (mV) | 6 max | 2.13 | 1.07 | 2.87 | calibration | extracted | met |
+| `trim_range` | trim range (mV) | 24 min | 39.4 | 30.7 | 56.9 | trim | extracted | met |
+| `comparator_decision` | wrong comparator decisions | 0 max | 0 | 0 | 0 | comparator | extracted comparator | met |
+| `inl` | endpoint INL over the 0.8 V swing (%) | 0.5 max | 0.0022 | 0.0040 | 0.033 | inl | extracted | met |
+| `settling` | charge-transfer settling to 1 mV (us) | 2 max | 0.864 | 0.872 | 0.895 | settling | extracted | met |
+| `wakeup`, `wakeup_fast` | wake-up to `ready` (us) | 20 max, stretch 10 max | 8.75 | 8.75 | 8.75 | wakeup | extracted | met, stretch met |
+| `powerdown_current` | `vdda` current in power-down (uA) | 1 max at fast_hot | | | 0.018 | powerdown | extracted | met |
+| `active_current` | `vdda` current averaged over a pixel read (uA) | 500 max at tt | 438 | | | active | extracted | met |
+| `phase_margin_follower` | phase margin in reset, as a follower (deg) | 45 min | 62.5 | 59.6 | 62.4 | stability | extracted | met |
+| `phase_margin_integrate` | phase margin while integrating (deg) | 45 min | 97.6 | 94.6 | 100.3 | stability | extracted | met |
+| `reference_startup` | reference start-up after a slow supply ramp and a fast power-down release (pass) | 1 min | 1.00 | 1.00 | 1.00 | startup | extracted | met |
+| `frame` | 16-pixel frame, worst error (mV) | 16 max at tt | 0.556 | | | frame | extracted | met |
+| `readout` | 4-pixel readout, worst error (mV) | 16 max | 0.517 | 0.433 | 6.88 | readout | extracted | met |
+| `injection_difference` | shift of the pixel value under injected charge (mV) | 3 max | 1.53 | 1.79 | 1.54 | injection | extracted | met |
+| `injection_samples` | smaller shift of the two samples under injected charge (mV) | 50 min | 90.8 | 92.3 | 87.9 | injection | extracted | met |
+| `reset_pedestal` | reset pedestal (mV) | 2 max | 0.034 | 0.275 | 0.825 | injection | extracted | met |
+| `model_noise` | model against `.noise`, larger error of the reset and integration phases (%) | 15 max | 7.80 | 13.75 | 9.23 | model | model against the extracted blocks | met |
+| `transfer_error` | charge-transfer read of the pixel at the top of the range against the nominal gain, error (mV) | 16 max | 0.608 | 10.02 | 15.28 | transfer | extracted | met |
+| `transfer_own_gain_error` | charge-transfer reads against the part's own gain, worst error (mV) | 16 max | 0.950 | 0.657 | 11.92 | transfer | extracted | met |
+| `transfer_range` | charge of the brightest pixel read by charge transfer (fC) | 6 min | 7.02 | 8.02 | 6.50 | transfer | extracted | met |
+| `eclipse` | first difference of a pixel at the largest overflow current (mV) | 500 min | 1301 | 1113 | 1480 | transfer | extracted | met |
+| `saturation_threshold` | largest first difference of a pixel at the top of the range (mV) | 500 max | 143.7 | 165.0 | 320.6 | transfer | extracted | met |
+| `overexposure_recovery` | pixel read after one at a hundred times full scale, error (mV) | 16 max | 0.284 | 0.278 | 3.49 | overexposure | extracted | met |
+| `transfer_read_noise` | read noise of the charge-transfer mode (e rms) | 180 max | 133.5 | 122.1 | 168.0 | noise | extracted | met |
 
 The rows `injection_difference`, `injection_samples`, `reset_pedestal`, `transfer_error`, `transfer_own_gain_error`, `transfer_range`, `eclipse`, `saturation_threshold`, `overexposure_recovery` and `transfer_read_noise` are the project's own rows in signoff/hawcol.toml, and the others are limits of signoff/hawcol.limits.toml. The benches with the trim logic run at a 20 ns largest time step, since the cosimulation wrapper holds each input of the logic at its last known level while the bridge reads it as unknown; before that, the cosimulated logic once counted one clock edge twice at fast_hot and the wake-up read one clock short (doc/notes/wakeup_cycle.md). The integrating phase margin is read at the core's pins, where the input pair's gate capacitance bridges `vref` to `col`, so it reads a few degrees high.
 
@@ -320,13 +320,15 @@ The trim logic is judged without process corners.
 
 The routed logic is timed at the kit's ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5% derate, because the kit ships no Liberty at 1.62 V or 1.98 V.
 
-The drawn core alone is judged by signoff/hawcol_core.toml. It had no DRC error in the KLayout deck or in Magic's full rules, and it matched in LVS.
+Each drawn block alone is judged by its own configuration, and each had no DRC error in the KLayout deck or in Magic's full rules, matched in LVS and passed the LEF check.
 
 | row | figure | limit | tt | slow_cold | fast_hot | bench | basis | status |
 |---|---|---|---|---|---|---|---|---|
-| `core_phase_margin` | follower phase margin of the core alone (deg) | 45 min | 63.9 | 63.3 | 61.3 | core_loop | extracted core alone | met |
+| `core_phase_margin` (signoff/hawcol_core.toml) | follower phase margin of the core alone (deg) | 45 min | 66.1 | 62.2 | 66.7 | core_loop | extracted core alone | met |
+| `comp_decision` (signoff/hawcol_comp.toml) | wrong decisions of the comparator alone | 0 max | 0 | 0 | 0 | comparator | extracted comparator alone | met |
+| `pixel_settling` (signoff/hawcol_pixel_pair.toml) | charge-transfer settling through the pixel pair (us) | 2 max | 0.864 | 0.872 | 0.895 | settling | extracted, every block | met |
 
-With these results both signoff/hawcol.toml and signoff/hawcol_core.toml end SIGNOFF PASS, and the four planted faults were caught (the logic bench with 147 failures, the comparator-decision row with 9 wrong decisions, the `model_noise` row at every corner with 33.4 to 38.5%, and LVS of the drawn core).
+With these results the four configurations end SIGNOFF PASS, and the six planted faults were caught (the logic bench with 147 failures, the comparator-decision row with 9 wrong decisions, the `model_noise` row at every corner with 34.3 to 55.8%, and LVS of the core, the comparator and the pixel pair).
 
 ![INL over the swing](figures/inl.png)
 
@@ -334,13 +336,25 @@ The endpoint INL of the charge-to-voltage transfer over the 0.8 V output swing, 
 
 The three corners do not reach every combination that the operating conditions allow. The crossings (ss at 125 C, ff at 1.62 V and 125 C, sf and fs, passives against transistors) were run once outside CI with `make crossings`, each block's shortest bench at each, and the `transfer` bench also at every other process and capacitor corner of each temperature (doc/crossings.rst). The run with the circuits of revision 4276048 (the table names 0c1023c, the revision at its end, which changed only documents), with the core extracted and the other blocks schematic, held every row of the check at every crossing except one. The charge-transfer read noise missed its 180 e at 125 C at ss_hot with 186.2 e (198.5 e with the earlier amplifier), from kT/C of the larger capacitors at the high capacitance corner and the dark current's shot noise; ff_high_rc and ff_low_hot, which missed before, gave 178.2 and 172.6 e. `signoff sim signoff/crossings/hawcol_crossings.toml noise --corner ss_hot --at temp=100` at revision 0c1023c gave 166.4 e, so the mode's read noise is stated to 100 C over every corner, and the case stands in signoff/pending. The tt-only stretch bound of the read noise, which a single-bench run judges at every corner, is printed as missed at the three hot crossings, where direct integration gave at most 139.4 e against its 180 e. The open-loop gain from `col` held 72 dB at 0.5 V at every crossing but ff_low_hot (71.1 dB), and at 1.62 V and 125 C the output source has 0.32 V left with `out` at 1.3 V and runs near triode, so ff_low_hot gave 63.3 dB and ss_hot 68.2 dB there (doc/crossings.rst).
 
-## Drawn core
+## Drawn blocks
 
-`hawcol_core` is drawn by layout/hawcol_core.py, a klayout.db script that places each group of devices by coordinates and wires each net where it lies. Its area is 13,048 um2 (`signoff run signoff/hawcol_core.toml` at f707986), against 12,000 um2 in the plan. The input pair is a common-centroid array with two dummy fingers at each end, the mirror loads are interdigitated, and the DAC units, the quarter-step cell, the tail and the bias mirrors share one array. The Miller capacitor lies over the mirror loads and the second stage with the nulling resistor beside it, and Cf, the reset switch and the `col` and `vref` wires lie beside the input pair under fill-blocking layers. A `vss` bus lies between `vref` and `out` in the reset switch, and a supply wire or bus lies between `vref` and `col` wherever they run together. doc/notes/core_layout.md has the floor plan and the couplings before and after. On this drawing the reset pedestal of the injection bench is 2.60, 3.14 and 0.11 mV at tt, slow_cold and fast_hot (`signoff sim signoff/hawcol.toml injection` at f707986), above the 2 mV row at tt and slow_cold, because the dummy switch on `col` was sized against the heavier wiring of the earlier drawing. The miss stands in signoff/pending until the dummy is sized again.
+Each analog block is drawn by a klayout.db script in layout/ that places its devices by explicit coordinates, group by group, and wires each net where it lies. The figures below come from the CI run named in Results.
+
+| block | area (um2) | wiring capacitance (fF) | matching |
+|---|---|---|---|
+| `hawcol_core` | 13,048 | 1,950 | input pair ABBA over BAAB with two dummies at each end on one tail diffusion, mirror loads interdigitated, DAC units, quarter-step cell, tail and bias mirrors in one common-centroid array |
+| `hawcol_comp` | 1,506 | 137 | input pair a cross-quad with two dummies at each row end, latch, exchange switches, isolation resistors and input sources mirror images about one axis |
+| `hawcol_pixel_pair` | 98 | 7.9 | two pixels mirrored about their shared column drain |
+
+In the core the Miller capacitor covers the mirror loads and the second stage and none of the matched array, with the nulling resistor beside it, and Cf, the reset switch and the `col` and `vref` wires lie beside the input pair under fill-blocking layers. A `vss` bus lies between `vref` and `out` in the reset switch, and a supply wire or bus lies between `vref` and `col` wherever they run together. doc/notes/core_layout.md has the floor plan and the couplings against the earlier generic drawing. The comparator's drains carry 5.72 and 5.70 fF, since a decision at 0.5 mV moves by about 14 mV for each fF of difference (doc/notes/comp.md). The pixel pair is drawn at a 7 um pixel pitch, 7 by 14 um, on one diffusion that runs `vpix`, reset, diode node, select, `col` and back, with each pixel's photodiode site left free (doc/notes/pixel_pair.md).
 
 ![hawcol_core layout](hawcol_core_layout.png)
 
-The drawn `hawcol_core` of revision f707986, plotted by layout/plot.py from its GDS (`make plot`).
+![hawcol_comp layout](hawcol_comp_layout.png)
+
+![hawcol_pixel_pair layout](hawcol_pixel_pair_layout.png)
+
+The three layouts of revision c6dce26, plotted by layout/plot.py from their GDS (`make plot`).
 
 ## Budgets not met
 
@@ -348,36 +362,32 @@ Every row is met, but these budgets of the plan are not. Each stands in signoff/
 
 | budget | figure | key in signoff/pending |
 |---|---|---|
-| open-loop gain of 72 dB over the output range in use, 0.24 to 1.3 V | 72 dB holds from the reset level to 1.3 V at every corner; at 0.24 V 71.3, 73.1 and 64.7 dB at tt, slow_cold and fast_hot | `budget_open_loop_gain` |
-| Q_cds of 60 e at tt and 83 e at fast_hot | 65.2 and 92.4 e (75.7 and 100.2 e before the amplifier was rebuilt for noise, doc/notes/amplifier_noise.md) | `budget_q_cds` |
-| bias under 10% of the Q_cds power | 10.2, 6.8 and 12.5% | `budget_bias_share` |
-| active current of 370 uA at tt | 446 uA, inside the 500 uA limit: the tail and the bias at eight units for the read noise | `budget_active_current` |
-| comparator offset of 10 mV at 3 sigma | standard deviation 5.71, 4.81 and 8.25 mV over 200 draws (doc/records/offset_draws.md) | `budget_comparator_offset` |
-| core area of 12,000 um2 | 13,048 um2 as drawn by placement (`signoff run signoff/hawcol_core.toml` at f707986) | `budget_core_area` |
-| C_col of 0.34 pF | 342.6 fF at tt with the drawn pixel pairs, whose col line adds 15.5 fF to the 0.2 pF wire estimate | `budget_c_col` |
+| open-loop gain of 72 dB over the output range in use, 0.24 to 1.3 V | 72 dB holds from the reset level to 1.3 V at every corner; at 0.24 V 71.6, 73.3 and 65.0 dB at tt, slow_cold and fast_hot | `budget_open_loop_gain` |
+| Q_cds of 60 e at tt and 83 e at fast_hot | 62.7 and 89.9 e (75.7 and 100.2 e before the amplifier was rebuilt for noise, doc/notes/amplifier_noise.md) | `budget_q_cds` |
+| bias under 10% of the Q_cds power | 8.7, 5.8 and 10.7% | `budget_bias_share` |
+| active current of 370 uA at tt | 438 uA, inside the 500 uA limit: the tail and the bias at eight units for the read noise | `budget_active_current` |
+| comparator offset of 10 mV at 3 sigma | standard deviation 5.71, 4.81 and 8.25 mV over 200 draws of the schematic comparator (doc/records/offset_draws.md) | `budget_comparator_offset` |
+| core area of 12,000 um2 | 13,048 um2 as drawn by placement | `budget_core_area` |
 
-The figures come from the CI run named in Results, with the core extracted, except the offset draws and C_col, which comes from `signoff sim signoff/hawcol.toml noise --corner tt` at revision eee75f4 with the core and the pixel pairs extracted (doc/notes/pixel_pair.md). The gain is the gain from `col` to `out` with `vref` held, which the stability bench reads with a current into `col` at 0.5 V, 1.3 V and 0.24 V and prints with the smallest as `gain_db`, and the common-mode gain apart. The second stage's drive is 324/2.5, with a saturation voltage of 0.13 V at fast_hot, and wider drives that reached 68.0 dB at 0.24 V at fast_hot took the follower's margin under 45 deg (doc/notes/amplifier_headroom.md). A charge-transfer read with `vpix` at 0.7 V takes `out` to about 0.27 V in a dark read, below the range that holds 72 dB at fast_hot, and the charge-transfer rows are met there with this gain, since the reference read shares most of the error.
+The figures come from the CI run named in Results, with every block extracted, except the offset draws. C_col is 304, 312 and 302 fF, inside the 0.34 pF budget. The gain is the gain from `col` to `out` with `vref` held, which the stability bench reads with a current into `col` at 0.5 V, 1.3 V and 0.24 V and prints with the smallest as `gain_db`, and the common-mode gain apart. The second stage's drive is 324/2.5, with a saturation voltage of 0.13 V at fast_hot, and wider drives that reached 68.0 dB at 0.24 V at fast_hot took the follower's margin under 45 deg (doc/notes/amplifier_headroom.md). A charge-transfer read with `vpix` at 0.7 V takes `out` to about 0.27 V in a dark read, below the range that holds 72 dB at fast_hot, and the charge-transfer rows are met there with this gain, since the reference read shares most of the error.
 
-| open-loop gain (dB), stability bench, extracted core | tt | slow_cold | fast_hot |
+| open-loop gain (dB), stability bench, every block extracted | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| at the reset level, 0.5 V (`gain_low_db`) | 75.3 | 75.6 | 72.4 |
-| at the top of the swing, 1.3 V (`gain_high_db`) | 74.9 | 74.0 | 72.9 |
-| at the bottom of a charge-transfer read, 0.24 V (`gain_bottom_db`) | 71.3 | 73.1 | 64.7 |
-| common-mode gain at the reset level (`cm_gain_low_db`) | 16.4 | 9.8 | 36.3 |
+| at the reset level, 0.5 V (`gain_low_db`) | 75.5 | 75.7 | 72.7 |
+| at the top of the swing, 1.3 V (`gain_high_db`) | 75.4 | 74.5 | 73.5 |
+| at the bottom of a charge-transfer read, 0.24 V (`gain_bottom_db`) | 71.6 | 73.3 | 65.0 |
+| common-mode gain at the reset level (`cm_gain_low_db`) | 16.2 | 9.6 | 36.3 |
 | lowest level of `out` that holds 72 dB | 0.26 V | below 0.24 V | 0.44 V |
 
 The last row comes from a copy of the bench's step at 0.24 V with its target stepped in 10 mV steps at revision 3b0b46f, with the earlier amplifier, and was not run again (doc/notes/amplifier_headroom.md). The wider drive's gate sits below the mirror loads' at fast_hot, and the common-mode gain that it brings carries part of the tail's noise to `out` there (doc/notes/common_mode_gain.md). doc/notes/amplifier_noise.md gives the analysis of the amplifier's noise budgets.
 
 ## Open items
 
-signoff/pending, printed by every CI run, lists what is open: the budgets above, one case of this design that misses at a crossing, and the parts not yet built.
+signoff/pending, printed by every CI run, lists what is open: the budgets above and one case of this design that misses at a crossing. Every block of the plan is built and drawn.
 
 | item | state |
 |---|---|
 | `crossing_transfer_hot_read_noise` | The charge-transfer read noise at 125 C misses 180 e at the crossing ss_hot (186.2 e), outside CI; ff_high_rc and ff_low_hot give 178.2 and 172.6 e. At 100 C ss_hot gives 166.4 e, so the mode's read noise is stated to 100 C over every corner (Results, doc/crossings.rst). |
-| `hawcol_comp_layout`, `hawcol_comp:spec:comp_decision` | The comparator is not drawn yet, and is simulated as a schematic in every bench. |
-| `hawcol_pixel_pair:spec:pixel_settling` | The pixel pair is drawn, and its configuration meets the settling row on the extracted pair, but holds the row open until the comparator in the row's column has a layout. |
-| `hawcol_core_redraw` | The core's layout script orders devices and assigns tracks from the netlist; the plan redraws it by placement with the repairs that architecture's Layout section lists. |
 
 ## Model of errors and noise
 
@@ -434,7 +444,7 @@ These figures come from the `model` bench of the CI run named in Results (revisi
 
 The reset and integration spectra of the model against `.noise` at tt, with the integrated figures in the legend, from `signoff sim signoff/hawcol.toml model --corner tt` at revision 050fe01 (`make figures`), with the core extracted and the other blocks schematic. Below about 100 Hz the transistors' integration spectrum flattens on the bench's 100 GOhm hold resistor while the model's keeps rising, which the weighting of the double-sampled read removes.
 
-The amplifier of the model has one pole, which holds while the compensation zero lies well above the crossover. The planted fault `ota_null_resistor_long` (the Miller null resistor drawn in the 0.35 um poly at 16.25 um, ten times its value, in the netlist and the layout alike, since the core's script draws the resistor at its own size and LVS does not compare resistor bodies) moves that zero to a few megahertz. The transistors' integration noise at fast_hot then rises by about 70% while the model moves by about 10%, and the row fails at every corner, with 39.7 to 46.6%. With the model bench and amplifier of revision 3b0b46f and the patch applied in a scratch copy, it read 38.51, 35.88 and 33.35%.
+The amplifier of the model has one pole, which holds while the compensation zero lies well above the crossover. The planted fault `ota_null_resistor_long` (the Miller null resistor drawn in the 0.35 um poly at 16.25 um, ten times its value, in the netlist and the layout alike, since the core's script draws the resistor at its own size and LVS does not compare resistor bodies) moves that zero to a few megahertz. The row then fails at every corner, with 34.3 to 55.8% in the CI run named in Results (39.7 to 46.6% with the earlier slip, the netlist's resistor ten times too long, on the generic core drawing that followed the netlist).
 
 ### Errors of a read
 

@@ -64,9 +64,9 @@ Before is the clean-clone run of `.ci/run` at revision 606118f, with the core ex
 | model, tt | `noise_error_pct` (%) | 10.02 | 10.05 |
 | overexposure, fast_hot | `recovery_error_mv` (mV) | 3.29 | 3.448 |
 
-Every row is still met. C_col now misses the plan's 0.34 pF at tt (signoff/pending, `budget_c_col`), from the 15.5 fF of drawn line. The junction leakage at fast_hot rose by 5.7 pA, which is the larger diode diffusion of the selected pixel, since the select drains on `col` are as before. That current is not metered with the photodiode's dark current. Over T_cds on Cf it makes 0.34 mV, the rise of the readout error, and each pixel of the charge-transfer read collects its own over a longer exposure, where the error rose by 0.80 mV. The extra C_col slows the settling by about 0.03 us.
+Every row is still met. C_col rose above the plan's 0.34 pF at tt with the generic core drawing, from the 15.5 fF of drawn line, and is 304, 312 and 302 fF with the core drawn by placement, which puts 5.4 fF of wiring on `col` in place of 66 fF (CI run at c6dce26). The junction leakage at fast_hot rose by 5.7 pA, which is the larger diode diffusion of the selected pixel, since the select drains on `col` are as before. That current is not metered with the photodiode's dark current. Over T_cds on Cf it makes 0.34 mV, the rise of the readout error, and each pixel of the charge-transfer read collects its own over a longer exposure, where the error rose by 0.80 mV. The extra C_col slows the settling by about 0.03 us.
 
-`signoff run signoff/hawcol_pixel_pair.toml` at revisions eee75f4 and 196a0ac judged the `pixel_settling` row on the extracted pair, core and schematic comparator at 0.9695, 0.9886 and 0.9932 us at tt, slow_cold and fast_hot, against 2 us. DRC (KLayout's deck and Magic's full rules) and LVS passed for the pair and the core, the planted fault was caught, and the run ended SIGNOFF OPEN, because the row stays open in signoff/pending until the comparator's layout is listed. The whole run took about 45 s, which `make test` adds to CI. The other benches of signoff/hawcol.toml were not run with the pairs.
+`signoff run signoff/hawcol_pixel_pair.toml` at revisions eee75f4 and 196a0ac judged the `pixel_settling` row on the extracted pair, core and schematic comparator at 0.9695, 0.9886 and 0.9932 us at tt, slow_cold and fast_hot, against 2 us. DRC (KLayout's deck and Magic's full rules) and LVS passed for the pair and the core, the planted fault was caught, and the run ended SIGNOFF OPEN, because the row stayed open in signoff/pending until the comparator's layout was listed. In the CI run at c6dce26, with every block drawn and extracted, the configuration ended SIGNOFF PASS with 0.864, 0.872 and 0.895 us in 21 s, and every row of signoff/hawcol.toml was met with the pairs (README, Results).
 
 ## Planted fault
 
