@@ -35,7 +35,7 @@ Hawcol is a passive-pixel column readout IP in SKY130 for automotive and industr
 | trim DAC `hawcol_trimdac` | cells/hawcol_trimdac.spice | trim, calibration | `trim_range`, `offset_residual` | trim_dac.md, calibration_residual.md, offset_draws.md |
 | core `hawcol_core` | cells/hawcol_core.spice, layout/hawcol_core.py | core_loop, injection, and every bench above as extracted | `core_phase_margin`, `injection_difference`, `injection_samples`, `reset_pedestal` | core_layout.md, reset_pedestal.md, cf_coupling.md, noise_bench.md |
 | comparator `hawcol_comp` | cells/hawcol_comp.spice, layout/hawcol_comp.py | comparator, calibration, and comparator as extracted in signoff/hawcol_comp.toml | `comparator_decision`, `comp_decision` | comp.md |
-| column `hawcol_column` | cells/hawcol_column.spice | every column bench through benches/lib/column_rig.spice | `wakeup`, `transfer_read_noise` | wakeup_cycle.md |
+| column `hawcol_column` | cells/hawcol_column.spice | every column bench through benches/lib/column_rig.spice | `wakeup`, `transfer_read_noise` | wakeup_cycle.md, extracted_column.md |
 | trim logic `hawcol_ctrl` | rtl/hawcol_ctrl.sv | logic, flow, wakeup, calibration | `logic_bench`, `logic_reset`, `flow_setup`, `flow_hold`, `flow_violations` | hawcol_ctrl.md, wakeup_cycle.md |
 | model | python/hawcol/model.py | model | `model_noise` | model_fit.md |
 
@@ -77,7 +77,7 @@ Every figure in this table comes from one run of `.ci/run` at revision c6dce26, 
 | comparator alone, wrong decisions | 0 max | 0 | 0 | 0 | extracted comparator alone | met |
 | charge-transfer settling through the pixel pair (us) | 2 max | 0.864 | 0.872 | 0.895 | extracted, configuration of the pair | met |
 
-The injection, pedestal, charge-transfer, eclipse, saturation-threshold, overexposure and charge-transfer read-noise rows are the project's own rows in signoff/hawcol.toml; the others are the specification's limits in signoff/hawcol.limits.toml and, for the last three, in the locked limits of the three drawn blocks. That run of `.ci/run`, on a clean clone of revision c6dce26 with an empty HOME and a read-only copy of the shared folder beside the clone (so the lock was compared, LOCK items passed), ran `signoff run` on signoff/hawcol.toml, signoff/hawcol_comp.toml, signoff/hawcol_core.toml and signoff/hawcol_pixel_pair.toml, and each ended SIGNOFF PASS. signoff's own table of signoff/hawcol.toml labels most rows "on the schematic", because the kit buffers and the bench's own capacitors in those decks have no layout. The model row compares the model, with its coefficients fitted in the same run, against the transistor `.noise` of the extracted blocks. The run before it, at a894bc0, gave every row figure of this table but failed on the planted fault `ota_null_resistor_long`: its patch changed only the netlist, which the core drawn by placement no longer follows, so the extracted resistor kept its size; the patch now draws the slip in the layout as well.
+The injection, pedestal, charge-transfer, eclipse, saturation-threshold, overexposure and charge-transfer read-noise rows are the project's own rows in signoff/hawcol.toml; the others are the specification's limits in signoff/hawcol.limits.toml and, for the last three, in the locked limits of the three drawn blocks. That run of `.ci/run`, on a clean clone of revision c6dce26 with an empty HOME and a read-only copy of the shared folder beside the clone (so the lock was compared, LOCK items passed), ran `signoff run` on signoff/hawcol.toml, signoff/hawcol_comp.toml, signoff/hawcol_core.toml and signoff/hawcol_pixel_pair.toml, and each ended SIGNOFF PASS. signoff's own table of signoff/hawcol.toml labels most rows "on the schematic", because the kit buffers and the bench's own capacitors in those decks have no layout. The model row compares the model, with its coefficients fitted in the same run, against the transistor `.noise` of the extracted blocks. doc/notes/extracted_column.md gives each row that moved against the last run with only the core drawn (606118f). The run before it, at a894bc0, gave every row figure of this table but failed on the planted fault `ota_null_resistor_long`: its patch changed only the netlist, which the core drawn by placement no longer follows, so the extracted resistor kept its size; the patch now draws the slip in the layout as well.
 
 ### CI time
 
