@@ -54,32 +54,34 @@ C), ff_low_cold and ff_high_cold (-40 C, 1.98 V) and ss_low_hot (125 C, 1.62 V).
 Results
 -------
 
-Every figure is in the generated table below, from one run of ``make crossings`` with the amplifier,
-trim DAC, quarter-step cell and comparator of revision 4276048; the table names revision 0c1023c,
-the revision at the run's end, which changed only documents and the kickback bench outside CI. The
-core was extracted and the other blocks schematic. In summary:
+Every figure is in the generated table below, from one run of ``make crossings`` at revision
+966153d, whose circuits and layouts are those of the CI run at c6dce26, with the core, the
+comparator and the pixel pairs extracted from their layouts. In summary:
 
 - The reference started, the comparator made no wrong decision and the trim range stayed at
-  34.8 mV or more at every crossing, with the quarter-step cell's shift between 0.226 and 0.243
+  34.9 mV or more at every crossing, with the quarter-step cell's shift between 0.226 and 0.233
   of a step.
-- The follower's margin stayed at 48.1 deg or more (ss_low_rc; 50.9 deg with the amplifier of
-  7cff101), the integrating margin at 97 deg or more.
-- Charge-transfer settling of the 0.5 V step took 1.07 us at most (ff_low_hot).
-- The read noise of direct integration was at most 139.4 e (ss_hot), under the 180 e limit. The
+- The follower's margin stayed at 49.3 deg or more (ss_low_rc; 48.1 deg with the generic core
+  drawing), the integrating margin at 96 deg or more.
+- Charge-transfer settling of the 0.5 V step took 1.00 us at most (ff_low_hot).
+- The read noise of direct integration was at most 138.1 e (ss_hot), under the 180 e limit. The
   table also prints the tt-only stretch bound of 120 e as missed at the three hot crossings,
   because a single-bench run judges every row at the corner it is given; the specification sets
   that bound at tt only.
-- The charge-transfer read noise missed its 180 e at ss_hot with 186.2 e (198.5 e with the
-  amplifier of 7cff101), from kT/C of the larger capacitors at the high capacitance corner and the
-  dark current's shot noise. ff_high_rc and ff_low_hot, which missed before with 191.2 and
-  181.5 e, now give 178.2 and 172.6 e. ``signoff sim signoff/crossings/hawcol_crossings.toml noise
-  --corner ss_hot --at temp=100`` at revision 0c1023c gave 166.4 e, so the datasheet's statement of
-  the mode's read noise to 100 C over every corner stands, and the ss_hot case stays in
-  signoff/pending as ``crossing_transfer_hot_read_noise``.
+- The charge-transfer read noise missed its 180 e at ss_hot with 184.4 e (186.2 e with the generic
+  core drawing and schematic pixels at revision 0c1023c, 198.5 e with the amplifier of 7cff101),
+  from kT/C of the larger capacitors at the high capacitance corner and the dark current's shot
+  noise. ff_high_rc and ff_low_hot give 176.2 and 169.1 e. ``signoff sim
+  signoff/crossings/hawcol_crossings.toml noise --corner ss_hot --at temp=100`` at revision 966153d
+  gave 164.0 e, so the datasheet's statement of the mode's read noise to 100 C over every corner
+  stands, and the ss_hot case stays in signoff/pending as ``crossing_transfer_hot_read_noise``.
 - The ``transfer`` bench held every one of its rows at all 13 of its crossings: the error against
-  the nominal gain at most 13.7 mV (ff_low_cold), the error against the part's own gain at most
-  8.1 mV (ff_high_rc), the clamp's loss at most 1.72%, the top of the range at most 345 mV of first
-  difference (ff_low_hot) and the eclipse pixel at least 1044 mV (ff_high_cold).
+  the nominal gain at most 14.5 mV (ff_low_cold), the error against the part's own gain at most
+  8.5 mV (ff_high_rc), the clamp's loss at most 2.52%, the top of the range at most 340 mV of first
+  difference (ff_low_hot) and the eclipse pixel at least 1051 mV (ff_high_cold).
+
+The run before, at revision 0c1023c with the circuits of 4276048, had the core of the generic
+drawing extracted and the comparator and pixels schematic.
 
 Open-loop gain from ``col``
 ---------------------------

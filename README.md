@@ -97,7 +97,7 @@ The calibration bench is the longest part of the `spec` check: 90 runs (30 misma
 
 The logic rows were met in the same run: the self-checking bench and the reset test had 0 failures and 0 unknown outputs, and the routed trim logic had a setup slack of 8.63 ns, a hold slack of 0.104 ns and no violations. The routed logic is timed by the flow at the kit's ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5% derate, since the kit ships no Liberty at 1.62 V or 1.98 V.
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The crossings of these ranges (ss at 125 C, ff at 1.62 V and 125 C, sf, fs, and passives against transistors) were run once outside CI with each block's shortest bench, and the `transfer` bench also at every other process and capacitor corner of each temperature, with the core extracted and the comparator and pixels schematic, and are recorded in doc/crossings.rst. The run with the circuits of revision 4276048 held every row there except the charge-transfer read noise at 125 C at ss_hot (186.2 e against 180). At 100 C ss_hot gives 166.4 e, so the datasheet states the mode's read noise to 100 C over every corner, and the case stays listed in signoff/pending. The crossings were not run again with the drawn comparator, pixel pairs and core by placement.
+The corners are tt (1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C) and fast_hot (ff, low R and C, 1.98 V, 125 C). The crossings of these ranges (ss at 125 C, ff at 1.62 V and 125 C, sf, fs, and passives against transistors) were run once outside CI with each block's shortest bench, and the `transfer` bench also at every other process and capacitor corner of each temperature, with every block extracted, and are recorded in doc/crossings.rst. The run at revision 966153d, whose circuits and layouts are those of c6dce26, held every row there except the charge-transfer read noise at 125 C at ss_hot (184.4 e against 180). At 100 C ss_hot gives 164.0 e, so the datasheet states the mode's read noise to 100 C over every corner, and the case stays listed in signoff/pending.
 
 doc/datasheet.md is the reference manual of the IP: its ports, the wake-up sequence, the pixel read in both modes with their timing and limits, the trim, the read noise, the model of errors and noise, and the results at every corner with the run that made each.
 

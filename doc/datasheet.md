@@ -179,7 +179,7 @@ Each value is judged against the charge that its photodiode collected from its r
 | shortest T_exp that keeps a pixel at 100 times the range within the overflow current | 40 us | 7 us | none, 26 times the range at 1.7 us |
 | shot noise of the dark charge at the longest T_exp (e rms) | 71 | 66 | 64 |
 
-These figures come from `make crossings` at revision 0bfcf25 (whose circuits and benches are those of revision 7cff101) and from the `transfer` bench at tt, slow_cold and fast_hot in the CI run at revision 5604438, with the core extracted and the other blocks schematic, that is with the amplifier, DAC and comparator before their rebuild for noise and calibration; the table was not drawn again. With the circuits of revision 4276048 `make crossings` held every charge-transfer row at all 13 of its crossings, with an error against the nominal gain of at most 13.7 mV, against the part's own gain of at most 8.1 mV, a first difference at the top of the range of at most 345 mV and an eclipse pixel of at least 1044 mV (doc/crossings.rst), and the CI run named in Results gives the three corners in Results. Each worst figure is taken over every corner of its column. The rows `transfer_error`, `transfer_own_gain_error`, `transfer_range`, `eclipse` and `saturation_threshold` hold at every one of those corners.
+These figures come from `make crossings` at revision 0bfcf25 (whose circuits and benches are those of revision 7cff101) and from the `transfer` bench at tt, slow_cold and fast_hot in the CI run at revision 5604438, with the core extracted and the other blocks schematic, that is with the amplifier, DAC and comparator before their rebuild for noise and calibration; the table was not drawn again. With every block drawn and extracted (revision 966153d) `make crossings` held every charge-transfer row at all 13 of its crossings, with an error against the nominal gain of at most 14.5 mV, against the part's own gain of at most 8.5 mV, a first difference at the top of the range of at most 340 mV and an eclipse pixel of at least 1051 mV (doc/crossings.rst), and the CI run named in Results gives the three corners in Results. Each worst figure is taken over every corner of its column. The rows `transfer_error`, `transfer_own_gain_error`, `transfer_range`, `eclipse` and `saturation_threshold` hold at every one of those corners.
 
 At 27 C the clamp sets the range against the part's own gain at sf, whose photodiode is 15.4 fF against 20.0 fF at tt, so 7 fC takes it furthest towards the reach of the reset switch at V_ab. At -40 C the clamp takes almost nothing from 8 fC, and the overflow limit of 20 nA comes from the kit diode's model, which stops a transient near 0.1 V of forward bias (doc/notes/photodiode_forward_bias.md). At every temperature the range against the nominal gain is Cf's: the ff and ss corners with low capacitors read 17.6% high, so 1.5 fC is about what 16 mV allows.
 
@@ -334,7 +334,7 @@ With these results the four configurations end SIGNOFF PASS, and the six planted
 
 The endpoint INL of the charge-to-voltage transfer over the 0.8 V output swing, from `signoff sim signoff/hawcol.toml inl --corner tt` at revision 050fe01 (`make figures`), with the core extracted and the other blocks schematic.
 
-The three corners do not reach every combination that the operating conditions allow. The crossings (ss at 125 C, ff at 1.62 V and 125 C, sf and fs, passives against transistors) were run once outside CI with `make crossings`, each block's shortest bench at each, and the `transfer` bench also at every other process and capacitor corner of each temperature (doc/crossings.rst). The run with the circuits of revision 4276048 (the table names 0c1023c, the revision at its end, which changed only documents), with the core extracted and the other blocks schematic, held every row of the check at every crossing except one. The charge-transfer read noise missed its 180 e at 125 C at ss_hot with 186.2 e (198.5 e with the earlier amplifier), from kT/C of the larger capacitors at the high capacitance corner and the dark current's shot noise; ff_high_rc and ff_low_hot, which missed before, gave 178.2 and 172.6 e. `signoff sim signoff/crossings/hawcol_crossings.toml noise --corner ss_hot --at temp=100` at revision 0c1023c gave 166.4 e, so the mode's read noise is stated to 100 C over every corner, and the case stands in signoff/pending. The tt-only stretch bound of the read noise, which a single-bench run judges at every corner, is printed as missed at the three hot crossings, where direct integration gave at most 139.4 e against its 180 e. The open-loop gain from `col` held 72 dB at 0.5 V at every crossing but ff_low_hot (71.1 dB), and at 1.62 V and 125 C the output source has 0.32 V left with `out` at 1.3 V and runs near triode, so ff_low_hot gave 63.3 dB and ss_hot 68.2 dB there (doc/crossings.rst).
+The three corners do not reach every combination that the operating conditions allow. The crossings (ss at 125 C, ff at 1.62 V and 125 C, sf and fs, passives against transistors) were run once outside CI with `make crossings`, each block's shortest bench at each, and the `transfer` bench also at every other process and capacitor corner of each temperature (doc/crossings.rst). The run at revision 966153d, whose circuits and layouts are those of the CI run named in Results, with every block extracted, held every row of the check at every crossing except one. The charge-transfer read noise missed its 180 e at 125 C at ss_hot with 184.4 e (186.2 e with the generic core drawing), from kT/C of the larger capacitors at the high capacitance corner and the dark current's shot noise; ff_high_rc and ff_low_hot gave 176.2 and 169.1 e. `signoff sim signoff/crossings/hawcol_crossings.toml noise --corner ss_hot --at temp=100` at revision 966153d gave 164.0 e, so the mode's read noise is stated to 100 C over every corner, and the case stands in signoff/pending. The tt-only stretch bound of the read noise, which a single-bench run judges at every corner, is printed as missed at the three hot crossings, where direct integration gave at most 138.1 e against its 180 e. The open-loop gain at the crossings was last run with the second-stage drive of revision 3b0b46f on the generic core drawing: it held 72 dB at 0.5 V at every crossing but ff_low_hot (71.1 dB), and at 1.62 V and 125 C the output source has 0.32 V left with `out` at 1.3 V and runs near triode, so ff_low_hot gave 63.3 dB and ss_hot 68.2 dB there (doc/crossings.rst).
 
 ## Drawn blocks
 
@@ -387,7 +387,7 @@ signoff/pending, printed by every CI run, lists what is open: the budgets above 
 
 | item | state |
 |---|---|
-| `crossing_transfer_hot_read_noise` | The charge-transfer read noise at 125 C misses 180 e at the crossing ss_hot (186.2 e), outside CI; ff_high_rc and ff_low_hot give 178.2 and 172.6 e. At 100 C ss_hot gives 166.4 e, so the mode's read noise is stated to 100 C over every corner (Results, doc/crossings.rst). |
+| `crossing_transfer_hot_read_noise` | The charge-transfer read noise at 125 C misses 180 e at the crossing ss_hot (184.4 e), outside CI; ff_high_rc and ff_low_hot give 176.2 and 169.1 e. At 100 C ss_hot gives 164.0 e, so the mode's read noise is stated to 100 C over every corner (Results, doc/crossings.rst). |
 
 ## Model of errors and noise
 
