@@ -15,8 +15,8 @@ were compared with the runs that they quote. A fourth review of the landed desig
 and waveforms with trial runs, found the charge-transfer mode, the gain bench, the tests and the
 documents short of what the datasheet offers, and added R31 to R40. The same round's review of the
 revised plan added R41 to R43, on the calibration's centring and the read-noise aims. A review of the first
-drawing of the core and of the plan for drawing every analog block added R44 to R55, on the layout, the
-configurations that judge the drawn blocks and the CI time. Each finding is listed below
+drawing of the core and of the plan for drawing every analog block added R44 to R53, on the layout
+of the core, the comparator and the pixel pair. Each finding is listed below
 with the change it caused
 and the bench, test or run that now covers it.
 
@@ -212,9 +212,8 @@ and the bench, test or run that now covers it.
      - Serious
      - The pair's configuration lists all three drawn leaves with their layouts, and its one row
        names the pair.
-     - Covered by ``signoff run`` on signoff/hawcol_pixel_pair.toml, which judges the row on the
-       extracted pair and holds it open in signoff/pending (``hawcol_pixel_pair:spec:pixel_settling``)
-       until the comparator's layout is listed
+     - ``signoff run`` on signoff/hawcol_pixel_pair.toml, which judges the row with the pair, the
+       core and the comparator extracted: 0.864, 0.872 and 0.895 us in the CI run at c6dce26
    * - R24
      - The CI budget had nothing behind it. The landed run took 37 to 46 minutes, the calibration
        about 36 of them, before two more configurations and a full-column row at three corners.
@@ -222,9 +221,10 @@ and the bench, test or run that now covers it.
      - Each calibration run ends at ``ready`` plus its residual window, saves only the nodes
        that it measures, steps at most 20 ns with the KLU solver and runs on a column top whose
        pixels all rest in reset. Its 90 runs now take about 20 s each.
-     - The CI time of a clean clone, recorded in the README against 30 minutes: 556 s for
-       ``make test`` at revision 208583e, of which the ``spec`` check of signoff/hawcol.toml took
-       474 s
+     - The CI time of a clean clone, recorded in the README against 30 minutes, with the time of
+       each configuration that ``make test`` prints: 986 s at revision c6dce26 with all four
+       configurations, of which signoff/hawcol.toml took 923 s and the three drawn blocks' own
+       configurations 49 s
    * - R25
      - Charge transfer fails with lit neighbours at tt as well as at fast_hot once the light stays
        on through the read. In a trial on the schematic, 10 nA on the neighbours took their diodes
@@ -436,23 +436,6 @@ and the bench, test or run that now covers it.
      - ``read_noise``, ``transfer_read_noise`` and ``model_noise`` rows; signoff/pending
        (``budget_q_cds``, ``budget_bias_share``, ``budget_active_current``)
    * - R44
-     - The pixel pair's configuration could not judge its row. Its settling deck builds the whole
-       column, so with the pair alone listed the run either misses the core's and comparator's
-       subcircuits or simulates them as schematics.
-     - Serious
-     - signoff/hawcol_pixel_pair.toml lists all three drawn leaves with their layouts, as
-       signoff/hawcol.toml does, and its one row names the pair.
-     - ``signoff run signoff/hawcol_pixel_pair.toml`` (``pixel_settling`` row, DRC and LVS of the
-       three leaves)
-   * - R45
-     - The CI budget had nothing behind it: the landed run took 37 to 46 minutes, the calibration
-       about 36 of them, before two more configurations were added.
-     - Serious
-     - Each calibration run ends at ``ready`` plus the residual window, saves only the nodes that
-       it measures and steps at most 20 ns; ``make test`` prints the time of each configuration,
-       and the README records the run's time against 30 minutes.
-     - the CI time recorded in the README
-   * - R46
      - The generic core drawing put the nulling resistor in the bias ring, about 108 um from the
        Miller capacitor, on a ``zero`` trunk of 118.7 fF.
      - Minor
@@ -461,7 +444,7 @@ and the bench, test or run that now covers it.
        from 60.2 fF to 6.1 fF (doc/notes/core_layout.md).
      - ``signoff run signoff/hawcol_core.toml`` (``core_loop``); ``phase_margin_follower`` and
        ``model_noise`` rows
-   * - R47
+   * - R45
      - ``trima`` and ``trimb`` ran side by side for about 140 um with 35.7 fF between them, and
        ``trima`` took 15.2 fF from the 178 um start-up trunk.
      - Minor
@@ -469,7 +452,7 @@ and the bench, test or run that now covers it.
        ends of the channel, with the tail or a degeneration bus between them. Their coupling fell
        from 49.1 fF to 7.6 fF, and ``trima`` to the start-up node from 0.74 fF to 0.
      - ``trim`` and ``calibration`` rows; doc/notes/core_layout.md
-   * - R48
+   * - R46
      - The reset T-switch's middle node went about 50 um out to a trunk (13.8 fF).
      - Minor
      - The middle node is a strip bus under 5 um long in the reset ring (24.0 fF to 0.26 fF in
@@ -480,13 +463,13 @@ and the bench, test or run that now covers it.
        -0.28 and +0.81 mV, and Cf, 3.0 um square, reads 20.1 fF with its drawn wiring
        (doc/notes/reset_pedestal.md).
      - ``reset_pedestal``, ``injection_difference`` and ``injection_samples`` rows
-   * - R49
+   * - R47
      - ``vref`` ran 0.14 um from ``out`` for about 49 um (5.9 fF, against 0.83 fF for ``col``).
      - Minor
      - A ``vss`` bus runs between ``vref`` and ``out`` in the reset ring and a ``vss`` wire between
        ``vref`` and ``col`` beside the pair; ``vref`` to ``out`` fell from 10.8 fF to 0.02 fF.
      - ``offset_residual`` and ``reset_pedestal`` rows; doc/notes/core_layout.md
-   * - R50
+   * - R48
      - The Miller plate covered five of the six DAC lines and part of the tail line, so matched
        units sat under unequal metal, and ``out`` coupled 38.7 fF into ``vbp``.
      - Minor
@@ -495,14 +478,14 @@ and the bench, test or run that now covers it.
        ``out`` to ``trima`` rose from 32.9 fF to 57.2 fF, in parallel with the 4 pF Miller
        capacitor, since the plate now covers the drive.
      - ``trim`` and ``calibration`` rows; ``phase_margin_follower`` row
-   * - R51
+   * - R49
      - The core had no fill blocking, although it is tuned to sub-fF couplings (Cf counted 0.8 fF
        of wiring, the dummy switch was trimmed against 0.03 fF).
      - Minor
      - The fill-blocking layers of met1 to met4 cover the pair, Cf, the reset switch and the
        ``col`` and ``vref`` wires.
      - DRC of ``signoff run signoff/hawcol_core.toml`` (both decks read the layers)
-   * - R52
+   * - R50
      - Half of the generic core's area lay outside device rings (14,989 um2 then, 34,856 um2 with
        the low-noise amplifier).
      - Minor
@@ -510,7 +493,7 @@ and the bench, test or run that now covers it.
        12,000 um2; the rest is the logic channel and well spacing.
      - ``hawcol_core.area_um2`` of ``signoff run signoff/hawcol_core.toml``; signoff/pending
        (``budget_core_area``)
-   * - R53
+   * - R51
      - The pixel netlist halved its select's and reset's junctions for a shared-drain drawing that
        did not exist, although the fast_hot readout rests on the column leakage.
      - Serious
@@ -519,10 +502,9 @@ and the bench, test or run that now covers it.
        is as assumed (0.0588 um2 a select), and each diode node is 0.252 um2 against the 0.118 um2
        assumed, since the low-threshold implant must stay 0.415 um from the select gate. The
        pair's ``col`` wiring adds 15.5 fF over eight pairs to the 0.2 pF line, and C_col is
-       342.6 fF at tt (doc/notes/pixel_pair.md).
-     - ``readout`` and ``transfer_error`` rows at fast_hot; ``read_noise`` row; signoff/pending
-       (``budget_c_col``)
-   * - R54
+       304 fF at tt with the core by placement (doc/notes/pixel_pair.md).
+     - ``readout`` and ``transfer_error`` rows at fast_hot; ``read_noise`` row
+   * - R52
      - The comparator was judged only as a schematic, although its decisions at 0.5 mV depend on
        balanced drains.
      - Serious
@@ -533,7 +515,7 @@ and the bench, test or run that now covers it.
        and the row to zero (doc/notes/comp.md).
      - ``signoff run signoff/hawcol_comp.toml`` (``comp_decision``); ``comparator_decision`` and
        ``offset_residual`` rows in signoff/hawcol.toml
-   * - R55
+   * - R53
      - A slip in a drawn layout other than the core's could pass unnoticed.
      - Minor
      - Two planted layout faults: the pair's shared column contact left out
