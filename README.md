@@ -77,7 +77,7 @@ Every figure in this table comes from one run of `.ci/run` at revision c6dce26, 
 | comparator alone, wrong decisions | 0 max | 0 | 0 | 0 | extracted comparator alone | met |
 | charge-transfer settling through the pixel pair (us) | 2 max | 0.864 | 0.872 | 0.895 | extracted, configuration of the pair | met |
 
-The injection, pedestal, charge-transfer, eclipse, saturation-threshold, overexposure and charge-transfer read-noise rows are the project's own rows in signoff/hawcol.toml; the others are the specification's limits in signoff/hawcol.limits.toml and, for the last three, in the locked limits of the three drawn blocks. That run of `.ci/run`, on a clean clone of revision c6dce26 with an empty HOME and a read-only copy of the shared folder beside the clone (so the lock was compared, LOCK items passed), ran `signoff run` on signoff/hawcol.toml, signoff/hawcol_comp.toml, signoff/hawcol_core.toml and signoff/hawcol_pixel_pair.toml, and each ended SIGNOFF PASS. signoff's own table of signoff/hawcol.toml labels most rows "on the schematic", because the kit buffers and the bench's own capacitors in those decks have no layout. The model row compares the model, with its coefficients fitted in the same run, against the transistor `.noise` of the extracted blocks. doc/notes/extracted_column.md gives each row that moved against the last run with only the core drawn (606118f). The run before it, at a894bc0, gave every row figure of this table but failed on the planted fault `ota_null_resistor_long`: its patch changed only the netlist, which the core drawn by placement no longer follows, so the extracted resistor kept its size; the patch now draws the slip in the layout as well.
+The injection, pedestal, charge-transfer, eclipse, saturation-threshold, overexposure and charge-transfer read-noise rows are the project's own rows in signoff/hawcol.toml; the others are the specification's limits in signoff/hawcol.limits.toml and, for the last three, in the locked limits of the three drawn blocks. That run of `.ci/run`, on a clean clone of revision c6dce26 with an empty HOME and a read-only copy of the shared folder beside the clone (so the lock was compared, LOCK items passed), ran `signoff run` on signoff/hawcol.toml, signoff/hawcol_comp.toml, signoff/hawcol_core.toml and signoff/hawcol_pixel_pair.toml, and each ended SIGNOFF PASS. signoff's own table of signoff/hawcol.toml labels most rows "on the schematic", because the kit buffers and the bench's own capacitors in those decks have no layout. The model row compares the model, with its coefficients fitted in the same run, against the transistor `.noise` of the extracted blocks. A clean-clone run of `.ci/run` at revision 31711a9, whose commits after c6dce26 change only documents, signoff/pending and the crossing runner outside CI, passed in 1027 s with the lock compared, all four configurations SIGNOFF PASS and every row figure identical to the run at c6dce26. doc/notes/extracted_column.md gives each row that moved against the last run with only the core drawn (606118f). The run before it, at a894bc0, gave every row figure of this table but failed on the planted fault `ota_null_resistor_long`: its patch changed only the netlist, which the core drawn by placement no longer follows, so the extracted resistor kept its size; the patch now draws the slip in the layout as well.
 
 ### CI time
 
