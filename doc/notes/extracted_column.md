@@ -33,3 +33,8 @@ The core by placement puts 5.4 fF of wiring on `col` where the generic drawing p
 The diode node of each drawn pixel is 0.252 um2 in place of the 0.118 um2 that the single pixel assumed, so the selected pixel's junction leaks about 5.7 pA more at fast_hot, and that current is not metered with the photodiode. It raises the fast_hot readout error and the charge-transfer error against 20 fF, which also carries the larger Cf against the nominal gain (pixel_pair.md). The charge-transfer error against 20 fF at fast_hot, 15.28 mV against 16 mV, has the least margin of any row.
 
 The worst residual at fast_hot rose from 1.88 to 2.87 mV, inside the aim of 0.75 step + 1 mV (3.84 mV); 26 of 30 samples end on the ideal code, against 30 before. The extracted comparator's input pair is eight fingers and the extracted core's devices are other instances, each with its own mismatch draw, so the 30 samples draw other offsets than before, and the residual's spread changes with them. The reset pedestal moved after the injection bench was run at reltol 1e-4 and trtol 1, and the dummy switch was widened to 0.485 um (reset_pedestal.md).
+
+## Failures met on the way
+
+- The first clean-clone run of `.ci/run` with every block drawn, at revision a894bc0, met every row but failed on the planted fault `ota_null_resistor_long`: no item of the `model_noise` row went from pass to fail. Its patch made the null resistor ten times too long in cells/hawcol_ota.spice only. The generic drawing read the netlist and followed it, while the core drawn by placement draws the resistor at its own size, and LVS does not compare resistor bodies, so the extracted netlist kept the right resistor. The patch now draws the slip in the layout script as well, as the 0.35 um poly at 16.25 um in both files, and the row failed at every corner with 34.3 to 55.8% in the run at c6dce26. The same run showed that a fault's copy of the project has no LEF abstracts, which LVS reads for the port order, so every fault that changes a layout now builds with `make gds lef`; otherwise a layout fault aimed at LVS could be caught for the missing abstract rather than for its slip.
+- The first `make crossings` with every block drawn reported the ss_hot `noise` run as failed to run. A command bench's row on drawn blocks prints `missed:` where a row with schematic blocks printed `missed on the schematic:`, and the runner took a run as standing only on `, missed ` with a space. It now matches the word, and the run at 966153d reported 49 runs, none failed, three with a missed row.
