@@ -346,7 +346,7 @@ Each analog block is drawn by a klayout.db script in layout/ that places its dev
 | `hawcol_comp` | 1,506 | 137 | input pair a cross-quad with two dummies at each row end, latch, exchange switches, isolation resistors and input sources mirror images about one axis |
 | `hawcol_pixel_pair` | 98 | 7.9 | two pixels mirrored about their shared column drain |
 
-In the core the Miller capacitor covers the mirror loads and the second stage and none of the matched array, with the nulling resistor beside it, and Cf, the reset switch and the `col` and `vref` wires lie beside the input pair under fill-blocking layers. A `vss` bus lies between `vref` and `out` in the reset switch, and a supply wire or bus lies between `vref` and `col` wherever they run together. doc/notes/core_layout.md has the floor plan and the couplings against the earlier generic drawing. The comparator's drains carry 5.72 and 5.70 fF, since a decision at 0.5 mV moves by about 14 mV for each fF of difference (doc/notes/comp.md). The pixel pair is drawn at a 7 um pixel pitch, 7 by 14 um, on one diffusion that runs `vpix`, reset, diode node, select, `col` and back, with each pixel's photodiode site left free (doc/notes/pixel_pair.md).
+In the core the Miller capacitor covers the mirror loads and the second stage and none of the matched array, with the nulling resistor beside it, and Cf, the reset switch and the `col` and `vref` wires lie beside the input pair under fill-blocking layers. A `vss` bus lies between `vref` and `out` in the reset switch, and a supply wire or bus lies between `vref` and `col` wherever they run together. doc/notes/core_layout.md has the floor plan and the couplings against the earlier generic drawing. The comparator's drains carry 5.72 and 5.70 fF, since the comparator's threshold moves by about 14 mV for each fF of difference between them at tt, and its row judges decisions at 0.5 mV (doc/notes/comp.md). The pixel pair is drawn at a 7 um pixel pitch, 7 by 14 um, on one diffusion that runs `vpix`, reset, diode node, select, `col` and back, with each pixel's photodiode site left free (doc/notes/pixel_pair.md).
 
 ![hawcol_core layout](hawcol_core_layout.png)
 
