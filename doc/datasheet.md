@@ -124,7 +124,7 @@ T_pre is 0.6 us and T_cds is 1.0 us. The reset pedestal settles within 0.1 mV in
 
 `out` swings from the reset level at 0.5 V to 1.3 V. Under steady light the photocurrent already integrates during T_pre, so the full-scale pixel value is 0.8 V × T_cds / (T_pre + T_cds), which is 0.50 V. The readout bench measures about 0.55 V, because the integrator lags the photocurrent's ramp by its time constant at the reset sample.
 
-An overexposed pixel does not disturb the next read. In the `overexposure` bench a pixel lit at a hundred times full scale (96 to 100 times the metered charge of the full-scale pixel, which at fast_hot carries its dark current too) drives `out` to the supply and takes `col` 0.57 to 0.72 V below its virtual ground. The amplifier reset that ends its window brings both back before the next release, and a pixel at half of full scale read next is within 0.329, 0.351 and 3.22 mV of its charge at tt, slow_cold and fast_hot, judged as the `readout` row judges a pixel (`overexposure_recovery`, limit 16 mV, run named in Results).
+An overexposed pixel does not disturb the next read. In the `overexposure` bench a pixel lit at a hundred times full scale (96 to 100 times the metered charge of the full-scale pixel, which at fast_hot carries its dark current too) drives `out` to the supply and takes `col` 0.57 to 0.72 V below its virtual ground. The amplifier reset that ends its window brings both back before the next release, and a pixel at half of full scale read next is within 0.284, 0.278 and 3.49 mV of its charge at tt, slow_cold and fast_hot, judged as the `readout` row judges a pixel (`overexposure_recovery`, limit 16 mV, run named in Results).
 
 ### Column ADC
 
@@ -210,18 +210,18 @@ The trim DAC steers binary-weighted current units (1, 2, 4, 8 and 16) between th
 
 | offset and trim | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| offset before trim, largest of 30 mismatch samples (mV) | 8.1 | 7.0 | 11.7 |
-| residual after calibration, largest of the 30 (mV) | 2.24 | 1.11 | 1.88 |
-| residual, largest in steps of its own sample | 0.85 | 0.54 | 0.50 |
-| residual, mean / standard deviation of the signed values (mV) | +0.66 / 0.97 | +0.05 / 0.56 | -0.26 / 1.03 |
-| samples on the ideal code / one below / one above | 18 / 12 / 0 | 28 / 1 / 1 | 30 / 0 / 0 |
-| aim of the residual, 0.75 step + 1 mV with the `trim` bench's step (mV) | 2.97 | 2.54 | 3.84 |
-| trim step (mV per code) | 2.63 | 2.05 | 3.78 |
-| shift of `out` at code 0 (mV) | +42.2 | +33.0 | +60.4 |
+| offset before trim, largest of 30 mismatch samples (mV) | 6.2 | 5.2 | 10.7 |
+| residual after calibration, largest of the 30 (mV) | 2.13 | 1.07 | 2.87 |
+| residual, largest in steps of its own sample | 0.81 | 0.52 | 0.74 |
+| residual, mean / standard deviation of the signed values (mV) | +0.66 / 0.99 | -0.11 / 0.60 | -0.13 / 1.26 |
+| samples on the ideal code / one below / one above | 19 / 11 / 0 | 28 / 1 / 1 | 26 / 1 / 3 |
+| aim of the residual, 0.75 step + 1 mV with the `trim` bench's step (mV) | 2.98 | 2.54 | 3.84 |
+| trim step (mV per code) | 2.63 | 2.06 | 3.78 |
+| shift of `out` at code 0 (mV) | +42.3 | +33.1 | +60.4 |
 | shift of `out` at code 31 (mV) | -39.4 | -30.7 | -56.9 |
-| shift of the quarter-step cell while `search` is high (steps) | 0.233 | 0.233 | 0.228 |
+| shift of the quarter-step cell while `search` is high (steps) | 0.233 | 0.232 | 0.228 |
 
-The trim range is the smaller of the two shifts. It and the residual offset after calibration are rows of the results below. The figures come from the `calibration` and `trim` benches of the run named in Results, on the extracted core; the mean, standard deviation (of the sample) and code counts come from `python3 -m hawcol.offset --summary` over the 30 sample folders of each corner of that run. The offset before trim is larger than with the earlier amplifier (5.5, 4.6 and 9.6 mV), since the mismatch of the mirror loads' source resistors adds to it; the trim range covers it at every corner. The calibration bench prints each sample's two pass codes, final code, trim step and the code an ideal search would choose, and doc/notes/calibration_residual.md traces what set the residual: the comparator's weak decisions at a loose simulator tolerance, now mended; the search's own bias of up to one step, which the quarter-step cell centres; and the kick of the comparator's tail, which the matched sources at its inputs remove at slow_cold and fast_hot. At tt the kick still leaves about +0.55 mV, so the residual's mean there is +0.25 step and 12 samples of 30 end a code below the ideal.
+The trim range is the smaller of the two shifts. It and the residual offset after calibration are rows of the results below. The residual after calibration and the shift at code 31 are the `offset_residual` and `trim_range` rows of the run named in Results, with every block extracted. The other figures come from `signoff sim signoff/hawcol.toml calibration --corner CORNER` and the same of `trim` at revision d1d66a1, whose circuits, layouts and benches are those of that run and which give those two rows as it does; the offset before trim, the residual in steps, the mean, the standard deviation (of the sample) and the code counts come from `python3 -m hawcol.offset --summary` over the 30 sample folders of each corner. The offset before trim is larger than with the earlier amplifier (5.5, 4.6 and 9.6 mV), since the mismatch of the mirror loads' source resistors adds to it; the trim range covers it at every corner. The calibration bench prints each sample's two pass codes, final code, trim step and the code an ideal search would choose, and doc/notes/calibration_residual.md traces what set the residual: the comparator's weak decisions at a loose simulator tolerance, now mended; the search's own bias of up to one step, which the quarter-step cell centres; and the kick of the comparator's tail, which the matched sources at its inputs remove at slow_cold and fast_hot. At tt the kick still leaves a mean residual of +0.66 mV (+0.25 step), and 11 samples of 30 end a code below the ideal.
 
 ## Read noise
 
@@ -403,7 +403,7 @@ and the output noise of the integration phase, with the noise gain G = 1 + C_col
 
 v_out = (A (e_n + e_ref) + e_o − (A − jωR_o·Cf) i_n / (jωCf·G)) / (1 + jωR_o (C_L + Cf) + (A − jωR_o·Cf) / G).
 
-e_ref is the thermal noise of the source of `vref`, 4kT times the real part of the impedance that drives `vref`, and e_sw that of the T-switch. The `model` bench measures that impedance with a unit current into `vref` at 1 kHz and prints it as `r_ref_kohm`, which reads 1.000 kOhm, the bench's 1 kOhm source, at every corner (`signoff sim signoff/hawcol.toml model --corner tt`, then slow_cold and fast_hot, with the model bench of revision d2e415b). The other figures of those runs equal the tables below. The reset charge is C_col times the integrated column noise, and Q_cds is Cf times the integrated output noise weighted by |1 − exp(−j2πf·T_cds)|². The model's read noise adds kT·Cf and kT·C_pd to Q_cds in quadrature, as the `noise` bench does.
+e_ref is the thermal noise of the source of `vref`, 4kT times the real part of the impedance that drives `vref`, and e_sw that of the T-switch. The `model` bench measures that impedance with a unit current into `vref` at 1 kHz and prints it as `r_ref_kohm`, which reads 1.000 kOhm, the bench's 1 kOhm source, at every corner in the runs named under the coefficients. The reset charge is C_col times the integrated column noise, and Q_cds is Cf times the integrated output noise weighted by |1 − exp(−j2πf·T_cds)|². The model's read noise adds kT·Cf and kT·C_pd to Q_cds in quadrature, as the `noise` bench does.
 
 ### Coefficients
 
@@ -411,17 +411,17 @@ The `model` bench simulates the core's amplifier alone as a follower (reset clos
 
 | coefficient | simulation and fit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| S_w, white noise (nV/rtHz) | `.noise` of the follower, input-referred, median over 0.5 to 3 MHz | 15.82 | 15.85 | 16.90 |
-| 1/f corner (kHz), slope α | the same, fit over 10 Hz to 10 kHz | 33.2, 1.07 | 28.5, 1.04 | 34.5, 1.10 |
-| e_o, output noise (nV/rtHz) | the follower's output noise over 10 to 300 MHz, through the follower's equation | 16.77 | 15.34 | 19.84 |
-| A0 (dB) | the gain from `col` with `vref` held, `out` / (`vref` − `col`) with a unit current into `col` of the column integrating, de-embedded from C_L, at 1 Hz | 75.31 | 75.49 | 72.62 |
-| GBW (MHz) | the same, median of \|A\|·f over 1 to 5 MHz | 19.86 | 15.85 | 24.27 |
-| R_o (kOhm), C_L (fF) | impedance at `out` over 200 to 600 MHz, where the loop is open | 1.98, 911 | 2.26, 957 | 1.79, 854 |
-| R_sw (kOhm) | a unit current into `col` of the follower | 3.59 | 6.37 | 3.00 |
-| Cf, C_col (fF) | the column integrating, a unit current and the noise gain at 10 kHz | 20.12, 311.5 | 23.65, 320.1 | 17.08, 305.3 |
+| S_w, white noise (nV/rtHz) | `.noise` of the follower, input-referred, median over 0.5 to 3 MHz | 13.18 | 13.06 | 14.48 |
+| 1/f corner (kHz), slope α | the same, fit over 10 Hz to 10 kHz | 44.2, 0.93 | 40.4, 0.92 | 39.1, 0.95 |
+| e_o, output noise (nV/rtHz) | the follower's output noise over 10 to 300 MHz, through the follower's equation | 17.55 | 15.45 | 20.47 |
+| A0 (dB) | the gain from `col` with `vref` held, `out` / (`vref` − `col`) with a unit current into `col` of the column integrating, de-embedded from C_L, at 1 Hz | 75.46 | 75.72 | 72.70 |
+| GBW (MHz) | the same, median of \|A\|·f over 1 to 5 MHz | 20.60 | 16.77 | 24.65 |
+| R_o (kOhm), C_L (fF) | impedance at `out` over 200 to 600 MHz, where the loop is open | 1.92, 1273 | 2.15, 1358 | 1.72, 1169 |
+| R_sw (kOhm) | a unit current into `col` of the follower | 3.57 | 6.28 | 2.98 |
+| Cf, C_col (fF) | the column integrating, a unit current and the noise gain at 10 kHz | 20.02, 303.9 | 23.66, 312.2 | 16.81, 302.5 |
 | dark current (pA), C_pd (fF) | the bench photodiode at 0.5 V | 0.04, 20.0 | 0.001, 22.2 | 383.7, 17.4 |
 
-The A0 and GBW rows come from `signoff sim signoff/hawcol.toml model --corner CORNER` at revision 3b0b46f, one corner at a time, with the second stage's drive at 324/2.5. The other rows and the tables below come from the CI run named in Results, whose bench read A0 from the follower driven at its input as `out` / (`inp` − `col`). That ratio is A_p / (1 − A_cm) and gave 60.61, 66.77 and 52.66 dB, and with the wider drive's common-mode gain it fell to 35.9 dB at fast_hot, where the row then missed with 17.1%. Reading A0 from `col`, the runs at 3b0b46f give the row as 10.54, 6.24 and 10.36% (doc/notes/common_mode_gain.md).
+These figures and those of the two tables below come from `signoff sim signoff/hawcol.toml model --corner CORNER` at revision d1d66a1, one corner at a time. Its circuits, layouts and benches are those of the CI run named in Results, whose report holds only the `model_noise` row of this bench, and these runs give that row as the report does: 7.80, 13.75 and 9.23%. C_L holds the extracted comparator, 287, 322 and 255 fF.
 
 ### Agreement with the transistors
 
@@ -429,16 +429,16 @@ The `model_noise` row compares each phase with the transistor `.noise` of the sa
 
 | `model` bench, extracted core | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| reset phase, model / `.noise` (uV rms) | 203.6 / 205.2 | 172.2 / 163.2 | 249.7 / 250.4 |
-| reset phase error (%) | −0.81 | +5.53 | −0.27 |
-| integration phase, model / `.noise` (uV rms) | 596.6 / 600.0 | 500.3 / 468.4 | 853.4 / 901.1 |
-| integration phase error (%) | −0.57 | +6.80 | −5.29 |
-| `noise_error_pct`, the row (limit 15%) | 0.81 | 6.80 | 5.29 |
-| Q_cds, model (e) | 74.9 | 73.9 | 91.0 |
-| read noise, model / transistor estimate (e) | 110.0 / 110.3 | 105.9 / 102.6 | 125.2 / 128.9 |
-| reset charge Q_reset, model (e) | 396 | 344 | 476 |
+| reset phase, model / `.noise` (uV rms) | 197.0 / 213.6 | 165.0 / 169.8 | 240.6 / 265.0 |
+| reset phase error (%) | −7.80 | −2.83 | −9.23 |
+| integration phase, model / `.noise` (uV rms) | 518.6 / 501.7 | 428.0 / 376.3 | 800.2 / 825.0 |
+| integration phase error (%) | +3.35 | +13.75 | −3.00 |
+| `noise_error_pct`, the row (limit 15%) | 7.80 | 13.75 | 9.23 |
+| Q_cds, model (e) | 64.8 | 63.2 | 84.0 |
+| read noise, model / transistor estimate (e) | 103.3 / 102.0 | 98.7 / 94.0 | 119.9 / 121.8 |
+| reset charge Q_reset, model (e) | 374 | 321 | 454 |
 
-These figures come from the `model` bench of the CI run named in Results (revision 208583e). Its transistor estimate of the read noise is Q_cds from `.noise` with the two kT/C terms, without the junction shot noise and the unsettled reset charge that the `noise` bench adds, so at fast_hot it reads 128.9 e against the 131.2 e of the `read_noise` row.
+The `noise_error_pct` row is the `model_noise` row of the CI run named in Results; the other rows come from the runs at d1d66a1 named under the coefficients. The bench's transistor estimate of the read noise is Q_cds from `.noise` with the two kT/C terms, without the junction shot noise and the unsettled reset charge that the `noise` bench adds, so at fast_hot it reads 121.8 e against the 124.4 e of the `read_noise` row.
 
 ![Model against .noise](figures/model_noise.png)
 
@@ -450,14 +450,14 @@ The amplifier of the model has one pole, which holds while the compensation zero
 
 | `model` bench, extracted core | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| conversion gain q/Cf (uV/e) | 7.96 | 6.77 | 9.38 |
-| gain error against 20 fF (%) | −0.59 | −15.45 | +17.09 |
-| offset at zero trim, nominal devices (mV) | 1.31 | 1.86 | 0.46 |
-| trim step (mV per code) | 2.01 | 1.73 | 2.58 |
-| residual of the two-pass search at nominal (mV) | 1.31 | 0.12 | 0.46 |
-| INL from the static transfer (%) | 0.0037 | 0.0076 | 0.0266 |
+| conversion gain q/Cf (uV/e) | 8.00 | 6.77 | 9.53 |
+| gain error against 20 fF (%) | −0.10 | −15.46 | +18.99 |
+| offset at zero trim, nominal devices (mV) | −1.87 | −0.61 | −5.73 |
+| trim step (mV per code) | 2.63 | 2.06 | 3.78 |
+| residual of the two-pass search at nominal (mV) | 0.76 | 1.45 | 1.83 |
+| INL from the static transfer (%) | 0.0014 | 0.0032 | 0.0054 |
 
-The INL comes from the amplifier's static transfer. The hold current of the integrator sets `out` across the swing, and the column voltage that the amplifier needs at each level gives the charge through Q / Cf = (v − v0) − G (v_col(v) − v_col(v0)). The `inl` bench, a transient ramp, reads 0.0049, 0.0077 and 0.0699%. The difference at fast_hot is the integrator's lag and the junction leakage at 125 C, which a static transfer does not see.
+The INL comes from the amplifier's static transfer. The hold current of the integrator sets `out` across the swing, and the column voltage that the amplifier needs at each level gives the charge through Q / Cf = (v − v0) − G (v_col(v) − v_col(v0)). The `inl` bench of the run named in Results, a transient ramp, reads 0.0022, 0.0040 and 0.033%. The difference at fast_hot is the integrator's lag and the junction leakage at 125 C, which a static transfer does not see.
 
 ### Records
 
