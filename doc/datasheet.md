@@ -452,7 +452,7 @@ The amplifier of the model has one pole, which holds while the compensation zero
 |---|---|---|---|
 | conversion gain q/Cf (uV/e) | 8.00 | 6.77 | 9.53 |
 | gain error against 20 fF (%) | −0.10 | −15.46 | +18.99 |
-| offset at zero trim, nominal devices (mV) | −1.87 | −0.61 | −5.73 |
+| offset at zero trim, nominal devices, `out` − `inp` of the follower (mV) | −1.87 | −0.61 | −5.73 |
 | trim step (mV per code) | 2.63 | 2.06 | 3.78 |
 | residual of the two-pass search at nominal (mV) | 0.76 | 1.45 | 1.83 |
 | INL from the static transfer (%) | 0.0014 | 0.0032 | 0.0054 |
